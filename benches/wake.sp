@@ -1,0 +1,44 @@
+ISSRA wake testbench
+* from the sleeping operating point to READY and a read of every held word, at slow
+* the transient starts from the sleeping point: sequencer held in ARRAY_CLAMP and each cell's low node held at 0 by .ic
+* CLKA stays parked high and the WEA latch starts at 1, so a latch that ISO failed to clear would write
+
+.include ../spice/issra_top.sp
+.include ../spice/issra_core.sp
+.include ../spice/issra_array.sp
+.include ../build/sequencer/issra_sequencer.spice
+.include top_pins.inc
+.include ../build/stimulus/wake.sp
+.include ../build/stimulus/sequencer_asleep.sp
+
+.param tstop={20n + cycles*50n + 15n}
+
+* supplies
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* reset released, sleep request from the stimulus
+vrst_n rst_n_drive 0 {vdd}
+xbrst_n rst_n rst_n_drive vbench 0 sg13g2_buf_1
+xbsleep sleep sleep_drive vbench 0 sg13g2_buf_1
+
+xdut clka wea aa0 aa1 aa2 aa3
++ da0 da1 da2 da3 da4 da5 da6 da7 da8 da9 da10 da11 da12 da13 da14 da15
++ clkb reb ab0 ab1 ab2 ab3
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15
++ sleep ready rst_n vdd 0 issra_top
+
+* write enable latch left at 1 by a clock parked high through sleep
+.ic v(xdut.xcore.xwdec.we)={vdd} v(xdut.xcore.xwdec.wen)=0
+
+.save v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) v(clkb) v(sleep) v(ready) v(xdut.xcore.vdda) v(xdut.xcore.vddp) i(vdd)
+.tran 0.5n {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+rusage totiter traniter tranpoints time
+wrdata waves.txt v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) v(clkb) v(sleep) v(ready) v(xdut.xcore.vdda) v(xdut.xcore.vddp) i(vdd)
+.endc
+.end

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan of ISSRA was read by reviewers who had no part in it and who were given only the
+requirements and the plan. Each finding below names its failing case, its severity, the fix
+that went into the plan, and the test or run that now covers it. A finding whose test is not
+built yet says so, and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The read-energy budget counted every line swing as CV\ :sup:`2`, although a falling line
+       draws nothing from the supply. Recounted, the ratio reached 38% and, with the sequencer
+       clocked on every read, 50 to 58%.
+     - serious
+     - Budget recounted on rising lines only, fixed energy per read capped and itemised, the
+       sequencer clocked through the kit clock gate only while asleep or waking, QB load fixed
+       at one ``sg13g2_inv_1`` input and 10 fF.
+     - ``read_energy_ratio`` row. The read_energy bench prints ``fixed_pj``, ``random_pj`` and
+       ``per_rise_pj`` beside ``ratio_pct``.
+   * - R2
+     - Sleep, wake and start-up benches that sleep for microseconds never reach the asleep
+       state at slow and typical, and an operating point without imposed data leaves cells
+       metastable, dragging VDDA down.
+     - serious
+     - The sleep, wake and hold_snm benches start from the sleeping operating point with every
+       storage node imposed, check that the point holds the imposed data, run the clamp
+       start-up for 20 ms with clocks stopped, and compare the rails with the point.
+     - ``clamp_startup``, ``retention_current``, ``wake_time``, ``wake_first_read`` and the
+       hold SNM rows. Project rows ``sleep_rails_settled`` and ``wake_rails_at_release`` fail
+       past 10 mV. The sleep and hold_snm runs stop with an error when the operating point does
+       not hold every cell.
+   * - R3
+     - A WEA latch parked closed through sleep powers up at 1 and writes a retained word when
+       ISO falls.
+     - serious
+     - ISO clears the WEA and REB latches.
+     - Wake bench: CLKA parked high, the WEA latch started at 1 by ``.ic``, all 256 bits read
+       back after wake (project row ``wake_all_bits``).
+   * - R4
+     - A read accepted at the edge that samples SLEEP is cut by ISO, and a reset during sleep
+       raises READY with SLEEP still high.
+     - moderate
+     - DRAIN state between READY and PERIPH_DOWN, SETTLE leaves for READY only with SLEEP low.
+     - Sequencer transistor-level block deck (``make block-sequencer``) steps through both
+       sequences. The self-checking Icarus bench is not built yet (pending).
+   * - R5
+     - The mismatch run sat at slow, where the write margin and the keeper fight are mild.
+     - moderate
+     - ``cell_mismatch`` runs 20 samples at sf and at fs. A project hold SNM row and goal run at
+       fs, where the retention voltage is lowest.
+     - ``cell_mismatch`` row, ``hold_snm_mean_fs`` row and ``hold_snm_4sigma_fs_mv`` goal.
+   * - R6
+     - CI misses its time once planted faults rerun their rows.
+     - moderate
+     - Faults aim at rows with few runs, pattern runs are trimmed to 17 cycles, and bench
+       time limits follow the recorded cost.
+     - CI duration and the recorded cost in ``doc/cost.rst``.
+   * - R7
+     - The read access and retention budgets assumed different read devices.
+     - moderate
+     - One read path: read inverter and transmission gate 0.30 um wide in ``issra_bitcell``,
+       used by every bench.
+     - ``read_access`` and ``retention_current`` rows on the same netlist.
+   * - R8
+     - Word lines held for the whole high phase collide across adjacent cycles when CLKB leads
+       CLKA.
+     - moderate
+     - The collision rule covers any two same-word accesses whose word-line pulses overlap.
+       Benches run CLKB a quarter period behind CLKA and never read the word written in the
+       same cycle.
+     - Traffic bench (the stimulus generator refuses a same-cycle collision).
+   * - R9
+     - The power row excluded the sequencer.
+     - minor
+     - Power and read energy are measured on VDD of the whole macro, sequencer included.
+     - ``power`` and ``read_energy_ratio`` rows (traffic and read_energy benches run
+       ``issra_top``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The fixed items of the read-energy budget add up to 0.145 pJ, giving a ratio near 36%,
+       and a bench that averages 12 random reads lets the seed move the ratio by 1.5 points.
+     - serious
+     - Fixed energy per read budgeted at 0.12 pJ. The random reads are chosen, by a bounded
+       search with a fixed seed, to raise exactly the expected 45 bitlines and toggle the
+       expected 24 address bits in 12 reads, and to end on the repeated word.
+     - ``read_energy_ratio`` row; ``tests/cases/read_energy.toml``.
+   * - S2
+     - Input pins held high during sleep can feed the collapsed VDDP through a latch's
+       transmission gate, and a bench with inputs low never shows it.
+     - moderate
+     - Every input pin reaches only transistor gates. The sleep bench holds every address and
+       data pin high and adds the current entering through the pins to the retention figure.
+     - ``retention_current`` row (the sleep bench prints ``pin_current_na``).

@@ -1,0 +1,178 @@
+# Read data, access time and energy from a bench run
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from issra import stimulus
+
+BITS = 16
+
+
+def load_waves(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise ValueError(f"{path} holds no data")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: rows do not match the {len(names)} named columns")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(waves, name):
+    if name.lower() not in waves:
+        raise ValueError(f"the waves hold no {name}")
+    return waves[name.lower()]
+
+
+def level_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise ValueError(f"{when * 1e9:.3f} ns lies outside the run")
+    return float(np.interp(when, time, values))
+
+
+def crossing(time, values, level, after, direction):
+    """First time after 'after' that the signal crosses level going up (+1) or down (-1)."""
+    above = values > level
+    start = np.searchsorted(time, after)
+    for index in range(max(start, 1), len(time)):
+        if above[index] != above[index - 1] and above[index] == (direction > 0):
+            fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return None
+
+
+def check_reads(waves, reads, supply):
+    """Bits read correctly, and the smallest distance of a sampled QB from mid-supply."""
+    time = column(waves, "time")
+    correct, margin = 0, np.inf
+    for read in reads:
+        for index in range(BITS):
+            level = level_at(time, column(waves, f"v(qb{index})"), read["sample"])
+            wanted = stimulus.bit(read["word"], index)
+            correct += (level > supply / 2) == bool(wanted)
+            margin = min(margin, abs(level - supply / 2))
+    return correct, margin
+
+
+def access_times(waves, reads, supply, bits=range(BITS)):
+    """Clock-to-output times of every bit that changes, as (bit, rising, seconds, late).
+
+    A bit that has not reached its new value by the sampling time of its read is late: its
+    access time is at least the whole window, and the window is what it gets.
+    """
+    time, clock = column(waves, "time"), column(waves, "v(clkb)")
+    found, previous = [], None
+    for read in reads:
+        if previous is not None:
+            edge = crossing(time, clock, supply / 2, read["clkb_rise"] - 1e-9, +1)
+            if edge is None:
+                raise ValueError(f"no CLKB edge near {read['clkb_rise'] * 1e9:.1f} ns")
+            for index in bits:
+                before, after = stimulus.bit(previous, index), stimulus.bit(read["word"], index)
+                if before != after:
+                    output = crossing(time, column(waves, f"v(qb{index})"), supply / 2, edge, +1 if after else -1)
+                    late = output is None or output > read["sample"]
+                    found.append((index, bool(after), (read["sample"] if late else output) - edge, late))
+        previous = read["word"]
+    return found
+
+
+def energy(waves, supply, start, stop):
+    """Energy drawn from the supply between two times, from the current into its source."""
+    time, current = column(waves, "time"), -column(waves, "i(vdd)")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"energy window {start * 1e9:.1f} to {stop * 1e9:.1f} ns lies outside the run")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    return float(np.trapezoid(np.interp(grid, time, current), grid) * supply)
+
+
+def read_energy_figures(waves, reads, extra, supply):
+    """Fixed energy of a repeated read, energy of a random read, their ratio and the cost of a rising bitline."""
+    window = [(read["clkb_rise"], read["clkb_rise"] + stimulus.PERIOD) for read in reads]
+    cycles = [energy(waves, supply, start, stop) for start, stop in window]
+    repeats = extra["repeats"]
+    same = cycles[1:repeats]
+    random = cycles[repeats:]
+    if len(same) < 2 or len(random) < 2:
+        raise ValueError("too few reads to compare")
+    fixed, mixed = float(np.mean(same)), float(np.mean(random))
+    return {
+        "fixed_pj": fixed * 1e12,
+        "random_pj": mixed * 1e12,
+        "per_rise_pj": (sum(random) - fixed * len(random)) / extra["rising_bits"] * 1e12,
+        "ratio_pct": 100 * fixed / mixed,
+    }
+
+
+def report(bench, folder, stimulus_folder, key, supply):
+    expected = json.loads((Path(stimulus_folder) / f"{bench}.json").read_text())
+    program = expected["programs"].get(str(key))
+    if program is None:
+        raise ValueError(f"{bench} has no program {key}")
+    waves = load_waves(Path(folder) / "waves.txt")
+    reads = program["reads"]
+    kind = expected["case"]["kind"]
+    figures = {}
+
+    # every read checked
+    correct, margin = check_reads(waves, reads, supply)
+    figures["bits_correct"] = correct
+    figures["bits_read"] = len(reads) * BITS
+    figures["worst_margin_mv"] = margin * 1e3
+
+    # clock to output of every changing bit
+    if kind == "read_access":
+        times = access_times(waves, reads, supply)
+        if not times:
+            raise ValueError("no read changed a bit")
+        figures["access_ns"] = max(seconds for _, _, seconds, _ in times) * 1e9
+        figures["access_rise_ns"] = max((s for _, rising, s, _ in times if rising), default=float("nan")) * 1e9
+        figures["access_fall_ns"] = max((s for _, rising, s, _ in times if not rising), default=float("nan")) * 1e9
+        figures["late_bits"] = sum(late for *_, late in times)
+
+    # supply power over the cycles
+    if kind == "traffic":
+        start = stimulus.clka_rise(0)
+        stop = stimulus.clka_rise(len(reads))
+        figures["power_uw"] = energy(waves, supply, start, stop) / (stop - start) * 1e6
+    if kind == "read_energy":
+        figures.update(read_energy_figures(waves, reads, program["extra"], supply))
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="figures of one bench run")
+    parser.add_argument("bench")
+    parser.add_argument("--stimulus", default="build/stimulus")
+    arguments = parser.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    key = os.environ.get("SIGNOFF_PATTERN", "0")
+    key = str(int(float(key)))
+    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(supply):
+        sys.exit("SIGNOFF_VDD is not set")
+    print(f"checking {arguments.bench} run in {folder}", flush=True)
+    try:
+        figures = report(arguments.bench, folder, arguments.stimulus, key, supply)
+    except (ValueError, KeyError, OSError) as error:
+        sys.exit(f"readback failed: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

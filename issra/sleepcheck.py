@@ -1,0 +1,92 @@
+# Sleep bench figures
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from issra import stimulus
+from issra.readback import load_waves
+
+SETTLED_SHARE = 0.1
+
+
+def cell_levels(columns, prefix, array):
+    """(Q - QB, wanted sign) of every cell, from columns named v(PREFIX.xarray.xrR.xcC.q)."""
+    pairs = []
+    for row in range(stimulus.WORDS):
+        for column in range(stimulus.BITS):
+            cell = f"v({prefix}.xarray.xr{row}.xc{column}"
+            split = columns[f"{cell}.q)"] - columns[f"{cell}.qb)"]
+            pairs.append((split, 1 if stimulus.bit(array[row], column) else -1))
+    return pairs
+
+
+def held(pairs, rail):
+    """Cells whose storage nodes sit on the wanted side by more than half the rail."""
+    return sum(bool(np.all(split * sign > 0.5 * rail)) for split, sign in pairs)
+
+
+def merged(*paths):
+    columns = {}
+    for path in paths:
+        columns |= load_waves(path)
+    return columns
+
+
+def figures(folder, expected, prefix):
+    folder = Path(folder)
+    array = expected["programs"]["0"]["array"]
+
+    # sleeping operating point, and every cell still at its data once released
+    point = merged(folder / "sleep_point.txt", folder / "sleep_point_b.txt")
+    vdda_op, vddp_op = float(point[f"v({prefix}.vdda)"][0]), float(point[f"v({prefix}.vddp)"][0])
+    converged = held(cell_levels({k: v[-1] for k, v in point.items()}, prefix, array), vdda_op)
+    if converged != len(array) * stimulus.BITS:
+        raise ValueError(f"the sleeping operating point holds only {converged} cells at their imposed data")
+
+    # end of the clamp start-up transient
+    rails = load_waves(folder / "sleep_rails.txt")
+    time = rails["time"]
+    settled = time >= time[-1] * (1 - SETTLED_SHARE)
+    if settled.sum() < 2:
+        raise ValueError("too few points at the end of the transient")
+    vdda_end, vddp_end = float(rails[f"v({prefix}.vdda)"][-1]), float(rails[f"v({prefix}.vddp)"][-1])
+    supply = -rails["i(vdd)"]
+    pins = sum(values for name, values in rails.items() if name.startswith("i(vsense_"))
+    cells = merged(folder / "sleep_cells.txt", folder / "sleep_cells_b.txt")
+    bits = held(cell_levels({k: v[-1] for k, v in cells.items()}, prefix, array), vdda_end)
+
+    return {
+        "vdda_op_mv": vdda_op * 1e3,
+        "vddp_op_mv": vddp_op * 1e3,
+        "vdda_end_mv": vdda_end * 1e3,
+        "vddp_end_mv": vddp_end * 1e3,
+        "rail_error_mv": max(abs(vdda_end - vdda_op), abs(vddp_end - vddp_op)) * 1e3,
+        "pin_current_na": float(np.mean(pins[settled])) * 1e9,
+        "iret_ua": float(np.mean((supply + pins)[settled])) * 1e6,
+        "bits_held": bits,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="figures of the sleep bench")
+    parser.add_argument("bench", nargs="?", default="sleep")
+    parser.add_argument("--stimulus", default="build/stimulus")
+    parser.add_argument("--prefix", default="xdut")
+    arguments = parser.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    print(f"checking {arguments.bench} run in {folder}", flush=True)
+    try:
+        expected = json.loads((Path(arguments.stimulus) / f"{arguments.bench}.json").read_text())
+        results = figures(folder, expected, arguments.prefix)
+    except (ValueError, KeyError, OSError) as error:
+        sys.exit(f"sleep check failed: {error}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

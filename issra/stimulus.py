@@ -1,0 +1,351 @@
+# Testbench stimulus
+import argparse
+import json
+import random
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PERIOD = 50e-9
+HIGH = 25e-9
+CLKB_DELAY = 12.5e-9
+EDGE = 100e-12
+START = 20e-9
+CHANGE_AFTER_FALL = 10e-9
+SAMPLE_BEFORE_EDGE = 1e-9
+SLEEP_AFTER_EDGE = 0.5e-9
+WORDS = 16
+BITS = 16
+
+DATA_PINS = [f"DA{bit}" for bit in range(BITS)]
+WRITE_PINS = ["CLKA", "WEA", "AA0", "AA1", "AA2", "AA3"] + DATA_PINS
+READ_PINS = ["CLKB", "REB", "AB0", "AB1", "AB2", "AB3"]
+
+
+@dataclass
+class Cycle:
+    write: tuple = None
+    read: int = None
+
+
+@dataclass
+class Program:
+    """What both ports do, cycle by cycle, and the state the macro starts in."""
+
+    cycles: list
+    array: list
+    bitlines: int
+    clka_running: bool = True
+    clka_parked: int = 0
+    sleep_release: int = None
+    extra: dict = field(default_factory=dict)
+
+
+def clka_rise(cycle):
+    return START + cycle * PERIOD
+
+
+def clkb_rise(cycle):
+    return START + cycle * PERIOD + CLKB_DELAY
+
+
+def sample_time(cycle):
+    return clkb_rise(cycle + 1) - SAMPLE_BEFORE_EDGE
+
+
+def bit(word, index):
+    return (word >> index) & 1
+
+
+# port schedules
+
+def clock_levels(rise, cycles, running, parked):
+    """(time, level) corners of a clock, or a parked level when it does not run."""
+    if not running:
+        return [(0.0, parked)]
+    points = [(0.0, 0)]
+    for cycle in range(cycles + 1):
+        up = rise(cycle)
+        points += [(up, 0), (up + EDGE, 1), (up + HIGH, 1), (up + HIGH + EDGE, 0)]
+    return points
+
+
+def input_levels(values, rise):
+    """An input that takes values[k] from 10 ns after the falling edge before cycle k.
+
+    Every cycle gets its corner points, changed or not, so that programs selected by one
+    parameter share their time points.
+    """
+    points = [(0.0, values[0])]
+    for cycle in range(1, len(values)):
+        change = rise(cycle - 1) + HIGH + CHANGE_AFTER_FALL
+        points += [(change, values[cycle - 1]), (change + EDGE, values[cycle])]
+    return points
+
+
+def port_levels(program):
+    cycles = program.cycles
+    levels = {
+        "CLKA": clock_levels(clka_rise, len(cycles), program.clka_running, program.clka_parked),
+        "CLKB": clock_levels(clkb_rise, len(cycles), True, 0),
+    }
+    writes = [cycle.write for cycle in cycles] + [None]
+    reads = [cycle.read for cycle in cycles] + [None]
+
+    # hold the last address and data while a port idles
+    addresses, data, last_address, last_data = [], [], 0, 0
+    for write in writes:
+        if write:
+            last_address, last_data = write
+        addresses.append(last_address)
+        data.append(last_data)
+    levels["WEA"] = input_levels([int(bool(write)) for write in writes], clka_rise)
+    for index in range(4):
+        levels[f"AA{index}"] = input_levels([bit(address, index) for address in addresses], clka_rise)
+    for index in range(BITS):
+        levels[f"DA{index}"] = input_levels([bit(word, index) for word in data], clka_rise)
+
+    read_addresses, last_read = [], 0
+    for read in reads:
+        last_read = last_read if read is None else read
+        read_addresses.append(last_read)
+    levels["REB"] = input_levels([int(read is not None) for read in reads], clkb_rise)
+    if program.sleep_release is not None:
+        release = clkb_rise(program.sleep_release) + SLEEP_AFTER_EDGE
+        levels["SLEEP"] = [(0.0, 1), (release, 1), (release + EDGE, 0)]
+    for index in range(4):
+        levels[f"AB{index}"] = input_levels([bit(address, index) for address in read_addresses], clkb_rise)
+    return levels
+
+
+def expected_reads(program):
+    """Each read with the word it must return: writes of earlier cycles are visible."""
+    memory, reads = list(program.array), []
+    ignored = program.extra.get("first_read")
+    for number, cycle in enumerate(program.cycles):
+        if cycle.read is not None and number != (ignored or 0) - 1:
+            if cycle.write and cycle.write[0] == cycle.read:
+                raise ValueError(f"cycle {number} reads the word that it writes")
+            reads.append({"cycle": number, "address": cycle.read, "word": memory[cycle.read],
+                          "clkb_rise": clkb_rise(number), "sample": sample_time(number)})
+        if cycle.write:
+            address, word = cycle.write
+            memory[address] = word
+    return reads
+
+
+# SPICE text
+
+def _level_text(values):
+    """A 0/1 level, or an expression that picks it by the selector parameter."""
+    if len(set(values.values())) == 1:
+        return "{vdd}" if next(iter(values.values())) else "0"
+    chosen = "+".join(f"(pattern=={key})" for key, value in values.items() if value)
+    return "{vdd*(" + chosen + ")}"
+
+
+def pwl_sources(programs, pins):
+    """One PWL source a pin; with several programs, each level picks its program by 'pattern'."""
+    schedules = {key: port_levels(program) for key, program in programs.items()}
+    lines = []
+    for pin in pins:
+        shapes = {key: schedule[pin] for key, schedule in schedules.items()}
+        times = [[time for time, _ in shape] for shape in shapes.values()]
+        if any(other != times[0] for other in times[1:]):
+            raise ValueError(f"{pin} changes at different times in different programs")
+        points = []
+        for index, time in enumerate(times[0]):
+            points.append(f"{time * 1e9:.4f}n {_level_text({key: shape[index][1] for key, shape in shapes.items()})}")
+        lines.append(f"v{pin.lower()} {pin.lower()}_drive 0 pwl(" + " ".join(points) + ")")
+    return lines
+
+
+def start_cards(programs, prefix, card="ic"):
+    """Array data and read bitlines at their starting values, per program."""
+    lines = []
+    for row in range(WORDS):
+        for column in range(BITS):
+            cell = f"{prefix}.xarray.xr{row}.xc{column}"
+            level = {key: bit(program.array[row], column) for key, program in programs.items()}
+            inverse = {key: 1 - value for key, value in level.items()}
+            lines.append(f".{card} v({cell}.q)={_level_text(level)} v({cell}.qb)={_level_text(inverse)}")
+    for column in range(BITS):
+        level = {key: bit(program.bitlines, column) for key, program in programs.items()}
+        lines.append(f".{card} v({prefix}.rbl{column})={_level_text(level)}")
+    lines.append(f".{card} v({prefix}.vdda)={{vdd}} v({prefix}.vddp)={{vdd}}")
+    return lines
+
+
+# bench programs
+
+def checkerboard(address):
+    return 0xAAAA if address % 2 == 0 else 0x5555
+
+
+PATTERNS = {
+    1: checkerboard,
+    2: lambda address: checkerboard(address) ^ 0xFFFF,
+    3: lambda address: address * 0x1111,
+}
+
+
+def pattern_program(number):
+    """Port A writes every word, port B reads it back one cycle later."""
+    data = PATTERNS[number]
+    cycles = [Cycle(write=(address, data(address)), read=address - 1 if address else None) for address in range(WORDS)]
+    cycles.append(Cycle(read=WORDS - 1))
+    start = [data(address) ^ 0xFFFF for address in range(WORDS)]
+    return Program(cycles, start, bitlines=data(0) ^ 0xFFFF)
+
+
+def traffic_program(seed, count):
+    """Random writes and reads every cycle, never the same word in one cycle."""
+    generator = random.Random(seed)
+    start = [generator.getrandbits(BITS) for _ in range(WORDS)]
+    cycles = []
+    for _ in range(count):
+        write = generator.randrange(WORDS)
+        read = generator.choice([address for address in range(WORDS) if address != write])
+        cycles.append(Cycle(write=(write, generator.getrandbits(BITS)), read=read))
+    return Program(cycles, start, bitlines=generator.getrandbits(BITS))
+
+
+def rising_bits(before, after):
+    return bin(~before & after & 0xFFFF).count("1")
+
+
+def read_energy_program(seed, repeats, randoms, tries):
+    """Repeated reads of one word, then random reads whose data and address toggles equal their expectation.
+
+    A random read raises on average 16 x 15/32 x 1/2 = 3.75 bitlines and toggles 2 of the 4 address
+    bits, so 12 reads raise 45 bitlines and toggle 24 address bits. The random reads end on the
+    repeated word, so every bitline that rose also fell. The search is bounded by tries.
+    """
+    generator = random.Random(seed)
+    start = [generator.getrandbits(BITS) for _ in range(WORDS)]
+    first = generator.randrange(WORDS)
+    want_rising, want_address = round(randoms * 3.75), randoms * 2
+    for _ in range(tries):
+        addresses = [generator.randrange(WORDS) for _ in range(randoms - 1)] + [first]
+        path = [first] + addresses
+        rising = sum(rising_bits(start[a], start[b]) for a, b in zip(path, path[1:]))
+        toggles = sum(bin(a ^ b).count("1") for a, b in zip(path, path[1:]))
+        if rising == want_rising and toggles == want_address:
+            break
+    else:
+        raise ValueError(f"no read sequence with {want_rising} rising bitlines in {tries} tries")
+    cycles = [Cycle(read=first) for _ in range(repeats)] + [Cycle(read=address) for address in addresses]
+    program = Program(cycles, start, bitlines=start[first], clka_running=False)
+    program.extra = {"repeats": repeats, "randoms": randoms, "rising_bits": rising, "address_toggles": toggles}
+    return program
+
+
+def write_read_program(address, word):
+    """Write a word and its complement into one address, reading each back, with every bit changing."""
+    cycles = [Cycle(write=(address, word)), Cycle(read=address),
+              Cycle(write=(address, word ^ 0xFFFF)), Cycle(read=address)]
+    start = [0] * WORDS
+    start[address] = word ^ 0xFFFF
+    return Program(cycles, start, bitlines=word ^ 0xFFFF)
+
+
+def read_access_program(address, word):
+    """Read the critical word and its complement so that every bitline moves both ways."""
+    other = (address + 1) % WORDS
+    start = [0] * WORDS
+    start[address], start[other] = word, word ^ 0xFFFF
+    cycles = [Cycle(read=address), Cycle(read=other), Cycle(read=address)]
+    return Program(cycles, start, bitlines=word ^ 0xFFFF, clka_running=False)
+
+
+def held_program(seed):
+    """Random data held through sleep, with the read bitlines at its complement in row 0."""
+    generator = random.Random(seed)
+    start = [generator.getrandbits(BITS) for _ in range(WORDS)]
+    return Program([], start, bitlines=start[0] ^ 0xFFFF, clka_running=False)
+
+
+def wake_program(seed, release, first_read):
+    """Sleep released just after a CLKB edge; every held word read back once READY is high.
+
+    REB is raised one cycle before the first read, at the edge where READY is still low, so that
+    a read requested before READY must be ignored. CLKA stays parked high throughout.
+    """
+    held = held_program(seed)
+    cycles = [Cycle() for _ in range(first_read)] + [Cycle(read=address) for address in range(WORDS)]
+    cycles[first_read - 1] = Cycle(read=0)
+    program = Program(cycles, held.array, bitlines=held.array[0] ^ 0xFFFF, clka_running=False, clka_parked=1,
+                      sleep_release=release)
+    program.extra = {"release": release, "first_read": first_read}
+    return program
+
+
+def low_node_cards(program, prefix):
+    """Hold the low storage node of every cell at 0 V through the operating point.
+
+    This imposes the data at any rail voltage: the held node sits on a conducting pull-down, so
+    holding it draws almost nothing, and ngspice keeps an .ic through gmin and source stepping,
+    which it does not do for a .nodeset.
+    """
+    lines = []
+    for row in range(WORDS):
+        for column in range(BITS):
+            cell = f"{prefix}.xarray.xr{row}.xc{column}"
+            low = "qb" if bit(program.array[row], column) else "q"
+            lines.append(f".ic v({cell}.{low})=0")
+    return lines
+
+
+BUILDERS = {
+    "patterns": lambda case: {number: pattern_program(number) for number in case["patterns"]},
+    "traffic": lambda case: {0: traffic_program(case["seed"], case["cycles"])},
+    "read_energy": lambda case: {0: read_energy_program(case["seed"], case["repeats"], case["randoms"], case["tries"])},
+    "write_read": lambda case: {0: write_read_program(case["address"], case["word"])},
+    "read_access": lambda case: {0: read_access_program(case["address"], case["word"])},
+    "sleep": lambda case: {0: held_program(case["seed"])},
+    "wake": lambda case: {0: wake_program(case["seed"], case["release"], case["first_read"])},
+}
+
+
+def write_bench(case_file, out_folder):
+    """Write NAME.sp (sources and start cards) and NAME.json (expected reads) for one case file."""
+    case = tomllib.loads(Path(case_file).read_text())
+    name, kind = Path(case_file).stem, case["kind"]
+    if kind not in BUILDERS:
+        raise ValueError(f"{case_file}: unknown kind {kind!r}")
+    programs = BUILDERS[kind](case)
+    lengths = {len(program.cycles) for program in programs.values()}
+    if len(lengths) != 1:
+        raise ValueError(f"{case_file}: the programs differ in length")
+    pins = WRITE_PINS + READ_PINS
+
+    lines = [f"* {name} stimulus, generated by issra/stimulus.py from tests/cases/{Path(case_file).name}"]
+    lines += [f".param cycles={lengths.pop()}"]
+    prefix = case.get("prefix", "xdut")
+    if kind == "sleep":
+        lines += low_node_cards(programs[0], prefix)
+    elif kind == "wake":
+        rbl = [line for line in start_cards(programs, prefix, "nodeset") if ".rbl" in line]
+        lines += pwl_sources(programs, pins + ["SLEEP"]) + rbl + low_node_cards(programs[0], prefix)
+    else:
+        lines += pwl_sources(programs, pins) + start_cards(programs, prefix)
+    out = Path(out_folder)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    expected = {str(key): {"reads": expected_reads(program), "array": program.array, "extra": program.extra}
+                for key, program in programs.items()}
+    (out / f"{name}.json").write_text(json.dumps({"case": case, "programs": expected}, indent=1))
+    print(f"wrote {name}: {len(programs)} program(s), {sum(len(p['reads']) for p in expected.values())} reads")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write testbench stimulus")
+    parser.add_argument("cases", nargs="+")
+    parser.add_argument("--out", default="build/stimulus")
+    arguments = parser.parse_args()
+    for case_file in arguments.cases:
+        write_bench(case_file, arguments.out)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,54 @@
+# ISSRA
+
+ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from sg13_lv MOS for 1.08 to 1.32 V and 0 to 85 C. It is the packet buffer of a low-power radio: port A writes received words while port B reads them out, each on its own 20 MHz clock. The read port uses a 10T single-ended cell, a 6T core with its own read inverter and transmission gate, which drives a read bitline that is never precharged. A bitline therefore moves only when the bit read differs from the last one on it, so read energy falls when successive words repeat their bits. Between packets the macro sleeps with its data held on a diode clamp.
+
+```
+  CLKA WEA AA[3:0] DA[15:0]                     CLKB REB AB[3:0]        SLEEP RST_N
+     |    |     |       |                          |    |     |            |
+ +---v----v-----v--+ +--v---------------+  +-------v----v-----v---+  +-----v------+
+ | write decoder   | | write drivers x16|  | read decoder         |  | sequencer  |
+ | latches, WWL    | | latch, WBL, WBLB |  | latches, RWL, RWLB   |  | kit cells  |
+ +-------+---------+ +--------+---------+  +----------+-----------+  +--+--+--+---+
+         | WWL[15:0]          | WBL, WBLB[15:0]       | RWL, RWLB[15:0]  |  |  |
+       +-v--------------------v-----------------------v---+   ISO -----+  |  +--> READY
+       |  bitcell array, 16 x 16 10T single-ended cells   |               |
+       +------------------------+-------------------------+    PERIPH_OFF, ARRAY_OFF
+                                | RBL[15:0]                               |
+                     +----------v-----------+               +-------------v------------+
+                     | read buffers x16     |---> QB[15:0]  | sleep block              |
+                     | inverter, keeper,    |               | VDD -> VDDP header       |
+                     | QB driver on VDD     |               | VDD -> VDDA header, clamp|
+                     +----------------------+               +--------------------------+
+```
+
+## Results
+
+Every figure below comes from the schematic (leaf cells netlisted from xschem, estimated wire loads, no layout yet) and names the `signoff sim` run that made it. The full corner sweep is `signoff run signoff/issra.toml`, whose table lands in `build/signoff/issra/spec/table.md`.
+
+RESULTS_TABLE
+
+## Building and checking
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Yosys (with read_slang built in), Python 3.11 with numpy, and the project's sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the leaf cells, synthesises the sequencer, writes the bench stimulus, then runs the three patterns on the whole macro at typical |
+| `make check` | the test command: Python tests, `signoff run` on every configuration in `signoff/`, and the list of what is still open |
+| `make block-NAME` | one block deck of `benches/blocks/` at typical, with plain ngspice |
+| `signoff sim signoff/issra.toml BENCH --corner typ` | one bench at one corner while you work |
+
+`.ci/run` installs the Python packages that the checks use and calls `make check`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf cells: bitcell, write decoder, write driver, read decoder, read buffer, sleep block |
+| `spice/` | array, core and top, hand-written above the leaf cells |
+| `rtl/`, `synth/` | sleep sequencer in SystemVerilog and its Yosys script |
+| `benches/` | ngspice testbenches of the specification rows; `benches/blocks/` holds block decks |
+| `issra/` | stimulus generator, measurements, netlist writer for the sequencer |
+| `tests/` | Python tests; `tests/cases/` holds the bench definitions |
+| `signoff/` | configuration, locked limits and the pending list |
+| `doc/` | design review, design failures, attempts and cost records |
