@@ -162,7 +162,7 @@ wrdata sleep_point_b.txt v(xdut.xarray.xr8.xc0.q) v(xdut.xarray.xr8.xc0.qb) v(xd
 * clamp start-up from the awake state, clocks stopped
 alterparam awake=1
 reset
-tran 10n 20m 0 100u
+tran 10n 200m 0 2m
 rusage totiter traniter tranpoints time
 wrdata sleep_rails.txt v(xdut.vdda) v(xdut.vddp) i(vdd) i(vsense_aa0) i(vsense_aa1) i(vsense_aa2) i(vsense_aa3) i(vsense_da0) i(vsense_da1) i(vsense_da2) i(vsense_da3) i(vsense_da4) i(vsense_da5) i(vsense_da6) i(vsense_da7) i(vsense_da8) i(vsense_da9) i(vsense_da10) i(vsense_da11) i(vsense_da12) i(vsense_da13) i(vsense_da14) i(vsense_da15) i(vsense_ab0) i(vsense_ab1) i(vsense_ab2) i(vsense_ab3) i(vsense_clka) i(vsense_wea) i(vsense_clkb) i(vsense_reb)
 wrdata sleep_cells.txt v(xdut.xarray.xr0.xc0.q) v(xdut.xarray.xr0.xc0.qb) v(xdut.xarray.xr0.xc1.q) v(xdut.xarray.xr0.xc1.qb) v(xdut.xarray.xr0.xc2.q) v(xdut.xarray.xr0.xc2.qb) v(xdut.xarray.xr0.xc3.q) v(xdut.xarray.xr0.xc3.qb) v(xdut.xarray.xr0.xc4.q) v(xdut.xarray.xr0.xc4.qb) v(xdut.xarray.xr0.xc5.q) v(xdut.xarray.xr0.xc5.qb) v(xdut.xarray.xr0.xc6.q) v(xdut.xarray.xr0.xc6.qb) v(xdut.xarray.xr0.xc7.q) v(xdut.xarray.xr0.xc7.qb) v(xdut.xarray.xr0.xc8.q) v(xdut.xarray.xr0.xc8.qb) v(xdut.xarray.xr0.xc9.q) v(xdut.xarray.xr0.xc9.qb) v(xdut.xarray.xr0.xc10.q) v(xdut.xarray.xr0.xc10.qb) v(xdut.xarray.xr0.xc11.q) v(xdut.xarray.xr0.xc11.qb) v(xdut.xarray.xr0.xc12.q) v(xdut.xarray.xr0.xc12.qb) v(xdut.xarray.xr0.xc13.q) v(xdut.xarray.xr0.xc13.qb) v(xdut.xarray.xr0.xc14.q) v(xdut.xarray.xr0.xc14.qb) v(xdut.xarray.xr0.xc15.q) v(xdut.xarray.xr0.xc15.qb) v(xdut.xarray.xr1.xc0.q) v(xdut.xarray.xr1.xc0.qb) v(xdut.xarray.xr1.xc1.q) v(xdut.xarray.xr1.xc1.qb) v(xdut.xarray.xr1.xc2.q) v(xdut.xarray.xr1.xc2.qb) v(xdut.xarray.xr1.xc3.q) v(xdut.xarray.xr1.xc3.qb) v(xdut.xarray.xr1.xc4.q) v(xdut.xarray.xr1.xc4.qb) v(xdut.xarray.xr1.xc5.q) v(xdut.xarray.xr1.xc5.qb) v(xdut.xarray.xr1.xc6.q) v(xdut.xarray.xr1.xc6.qb) v(xdut.xarray.xr1.xc7.q) v(xdut.xarray.xr1.xc7.qb) v(xdut.xarray.xr1.xc8.q) v(xdut.xarray.xr1.xc8.qb) v(xdut.xarray.xr1.xc9.q) v(xdut.xarray.xr1.xc9.qb) v(xdut.xarray.xr1.xc10.q) v(xdut.xarray.xr1.xc10.qb) v(xdut.xarray.xr1.xc11.q) v(xdut.xarray.xr1.xc11.qb) v(xdut.xarray.xr1.xc12.q) v(xdut.xarray.xr1.xc12.qb) v(xdut.xarray.xr1.xc13.q) v(xdut.xarray.xr1.xc13.qb) v(xdut.xarray.xr1.xc14.q) v(xdut.xarray.xr1.xc14.qb) v(xdut.xarray.xr1.xc15.q) v(xdut.xarray.xr1.xc15.qb) v(xdut.xarray.xr2.xc0.q) v(xdut.xarray.xr2.xc0.qb) v(xdut.xarray.xr2.xc1.q) v(xdut.xarray.xr2.xc1.qb) v(xdut.xarray.xr2.xc2.q) v(xdut.xarray.xr2.xc2.qb) v(xdut.xarray.xr2.xc3.q) v(xdut.xarray.xr2.xc3.qb) v(xdut.xarray.xr2.xc4.q) v(xdut.xarray.xr2.xc4.qb) v(xdut.xarray.xr2.xc5.q) v(xdut.xarray.xr2.xc5.qb) v(xdut.xarray.xr2.xc6.q) v(xdut.xarray.xr2.xc6.qb) v(xdut.xarray.xr2.xc7.q) v(xdut.xarray.xr2.xc7.qb) v(xdut.xarray.xr2.xc8.q) v(xdut.xarray.xr2.xc8.qb) v(xdut.xarray.xr2.xc9.q) v(xdut.xarray.xr2.xc9.qb) v(xdut.xarray.xr2.xc10.q) v(xdut.xarray.xr2.xc10.qb) v(xdut.xarray.xr2.xc11.q) v(xdut.xarray.xr2.xc11.qb) v(xdut.xarray.xr2.xc12.q) v(xdut.xarray.xr2.xc12.qb) v(xdut.xarray.xr2.xc13.q) v(xdut.xarray.xr2.xc13.qb) v(xdut.xarray.xr2.xc14.q) v(xdut.xarray.xr2.xc14.qb) v(xdut.xarray.xr2.xc15.q) v(xdut.xarray.xr2.xc15.qb) v(xdut.xarray.xr3.xc0.q) v(xdut.xarray.xr3.xc0.qb) v(xdut.xarray.xr3.xc1.q) v(xdut.xarray.xr3.xc1.qb) v(xdut.xarray.xr3.xc2.q) v(xdut.xarray.xr3.xc2.qb) v(xdut.xarray.xr3.xc3.q) v(xdut.xarray.xr3.xc3.qb) v(xdut.xarray.xr3.xc4.q) v(xdut.xarray.xr3.xc4.qb) v(xdut.xarray.xr3.xc5.q) v(xdut.xarray.xr3.xc5.qb) v(xdut.xarray.xr3.xc6.q) v(xdut.xarray.xr3.xc6.qb) v(xdut.xarray.xr3.xc7.q) v(xdut.xarray.xr3.xc7.qb) v(xdut.xarray.xr3.xc8.q) v(xdut.xarray.xr3.xc8.qb) v(xdut.xarray.xr3.xc9.q) v(xdut.xarray.xr3.xc9.qb) v(xdut.xarray.xr3.xc10.q) v(xdut.xarray.xr3.xc10.qb) v(xdut.xarray.xr3.xc11.q) v(xdut.xarray.xr3.xc11.qb) v(xdut.xarray.xr3.xc12.q) v(xdut.xarray.xr3.xc12.qb) v(xdut.xarray.xr3.xc13.q) v(xdut.xarray.xr3.xc13.qb) v(xdut.xarray.xr3.xc14.q) v(xdut.xarray.xr3.xc14.qb) v(xdut.xarray.xr3.xc15.q) v(xdut.xarray.xr3.xc15.qb) v(xdut.xarray.xr4.xc0.q) v(xdut.xarray.xr4.xc0.qb) v(xdut.xarray.xr4.xc1.q) v(xdut.xarray.xr4.xc1.qb) v(xdut.xarray.xr4.xc2.q) v(xdut.xarray.xr4.xc2.qb) v(xdut.xarray.xr4.xc3.q) v(xdut.xarray.xr4.xc3.qb) v(xdut.xarray.xr4.xc4.q) v(xdut.xarray.xr4.xc4.qb) v(xdut.xarray.xr4.xc5.q) v(xdut.xarray.xr4.xc5.qb) v(xdut.xarray.xr4.xc6.q) v(xdut.xarray.xr4.xc6.qb) v(xdut.xarray.xr4.xc7.q) v(xdut.xarray.xr4.xc7.qb) v(xdut.xarray.xr4.xc8.q) v(xdut.xarray.xr4.xc8.qb) v(xdut.xarray.xr4.xc9.q) v(xdut.xarray.xr4.xc9.qb) v(xdut.xarray.xr4.xc10.q) v(xdut.xarray.xr4.xc10.qb) v(xdut.xarray.xr4.xc11.q) v(xdut.xarray.xr4.xc11.qb) v(xdut.xarray.xr4.xc12.q) v(xdut.xarray.xr4.xc12.qb) v(xdut.xarray.xr4.xc13.q) v(xdut.xarray.xr4.xc13.qb) v(xdut.xarray.xr4.xc14.q) v(xdut.xarray.xr4.xc14.qb) v(xdut.xarray.xr4.xc15.q) v(xdut.xarray.xr4.xc15.qb) v(xdut.xarray.xr5.xc0.q) v(xdut.xarray.xr5.xc0.qb) v(xdut.xarray.xr5.xc1.q) v(xdut.xarray.xr5.xc1.qb) v(xdut.xarray.xr5.xc2.q) v(xdut.xarray.xr5.xc2.qb) v(xdut.xarray.xr5.xc3.q) v(xdut.xarray.xr5.xc3.qb) v(xdut.xarray.xr5.xc4.q) v(xdut.xarray.xr5.xc4.qb) v(xdut.xarray.xr5.xc5.q) v(xdut.xarray.xr5.xc5.qb) v(xdut.xarray.xr5.xc6.q) v(xdut.xarray.xr5.xc6.qb) v(xdut.xarray.xr5.xc7.q) v(xdut.xarray.xr5.xc7.qb) v(xdut.xarray.xr5.xc8.q) v(xdut.xarray.xr5.xc8.qb) v(xdut.xarray.xr5.xc9.q) v(xdut.xarray.xr5.xc9.qb) v(xdut.xarray.xr5.xc10.q) v(xdut.xarray.xr5.xc10.qb) v(xdut.xarray.xr5.xc11.q) v(xdut.xarray.xr5.xc11.qb) v(xdut.xarray.xr5.xc12.q) v(xdut.xarray.xr5.xc12.qb) v(xdut.xarray.xr5.xc13.q) v(xdut.xarray.xr5.xc13.qb) v(xdut.xarray.xr5.xc14.q) v(xdut.xarray.xr5.xc14.qb) v(xdut.xarray.xr5.xc15.q) v(xdut.xarray.xr5.xc15.qb) v(xdut.xarray.xr6.xc0.q) v(xdut.xarray.xr6.xc0.qb) v(xdut.xarray.xr6.xc1.q) v(xdut.xarray.xr6.xc1.qb) v(xdut.xarray.xr6.xc2.q) v(xdut.xarray.xr6.xc2.qb) v(xdut.xarray.xr6.xc3.q) v(xdut.xarray.xr6.xc3.qb) v(xdut.xarray.xr6.xc4.q) v(xdut.xarray.xr6.xc4.qb) v(xdut.xarray.xr6.xc5.q) v(xdut.xarray.xr6.xc5.qb) v(xdut.xarray.xr6.xc6.q) v(xdut.xarray.xr6.xc6.qb) v(xdut.xarray.xr6.xc7.q) v(xdut.xarray.xr6.xc7.qb) v(xdut.xarray.xr6.xc8.q) v(xdut.xarray.xr6.xc8.qb) v(xdut.xarray.xr6.xc9.q) v(xdut.xarray.xr6.xc9.qb) v(xdut.xarray.xr6.xc10.q) v(xdut.xarray.xr6.xc10.qb) v(xdut.xarray.xr6.xc11.q) v(xdut.xarray.xr6.xc11.qb) v(xdut.xarray.xr6.xc12.q) v(xdut.xarray.xr6.xc12.qb) v(xdut.xarray.xr6.xc13.q) v(xdut.xarray.xr6.xc13.qb) v(xdut.xarray.xr6.xc14.q) v(xdut.xarray.xr6.xc14.qb) v(xdut.xarray.xr6.xc15.q) v(xdut.xarray.xr6.xc15.qb) v(xdut.xarray.xr7.xc0.q) v(xdut.xarray.xr7.xc0.qb) v(xdut.xarray.xr7.xc1.q) v(xdut.xarray.xr7.xc1.qb) v(xdut.xarray.xr7.xc2.q) v(xdut.xarray.xr7.xc2.qb) v(xdut.xarray.xr7.xc3.q) v(xdut.xarray.xr7.xc3.qb) v(xdut.xarray.xr7.xc4.q) v(xdut.xarray.xr7.xc4.qb) v(xdut.xarray.xr7.xc5.q) v(xdut.xarray.xr7.xc5.qb) v(xdut.xarray.xr7.xc6.q) v(xdut.xarray.xr7.xc6.qb) v(xdut.xarray.xr7.xc7.q) v(xdut.xarray.xr7.xc7.qb) v(xdut.xarray.xr7.xc8.q) v(xdut.xarray.xr7.xc8.qb) v(xdut.xarray.xr7.xc9.q) v(xdut.xarray.xr7.xc9.qb) v(xdut.xarray.xr7.xc10.q) v(xdut.xarray.xr7.xc10.qb) v(xdut.xarray.xr7.xc11.q) v(xdut.xarray.xr7.xc11.qb) v(xdut.xarray.xr7.xc12.q) v(xdut.xarray.xr7.xc12.qb) v(xdut.xarray.xr7.xc13.q) v(xdut.xarray.xr7.xc13.qb) v(xdut.xarray.xr7.xc14.q) v(xdut.xarray.xr7.xc14.qb) v(xdut.xarray.xr7.xc15.q) v(xdut.xarray.xr7.xc15.qb)

@@ -35,7 +35,7 @@ First review
      - serious
      - The sleep, wake and hold_snm benches start from the sleeping operating point with every
        storage node imposed, check that the point holds the imposed data, run the clamp
-       start-up for 20 ms with clocks stopped, and compare the rails with the point.
+       start-up for 200 ms with clocks stopped, and compare the rails with the point.
      - ``clamp_startup``, ``retention_current``, ``wake_time``, ``wake_first_read`` and the
        hold SNM rows. Project rows ``sleep_rails_settled`` and ``wake_rails_at_release`` fail
        past 10 mV. The sleep and hold_snm runs stop with an error when the operating point does

@@ -118,11 +118,10 @@ def read_energy_figures(waves, reads, extra, supply):
     }
 
 
-def report(bench, folder, stimulus_folder, key, supply):
-    expected = json.loads((Path(stimulus_folder) / f"{bench}.json").read_text())
+def report(expected, folder, key, supply):
     program = expected["programs"].get(str(key))
     if program is None:
-        raise ValueError(f"{bench} has no program {key}")
+        raise ValueError(f"the stimulus has no program {key}")
     waves = load_waves(Path(folder) / "waves.txt")
     reads = program["reads"]
     kind = expected["case"]["kind"]
@@ -134,8 +133,8 @@ def report(bench, folder, stimulus_folder, key, supply):
     figures["bits_read"] = len(reads) * BITS
     figures["worst_margin_mv"] = margin * 1e3
 
-    # clock to output of every changing bit
-    if kind == "read_access":
+    # clock to output of every changing bit, which also shows mismatch where the counts cannot
+    if kind in ("read_access", "write_read"):
         times = access_times(waves, reads, supply)
         if not times:
             raise ValueError("no read changed a bit")
@@ -154,24 +153,31 @@ def report(bench, folder, stimulus_folder, key, supply):
     return figures
 
 
-def main():
-    parser = argparse.ArgumentParser(description="figures of one bench run")
-    parser.add_argument("bench")
+def run_post(description, bench, compute, prefix="xdut"):
+    """Command line of a bench's post script; compute(arguments, folder, expected, supply) gives the figures."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("bench", nargs="?", default=bench)
     parser.add_argument("--stimulus", default="build/stimulus")
+    parser.add_argument("--prefix", default=prefix)
     arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    key = os.environ.get("SIGNOFF_PATTERN", "0")
-    key = str(int(float(key)))
-    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(supply):
-        sys.exit("SIGNOFF_VDD is not set")
     print(f"checking {arguments.bench} run in {folder}", flush=True)
     try:
-        figures = report(arguments.bench, folder, arguments.stimulus, key, supply)
+        supply = float(os.environ["SIGNOFF_VDD"])
+        expected = json.loads((Path(arguments.stimulus) / f"{arguments.bench}.json").read_text())
+        figures = compute(arguments, folder, expected, supply)
     except (ValueError, KeyError, OSError) as error:
-        sys.exit(f"readback failed: {error}")
+        sys.exit(f"{arguments.bench} check failed: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def main():
+    def compute(arguments, folder, expected, supply):
+        key = str(int(float(os.environ.get("SIGNOFF_PATTERN", "0"))))
+        return report(expected, folder, key, supply)
+
+    run_post("figures of one bench run", None, compute)
 
 
 if __name__ == "__main__":

@@ -1,27 +1,4 @@
-"""Print .nodeset lines that start the synthesised sequencer in a given state.
-
-    python3 -m issra.sequencer_state build/sequencer/issra_sequencer.spice \
-        ARRAY_CLAMP xtop.xseq [--vdd 1.2 | --vdd vdd] [--card nodeset|ic|both]
-        [--rtl rtl/issra_sequencer.sv]
-
-The state encodings come from the RTL's `localparam logic [W-1:0] S_<NAME>`
-lines (the state register `state` is output-encoded).  The netlist writer
-(issra/stdcell_netlist.py) names every net by its public Verilog name and
-lists the other names in "* alias" comments, so each flip-flop's Q or Q_N net
-tells which state bit it holds (state_<i>, or a port aliased to state_<i>).
-Flops that hold the SETTLE counter (settle_cnt_<i>) are started at 0.
-Any other flop, a state bit held by no flop, or an unknown state name is an
-error.  The slave latch of the flop is set: for the kit's sg13g2_dfrbp_* and
-dfrbpq_* cells Q follows net5 and net2 is its complement; this holds while
-the flop's clock is low, which it is with CLKB held low.
-
-With --card ic or both it also prints .ic lines for the same nodes: in a
-transient the .ic holds through the whole operating-point solve, which a
-.nodeset does not once ngspice falls back to gmin stepping (it does here).
-
-The nodesets go on the .nodeset lines; status messages go to stderr so that
-stdout can be redirected into an include file.
-"""
+"""Start cards for a sequencer state."""
 from __future__ import annotations
 
 import argparse

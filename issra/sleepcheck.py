@@ -1,14 +1,10 @@
 # Sleep bench figures
-import argparse
-import json
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from issra import stimulus
-from issra.readback import load_waves
+from issra.readback import load_waves, run_post
 
 SETTLED_SHARE = 0.1
 
@@ -72,20 +68,8 @@ def figures(folder, expected, prefix):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="figures of the sleep bench")
-    parser.add_argument("bench", nargs="?", default="sleep")
-    parser.add_argument("--stimulus", default="build/stimulus")
-    parser.add_argument("--prefix", default="xdut")
-    arguments = parser.parse_args()
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    print(f"checking {arguments.bench} run in {folder}", flush=True)
-    try:
-        expected = json.loads((Path(arguments.stimulus) / f"{arguments.bench}.json").read_text())
-        results = figures(folder, expected, arguments.prefix)
-    except (ValueError, KeyError, OSError) as error:
-        sys.exit(f"sleep check failed: {error}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    run_post("figures of the sleep bench", "sleep",
+             lambda arguments, folder, expected, supply: figures(folder, expected, arguments.prefix))
 
 
 if __name__ == "__main__":

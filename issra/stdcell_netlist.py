@@ -1,22 +1,4 @@
-"""Yosys JSON netlist -> SPICE subcircuit of IHP SG13G2 standard cells.
-
-    python3 -m issra.stdcell_netlist build/sequencer/issra_sequencer.json \
-        -o build/sequencer/issra_sequencer.spice [--top issra_sequencer] \
-        [--kit-spice $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice] \
-        [--ports "CLKB SLEEP RST_N ISO PERIPH_OFF ARRAY_OFF READY"]
-
-Every cell becomes one X line whose nodes follow the kit subcircuit's port
-order (read from the kit SPICE), matched by pin NAME, with VDD and VSS last.
-The subcircuit's ports are the module's ports (in --ports order if given)
-followed by VDD VSS.  Instance and net names are SPICE-safe and stable:
-public names are kept (sanitised), Yosys-internal nets become n<bit>, internal
-cells x<index>_<cell>.  Constant 0/1 bits go to VSS/VDD (hilomap should have
-turned them into tie cells already).  Nets with several public names get a
-"* alias" comment, which issra.sequencer_state reads.
-
-Anything unexpected (unknown cell, unmappable or missing pin, x/z bits,
-malformed JSON) raises NetlistError; the command line exits 1.
-"""
+"""Standard-cell SPICE from a Yosys netlist."""
 from __future__ import annotations
 
 import argparse

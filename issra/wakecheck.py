@@ -1,12 +1,8 @@
 # Wake bench figures
-import argparse
-import json
-import os
-import sys
 from pathlib import Path
 
 from issra import stimulus
-from issra.readback import BITS, check_reads, column, crossing, level_at, load_waves
+from issra.readback import BITS, check_reads, column, crossing, level_at, load_waves, run_post
 
 
 def figures(folder, expected, supply, prefix):
@@ -47,21 +43,9 @@ def figures(folder, expected, supply, prefix):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="figures of the wake bench")
-    parser.add_argument("bench", nargs="?", default="wake")
-    parser.add_argument("--stimulus", default="build/stimulus")
-    parser.add_argument("--prefix", default="xdut.xcore")
-    arguments = parser.parse_args()
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    print(f"checking {arguments.bench} run in {folder}", flush=True)
-    try:
-        supply = float(os.environ["SIGNOFF_VDD"])
-        expected = json.loads((Path(arguments.stimulus) / f"{arguments.bench}.json").read_text())
-        results = figures(folder, expected, supply, arguments.prefix)
-    except (ValueError, KeyError, OSError) as error:
-        sys.exit(f"wake check failed: {error}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    run_post("figures of the wake bench", "wake",
+             lambda arguments, folder, expected, supply: figures(folder, expected, supply, arguments.prefix),
+             prefix="xdut.xcore")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,4 @@
-# ISSRA sleep sequencer: SystemVerilog -> Yosys (kit cells) -> SPICE of kit cells
-#   make sequencer          build/sequencer/issra_sequencer.{json,spice}
-#   make block-sequencer    transistor-level bench at typical (benches/blocks/sequencer.sp)
+# sleep sequencer from RTL to kit-cell SPICE
 SEQ_DIR   := $(BUILD)/sequencer
 SEQ_RTL   := rtl/issra_sequencer.sv
 SEQ_PORTS := CLKB SLEEP RST_N ISO PERIPH_OFF ARRAY_OFF READY

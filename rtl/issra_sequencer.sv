@@ -1,13 +1,7 @@
-// ISSRA sleep sequencer (architecture.md, "Sleep and wake").
-//
-// The state register is output-encoded: state = {ISO, PERIPH_OFF, ARRAY_OFF,
-// READY, SUB}, so every output is the Q of one state flip-flop and cannot
-// glitch.  SUB only tells HEADER_ON from SETTLE.  SETTLE lasts SETTLE_CYCLES
-// cycles (default 1); for more than one cycle a down-counter is added.
-//
-// The state flops run on CLKB through the kit clock gate sg13g2_lgcp_1,
-// enabled while SLEEP is high or the state is not READY, so an awake and
-// idle macro spends no clock energy in the sequencer.
+// ISSRA sleep sequencer
+
+// Every output is the Q of one state flop, so none can glitch. The flops run on CLKB
+// through the kit clock gate, enabled only while SLEEP is high or the state is not READY.
 module issra_sequencer #(
     parameter int SETTLE_CYCLES = 1
 ) (

@@ -1,8 +1,4 @@
-# Synthesise the ISSRA sleep sequencer to the IHP SG13G2 standard cells.
-#   TMPDIR=/tmp yosys -q -c synth/issra_sequencer.tcl
-# Environment: PDK_ROOT (required), SEQ_OUT (output directory, default
-# build/sequencer), SEQ_RTL (default rtl/issra_sequencer.sv).
-# The kit clock gate sg13g2_lgcp_1 is instantiated in the RTL and kept as is.
+# ISSRA sequencer synthesis
 yosys -import
 
 set pdk  $::env(PDK_ROOT)

@@ -1,6 +1,4 @@
 # Bench measurements on waves with known answers
-import json
-
 import numpy as np
 import pytest
 
@@ -117,6 +115,6 @@ def test_missing_and_garbled_waves_fail(tmp_path):
 
 def test_report_needs_its_program(tmp_path):
     print("report: a program that the stimulus does not hold")
-    (tmp_path / "bench.json").write_text(json.dumps({"case": {"kind": "patterns"}, "programs": {"1": {"reads": []}}}))
+    expected = {"case": {"kind": "patterns"}, "programs": {"1": {"reads": []}}}
     with pytest.raises(ValueError):
-        readback.report("bench", tmp_path, tmp_path, 5, SUPPLY)
+        readback.report(expected, tmp_path, 5, SUPPLY)

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from issra import sequencer_state as ss  # noqa: E402
 
-# architecture.md, "Sleep and wake": ISO PERIPH_OFF ARRAY_OFF READY
+# outputs in state order: ISO PERIPH_OFF ARRAY_OFF READY
 TABLE = {
     "READY": (0, 0, 0, 1), "DRAIN": (0, 0, 0, 0), "PERIPH_DOWN": (1, 1, 0, 0),
     "ARRAY_CLAMP": (1, 1, 1, 0), "HEADER_ON": (1, 0, 0, 0), "SETTLE": (1, 0, 0, 0),
@@ -102,7 +102,7 @@ def test_built_netlist_every_state():
     path = ROOT / "build/sequencer/issra_sequencer.spice"
     if not path.is_file():
         if not shutil.which("yosys"):
-            pytest.skip("yosys not installed")
+            pytest.fail("yosys not installed")
         subprocess.run(["make", "-s", "sequencer"], cwd=ROOT, check=True)
     flops = [l.split()[0] for l in path.read_text().splitlines()
              if l[:1] == "x" and "sg13g2_df" in l]

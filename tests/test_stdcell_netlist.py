@@ -18,7 +18,7 @@ from issra import stdcell_netlist as sn  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT")
 KIT = Path(PDK_ROOT or "/nonexistent") / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-needs_kit = pytest.mark.skipif(not KIT.is_file(), reason="PDK_ROOT kit SPICE not found")
+
 
 
 def x_lines(text):
@@ -28,7 +28,7 @@ def x_lines(text):
 @pytest.fixture(scope="module")
 def kit():
     if not KIT.is_file():
-        pytest.skip("PDK_ROOT kit SPICE not found")
+        pytest.fail("PDK_ROOT kit SPICE not found")
     return sn.read_kit_subckts(KIT)
 
 
@@ -106,9 +106,9 @@ def test_constants_and_names(kit):
 
 def _spiceinit():
     if not shutil.which("ngspice"):
-        pytest.skip("ngspice not installed")
+        pytest.fail("ngspice not installed")
     if not KIT.is_file():
-        pytest.skip("kit not found")
+        pytest.fail("kit not found")
     subprocess.run(["make", "-s", "build/ngspice/.spiceinit"], cwd=ROOT, check=True)
     return ROOT / "build" / "ngspice"
 
@@ -157,7 +157,7 @@ def test_built_sequencer_netlist():
     path = ROOT / "build/sequencer/issra_sequencer.spice"
     if not path.is_file():
         if not shutil.which("yosys"):
-            pytest.skip("yosys not installed")
+            pytest.fail("yosys not installed")
         subprocess.run(["make", "-s", "sequencer"], cwd=ROOT, check=True)
     text = path.read_text()
     assert ".subckt issra_sequencer CLKB SLEEP RST_N ISO PERIPH_OFF ARRAY_OFF READY VDD VSS" in text

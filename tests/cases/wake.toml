@@ -1,6 +1,6 @@
-# random data held through sleep; SLEEP released just after the second CLKB edge, then every word read back
+# random data held through sleep; SLEEP released just after the first CLKB edge, then every word read back
 kind = "wake"
 seed = 12
-release = 1
-first_read = 5
+release = 0
+first_read = 4
 prefix = "xdut.xcore"

@@ -1,0 +1,93 @@
+# Bench stimulus
+import json
+
+import pytest
+
+from issra import stimulus
+
+
+def test_patterns_write_every_word_and_read_it_back():
+    print("patterns: 16 writes, 16 reads, every bit flipped from the start")
+    for number in (1, 2, 3):
+        program = stimulus.pattern_program(number)
+        reads = stimulus.expected_reads(program)
+        assert [read["address"] for read in reads] == list(range(16))
+        assert [read["word"] for read in reads] == [stimulus.PATTERNS[number](address) for address in range(16)]
+        assert all(start ^ read["word"] == 0xFFFF for start, read in zip(program.array, reads))
+
+
+def test_checkerboard_and_its_inverse():
+    print("patterns: checkerboard alternates, inverse is its complement, address-in-data repeats the address")
+    assert stimulus.PATTERNS[1](0) == 0xAAAA and stimulus.PATTERNS[1](1) == 0x5555
+    assert stimulus.PATTERNS[2](0) == 0x5555
+    assert stimulus.PATTERNS[3](0xB) == 0xBBBB
+
+
+def test_traffic_never_reads_the_word_it_writes():
+    print("traffic: 32 cycles, no same-word access in one cycle, reads see earlier writes")
+    program = stimulus.traffic_program(20261223, 32)
+    assert all(cycle.write[0] != cycle.read for cycle in program.cycles)
+    reads = stimulus.expected_reads(program)
+    memory = list(program.array)
+    for number, cycle in enumerate(program.cycles):
+        assert reads[number]["word"] == memory[cycle.read]
+        memory[cycle.write[0]] = cycle.write[1]
+
+
+def test_a_collision_is_refused():
+    print("traffic: a read of the word written in the same cycle")
+    program = stimulus.Program([stimulus.Cycle(write=(3, 1), read=3)], [0] * 16, bitlines=0)
+    with pytest.raises(ValueError):
+        stimulus.expected_reads(program)
+
+
+def test_read_energy_sequence_has_the_expected_toggles():
+    print("read energy: 45 rising bitlines and 24 address toggles in 12 random reads, ending on the start")
+    program = stimulus.read_energy_program(7, 12, 12, 200000)
+    addresses = [cycle.read for cycle in program.cycles]
+    assert len(set(addresses[:12])) == 1 and addresses[-1] == addresses[0]
+    path = addresses[11:]
+    assert sum(stimulus.rising_bits(program.array[a], program.array[b]) for a, b in zip(path, path[1:])) == 45
+    assert sum(bin(a ^ b).count("1") for a, b in zip(path, path[1:])) == 24
+
+
+def test_read_energy_search_is_bounded():
+    print("read energy: a search with too few tries fails")
+    with pytest.raises(ValueError):
+        stimulus.read_energy_program(7, 12, 12, 1)
+
+
+def test_input_changes_in_the_low_phase():
+    print("timing: inputs change 10 ns after the falling clock edge")
+    levels = stimulus.input_levels([0, 1, 0], stimulus.clka_rise)
+    changes = [time for time, _ in levels[1:]][::2]
+    assert changes[0] == pytest.approx(stimulus.clka_rise(0) + stimulus.HIGH + 10e-9)
+    assert levels[2] == (pytest.approx(changes[0] + stimulus.EDGE), 1)
+
+
+def test_programs_selected_by_pattern_share_time_points():
+    print("sources: three patterns in one deck")
+    programs = {number: stimulus.pattern_program(number) for number in (1, 2, 3)}
+    line = next(line for line in stimulus.pwl_sources(programs, ["DA0"]))
+    assert "pattern==" in line
+    with pytest.raises(ValueError):
+        stimulus.pwl_sources({1: programs[1], 2: stimulus.traffic_program(1, 5)}, ["CLKA"])
+
+
+def test_case_file_errors(tmp_path):
+    print("case files: unknown kind")
+    case = tmp_path / "bad.toml"
+    case.write_text('kind = "nokind"\n')
+    with pytest.raises(ValueError):
+        stimulus.write_bench(case, tmp_path)
+
+
+def test_wake_ignores_the_read_before_ready(tmp_path):
+    print("wake: the read requested before READY is not expected back")
+    case = tmp_path / "wake.toml"
+    case.write_text('kind = "wake"\nseed = 12\nrelease = 0\nfirst_read = 4\n')
+    stimulus.write_bench(case, tmp_path)
+    expected = json.loads((tmp_path / "wake.json").read_text())
+    reads = expected["programs"]["0"]["reads"]
+    assert [read["cycle"] for read in reads] == list(range(4, 20))
+    assert "vsleep" in (tmp_path / "wake.sp").read_text()

@@ -25,7 +25,28 @@ ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from 
 
 Every figure below comes from the schematic (leaf cells netlisted from xschem, estimated wire loads, no layout yet) and names the `signoff sim` run that made it. The full corner sweep is `signoff run signoff/issra.toml`, whose table lands in `build/signoff/issra/spec/table.md`.
 
-RESULTS_TABLE
+| Row | Limit | Result | Corner | Status |
+|---|---|---|---|---|
+| patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in each of 15 runs | typ, slow, fast, sf, fs | met |
+| traffic: random writes and reads, every read checked | 512 bits | 512 | typ | met |
+| read access, CLKB 50% to QB 50%, worst bit and edge | 6 ns (stretch 3 ns) | 2.07 ns at 0 C, 1.89 ns at 85 C | slow | met, stretch met |
+| power, both ports at 20 MHz, random data and addresses | 150 uW | 12.98 uW | typ | met |
+| read energy, same word over random words | 35% | 29.4% (fixed 0.098 pJ, random 0.33 pJ, 0.061 pJ a rising bitline) | typ | met |
+| retention current, sequencer excluded, pins held high | 2 uA (stretch 0.7 uA) | 0.664 uA (0.27 nA through the pins) | fast | met, stretch met |
+| clamp start-up, every bit held after 200 ms asleep | 256 bits | 256 | every corner | met |
+| wake-up, SLEEP 50% to READY 50% | 300 ns | 150.1 ns | slow | met |
+| first read after wake | 16 bits | 16 | slow | met |
+| hold SNM at the retention voltage, mean - 4 sigma of 100 samples | 50 mV | 369 mV (mean 397, sigma 7.1) | slow, VDDA 0.892 V | met |
+| | 50 mV | 347 mV (mean 394, sigma 11.7) | fast, VDDA 1.119 V | met |
+| | 50 mV | 280 mV (mean 324, sigma 11.0) | fs, VDDA 0.837 V (project row) | met |
+| cell mismatch, critical word written and read both ways, 20 samples | 32 bits | 32 in every sample run | sf, fs | see the CI run |
+| model against extracted read access | 15% | not built | typ | pending |
+| sequencer bench, reset test, flow and slack | 0 failures, 0 violations, slack 0 | not built | | pending |
+| all 256 bits after wake, CLKA parked high, WEA latch started at 1 (project row) | 256 bits | 256 | slow | met |
+| rails at the end of the clamp start-up (project row) | 10 mV | VDDA within 0.7 mV; VDDP 56 mV (slow), 46 mV (sf) | every corner | missed at slow and sf, pending |
+| bitcell area | reported | no layout yet | | pending |
+
+Figures come from `signoff run signoff/issra.toml` on this machine, with `signoff sim` reruns of single benches where the configuration changed after that run (patterns at fs, cell_mismatch, sleep at slow and sf, wake). The read energy, retention and wake figures are taken from the printed bench figures (`fixed_pj`, `pin_current_na`, `vret_mv`).
 
 ## Building and checking
 
