@@ -36,6 +36,10 @@ machine (8 cores) with the other benches running beside them.
      - 1,358
      - 1,400 iterations, 400 points; the operating point alone took 110 s
 
+At ``reltol=1e-4``, which the benches now use (``doc/failures/traffic-timestep-too-small.md``), a
+pattern run at fs took 12.5 CPU minutes with ten runs sharing eight cores, and a four-cycle
+mismatch sample at sf about 2.5 CPU minutes.
+
 An iteration of the whole macro costs 17 ms on an idle core (4.6 us per device) and up to 25 ms
 with every core busy. An operating-point iteration costs about ten times as much, and the direct
 solve fails on the whole macro, so the benches that only need a transient start from ``.ic``

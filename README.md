@@ -39,7 +39,7 @@ Every figure below comes from the schematic (leaf cells netlisted from xschem, e
 | hold SNM at the retention voltage, mean - 4 sigma of 100 samples | 50 mV | 369 mV (mean 397, sigma 7.1) | slow, VDDA 0.892 V | met |
 | | 50 mV | 347 mV (mean 394, sigma 11.7) | fast, VDDA 1.119 V | met |
 | | 50 mV | 280 mV (mean 324, sigma 11.0) | fs, VDDA 0.837 V (project row) | met |
-| cell mismatch, critical word written and read both ways, 20 samples | 32 bits | 32 in every sample run | sf, fs | see the CI run |
+| cell mismatch, critical word written and read both ways, 20 samples | 32 bits | 32 in every sample, read access 1.37 to 1.44 ns | sf, fs | met |
 | model against extracted read access | 15% | not built | typ | pending |
 | sequencer bench, reset test, flow and slack | 0 failures, 0 violations, slack 0 | not built | | pending |
 | all 256 bits after wake, CLKA parked high, WEA latch started at 1 (project row) | 256 bits | 256 | slow | met |
