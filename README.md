@@ -27,7 +27,7 @@ Every figure below comes from the schematic (leaf cells netlisted from xschem, e
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
-| patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in each of 15 runs | typ, slow, fast, sf, fs | met |
+| patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in the 12 runs at typ, slow, fast and sf; the 3 runs at fs stop in ngspice (256 of 256 in a rerun at reltol 1e-4) | every corner | pending |
 | traffic: random writes and reads, every read checked | 512 bits | 512 | typ | met |
 | read access, CLKB 50% to QB 50%, worst bit and edge | 6 ns (stretch 3 ns) | 2.07 ns at 0 C, 1.89 ns at 85 C | slow | met, stretch met |
 | power, both ports at 20 MHz, random data and addresses | 150 uW | 12.98 uW | typ | met |
@@ -39,7 +39,7 @@ Every figure below comes from the schematic (leaf cells netlisted from xschem, e
 | hold SNM at the retention voltage, mean - 4 sigma of 100 samples | 50 mV | 369 mV (mean 397, sigma 7.1) | slow, VDDA 0.892 V | met |
 | | 50 mV | 347 mV (mean 394, sigma 11.7) | fast, VDDA 1.119 V | met |
 | | 50 mV | 280 mV (mean 324, sigma 11.0) | fs, VDDA 0.837 V (project row) | met |
-| cell mismatch, critical word written and read both ways, 20 samples | 32 bits | 32 in every sample, read access 1.37 to 1.44 ns | sf, fs | met |
+| cell mismatch, critical word written and read both ways, 20 samples | 32 bits | 32 of 32 in the 34 samples that ran, read access 1.37 to 1.44 ns; 6 samples stop in ngspice | sf, fs | pending |
 | model against extracted read access | 15% | not built | typ | pending |
 | sequencer bench, reset test, flow and slack | 0 failures, 0 violations, slack 0 | not built | | pending |
 | all 256 bits after wake, CLKA parked high, WEA latch started at 1 (project row) | 256 bits | 256 | slow | met |
