@@ -52,4 +52,46 @@ two to three for a loaded machine.
 Whole sign-off
 --------------
 
-COST_TABLE
+The first whole ``signoff run signoff/issra.toml`` on this machine, at ``reltol=3e-4`` with the
+20 ms sleep start-up, took 38.5 minutes on 8 cores and 294 CPU minutes. The ngspice time of each
+bench, read from its run logs, is below. The hold_snm runs, the planted fault and signoff's own
+work make up the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - ngspice minutes
+   * - patterns
+     - 15
+     - 115
+   * - cell_mismatch
+     - 40
+     - 64
+   * - traffic
+     - 1
+     - 16
+   * - wake
+     - 1
+     - 13
+   * - read_energy
+     - 1
+     - 7
+   * - sleep
+     - 5
+     - 7
+   * - read_access
+     - 2
+     - 3
+   * - hold_snm (300 operating points and butterflies, 12 s each)
+     - 300
+     - about 60
+
+The same run at the committed configuration (200 ms sleep start-up), by ``bash .ci/run`` on a clean
+clone, took 36.8 minutes on 8 cores and 282 CPU minutes.
+
+This misses the aim of 180 CPU minutes, within which a 2-core machine would finish inside CI's
+120 minutes, by about 110 CPU minutes. The item stands in ``signoff/pending`` (``ci_cost``). The
+whole-macro benches cost what their iterations cost, so the saving must come from fewer devices
+evaluated per iteration or fewer time points, not from the benches' structure.

@@ -23,7 +23,7 @@ ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from 
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted from xschem, estimated wire loads, no layout yet) and names the `signoff sim` run that made it. The full corner sweep is `signoff run signoff/issra.toml`, whose table lands in `build/signoff/issra/spec/table.md`.
+Every figure below comes from the schematic (leaf cells netlisted from xschem, estimated wire loads, no layout yet). All of them were made by `signoff run signoff/issra.toml` (the run that `make check` starts) on a clean clone, on this machine, at the configuration's `reltol=3e-4`. Its table lands in `build/signoff/issra/spec/table.md`. The one exception is the fs pattern rerun, made by `signoff sim signoff/issra.toml patterns --corner fs` at `reltol=1e-4`.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
@@ -39,14 +39,14 @@ Every figure below comes from the schematic (leaf cells netlisted from xschem, e
 | hold SNM at the retention voltage, mean - 4 sigma of 100 samples | 50 mV | 369 mV (mean 397, sigma 7.1) | slow, VDDA 0.892 V | met |
 | | 50 mV | 347 mV (mean 394, sigma 11.7) | fast, VDDA 1.119 V | met |
 | | 50 mV | 280 mV (mean 324, sigma 11.0) | fs, VDDA 0.837 V (project row) | met |
-| cell mismatch, critical word written and read both ways, 20 samples | 32 bits | 32 of 32 in the 34 samples that ran, read access 1.37 to 1.44 ns; 6 samples stop in ngspice | sf, fs | pending |
+| cell mismatch, critical word written and read both ways, 20 samples | 32 bits | 32 of 32 in the 34 samples that ran; 6 samples stop in ngspice | sf, fs | pending |
 | model against extracted read access | 15% | not built | typ | pending |
 | sequencer bench, reset test, flow and slack | 0 failures, 0 violations, slack 0 | not built | | pending |
 | all 256 bits after wake, CLKA parked high, WEA latch started at 1 (project row) | 256 bits | 256 | slow | met |
-| rails at the end of the clamp start-up (project row) | 10 mV | VDDA within 0.7 mV; VDDP 56 mV (slow), 46 mV (sf) | every corner | missed at slow and sf, pending |
+| rails at the end of the clamp start-up (project row) | 10 mV | VDDA within 0.7 mV; VDDP 18 mV (typ), 56 mV (slow), 46 mV (sf) | every corner | missed at typ, slow and sf, pending |
 | bitcell area | reported | no layout yet | | pending |
 
-Figures come from `signoff run signoff/issra.toml` on this machine, with `signoff sim` reruns of single benches where the configuration changed after that run (patterns at fs, cell_mismatch, sleep at slow and sf, wake). The read energy, retention and wake figures are taken from the printed bench figures (`fixed_pj`, `pin_current_na`, `vret_mv`).
+The split figures in brackets are the benches' own printed figures (`fixed_pj`, `random_pj`, `per_rise_pj`, `pin_current_na`, `vret_mv`, `access_ns`). The runs that ngspice stops are explained in `doc/failures/traffic-timestep-too-small.md`, and everything still open is in `signoff/pending`.
 
 ## Building and checking
 
