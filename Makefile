@@ -19,18 +19,6 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
 
-# plain ngspice set-up for block decks
-$(BUILD)/ngspice/.spiceinit:
-	@mkdir -p $(@D)
-	{ echo "set num_threads=1"; echo "set ng_nomodcheck"; \
-	  echo "setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice )"; \
-	  for f in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi '$$f'"; done; } > $@
-
-# run one block deck at typical: make block-NAME
-block-%: netlists $(BUILD)/ngspice/.spiceinit
-	@mkdir -p $(BUILD)/blocks/$*
-	cd $(BUILD)/blocks/$* && SPICE_USERINIT_DIR=$(abspath $(BUILD)/ngspice) PDK=ihp-sg13g2 ngspice -b $(abspath benches/blocks/$*.sp) | tee run.log
-
 -include mk/*.mk
 
 clean:

@@ -11,7 +11,6 @@ ISSRA patterns testbench
 .include ../build/stimulus/sequencer_ready.sp
 
 .param pattern=1
-.param tstop={20n + cycles*50n + 15n}
 
 * supplies
 vdd vdd 0 {vdd}

@@ -6,8 +6,6 @@ ISSRA read access testbench
 .include top_pins.inc
 .include ../build/stimulus/read_access.sp
 
-.param tstop={20n + cycles*50n + 15n}
-
 * supplies
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}

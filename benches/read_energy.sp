@@ -9,8 +9,6 @@ ISSRA read energy testbench
 .include ../build/stimulus/read_energy.sp
 .include ../build/stimulus/sequencer_ready.sp
 
-.param tstop={20n + cycles*50n + 15n}
-
 * supplies
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}

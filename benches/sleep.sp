@@ -4,8 +4,13 @@ ISSRA sleep testbench
 .include ../spice/issra_core.sp
 .include ../spice/issra_array.sp
 .include ../build/stimulus/sleep.sp
+.include ../build/stimulus/sleep_probes.sp
 
 .param awake=0
+
+* ngspice keeps the diagonal gmin of source stepping on every node through the transient that
+* follows it. At 1e-12 S that draws nanoamps from the sleeping array, so gmin is lowered to 1e-15 S.
+.option gmin=1e-15
 
 * supplies
 vdd vdd 0 {vdd}
@@ -148,24 +153,24 @@ xdut clka wea aa0 aa1 aa2 aa3
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15
 + iso periph_off array_off ready vdd 0 issra_core
 
-.save v(xdut.vdda) v(xdut.vddp) i(vdd) i(vsense_aa0) i(vsense_aa1) i(vsense_aa2) i(vsense_aa3) i(vsense_da0) i(vsense_da1) i(vsense_da2) i(vsense_da3) i(vsense_da4) i(vsense_da5) i(vsense_da6) i(vsense_da7) i(vsense_da8) i(vsense_da9) i(vsense_da10) i(vsense_da11) i(vsense_da12) i(vsense_da13) i(vsense_da14) i(vsense_da15) i(vsense_ab0) i(vsense_ab1) i(vsense_ab2) i(vsense_ab3) i(vsense_clka) i(vsense_wea) i(vsense_clkb) i(vsense_reb)
-.save v(xdut.xarray.xr0.xc0.q) v(xdut.xarray.xr0.xc0.qb) v(xdut.xarray.xr0.xc1.q) v(xdut.xarray.xr0.xc1.qb) v(xdut.xarray.xr0.xc2.q) v(xdut.xarray.xr0.xc2.qb) v(xdut.xarray.xr0.xc3.q) v(xdut.xarray.xr0.xc3.qb) v(xdut.xarray.xr0.xc4.q) v(xdut.xarray.xr0.xc4.qb) v(xdut.xarray.xr0.xc5.q) v(xdut.xarray.xr0.xc5.qb) v(xdut.xarray.xr0.xc6.q) v(xdut.xarray.xr0.xc6.qb) v(xdut.xarray.xr0.xc7.q) v(xdut.xarray.xr0.xc7.qb) v(xdut.xarray.xr0.xc8.q) v(xdut.xarray.xr0.xc8.qb) v(xdut.xarray.xr0.xc9.q) v(xdut.xarray.xr0.xc9.qb) v(xdut.xarray.xr0.xc10.q) v(xdut.xarray.xr0.xc10.qb) v(xdut.xarray.xr0.xc11.q) v(xdut.xarray.xr0.xc11.qb) v(xdut.xarray.xr0.xc12.q) v(xdut.xarray.xr0.xc12.qb) v(xdut.xarray.xr0.xc13.q) v(xdut.xarray.xr0.xc13.qb) v(xdut.xarray.xr0.xc14.q) v(xdut.xarray.xr0.xc14.qb) v(xdut.xarray.xr0.xc15.q) v(xdut.xarray.xr0.xc15.qb) v(xdut.xarray.xr1.xc0.q) v(xdut.xarray.xr1.xc0.qb) v(xdut.xarray.xr1.xc1.q) v(xdut.xarray.xr1.xc1.qb) v(xdut.xarray.xr1.xc2.q) v(xdut.xarray.xr1.xc2.qb) v(xdut.xarray.xr1.xc3.q) v(xdut.xarray.xr1.xc3.qb) v(xdut.xarray.xr1.xc4.q) v(xdut.xarray.xr1.xc4.qb) v(xdut.xarray.xr1.xc5.q) v(xdut.xarray.xr1.xc5.qb) v(xdut.xarray.xr1.xc6.q) v(xdut.xarray.xr1.xc6.qb) v(xdut.xarray.xr1.xc7.q) v(xdut.xarray.xr1.xc7.qb) v(xdut.xarray.xr1.xc8.q) v(xdut.xarray.xr1.xc8.qb) v(xdut.xarray.xr1.xc9.q) v(xdut.xarray.xr1.xc9.qb) v(xdut.xarray.xr1.xc10.q) v(xdut.xarray.xr1.xc10.qb) v(xdut.xarray.xr1.xc11.q) v(xdut.xarray.xr1.xc11.qb) v(xdut.xarray.xr1.xc12.q) v(xdut.xarray.xr1.xc12.qb) v(xdut.xarray.xr1.xc13.q) v(xdut.xarray.xr1.xc13.qb) v(xdut.xarray.xr1.xc14.q) v(xdut.xarray.xr1.xc14.qb) v(xdut.xarray.xr1.xc15.q) v(xdut.xarray.xr1.xc15.qb) v(xdut.xarray.xr2.xc0.q) v(xdut.xarray.xr2.xc0.qb) v(xdut.xarray.xr2.xc1.q) v(xdut.xarray.xr2.xc1.qb) v(xdut.xarray.xr2.xc2.q) v(xdut.xarray.xr2.xc2.qb) v(xdut.xarray.xr2.xc3.q) v(xdut.xarray.xr2.xc3.qb) v(xdut.xarray.xr2.xc4.q) v(xdut.xarray.xr2.xc4.qb) v(xdut.xarray.xr2.xc5.q) v(xdut.xarray.xr2.xc5.qb) v(xdut.xarray.xr2.xc6.q) v(xdut.xarray.xr2.xc6.qb) v(xdut.xarray.xr2.xc7.q) v(xdut.xarray.xr2.xc7.qb) v(xdut.xarray.xr2.xc8.q) v(xdut.xarray.xr2.xc8.qb) v(xdut.xarray.xr2.xc9.q) v(xdut.xarray.xr2.xc9.qb) v(xdut.xarray.xr2.xc10.q) v(xdut.xarray.xr2.xc10.qb) v(xdut.xarray.xr2.xc11.q) v(xdut.xarray.xr2.xc11.qb) v(xdut.xarray.xr2.xc12.q) v(xdut.xarray.xr2.xc12.qb) v(xdut.xarray.xr2.xc13.q) v(xdut.xarray.xr2.xc13.qb) v(xdut.xarray.xr2.xc14.q) v(xdut.xarray.xr2.xc14.qb) v(xdut.xarray.xr2.xc15.q) v(xdut.xarray.xr2.xc15.qb) v(xdut.xarray.xr3.xc0.q) v(xdut.xarray.xr3.xc0.qb) v(xdut.xarray.xr3.xc1.q) v(xdut.xarray.xr3.xc1.qb) v(xdut.xarray.xr3.xc2.q) v(xdut.xarray.xr3.xc2.qb) v(xdut.xarray.xr3.xc3.q) v(xdut.xarray.xr3.xc3.qb) v(xdut.xarray.xr3.xc4.q) v(xdut.xarray.xr3.xc4.qb) v(xdut.xarray.xr3.xc5.q) v(xdut.xarray.xr3.xc5.qb) v(xdut.xarray.xr3.xc6.q) v(xdut.xarray.xr3.xc6.qb) v(xdut.xarray.xr3.xc7.q) v(xdut.xarray.xr3.xc7.qb) v(xdut.xarray.xr3.xc8.q) v(xdut.xarray.xr3.xc8.qb) v(xdut.xarray.xr3.xc9.q) v(xdut.xarray.xr3.xc9.qb) v(xdut.xarray.xr3.xc10.q) v(xdut.xarray.xr3.xc10.qb) v(xdut.xarray.xr3.xc11.q) v(xdut.xarray.xr3.xc11.qb) v(xdut.xarray.xr3.xc12.q) v(xdut.xarray.xr3.xc12.qb) v(xdut.xarray.xr3.xc13.q) v(xdut.xarray.xr3.xc13.qb) v(xdut.xarray.xr3.xc14.q) v(xdut.xarray.xr3.xc14.qb) v(xdut.xarray.xr3.xc15.q) v(xdut.xarray.xr3.xc15.qb) v(xdut.xarray.xr4.xc0.q) v(xdut.xarray.xr4.xc0.qb) v(xdut.xarray.xr4.xc1.q) v(xdut.xarray.xr4.xc1.qb) v(xdut.xarray.xr4.xc2.q) v(xdut.xarray.xr4.xc2.qb) v(xdut.xarray.xr4.xc3.q) v(xdut.xarray.xr4.xc3.qb) v(xdut.xarray.xr4.xc4.q) v(xdut.xarray.xr4.xc4.qb) v(xdut.xarray.xr4.xc5.q) v(xdut.xarray.xr4.xc5.qb) v(xdut.xarray.xr4.xc6.q) v(xdut.xarray.xr4.xc6.qb) v(xdut.xarray.xr4.xc7.q) v(xdut.xarray.xr4.xc7.qb) v(xdut.xarray.xr4.xc8.q) v(xdut.xarray.xr4.xc8.qb) v(xdut.xarray.xr4.xc9.q) v(xdut.xarray.xr4.xc9.qb) v(xdut.xarray.xr4.xc10.q) v(xdut.xarray.xr4.xc10.qb) v(xdut.xarray.xr4.xc11.q) v(xdut.xarray.xr4.xc11.qb) v(xdut.xarray.xr4.xc12.q) v(xdut.xarray.xr4.xc12.qb) v(xdut.xarray.xr4.xc13.q) v(xdut.xarray.xr4.xc13.qb) v(xdut.xarray.xr4.xc14.q) v(xdut.xarray.xr4.xc14.qb) v(xdut.xarray.xr4.xc15.q) v(xdut.xarray.xr4.xc15.qb) v(xdut.xarray.xr5.xc0.q) v(xdut.xarray.xr5.xc0.qb) v(xdut.xarray.xr5.xc1.q) v(xdut.xarray.xr5.xc1.qb) v(xdut.xarray.xr5.xc2.q) v(xdut.xarray.xr5.xc2.qb) v(xdut.xarray.xr5.xc3.q) v(xdut.xarray.xr5.xc3.qb) v(xdut.xarray.xr5.xc4.q) v(xdut.xarray.xr5.xc4.qb) v(xdut.xarray.xr5.xc5.q) v(xdut.xarray.xr5.xc5.qb) v(xdut.xarray.xr5.xc6.q) v(xdut.xarray.xr5.xc6.qb) v(xdut.xarray.xr5.xc7.q) v(xdut.xarray.xr5.xc7.qb) v(xdut.xarray.xr5.xc8.q) v(xdut.xarray.xr5.xc8.qb) v(xdut.xarray.xr5.xc9.q) v(xdut.xarray.xr5.xc9.qb) v(xdut.xarray.xr5.xc10.q) v(xdut.xarray.xr5.xc10.qb) v(xdut.xarray.xr5.xc11.q) v(xdut.xarray.xr5.xc11.qb) v(xdut.xarray.xr5.xc12.q) v(xdut.xarray.xr5.xc12.qb) v(xdut.xarray.xr5.xc13.q) v(xdut.xarray.xr5.xc13.qb) v(xdut.xarray.xr5.xc14.q) v(xdut.xarray.xr5.xc14.qb) v(xdut.xarray.xr5.xc15.q) v(xdut.xarray.xr5.xc15.qb) v(xdut.xarray.xr6.xc0.q) v(xdut.xarray.xr6.xc0.qb) v(xdut.xarray.xr6.xc1.q) v(xdut.xarray.xr6.xc1.qb) v(xdut.xarray.xr6.xc2.q) v(xdut.xarray.xr6.xc2.qb) v(xdut.xarray.xr6.xc3.q) v(xdut.xarray.xr6.xc3.qb) v(xdut.xarray.xr6.xc4.q) v(xdut.xarray.xr6.xc4.qb) v(xdut.xarray.xr6.xc5.q) v(xdut.xarray.xr6.xc5.qb) v(xdut.xarray.xr6.xc6.q) v(xdut.xarray.xr6.xc6.qb) v(xdut.xarray.xr6.xc7.q) v(xdut.xarray.xr6.xc7.qb) v(xdut.xarray.xr6.xc8.q) v(xdut.xarray.xr6.xc8.qb) v(xdut.xarray.xr6.xc9.q) v(xdut.xarray.xr6.xc9.qb) v(xdut.xarray.xr6.xc10.q) v(xdut.xarray.xr6.xc10.qb) v(xdut.xarray.xr6.xc11.q) v(xdut.xarray.xr6.xc11.qb) v(xdut.xarray.xr6.xc12.q) v(xdut.xarray.xr6.xc12.qb) v(xdut.xarray.xr6.xc13.q) v(xdut.xarray.xr6.xc13.qb) v(xdut.xarray.xr6.xc14.q) v(xdut.xarray.xr6.xc14.qb) v(xdut.xarray.xr6.xc15.q) v(xdut.xarray.xr6.xc15.qb) v(xdut.xarray.xr7.xc0.q) v(xdut.xarray.xr7.xc0.qb) v(xdut.xarray.xr7.xc1.q) v(xdut.xarray.xr7.xc1.qb) v(xdut.xarray.xr7.xc2.q) v(xdut.xarray.xr7.xc2.qb) v(xdut.xarray.xr7.xc3.q) v(xdut.xarray.xr7.xc3.qb) v(xdut.xarray.xr7.xc4.q) v(xdut.xarray.xr7.xc4.qb) v(xdut.xarray.xr7.xc5.q) v(xdut.xarray.xr7.xc5.qb) v(xdut.xarray.xr7.xc6.q) v(xdut.xarray.xr7.xc6.qb) v(xdut.xarray.xr7.xc7.q) v(xdut.xarray.xr7.xc7.qb) v(xdut.xarray.xr7.xc8.q) v(xdut.xarray.xr7.xc8.qb) v(xdut.xarray.xr7.xc9.q) v(xdut.xarray.xr7.xc9.qb) v(xdut.xarray.xr7.xc10.q) v(xdut.xarray.xr7.xc10.qb) v(xdut.xarray.xr7.xc11.q) v(xdut.xarray.xr7.xc11.qb) v(xdut.xarray.xr7.xc12.q) v(xdut.xarray.xr7.xc12.qb) v(xdut.xarray.xr7.xc13.q) v(xdut.xarray.xr7.xc13.qb) v(xdut.xarray.xr7.xc14.q) v(xdut.xarray.xr7.xc14.qb) v(xdut.xarray.xr7.xc15.q) v(xdut.xarray.xr7.xc15.qb)
-.save v(xdut.xarray.xr8.xc0.q) v(xdut.xarray.xr8.xc0.qb) v(xdut.xarray.xr8.xc1.q) v(xdut.xarray.xr8.xc1.qb) v(xdut.xarray.xr8.xc2.q) v(xdut.xarray.xr8.xc2.qb) v(xdut.xarray.xr8.xc3.q) v(xdut.xarray.xr8.xc3.qb) v(xdut.xarray.xr8.xc4.q) v(xdut.xarray.xr8.xc4.qb) v(xdut.xarray.xr8.xc5.q) v(xdut.xarray.xr8.xc5.qb) v(xdut.xarray.xr8.xc6.q) v(xdut.xarray.xr8.xc6.qb) v(xdut.xarray.xr8.xc7.q) v(xdut.xarray.xr8.xc7.qb) v(xdut.xarray.xr8.xc8.q) v(xdut.xarray.xr8.xc8.qb) v(xdut.xarray.xr8.xc9.q) v(xdut.xarray.xr8.xc9.qb) v(xdut.xarray.xr8.xc10.q) v(xdut.xarray.xr8.xc10.qb) v(xdut.xarray.xr8.xc11.q) v(xdut.xarray.xr8.xc11.qb) v(xdut.xarray.xr8.xc12.q) v(xdut.xarray.xr8.xc12.qb) v(xdut.xarray.xr8.xc13.q) v(xdut.xarray.xr8.xc13.qb) v(xdut.xarray.xr8.xc14.q) v(xdut.xarray.xr8.xc14.qb) v(xdut.xarray.xr8.xc15.q) v(xdut.xarray.xr8.xc15.qb) v(xdut.xarray.xr9.xc0.q) v(xdut.xarray.xr9.xc0.qb) v(xdut.xarray.xr9.xc1.q) v(xdut.xarray.xr9.xc1.qb) v(xdut.xarray.xr9.xc2.q) v(xdut.xarray.xr9.xc2.qb) v(xdut.xarray.xr9.xc3.q) v(xdut.xarray.xr9.xc3.qb) v(xdut.xarray.xr9.xc4.q) v(xdut.xarray.xr9.xc4.qb) v(xdut.xarray.xr9.xc5.q) v(xdut.xarray.xr9.xc5.qb) v(xdut.xarray.xr9.xc6.q) v(xdut.xarray.xr9.xc6.qb) v(xdut.xarray.xr9.xc7.q) v(xdut.xarray.xr9.xc7.qb) v(xdut.xarray.xr9.xc8.q) v(xdut.xarray.xr9.xc8.qb) v(xdut.xarray.xr9.xc9.q) v(xdut.xarray.xr9.xc9.qb) v(xdut.xarray.xr9.xc10.q) v(xdut.xarray.xr9.xc10.qb) v(xdut.xarray.xr9.xc11.q) v(xdut.xarray.xr9.xc11.qb) v(xdut.xarray.xr9.xc12.q) v(xdut.xarray.xr9.xc12.qb) v(xdut.xarray.xr9.xc13.q) v(xdut.xarray.xr9.xc13.qb) v(xdut.xarray.xr9.xc14.q) v(xdut.xarray.xr9.xc14.qb) v(xdut.xarray.xr9.xc15.q) v(xdut.xarray.xr9.xc15.qb) v(xdut.xarray.xr10.xc0.q) v(xdut.xarray.xr10.xc0.qb) v(xdut.xarray.xr10.xc1.q) v(xdut.xarray.xr10.xc1.qb) v(xdut.xarray.xr10.xc2.q) v(xdut.xarray.xr10.xc2.qb) v(xdut.xarray.xr10.xc3.q) v(xdut.xarray.xr10.xc3.qb) v(xdut.xarray.xr10.xc4.q) v(xdut.xarray.xr10.xc4.qb) v(xdut.xarray.xr10.xc5.q) v(xdut.xarray.xr10.xc5.qb) v(xdut.xarray.xr10.xc6.q) v(xdut.xarray.xr10.xc6.qb) v(xdut.xarray.xr10.xc7.q) v(xdut.xarray.xr10.xc7.qb) v(xdut.xarray.xr10.xc8.q) v(xdut.xarray.xr10.xc8.qb) v(xdut.xarray.xr10.xc9.q) v(xdut.xarray.xr10.xc9.qb) v(xdut.xarray.xr10.xc10.q) v(xdut.xarray.xr10.xc10.qb) v(xdut.xarray.xr10.xc11.q) v(xdut.xarray.xr10.xc11.qb) v(xdut.xarray.xr10.xc12.q) v(xdut.xarray.xr10.xc12.qb) v(xdut.xarray.xr10.xc13.q) v(xdut.xarray.xr10.xc13.qb) v(xdut.xarray.xr10.xc14.q) v(xdut.xarray.xr10.xc14.qb) v(xdut.xarray.xr10.xc15.q) v(xdut.xarray.xr10.xc15.qb) v(xdut.xarray.xr11.xc0.q) v(xdut.xarray.xr11.xc0.qb) v(xdut.xarray.xr11.xc1.q) v(xdut.xarray.xr11.xc1.qb) v(xdut.xarray.xr11.xc2.q) v(xdut.xarray.xr11.xc2.qb) v(xdut.xarray.xr11.xc3.q) v(xdut.xarray.xr11.xc3.qb) v(xdut.xarray.xr11.xc4.q) v(xdut.xarray.xr11.xc4.qb) v(xdut.xarray.xr11.xc5.q) v(xdut.xarray.xr11.xc5.qb) v(xdut.xarray.xr11.xc6.q) v(xdut.xarray.xr11.xc6.qb) v(xdut.xarray.xr11.xc7.q) v(xdut.xarray.xr11.xc7.qb) v(xdut.xarray.xr11.xc8.q) v(xdut.xarray.xr11.xc8.qb) v(xdut.xarray.xr11.xc9.q) v(xdut.xarray.xr11.xc9.qb) v(xdut.xarray.xr11.xc10.q) v(xdut.xarray.xr11.xc10.qb) v(xdut.xarray.xr11.xc11.q) v(xdut.xarray.xr11.xc11.qb) v(xdut.xarray.xr11.xc12.q) v(xdut.xarray.xr11.xc12.qb) v(xdut.xarray.xr11.xc13.q) v(xdut.xarray.xr11.xc13.qb) v(xdut.xarray.xr11.xc14.q) v(xdut.xarray.xr11.xc14.qb) v(xdut.xarray.xr11.xc15.q) v(xdut.xarray.xr11.xc15.qb) v(xdut.xarray.xr12.xc0.q) v(xdut.xarray.xr12.xc0.qb) v(xdut.xarray.xr12.xc1.q) v(xdut.xarray.xr12.xc1.qb) v(xdut.xarray.xr12.xc2.q) v(xdut.xarray.xr12.xc2.qb) v(xdut.xarray.xr12.xc3.q) v(xdut.xarray.xr12.xc3.qb) v(xdut.xarray.xr12.xc4.q) v(xdut.xarray.xr12.xc4.qb) v(xdut.xarray.xr12.xc5.q) v(xdut.xarray.xr12.xc5.qb) v(xdut.xarray.xr12.xc6.q) v(xdut.xarray.xr12.xc6.qb) v(xdut.xarray.xr12.xc7.q) v(xdut.xarray.xr12.xc7.qb) v(xdut.xarray.xr12.xc8.q) v(xdut.xarray.xr12.xc8.qb) v(xdut.xarray.xr12.xc9.q) v(xdut.xarray.xr12.xc9.qb) v(xdut.xarray.xr12.xc10.q) v(xdut.xarray.xr12.xc10.qb) v(xdut.xarray.xr12.xc11.q) v(xdut.xarray.xr12.xc11.qb) v(xdut.xarray.xr12.xc12.q) v(xdut.xarray.xr12.xc12.qb) v(xdut.xarray.xr12.xc13.q) v(xdut.xarray.xr12.xc13.qb) v(xdut.xarray.xr12.xc14.q) v(xdut.xarray.xr12.xc14.qb) v(xdut.xarray.xr12.xc15.q) v(xdut.xarray.xr12.xc15.qb) v(xdut.xarray.xr13.xc0.q) v(xdut.xarray.xr13.xc0.qb) v(xdut.xarray.xr13.xc1.q) v(xdut.xarray.xr13.xc1.qb) v(xdut.xarray.xr13.xc2.q) v(xdut.xarray.xr13.xc2.qb) v(xdut.xarray.xr13.xc3.q) v(xdut.xarray.xr13.xc3.qb) v(xdut.xarray.xr13.xc4.q) v(xdut.xarray.xr13.xc4.qb) v(xdut.xarray.xr13.xc5.q) v(xdut.xarray.xr13.xc5.qb) v(xdut.xarray.xr13.xc6.q) v(xdut.xarray.xr13.xc6.qb) v(xdut.xarray.xr13.xc7.q) v(xdut.xarray.xr13.xc7.qb) v(xdut.xarray.xr13.xc8.q) v(xdut.xarray.xr13.xc8.qb) v(xdut.xarray.xr13.xc9.q) v(xdut.xarray.xr13.xc9.qb) v(xdut.xarray.xr13.xc10.q) v(xdut.xarray.xr13.xc10.qb) v(xdut.xarray.xr13.xc11.q) v(xdut.xarray.xr13.xc11.qb) v(xdut.xarray.xr13.xc12.q) v(xdut.xarray.xr13.xc12.qb) v(xdut.xarray.xr13.xc13.q) v(xdut.xarray.xr13.xc13.qb) v(xdut.xarray.xr13.xc14.q) v(xdut.xarray.xr13.xc14.qb) v(xdut.xarray.xr13.xc15.q) v(xdut.xarray.xr13.xc15.qb) v(xdut.xarray.xr14.xc0.q) v(xdut.xarray.xr14.xc0.qb) v(xdut.xarray.xr14.xc1.q) v(xdut.xarray.xr14.xc1.qb) v(xdut.xarray.xr14.xc2.q) v(xdut.xarray.xr14.xc2.qb) v(xdut.xarray.xr14.xc3.q) v(xdut.xarray.xr14.xc3.qb) v(xdut.xarray.xr14.xc4.q) v(xdut.xarray.xr14.xc4.qb) v(xdut.xarray.xr14.xc5.q) v(xdut.xarray.xr14.xc5.qb) v(xdut.xarray.xr14.xc6.q) v(xdut.xarray.xr14.xc6.qb) v(xdut.xarray.xr14.xc7.q) v(xdut.xarray.xr14.xc7.qb) v(xdut.xarray.xr14.xc8.q) v(xdut.xarray.xr14.xc8.qb) v(xdut.xarray.xr14.xc9.q) v(xdut.xarray.xr14.xc9.qb) v(xdut.xarray.xr14.xc10.q) v(xdut.xarray.xr14.xc10.qb) v(xdut.xarray.xr14.xc11.q) v(xdut.xarray.xr14.xc11.qb) v(xdut.xarray.xr14.xc12.q) v(xdut.xarray.xr14.xc12.qb) v(xdut.xarray.xr14.xc13.q) v(xdut.xarray.xr14.xc13.qb) v(xdut.xarray.xr14.xc14.q) v(xdut.xarray.xr14.xc14.qb) v(xdut.xarray.xr14.xc15.q) v(xdut.xarray.xr14.xc15.qb) v(xdut.xarray.xr15.xc0.q) v(xdut.xarray.xr15.xc0.qb) v(xdut.xarray.xr15.xc1.q) v(xdut.xarray.xr15.xc1.qb) v(xdut.xarray.xr15.xc2.q) v(xdut.xarray.xr15.xc2.qb) v(xdut.xarray.xr15.xc3.q) v(xdut.xarray.xr15.xc3.qb) v(xdut.xarray.xr15.xc4.q) v(xdut.xarray.xr15.xc4.qb) v(xdut.xarray.xr15.xc5.q) v(xdut.xarray.xr15.xc5.qb) v(xdut.xarray.xr15.xc6.q) v(xdut.xarray.xr15.xc6.qb) v(xdut.xarray.xr15.xc7.q) v(xdut.xarray.xr15.xc7.qb) v(xdut.xarray.xr15.xc8.q) v(xdut.xarray.xr15.xc8.qb) v(xdut.xarray.xr15.xc9.q) v(xdut.xarray.xr15.xc9.qb) v(xdut.xarray.xr15.xc10.q) v(xdut.xarray.xr15.xc10.qb) v(xdut.xarray.xr15.xc11.q) v(xdut.xarray.xr15.xc11.qb) v(xdut.xarray.xr15.xc12.q) v(xdut.xarray.xr15.xc12.qb) v(xdut.xarray.xr15.xc13.q) v(xdut.xarray.xr15.xc13.qb) v(xdut.xarray.xr15.xc14.q) v(xdut.xarray.xr15.xc14.qb) v(xdut.xarray.xr15.xc15.q) v(xdut.xarray.xr15.xc15.qb)
-
 .control
 set wr_singlescale
 set wr_vecnames
-* sleeping point, then 10 ns free to show that every cell holds its data
+
+* find the sleeping point, then leave it free for 10 ns to show that every cell holds its data
+* gmin stepping on the sleeping core ran for over 24 minutes at slow, so this point uses source stepping
+* the sleep block discharges VDDP, so no periphery node is imposed
+option gminsteps=0
 tran 0.1n 10n
-wrdata sleep_point.txt v(xdut.vdda) v(xdut.vddp) v(xdut.xarray.xr0.xc0.q) v(xdut.xarray.xr0.xc0.qb) v(xdut.xarray.xr0.xc1.q) v(xdut.xarray.xr0.xc1.qb) v(xdut.xarray.xr0.xc2.q) v(xdut.xarray.xr0.xc2.qb) v(xdut.xarray.xr0.xc3.q) v(xdut.xarray.xr0.xc3.qb) v(xdut.xarray.xr0.xc4.q) v(xdut.xarray.xr0.xc4.qb) v(xdut.xarray.xr0.xc5.q) v(xdut.xarray.xr0.xc5.qb) v(xdut.xarray.xr0.xc6.q) v(xdut.xarray.xr0.xc6.qb) v(xdut.xarray.xr0.xc7.q) v(xdut.xarray.xr0.xc7.qb) v(xdut.xarray.xr0.xc8.q) v(xdut.xarray.xr0.xc8.qb) v(xdut.xarray.xr0.xc9.q) v(xdut.xarray.xr0.xc9.qb) v(xdut.xarray.xr0.xc10.q) v(xdut.xarray.xr0.xc10.qb) v(xdut.xarray.xr0.xc11.q) v(xdut.xarray.xr0.xc11.qb) v(xdut.xarray.xr0.xc12.q) v(xdut.xarray.xr0.xc12.qb) v(xdut.xarray.xr0.xc13.q) v(xdut.xarray.xr0.xc13.qb) v(xdut.xarray.xr0.xc14.q) v(xdut.xarray.xr0.xc14.qb) v(xdut.xarray.xr0.xc15.q) v(xdut.xarray.xr0.xc15.qb) v(xdut.xarray.xr1.xc0.q) v(xdut.xarray.xr1.xc0.qb) v(xdut.xarray.xr1.xc1.q) v(xdut.xarray.xr1.xc1.qb) v(xdut.xarray.xr1.xc2.q) v(xdut.xarray.xr1.xc2.qb) v(xdut.xarray.xr1.xc3.q) v(xdut.xarray.xr1.xc3.qb) v(xdut.xarray.xr1.xc4.q) v(xdut.xarray.xr1.xc4.qb) v(xdut.xarray.xr1.xc5.q) v(xdut.xarray.xr1.xc5.qb) v(xdut.xarray.xr1.xc6.q) v(xdut.xarray.xr1.xc6.qb) v(xdut.xarray.xr1.xc7.q) v(xdut.xarray.xr1.xc7.qb) v(xdut.xarray.xr1.xc8.q) v(xdut.xarray.xr1.xc8.qb) v(xdut.xarray.xr1.xc9.q) v(xdut.xarray.xr1.xc9.qb) v(xdut.xarray.xr1.xc10.q) v(xdut.xarray.xr1.xc10.qb) v(xdut.xarray.xr1.xc11.q) v(xdut.xarray.xr1.xc11.qb) v(xdut.xarray.xr1.xc12.q) v(xdut.xarray.xr1.xc12.qb) v(xdut.xarray.xr1.xc13.q) v(xdut.xarray.xr1.xc13.qb) v(xdut.xarray.xr1.xc14.q) v(xdut.xarray.xr1.xc14.qb) v(xdut.xarray.xr1.xc15.q) v(xdut.xarray.xr1.xc15.qb) v(xdut.xarray.xr2.xc0.q) v(xdut.xarray.xr2.xc0.qb) v(xdut.xarray.xr2.xc1.q) v(xdut.xarray.xr2.xc1.qb) v(xdut.xarray.xr2.xc2.q) v(xdut.xarray.xr2.xc2.qb) v(xdut.xarray.xr2.xc3.q) v(xdut.xarray.xr2.xc3.qb) v(xdut.xarray.xr2.xc4.q) v(xdut.xarray.xr2.xc4.qb) v(xdut.xarray.xr2.xc5.q) v(xdut.xarray.xr2.xc5.qb) v(xdut.xarray.xr2.xc6.q) v(xdut.xarray.xr2.xc6.qb) v(xdut.xarray.xr2.xc7.q) v(xdut.xarray.xr2.xc7.qb) v(xdut.xarray.xr2.xc8.q) v(xdut.xarray.xr2.xc8.qb) v(xdut.xarray.xr2.xc9.q) v(xdut.xarray.xr2.xc9.qb) v(xdut.xarray.xr2.xc10.q) v(xdut.xarray.xr2.xc10.qb) v(xdut.xarray.xr2.xc11.q) v(xdut.xarray.xr2.xc11.qb) v(xdut.xarray.xr2.xc12.q) v(xdut.xarray.xr2.xc12.qb) v(xdut.xarray.xr2.xc13.q) v(xdut.xarray.xr2.xc13.qb) v(xdut.xarray.xr2.xc14.q) v(xdut.xarray.xr2.xc14.qb) v(xdut.xarray.xr2.xc15.q) v(xdut.xarray.xr2.xc15.qb) v(xdut.xarray.xr3.xc0.q) v(xdut.xarray.xr3.xc0.qb) v(xdut.xarray.xr3.xc1.q) v(xdut.xarray.xr3.xc1.qb) v(xdut.xarray.xr3.xc2.q) v(xdut.xarray.xr3.xc2.qb) v(xdut.xarray.xr3.xc3.q) v(xdut.xarray.xr3.xc3.qb) v(xdut.xarray.xr3.xc4.q) v(xdut.xarray.xr3.xc4.qb) v(xdut.xarray.xr3.xc5.q) v(xdut.xarray.xr3.xc5.qb) v(xdut.xarray.xr3.xc6.q) v(xdut.xarray.xr3.xc6.qb) v(xdut.xarray.xr3.xc7.q) v(xdut.xarray.xr3.xc7.qb) v(xdut.xarray.xr3.xc8.q) v(xdut.xarray.xr3.xc8.qb) v(xdut.xarray.xr3.xc9.q) v(xdut.xarray.xr3.xc9.qb) v(xdut.xarray.xr3.xc10.q) v(xdut.xarray.xr3.xc10.qb) v(xdut.xarray.xr3.xc11.q) v(xdut.xarray.xr3.xc11.qb) v(xdut.xarray.xr3.xc12.q) v(xdut.xarray.xr3.xc12.qb) v(xdut.xarray.xr3.xc13.q) v(xdut.xarray.xr3.xc13.qb) v(xdut.xarray.xr3.xc14.q) v(xdut.xarray.xr3.xc14.qb) v(xdut.xarray.xr3.xc15.q) v(xdut.xarray.xr3.xc15.qb) v(xdut.xarray.xr4.xc0.q) v(xdut.xarray.xr4.xc0.qb) v(xdut.xarray.xr4.xc1.q) v(xdut.xarray.xr4.xc1.qb) v(xdut.xarray.xr4.xc2.q) v(xdut.xarray.xr4.xc2.qb) v(xdut.xarray.xr4.xc3.q) v(xdut.xarray.xr4.xc3.qb) v(xdut.xarray.xr4.xc4.q) v(xdut.xarray.xr4.xc4.qb) v(xdut.xarray.xr4.xc5.q) v(xdut.xarray.xr4.xc5.qb) v(xdut.xarray.xr4.xc6.q) v(xdut.xarray.xr4.xc6.qb) v(xdut.xarray.xr4.xc7.q) v(xdut.xarray.xr4.xc7.qb) v(xdut.xarray.xr4.xc8.q) v(xdut.xarray.xr4.xc8.qb) v(xdut.xarray.xr4.xc9.q) v(xdut.xarray.xr4.xc9.qb) v(xdut.xarray.xr4.xc10.q) v(xdut.xarray.xr4.xc10.qb) v(xdut.xarray.xr4.xc11.q) v(xdut.xarray.xr4.xc11.qb) v(xdut.xarray.xr4.xc12.q) v(xdut.xarray.xr4.xc12.qb) v(xdut.xarray.xr4.xc13.q) v(xdut.xarray.xr4.xc13.qb) v(xdut.xarray.xr4.xc14.q) v(xdut.xarray.xr4.xc14.qb) v(xdut.xarray.xr4.xc15.q) v(xdut.xarray.xr4.xc15.qb) v(xdut.xarray.xr5.xc0.q) v(xdut.xarray.xr5.xc0.qb) v(xdut.xarray.xr5.xc1.q) v(xdut.xarray.xr5.xc1.qb) v(xdut.xarray.xr5.xc2.q) v(xdut.xarray.xr5.xc2.qb) v(xdut.xarray.xr5.xc3.q) v(xdut.xarray.xr5.xc3.qb) v(xdut.xarray.xr5.xc4.q) v(xdut.xarray.xr5.xc4.qb) v(xdut.xarray.xr5.xc5.q) v(xdut.xarray.xr5.xc5.qb) v(xdut.xarray.xr5.xc6.q) v(xdut.xarray.xr5.xc6.qb) v(xdut.xarray.xr5.xc7.q) v(xdut.xarray.xr5.xc7.qb) v(xdut.xarray.xr5.xc8.q) v(xdut.xarray.xr5.xc8.qb) v(xdut.xarray.xr5.xc9.q) v(xdut.xarray.xr5.xc9.qb) v(xdut.xarray.xr5.xc10.q) v(xdut.xarray.xr5.xc10.qb) v(xdut.xarray.xr5.xc11.q) v(xdut.xarray.xr5.xc11.qb) v(xdut.xarray.xr5.xc12.q) v(xdut.xarray.xr5.xc12.qb) v(xdut.xarray.xr5.xc13.q) v(xdut.xarray.xr5.xc13.qb) v(xdut.xarray.xr5.xc14.q) v(xdut.xarray.xr5.xc14.qb) v(xdut.xarray.xr5.xc15.q) v(xdut.xarray.xr5.xc15.qb) v(xdut.xarray.xr6.xc0.q) v(xdut.xarray.xr6.xc0.qb) v(xdut.xarray.xr6.xc1.q) v(xdut.xarray.xr6.xc1.qb) v(xdut.xarray.xr6.xc2.q) v(xdut.xarray.xr6.xc2.qb) v(xdut.xarray.xr6.xc3.q) v(xdut.xarray.xr6.xc3.qb) v(xdut.xarray.xr6.xc4.q) v(xdut.xarray.xr6.xc4.qb) v(xdut.xarray.xr6.xc5.q) v(xdut.xarray.xr6.xc5.qb) v(xdut.xarray.xr6.xc6.q) v(xdut.xarray.xr6.xc6.qb) v(xdut.xarray.xr6.xc7.q) v(xdut.xarray.xr6.xc7.qb) v(xdut.xarray.xr6.xc8.q) v(xdut.xarray.xr6.xc8.qb) v(xdut.xarray.xr6.xc9.q) v(xdut.xarray.xr6.xc9.qb) v(xdut.xarray.xr6.xc10.q) v(xdut.xarray.xr6.xc10.qb) v(xdut.xarray.xr6.xc11.q) v(xdut.xarray.xr6.xc11.qb) v(xdut.xarray.xr6.xc12.q) v(xdut.xarray.xr6.xc12.qb) v(xdut.xarray.xr6.xc13.q) v(xdut.xarray.xr6.xc13.qb) v(xdut.xarray.xr6.xc14.q) v(xdut.xarray.xr6.xc14.qb) v(xdut.xarray.xr6.xc15.q) v(xdut.xarray.xr6.xc15.qb) v(xdut.xarray.xr7.xc0.q) v(xdut.xarray.xr7.xc0.qb) v(xdut.xarray.xr7.xc1.q) v(xdut.xarray.xr7.xc1.qb) v(xdut.xarray.xr7.xc2.q) v(xdut.xarray.xr7.xc2.qb) v(xdut.xarray.xr7.xc3.q) v(xdut.xarray.xr7.xc3.qb) v(xdut.xarray.xr7.xc4.q) v(xdut.xarray.xr7.xc4.qb) v(xdut.xarray.xr7.xc5.q) v(xdut.xarray.xr7.xc5.qb) v(xdut.xarray.xr7.xc6.q) v(xdut.xarray.xr7.xc6.qb) v(xdut.xarray.xr7.xc7.q) v(xdut.xarray.xr7.xc7.qb) v(xdut.xarray.xr7.xc8.q) v(xdut.xarray.xr7.xc8.qb) v(xdut.xarray.xr7.xc9.q) v(xdut.xarray.xr7.xc9.qb) v(xdut.xarray.xr7.xc10.q) v(xdut.xarray.xr7.xc10.qb) v(xdut.xarray.xr7.xc11.q) v(xdut.xarray.xr7.xc11.qb) v(xdut.xarray.xr7.xc12.q) v(xdut.xarray.xr7.xc12.qb) v(xdut.xarray.xr7.xc13.q) v(xdut.xarray.xr7.xc13.qb) v(xdut.xarray.xr7.xc14.q) v(xdut.xarray.xr7.xc14.qb) v(xdut.xarray.xr7.xc15.q) v(xdut.xarray.xr7.xc15.qb)
-wrdata sleep_point_b.txt v(xdut.xarray.xr8.xc0.q) v(xdut.xarray.xr8.xc0.qb) v(xdut.xarray.xr8.xc1.q) v(xdut.xarray.xr8.xc1.qb) v(xdut.xarray.xr8.xc2.q) v(xdut.xarray.xr8.xc2.qb) v(xdut.xarray.xr8.xc3.q) v(xdut.xarray.xr8.xc3.qb) v(xdut.xarray.xr8.xc4.q) v(xdut.xarray.xr8.xc4.qb) v(xdut.xarray.xr8.xc5.q) v(xdut.xarray.xr8.xc5.qb) v(xdut.xarray.xr8.xc6.q) v(xdut.xarray.xr8.xc6.qb) v(xdut.xarray.xr8.xc7.q) v(xdut.xarray.xr8.xc7.qb) v(xdut.xarray.xr8.xc8.q) v(xdut.xarray.xr8.xc8.qb) v(xdut.xarray.xr8.xc9.q) v(xdut.xarray.xr8.xc9.qb) v(xdut.xarray.xr8.xc10.q) v(xdut.xarray.xr8.xc10.qb) v(xdut.xarray.xr8.xc11.q) v(xdut.xarray.xr8.xc11.qb) v(xdut.xarray.xr8.xc12.q) v(xdut.xarray.xr8.xc12.qb) v(xdut.xarray.xr8.xc13.q) v(xdut.xarray.xr8.xc13.qb) v(xdut.xarray.xr8.xc14.q) v(xdut.xarray.xr8.xc14.qb) v(xdut.xarray.xr8.xc15.q) v(xdut.xarray.xr8.xc15.qb) v(xdut.xarray.xr9.xc0.q) v(xdut.xarray.xr9.xc0.qb) v(xdut.xarray.xr9.xc1.q) v(xdut.xarray.xr9.xc1.qb) v(xdut.xarray.xr9.xc2.q) v(xdut.xarray.xr9.xc2.qb) v(xdut.xarray.xr9.xc3.q) v(xdut.xarray.xr9.xc3.qb) v(xdut.xarray.xr9.xc4.q) v(xdut.xarray.xr9.xc4.qb) v(xdut.xarray.xr9.xc5.q) v(xdut.xarray.xr9.xc5.qb) v(xdut.xarray.xr9.xc6.q) v(xdut.xarray.xr9.xc6.qb) v(xdut.xarray.xr9.xc7.q) v(xdut.xarray.xr9.xc7.qb) v(xdut.xarray.xr9.xc8.q) v(xdut.xarray.xr9.xc8.qb) v(xdut.xarray.xr9.xc9.q) v(xdut.xarray.xr9.xc9.qb) v(xdut.xarray.xr9.xc10.q) v(xdut.xarray.xr9.xc10.qb) v(xdut.xarray.xr9.xc11.q) v(xdut.xarray.xr9.xc11.qb) v(xdut.xarray.xr9.xc12.q) v(xdut.xarray.xr9.xc12.qb) v(xdut.xarray.xr9.xc13.q) v(xdut.xarray.xr9.xc13.qb) v(xdut.xarray.xr9.xc14.q) v(xdut.xarray.xr9.xc14.qb) v(xdut.xarray.xr9.xc15.q) v(xdut.xarray.xr9.xc15.qb) v(xdut.xarray.xr10.xc0.q) v(xdut.xarray.xr10.xc0.qb) v(xdut.xarray.xr10.xc1.q) v(xdut.xarray.xr10.xc1.qb) v(xdut.xarray.xr10.xc2.q) v(xdut.xarray.xr10.xc2.qb) v(xdut.xarray.xr10.xc3.q) v(xdut.xarray.xr10.xc3.qb) v(xdut.xarray.xr10.xc4.q) v(xdut.xarray.xr10.xc4.qb) v(xdut.xarray.xr10.xc5.q) v(xdut.xarray.xr10.xc5.qb) v(xdut.xarray.xr10.xc6.q) v(xdut.xarray.xr10.xc6.qb) v(xdut.xarray.xr10.xc7.q) v(xdut.xarray.xr10.xc7.qb) v(xdut.xarray.xr10.xc8.q) v(xdut.xarray.xr10.xc8.qb) v(xdut.xarray.xr10.xc9.q) v(xdut.xarray.xr10.xc9.qb) v(xdut.xarray.xr10.xc10.q) v(xdut.xarray.xr10.xc10.qb) v(xdut.xarray.xr10.xc11.q) v(xdut.xarray.xr10.xc11.qb) v(xdut.xarray.xr10.xc12.q) v(xdut.xarray.xr10.xc12.qb) v(xdut.xarray.xr10.xc13.q) v(xdut.xarray.xr10.xc13.qb) v(xdut.xarray.xr10.xc14.q) v(xdut.xarray.xr10.xc14.qb) v(xdut.xarray.xr10.xc15.q) v(xdut.xarray.xr10.xc15.qb) v(xdut.xarray.xr11.xc0.q) v(xdut.xarray.xr11.xc0.qb) v(xdut.xarray.xr11.xc1.q) v(xdut.xarray.xr11.xc1.qb) v(xdut.xarray.xr11.xc2.q) v(xdut.xarray.xr11.xc2.qb) v(xdut.xarray.xr11.xc3.q) v(xdut.xarray.xr11.xc3.qb) v(xdut.xarray.xr11.xc4.q) v(xdut.xarray.xr11.xc4.qb) v(xdut.xarray.xr11.xc5.q) v(xdut.xarray.xr11.xc5.qb) v(xdut.xarray.xr11.xc6.q) v(xdut.xarray.xr11.xc6.qb) v(xdut.xarray.xr11.xc7.q) v(xdut.xarray.xr11.xc7.qb) v(xdut.xarray.xr11.xc8.q) v(xdut.xarray.xr11.xc8.qb) v(xdut.xarray.xr11.xc9.q) v(xdut.xarray.xr11.xc9.qb) v(xdut.xarray.xr11.xc10.q) v(xdut.xarray.xr11.xc10.qb) v(xdut.xarray.xr11.xc11.q) v(xdut.xarray.xr11.xc11.qb) v(xdut.xarray.xr11.xc12.q) v(xdut.xarray.xr11.xc12.qb) v(xdut.xarray.xr11.xc13.q) v(xdut.xarray.xr11.xc13.qb) v(xdut.xarray.xr11.xc14.q) v(xdut.xarray.xr11.xc14.qb) v(xdut.xarray.xr11.xc15.q) v(xdut.xarray.xr11.xc15.qb) v(xdut.xarray.xr12.xc0.q) v(xdut.xarray.xr12.xc0.qb) v(xdut.xarray.xr12.xc1.q) v(xdut.xarray.xr12.xc1.qb) v(xdut.xarray.xr12.xc2.q) v(xdut.xarray.xr12.xc2.qb) v(xdut.xarray.xr12.xc3.q) v(xdut.xarray.xr12.xc3.qb) v(xdut.xarray.xr12.xc4.q) v(xdut.xarray.xr12.xc4.qb) v(xdut.xarray.xr12.xc5.q) v(xdut.xarray.xr12.xc5.qb) v(xdut.xarray.xr12.xc6.q) v(xdut.xarray.xr12.xc6.qb) v(xdut.xarray.xr12.xc7.q) v(xdut.xarray.xr12.xc7.qb) v(xdut.xarray.xr12.xc8.q) v(xdut.xarray.xr12.xc8.qb) v(xdut.xarray.xr12.xc9.q) v(xdut.xarray.xr12.xc9.qb) v(xdut.xarray.xr12.xc10.q) v(xdut.xarray.xr12.xc10.qb) v(xdut.xarray.xr12.xc11.q) v(xdut.xarray.xr12.xc11.qb) v(xdut.xarray.xr12.xc12.q) v(xdut.xarray.xr12.xc12.qb) v(xdut.xarray.xr12.xc13.q) v(xdut.xarray.xr12.xc13.qb) v(xdut.xarray.xr12.xc14.q) v(xdut.xarray.xr12.xc14.qb) v(xdut.xarray.xr12.xc15.q) v(xdut.xarray.xr12.xc15.qb) v(xdut.xarray.xr13.xc0.q) v(xdut.xarray.xr13.xc0.qb) v(xdut.xarray.xr13.xc1.q) v(xdut.xarray.xr13.xc1.qb) v(xdut.xarray.xr13.xc2.q) v(xdut.xarray.xr13.xc2.qb) v(xdut.xarray.xr13.xc3.q) v(xdut.xarray.xr13.xc3.qb) v(xdut.xarray.xr13.xc4.q) v(xdut.xarray.xr13.xc4.qb) v(xdut.xarray.xr13.xc5.q) v(xdut.xarray.xr13.xc5.qb) v(xdut.xarray.xr13.xc6.q) v(xdut.xarray.xr13.xc6.qb) v(xdut.xarray.xr13.xc7.q) v(xdut.xarray.xr13.xc7.qb) v(xdut.xarray.xr13.xc8.q) v(xdut.xarray.xr13.xc8.qb) v(xdut.xarray.xr13.xc9.q) v(xdut.xarray.xr13.xc9.qb) v(xdut.xarray.xr13.xc10.q) v(xdut.xarray.xr13.xc10.qb) v(xdut.xarray.xr13.xc11.q) v(xdut.xarray.xr13.xc11.qb) v(xdut.xarray.xr13.xc12.q) v(xdut.xarray.xr13.xc12.qb) v(xdut.xarray.xr13.xc13.q) v(xdut.xarray.xr13.xc13.qb) v(xdut.xarray.xr13.xc14.q) v(xdut.xarray.xr13.xc14.qb) v(xdut.xarray.xr13.xc15.q) v(xdut.xarray.xr13.xc15.qb) v(xdut.xarray.xr14.xc0.q) v(xdut.xarray.xr14.xc0.qb) v(xdut.xarray.xr14.xc1.q) v(xdut.xarray.xr14.xc1.qb) v(xdut.xarray.xr14.xc2.q) v(xdut.xarray.xr14.xc2.qb) v(xdut.xarray.xr14.xc3.q) v(xdut.xarray.xr14.xc3.qb) v(xdut.xarray.xr14.xc4.q) v(xdut.xarray.xr14.xc4.qb) v(xdut.xarray.xr14.xc5.q) v(xdut.xarray.xr14.xc5.qb) v(xdut.xarray.xr14.xc6.q) v(xdut.xarray.xr14.xc6.qb) v(xdut.xarray.xr14.xc7.q) v(xdut.xarray.xr14.xc7.qb) v(xdut.xarray.xr14.xc8.q) v(xdut.xarray.xr14.xc8.qb) v(xdut.xarray.xr14.xc9.q) v(xdut.xarray.xr14.xc9.qb) v(xdut.xarray.xr14.xc10.q) v(xdut.xarray.xr14.xc10.qb) v(xdut.xarray.xr14.xc11.q) v(xdut.xarray.xr14.xc11.qb) v(xdut.xarray.xr14.xc12.q) v(xdut.xarray.xr14.xc12.qb) v(xdut.xarray.xr14.xc13.q) v(xdut.xarray.xr14.xc13.qb) v(xdut.xarray.xr14.xc14.q) v(xdut.xarray.xr14.xc14.qb) v(xdut.xarray.xr14.xc15.q) v(xdut.xarray.xr14.xc15.qb) v(xdut.xarray.xr15.xc0.q) v(xdut.xarray.xr15.xc0.qb) v(xdut.xarray.xr15.xc1.q) v(xdut.xarray.xr15.xc1.qb) v(xdut.xarray.xr15.xc2.q) v(xdut.xarray.xr15.xc2.qb) v(xdut.xarray.xr15.xc3.q) v(xdut.xarray.xr15.xc3.qb) v(xdut.xarray.xr15.xc4.q) v(xdut.xarray.xr15.xc4.qb) v(xdut.xarray.xr15.xc5.q) v(xdut.xarray.xr15.xc5.qb) v(xdut.xarray.xr15.xc6.q) v(xdut.xarray.xr15.xc6.qb) v(xdut.xarray.xr15.xc7.q) v(xdut.xarray.xr15.xc7.qb) v(xdut.xarray.xr15.xc8.q) v(xdut.xarray.xr15.xc8.qb) v(xdut.xarray.xr15.xc9.q) v(xdut.xarray.xr15.xc9.qb) v(xdut.xarray.xr15.xc10.q) v(xdut.xarray.xr15.xc10.qb) v(xdut.xarray.xr15.xc11.q) v(xdut.xarray.xr15.xc11.qb) v(xdut.xarray.xr15.xc12.q) v(xdut.xarray.xr15.xc12.qb) v(xdut.xarray.xr15.xc13.q) v(xdut.xarray.xr15.xc13.qb) v(xdut.xarray.xr15.xc14.q) v(xdut.xarray.xr15.xc14.qb) v(xdut.xarray.xr15.xc15.q) v(xdut.xarray.xr15.xc15.qb)
-* clamp start-up from the awake state, clocks stopped
+wrdata sleep_point.txt $rails $cells
+
+* start the clamp from the awake state, clocks stopped
 alterparam awake=1
 reset
+option gminsteps=1
 tran 10n 200m 0 2m
 rusage totiter traniter tranpoints time
-wrdata sleep_rails.txt v(xdut.vdda) v(xdut.vddp) i(vdd) i(vsense_aa0) i(vsense_aa1) i(vsense_aa2) i(vsense_aa3) i(vsense_da0) i(vsense_da1) i(vsense_da2) i(vsense_da3) i(vsense_da4) i(vsense_da5) i(vsense_da6) i(vsense_da7) i(vsense_da8) i(vsense_da9) i(vsense_da10) i(vsense_da11) i(vsense_da12) i(vsense_da13) i(vsense_da14) i(vsense_da15) i(vsense_ab0) i(vsense_ab1) i(vsense_ab2) i(vsense_ab3) i(vsense_clka) i(vsense_wea) i(vsense_clkb) i(vsense_reb)
-wrdata sleep_cells.txt v(xdut.xarray.xr0.xc0.q) v(xdut.xarray.xr0.xc0.qb) v(xdut.xarray.xr0.xc1.q) v(xdut.xarray.xr0.xc1.qb) v(xdut.xarray.xr0.xc2.q) v(xdut.xarray.xr0.xc2.qb) v(xdut.xarray.xr0.xc3.q) v(xdut.xarray.xr0.xc3.qb) v(xdut.xarray.xr0.xc4.q) v(xdut.xarray.xr0.xc4.qb) v(xdut.xarray.xr0.xc5.q) v(xdut.xarray.xr0.xc5.qb) v(xdut.xarray.xr0.xc6.q) v(xdut.xarray.xr0.xc6.qb) v(xdut.xarray.xr0.xc7.q) v(xdut.xarray.xr0.xc7.qb) v(xdut.xarray.xr0.xc8.q) v(xdut.xarray.xr0.xc8.qb) v(xdut.xarray.xr0.xc9.q) v(xdut.xarray.xr0.xc9.qb) v(xdut.xarray.xr0.xc10.q) v(xdut.xarray.xr0.xc10.qb) v(xdut.xarray.xr0.xc11.q) v(xdut.xarray.xr0.xc11.qb) v(xdut.xarray.xr0.xc12.q) v(xdut.xarray.xr0.xc12.qb) v(xdut.xarray.xr0.xc13.q) v(xdut.xarray.xr0.xc13.qb) v(xdut.xarray.xr0.xc14.q) v(xdut.xarray.xr0.xc14.qb) v(xdut.xarray.xr0.xc15.q) v(xdut.xarray.xr0.xc15.qb) v(xdut.xarray.xr1.xc0.q) v(xdut.xarray.xr1.xc0.qb) v(xdut.xarray.xr1.xc1.q) v(xdut.xarray.xr1.xc1.qb) v(xdut.xarray.xr1.xc2.q) v(xdut.xarray.xr1.xc2.qb) v(xdut.xarray.xr1.xc3.q) v(xdut.xarray.xr1.xc3.qb) v(xdut.xarray.xr1.xc4.q) v(xdut.xarray.xr1.xc4.qb) v(xdut.xarray.xr1.xc5.q) v(xdut.xarray.xr1.xc5.qb) v(xdut.xarray.xr1.xc6.q) v(xdut.xarray.xr1.xc6.qb) v(xdut.xarray.xr1.xc7.q) v(xdut.xarray.xr1.xc7.qb) v(xdut.xarray.xr1.xc8.q) v(xdut.xarray.xr1.xc8.qb) v(xdut.xarray.xr1.xc9.q) v(xdut.xarray.xr1.xc9.qb) v(xdut.xarray.xr1.xc10.q) v(xdut.xarray.xr1.xc10.qb) v(xdut.xarray.xr1.xc11.q) v(xdut.xarray.xr1.xc11.qb) v(xdut.xarray.xr1.xc12.q) v(xdut.xarray.xr1.xc12.qb) v(xdut.xarray.xr1.xc13.q) v(xdut.xarray.xr1.xc13.qb) v(xdut.xarray.xr1.xc14.q) v(xdut.xarray.xr1.xc14.qb) v(xdut.xarray.xr1.xc15.q) v(xdut.xarray.xr1.xc15.qb) v(xdut.xarray.xr2.xc0.q) v(xdut.xarray.xr2.xc0.qb) v(xdut.xarray.xr2.xc1.q) v(xdut.xarray.xr2.xc1.qb) v(xdut.xarray.xr2.xc2.q) v(xdut.xarray.xr2.xc2.qb) v(xdut.xarray.xr2.xc3.q) v(xdut.xarray.xr2.xc3.qb) v(xdut.xarray.xr2.xc4.q) v(xdut.xarray.xr2.xc4.qb) v(xdut.xarray.xr2.xc5.q) v(xdut.xarray.xr2.xc5.qb) v(xdut.xarray.xr2.xc6.q) v(xdut.xarray.xr2.xc6.qb) v(xdut.xarray.xr2.xc7.q) v(xdut.xarray.xr2.xc7.qb) v(xdut.xarray.xr2.xc8.q) v(xdut.xarray.xr2.xc8.qb) v(xdut.xarray.xr2.xc9.q) v(xdut.xarray.xr2.xc9.qb) v(xdut.xarray.xr2.xc10.q) v(xdut.xarray.xr2.xc10.qb) v(xdut.xarray.xr2.xc11.q) v(xdut.xarray.xr2.xc11.qb) v(xdut.xarray.xr2.xc12.q) v(xdut.xarray.xr2.xc12.qb) v(xdut.xarray.xr2.xc13.q) v(xdut.xarray.xr2.xc13.qb) v(xdut.xarray.xr2.xc14.q) v(xdut.xarray.xr2.xc14.qb) v(xdut.xarray.xr2.xc15.q) v(xdut.xarray.xr2.xc15.qb) v(xdut.xarray.xr3.xc0.q) v(xdut.xarray.xr3.xc0.qb) v(xdut.xarray.xr3.xc1.q) v(xdut.xarray.xr3.xc1.qb) v(xdut.xarray.xr3.xc2.q) v(xdut.xarray.xr3.xc2.qb) v(xdut.xarray.xr3.xc3.q) v(xdut.xarray.xr3.xc3.qb) v(xdut.xarray.xr3.xc4.q) v(xdut.xarray.xr3.xc4.qb) v(xdut.xarray.xr3.xc5.q) v(xdut.xarray.xr3.xc5.qb) v(xdut.xarray.xr3.xc6.q) v(xdut.xarray.xr3.xc6.qb) v(xdut.xarray.xr3.xc7.q) v(xdut.xarray.xr3.xc7.qb) v(xdut.xarray.xr3.xc8.q) v(xdut.xarray.xr3.xc8.qb) v(xdut.xarray.xr3.xc9.q) v(xdut.xarray.xr3.xc9.qb) v(xdut.xarray.xr3.xc10.q) v(xdut.xarray.xr3.xc10.qb) v(xdut.xarray.xr3.xc11.q) v(xdut.xarray.xr3.xc11.qb) v(xdut.xarray.xr3.xc12.q) v(xdut.xarray.xr3.xc12.qb) v(xdut.xarray.xr3.xc13.q) v(xdut.xarray.xr3.xc13.qb) v(xdut.xarray.xr3.xc14.q) v(xdut.xarray.xr3.xc14.qb) v(xdut.xarray.xr3.xc15.q) v(xdut.xarray.xr3.xc15.qb) v(xdut.xarray.xr4.xc0.q) v(xdut.xarray.xr4.xc0.qb) v(xdut.xarray.xr4.xc1.q) v(xdut.xarray.xr4.xc1.qb) v(xdut.xarray.xr4.xc2.q) v(xdut.xarray.xr4.xc2.qb) v(xdut.xarray.xr4.xc3.q) v(xdut.xarray.xr4.xc3.qb) v(xdut.xarray.xr4.xc4.q) v(xdut.xarray.xr4.xc4.qb) v(xdut.xarray.xr4.xc5.q) v(xdut.xarray.xr4.xc5.qb) v(xdut.xarray.xr4.xc6.q) v(xdut.xarray.xr4.xc6.qb) v(xdut.xarray.xr4.xc7.q) v(xdut.xarray.xr4.xc7.qb) v(xdut.xarray.xr4.xc8.q) v(xdut.xarray.xr4.xc8.qb) v(xdut.xarray.xr4.xc9.q) v(xdut.xarray.xr4.xc9.qb) v(xdut.xarray.xr4.xc10.q) v(xdut.xarray.xr4.xc10.qb) v(xdut.xarray.xr4.xc11.q) v(xdut.xarray.xr4.xc11.qb) v(xdut.xarray.xr4.xc12.q) v(xdut.xarray.xr4.xc12.qb) v(xdut.xarray.xr4.xc13.q) v(xdut.xarray.xr4.xc13.qb) v(xdut.xarray.xr4.xc14.q) v(xdut.xarray.xr4.xc14.qb) v(xdut.xarray.xr4.xc15.q) v(xdut.xarray.xr4.xc15.qb) v(xdut.xarray.xr5.xc0.q) v(xdut.xarray.xr5.xc0.qb) v(xdut.xarray.xr5.xc1.q) v(xdut.xarray.xr5.xc1.qb) v(xdut.xarray.xr5.xc2.q) v(xdut.xarray.xr5.xc2.qb) v(xdut.xarray.xr5.xc3.q) v(xdut.xarray.xr5.xc3.qb) v(xdut.xarray.xr5.xc4.q) v(xdut.xarray.xr5.xc4.qb) v(xdut.xarray.xr5.xc5.q) v(xdut.xarray.xr5.xc5.qb) v(xdut.xarray.xr5.xc6.q) v(xdut.xarray.xr5.xc6.qb) v(xdut.xarray.xr5.xc7.q) v(xdut.xarray.xr5.xc7.qb) v(xdut.xarray.xr5.xc8.q) v(xdut.xarray.xr5.xc8.qb) v(xdut.xarray.xr5.xc9.q) v(xdut.xarray.xr5.xc9.qb) v(xdut.xarray.xr5.xc10.q) v(xdut.xarray.xr5.xc10.qb) v(xdut.xarray.xr5.xc11.q) v(xdut.xarray.xr5.xc11.qb) v(xdut.xarray.xr5.xc12.q) v(xdut.xarray.xr5.xc12.qb) v(xdut.xarray.xr5.xc13.q) v(xdut.xarray.xr5.xc13.qb) v(xdut.xarray.xr5.xc14.q) v(xdut.xarray.xr5.xc14.qb) v(xdut.xarray.xr5.xc15.q) v(xdut.xarray.xr5.xc15.qb) v(xdut.xarray.xr6.xc0.q) v(xdut.xarray.xr6.xc0.qb) v(xdut.xarray.xr6.xc1.q) v(xdut.xarray.xr6.xc1.qb) v(xdut.xarray.xr6.xc2.q) v(xdut.xarray.xr6.xc2.qb) v(xdut.xarray.xr6.xc3.q) v(xdut.xarray.xr6.xc3.qb) v(xdut.xarray.xr6.xc4.q) v(xdut.xarray.xr6.xc4.qb) v(xdut.xarray.xr6.xc5.q) v(xdut.xarray.xr6.xc5.qb) v(xdut.xarray.xr6.xc6.q) v(xdut.xarray.xr6.xc6.qb) v(xdut.xarray.xr6.xc7.q) v(xdut.xarray.xr6.xc7.qb) v(xdut.xarray.xr6.xc8.q) v(xdut.xarray.xr6.xc8.qb) v(xdut.xarray.xr6.xc9.q) v(xdut.xarray.xr6.xc9.qb) v(xdut.xarray.xr6.xc10.q) v(xdut.xarray.xr6.xc10.qb) v(xdut.xarray.xr6.xc11.q) v(xdut.xarray.xr6.xc11.qb) v(xdut.xarray.xr6.xc12.q) v(xdut.xarray.xr6.xc12.qb) v(xdut.xarray.xr6.xc13.q) v(xdut.xarray.xr6.xc13.qb) v(xdut.xarray.xr6.xc14.q) v(xdut.xarray.xr6.xc14.qb) v(xdut.xarray.xr6.xc15.q) v(xdut.xarray.xr6.xc15.qb) v(xdut.xarray.xr7.xc0.q) v(xdut.xarray.xr7.xc0.qb) v(xdut.xarray.xr7.xc1.q) v(xdut.xarray.xr7.xc1.qb) v(xdut.xarray.xr7.xc2.q) v(xdut.xarray.xr7.xc2.qb) v(xdut.xarray.xr7.xc3.q) v(xdut.xarray.xr7.xc3.qb) v(xdut.xarray.xr7.xc4.q) v(xdut.xarray.xr7.xc4.qb) v(xdut.xarray.xr7.xc5.q) v(xdut.xarray.xr7.xc5.qb) v(xdut.xarray.xr7.xc6.q) v(xdut.xarray.xr7.xc6.qb) v(xdut.xarray.xr7.xc7.q) v(xdut.xarray.xr7.xc7.qb) v(xdut.xarray.xr7.xc8.q) v(xdut.xarray.xr7.xc8.qb) v(xdut.xarray.xr7.xc9.q) v(xdut.xarray.xr7.xc9.qb) v(xdut.xarray.xr7.xc10.q) v(xdut.xarray.xr7.xc10.qb) v(xdut.xarray.xr7.xc11.q) v(xdut.xarray.xr7.xc11.qb) v(xdut.xarray.xr7.xc12.q) v(xdut.xarray.xr7.xc12.qb) v(xdut.xarray.xr7.xc13.q) v(xdut.xarray.xr7.xc13.qb) v(xdut.xarray.xr7.xc14.q) v(xdut.xarray.xr7.xc14.qb) v(xdut.xarray.xr7.xc15.q) v(xdut.xarray.xr7.xc15.qb)
-wrdata sleep_cells_b.txt v(xdut.xarray.xr8.xc0.q) v(xdut.xarray.xr8.xc0.qb) v(xdut.xarray.xr8.xc1.q) v(xdut.xarray.xr8.xc1.qb) v(xdut.xarray.xr8.xc2.q) v(xdut.xarray.xr8.xc2.qb) v(xdut.xarray.xr8.xc3.q) v(xdut.xarray.xr8.xc3.qb) v(xdut.xarray.xr8.xc4.q) v(xdut.xarray.xr8.xc4.qb) v(xdut.xarray.xr8.xc5.q) v(xdut.xarray.xr8.xc5.qb) v(xdut.xarray.xr8.xc6.q) v(xdut.xarray.xr8.xc6.qb) v(xdut.xarray.xr8.xc7.q) v(xdut.xarray.xr8.xc7.qb) v(xdut.xarray.xr8.xc8.q) v(xdut.xarray.xr8.xc8.qb) v(xdut.xarray.xr8.xc9.q) v(xdut.xarray.xr8.xc9.qb) v(xdut.xarray.xr8.xc10.q) v(xdut.xarray.xr8.xc10.qb) v(xdut.xarray.xr8.xc11.q) v(xdut.xarray.xr8.xc11.qb) v(xdut.xarray.xr8.xc12.q) v(xdut.xarray.xr8.xc12.qb) v(xdut.xarray.xr8.xc13.q) v(xdut.xarray.xr8.xc13.qb) v(xdut.xarray.xr8.xc14.q) v(xdut.xarray.xr8.xc14.qb) v(xdut.xarray.xr8.xc15.q) v(xdut.xarray.xr8.xc15.qb) v(xdut.xarray.xr9.xc0.q) v(xdut.xarray.xr9.xc0.qb) v(xdut.xarray.xr9.xc1.q) v(xdut.xarray.xr9.xc1.qb) v(xdut.xarray.xr9.xc2.q) v(xdut.xarray.xr9.xc2.qb) v(xdut.xarray.xr9.xc3.q) v(xdut.xarray.xr9.xc3.qb) v(xdut.xarray.xr9.xc4.q) v(xdut.xarray.xr9.xc4.qb) v(xdut.xarray.xr9.xc5.q) v(xdut.xarray.xr9.xc5.qb) v(xdut.xarray.xr9.xc6.q) v(xdut.xarray.xr9.xc6.qb) v(xdut.xarray.xr9.xc7.q) v(xdut.xarray.xr9.xc7.qb) v(xdut.xarray.xr9.xc8.q) v(xdut.xarray.xr9.xc8.qb) v(xdut.xarray.xr9.xc9.q) v(xdut.xarray.xr9.xc9.qb) v(xdut.xarray.xr9.xc10.q) v(xdut.xarray.xr9.xc10.qb) v(xdut.xarray.xr9.xc11.q) v(xdut.xarray.xr9.xc11.qb) v(xdut.xarray.xr9.xc12.q) v(xdut.xarray.xr9.xc12.qb) v(xdut.xarray.xr9.xc13.q) v(xdut.xarray.xr9.xc13.qb) v(xdut.xarray.xr9.xc14.q) v(xdut.xarray.xr9.xc14.qb) v(xdut.xarray.xr9.xc15.q) v(xdut.xarray.xr9.xc15.qb) v(xdut.xarray.xr10.xc0.q) v(xdut.xarray.xr10.xc0.qb) v(xdut.xarray.xr10.xc1.q) v(xdut.xarray.xr10.xc1.qb) v(xdut.xarray.xr10.xc2.q) v(xdut.xarray.xr10.xc2.qb) v(xdut.xarray.xr10.xc3.q) v(xdut.xarray.xr10.xc3.qb) v(xdut.xarray.xr10.xc4.q) v(xdut.xarray.xr10.xc4.qb) v(xdut.xarray.xr10.xc5.q) v(xdut.xarray.xr10.xc5.qb) v(xdut.xarray.xr10.xc6.q) v(xdut.xarray.xr10.xc6.qb) v(xdut.xarray.xr10.xc7.q) v(xdut.xarray.xr10.xc7.qb) v(xdut.xarray.xr10.xc8.q) v(xdut.xarray.xr10.xc8.qb) v(xdut.xarray.xr10.xc9.q) v(xdut.xarray.xr10.xc9.qb) v(xdut.xarray.xr10.xc10.q) v(xdut.xarray.xr10.xc10.qb) v(xdut.xarray.xr10.xc11.q) v(xdut.xarray.xr10.xc11.qb) v(xdut.xarray.xr10.xc12.q) v(xdut.xarray.xr10.xc12.qb) v(xdut.xarray.xr10.xc13.q) v(xdut.xarray.xr10.xc13.qb) v(xdut.xarray.xr10.xc14.q) v(xdut.xarray.xr10.xc14.qb) v(xdut.xarray.xr10.xc15.q) v(xdut.xarray.xr10.xc15.qb) v(xdut.xarray.xr11.xc0.q) v(xdut.xarray.xr11.xc0.qb) v(xdut.xarray.xr11.xc1.q) v(xdut.xarray.xr11.xc1.qb) v(xdut.xarray.xr11.xc2.q) v(xdut.xarray.xr11.xc2.qb) v(xdut.xarray.xr11.xc3.q) v(xdut.xarray.xr11.xc3.qb) v(xdut.xarray.xr11.xc4.q) v(xdut.xarray.xr11.xc4.qb) v(xdut.xarray.xr11.xc5.q) v(xdut.xarray.xr11.xc5.qb) v(xdut.xarray.xr11.xc6.q) v(xdut.xarray.xr11.xc6.qb) v(xdut.xarray.xr11.xc7.q) v(xdut.xarray.xr11.xc7.qb) v(xdut.xarray.xr11.xc8.q) v(xdut.xarray.xr11.xc8.qb) v(xdut.xarray.xr11.xc9.q) v(xdut.xarray.xr11.xc9.qb) v(xdut.xarray.xr11.xc10.q) v(xdut.xarray.xr11.xc10.qb) v(xdut.xarray.xr11.xc11.q) v(xdut.xarray.xr11.xc11.qb) v(xdut.xarray.xr11.xc12.q) v(xdut.xarray.xr11.xc12.qb) v(xdut.xarray.xr11.xc13.q) v(xdut.xarray.xr11.xc13.qb) v(xdut.xarray.xr11.xc14.q) v(xdut.xarray.xr11.xc14.qb) v(xdut.xarray.xr11.xc15.q) v(xdut.xarray.xr11.xc15.qb) v(xdut.xarray.xr12.xc0.q) v(xdut.xarray.xr12.xc0.qb) v(xdut.xarray.xr12.xc1.q) v(xdut.xarray.xr12.xc1.qb) v(xdut.xarray.xr12.xc2.q) v(xdut.xarray.xr12.xc2.qb) v(xdut.xarray.xr12.xc3.q) v(xdut.xarray.xr12.xc3.qb) v(xdut.xarray.xr12.xc4.q) v(xdut.xarray.xr12.xc4.qb) v(xdut.xarray.xr12.xc5.q) v(xdut.xarray.xr12.xc5.qb) v(xdut.xarray.xr12.xc6.q) v(xdut.xarray.xr12.xc6.qb) v(xdut.xarray.xr12.xc7.q) v(xdut.xarray.xr12.xc7.qb) v(xdut.xarray.xr12.xc8.q) v(xdut.xarray.xr12.xc8.qb) v(xdut.xarray.xr12.xc9.q) v(xdut.xarray.xr12.xc9.qb) v(xdut.xarray.xr12.xc10.q) v(xdut.xarray.xr12.xc10.qb) v(xdut.xarray.xr12.xc11.q) v(xdut.xarray.xr12.xc11.qb) v(xdut.xarray.xr12.xc12.q) v(xdut.xarray.xr12.xc12.qb) v(xdut.xarray.xr12.xc13.q) v(xdut.xarray.xr12.xc13.qb) v(xdut.xarray.xr12.xc14.q) v(xdut.xarray.xr12.xc14.qb) v(xdut.xarray.xr12.xc15.q) v(xdut.xarray.xr12.xc15.qb) v(xdut.xarray.xr13.xc0.q) v(xdut.xarray.xr13.xc0.qb) v(xdut.xarray.xr13.xc1.q) v(xdut.xarray.xr13.xc1.qb) v(xdut.xarray.xr13.xc2.q) v(xdut.xarray.xr13.xc2.qb) v(xdut.xarray.xr13.xc3.q) v(xdut.xarray.xr13.xc3.qb) v(xdut.xarray.xr13.xc4.q) v(xdut.xarray.xr13.xc4.qb) v(xdut.xarray.xr13.xc5.q) v(xdut.xarray.xr13.xc5.qb) v(xdut.xarray.xr13.xc6.q) v(xdut.xarray.xr13.xc6.qb) v(xdut.xarray.xr13.xc7.q) v(xdut.xarray.xr13.xc7.qb) v(xdut.xarray.xr13.xc8.q) v(xdut.xarray.xr13.xc8.qb) v(xdut.xarray.xr13.xc9.q) v(xdut.xarray.xr13.xc9.qb) v(xdut.xarray.xr13.xc10.q) v(xdut.xarray.xr13.xc10.qb) v(xdut.xarray.xr13.xc11.q) v(xdut.xarray.xr13.xc11.qb) v(xdut.xarray.xr13.xc12.q) v(xdut.xarray.xr13.xc12.qb) v(xdut.xarray.xr13.xc13.q) v(xdut.xarray.xr13.xc13.qb) v(xdut.xarray.xr13.xc14.q) v(xdut.xarray.xr13.xc14.qb) v(xdut.xarray.xr13.xc15.q) v(xdut.xarray.xr13.xc15.qb) v(xdut.xarray.xr14.xc0.q) v(xdut.xarray.xr14.xc0.qb) v(xdut.xarray.xr14.xc1.q) v(xdut.xarray.xr14.xc1.qb) v(xdut.xarray.xr14.xc2.q) v(xdut.xarray.xr14.xc2.qb) v(xdut.xarray.xr14.xc3.q) v(xdut.xarray.xr14.xc3.qb) v(xdut.xarray.xr14.xc4.q) v(xdut.xarray.xr14.xc4.qb) v(xdut.xarray.xr14.xc5.q) v(xdut.xarray.xr14.xc5.qb) v(xdut.xarray.xr14.xc6.q) v(xdut.xarray.xr14.xc6.qb) v(xdut.xarray.xr14.xc7.q) v(xdut.xarray.xr14.xc7.qb) v(xdut.xarray.xr14.xc8.q) v(xdut.xarray.xr14.xc8.qb) v(xdut.xarray.xr14.xc9.q) v(xdut.xarray.xr14.xc9.qb) v(xdut.xarray.xr14.xc10.q) v(xdut.xarray.xr14.xc10.qb) v(xdut.xarray.xr14.xc11.q) v(xdut.xarray.xr14.xc11.qb) v(xdut.xarray.xr14.xc12.q) v(xdut.xarray.xr14.xc12.qb) v(xdut.xarray.xr14.xc13.q) v(xdut.xarray.xr14.xc13.qb) v(xdut.xarray.xr14.xc14.q) v(xdut.xarray.xr14.xc14.qb) v(xdut.xarray.xr14.xc15.q) v(xdut.xarray.xr14.xc15.qb) v(xdut.xarray.xr15.xc0.q) v(xdut.xarray.xr15.xc0.qb) v(xdut.xarray.xr15.xc1.q) v(xdut.xarray.xr15.xc1.qb) v(xdut.xarray.xr15.xc2.q) v(xdut.xarray.xr15.xc2.qb) v(xdut.xarray.xr15.xc3.q) v(xdut.xarray.xr15.xc3.qb) v(xdut.xarray.xr15.xc4.q) v(xdut.xarray.xr15.xc4.qb) v(xdut.xarray.xr15.xc5.q) v(xdut.xarray.xr15.xc5.qb) v(xdut.xarray.xr15.xc6.q) v(xdut.xarray.xr15.xc6.qb) v(xdut.xarray.xr15.xc7.q) v(xdut.xarray.xr15.xc7.qb) v(xdut.xarray.xr15.xc8.q) v(xdut.xarray.xr15.xc8.qb) v(xdut.xarray.xr15.xc9.q) v(xdut.xarray.xr15.xc9.qb) v(xdut.xarray.xr15.xc10.q) v(xdut.xarray.xr15.xc10.qb) v(xdut.xarray.xr15.xc11.q) v(xdut.xarray.xr15.xc11.qb) v(xdut.xarray.xr15.xc12.q) v(xdut.xarray.xr15.xc12.qb) v(xdut.xarray.xr15.xc13.q) v(xdut.xarray.xr15.xc13.qb) v(xdut.xarray.xr15.xc14.q) v(xdut.xarray.xr15.xc14.qb) v(xdut.xarray.xr15.xc15.q) v(xdut.xarray.xr15.xc15.qb)
+wrdata sleep_rails.txt $rails
+wrdata sleep_cells.txt $cells
 .endc
 .end

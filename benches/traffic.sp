@@ -9,8 +9,6 @@ ISSRA traffic testbench
 .include ../build/stimulus/traffic.sp
 .include ../build/stimulus/sequencer_ready.sp
 
-.param tstop={20n + cycles*50n + 15n}
-
 * supplies
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}

@@ -1,7 +1,8 @@
 ISSRA wake testbench
 * from the sleeping operating point to READY and a read of every held word, at slow
 * the transient starts from the sleeping point: sequencer held in ARRAY_CLAMP and each cell's low node held at 0 by .ic
-* CLKA stays parked high and the WEA latch starts at 1, so a latch that ISO failed to clear would write
+* the sleep block holds VDDP at 0 V, so every periphery latch starts discharged; CLKA stays parked high,
+* so the WEA latch powers up closed and only ISO's clear keeps it from writing when READY rises
 
 .include ../spice/issra_top.sp
 .include ../spice/issra_core.sp
@@ -11,7 +12,6 @@ ISSRA wake testbench
 .include ../build/stimulus/wake.sp
 .include ../build/stimulus/sequencer_asleep.sp
 
-.param tstop={20n + cycles*50n + 15n}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -28,10 +28,7 @@ xdut clka wea aa0 aa1 aa2 aa3
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15
 + sleep ready rst_n vdd 0 issra_top
 
-* write enable latch left at 1 by a clock parked high through sleep
-.ic v(xdut.xcore.xwdec.we)={vdd} v(xdut.xcore.xwdec.wen)=0
-
-.save v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) v(clkb) v(sleep) v(ready) v(xdut.xcore.vdda) v(xdut.xcore.vddp) i(vdd)
+.save v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) v(clkb) v(sleep) v(ready) v(xdut.xcore.vdda) v(xdut.xcore.vddp) v(xdut.xcore.xwdec.we) i(vdd)
 .tran 0.5n {tstop}
 
 .control
@@ -39,6 +36,6 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage totiter traniter tranpoints time
-wrdata waves.txt v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) v(clkb) v(sleep) v(ready) v(xdut.xcore.vdda) v(xdut.xcore.vddp) i(vdd)
+wrdata waves.txt v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) v(clkb) v(sleep) v(ready) v(xdut.xcore.vdda) v(xdut.xcore.vddp) v(xdut.xcore.xwdec.we) i(vdd)
 .endc
 .end

@@ -114,3 +114,59 @@ Second review
      - Every input pin reaches only transistor gates. The sleep bench holds every address and
        data pin high and adds the current entering through the pins to the retention figure.
      - ``retention_current`` row (the sleep bench prints ``pin_current_na``).
+
+Review of the first cut
+-----------------------
+
+The first whole-macro cut was read at a design review as a whole: its leaf netlists, decks,
+measurements, open items and a clean-clone CI run, with single-deck reruns of the runs that
+stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Every fs pattern run stopped with "timestep too small" 0.7 to 1.2 ns after a rising CLKA
+       edge, at the same time point whatever the solver, on the CLKA net, which carried only
+       gate capacitance. The periphery had no estimated wire load at all.
+     - serious
+     - Every periphery net that crosses the macro carries its estimated wire capacitance from
+       its length at 0.2 fF/um: the CLKA and CLKB spines, address, enable and data pins,
+       predecode lines, ISO, READY, PERIPH_OFF, ARRAY_OFF and the QB routes
+       (``spice/issra_core.sp``, ``spice/issra_top.sp``, the two decoder schematics).
+     - ``patterns`` row at all five corners and ``cell_mismatch`` row in all 40 samples.
+       ``doc/failures/traffic-timestep-too-small.md``.
+   * - C2
+     - The collapsed periphery settled in another subthreshold state than the imposed sleeping
+       point, so VDDP ended 18 to 56 mV away and the wake bench started from a point that a
+       real sleep does not reach.
+     - moderate
+     - PERIPH_OFF also discharges VDDP through an NMOS driven from VDD, so the sleeping
+       periphery has exactly one state.
+     - Project rows ``sleep_rails_settled`` (every corner) and ``wake_rails_at_release``;
+       ``retention_current`` and its stretch row.
+   * - C3
+     - A clean-clone CI run took 36.7 minutes on 8 cores before any layout check.
+     - moderate
+     - Cost measured on a clean clone with the layout's checks included and recorded.
+     - ``doc/cost.rst`` and the CI duration (``ci_cost`` in ``signoff/pending`` while the aim
+       is missed).
+   * - C4
+     - The block decks were copied once per corner, so a fix to one missed the others.
+     - minor
+     - One deck per block, with the corner chosen when it runs (``make block-read_path
+       CORNER=fast``).
+     - ``make crossings``, which runs the same decks at every crossing (``doc/crossings.rst``).
+   * - C5
+     - The whole-macro decks computed their stop time from a clock offset known only to the
+       stimulus generator.
+     - minor
+     - The generated stimulus sets ``tstop`` from the sampling time of the last read.
+     - ``tests/test_stimulus.py`` (the stop follows a changed offset) and the readback, which
+       fails on a read outside the run.

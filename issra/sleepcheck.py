@@ -10,12 +10,12 @@ SETTLED_SHARE = 0.1
 
 
 def cell_levels(columns, prefix, array):
-    """(Q - QB, wanted sign) of every cell, from columns named v(PREFIX.xarray.xrR.xcC.q)."""
+    """(Q - QB, wanted sign) of every cell, from the columns of its two storage nodes."""
     pairs = []
     for row in range(stimulus.WORDS):
         for column in range(stimulus.BITS):
-            cell = f"v({prefix}.xarray.xr{row}.xc{column}"
-            split = columns[f"{cell}.q)"] - columns[f"{cell}.qb)"]
+            q, qb = (f"v({stimulus.cell_node(prefix, row, column, node)})" for node in ("q", "qb"))
+            split = columns[q] - columns[qb]
             pairs.append((split, 1 if stimulus.bit(array[row], column) else -1))
     return pairs
 
@@ -25,19 +25,12 @@ def held(pairs, rail):
     return sum(bool(np.all(split * sign > 0.5 * rail)) for split, sign in pairs)
 
 
-def merged(*paths):
-    columns = {}
-    for path in paths:
-        columns |= load_waves(path)
-    return columns
-
-
 def figures(folder, expected, prefix):
     folder = Path(folder)
     array = expected["programs"]["0"]["array"]
 
     # sleeping operating point, and every cell still at its data once released
-    point = merged(folder / "sleep_point.txt", folder / "sleep_point_b.txt")
+    point = load_waves(folder / "sleep_point.txt")
     vdda_op, vddp_op = float(point[f"v({prefix}.vdda)"][0]), float(point[f"v({prefix}.vddp)"][0])
     converged = held(cell_levels({k: v[-1] for k, v in point.items()}, prefix, array), vdda_op)
     if converged != len(array) * stimulus.BITS:
@@ -52,7 +45,7 @@ def figures(folder, expected, prefix):
     vdda_end, vddp_end = float(rails[f"v({prefix}.vdda)"][-1]), float(rails[f"v({prefix}.vddp)"][-1])
     supply = -rails["i(vdd)"]
     pins = sum(values for name, values in rails.items() if name.startswith("i(vsense_"))
-    cells = merged(folder / "sleep_cells.txt", folder / "sleep_cells_b.txt")
+    cells = load_waves(folder / "sleep_cells.txt")
     bits = held(cell_levels({k: v[-1] for k, v in cells.items()}, prefix, array), vdda_end)
 
     return {

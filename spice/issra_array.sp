@@ -1,4 +1,5 @@
 * ISSRA bitcell array
+* drawn in layout/issra_array.tcl, so its wire capacitance comes from the extracted layout
 
 * one row of 16 cells
 .subckt issra_row WWL RWL RWLB
@@ -22,11 +23,6 @@ xc12 WBL12 WBLB12 WWL RWL RWLB RBL12 VDDA VSS issra_bitcell
 xc13 WBL13 WBLB13 WWL RWL RWLB RBL13 VDDA VSS issra_bitcell
 xc14 WBL14 WBLB14 WWL RWL RWLB RBL14 VDDA VSS issra_bitcell
 xc15 WBL15 WBLB15 WWL RWL RWLB RBL15 VDDA VSS issra_bitcell
-
-* estimated word-line wire, 0.5 fF per cell
-cwwl WWL VSS 8f
-crwl RWL VSS 8f
-crwlb RWLB VSS 8f
 .ends issra_row
 
 * 16 rows, row 0 next to the write drivers and read buffers
@@ -54,54 +50,4 @@ xr12 WWL12 RWL12 RWLB12 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 
 xr13 WWL13 RWL13 RWLB13 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VDDA VSS issra_row
 xr14 WWL14 RWL14 RWLB14 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VDDA VSS issra_row
 xr15 WWL15 RWL15 RWLB15 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VDDA VSS issra_row
-
-* estimated bitline wire, 0.4 fF per cell
-cwbl0 WBL0 VSS 6.4f
-cwblb0 WBLB0 VSS 6.4f
-crbl0 RBL0 VSS 6.4f
-cwbl1 WBL1 VSS 6.4f
-cwblb1 WBLB1 VSS 6.4f
-crbl1 RBL1 VSS 6.4f
-cwbl2 WBL2 VSS 6.4f
-cwblb2 WBLB2 VSS 6.4f
-crbl2 RBL2 VSS 6.4f
-cwbl3 WBL3 VSS 6.4f
-cwblb3 WBLB3 VSS 6.4f
-crbl3 RBL3 VSS 6.4f
-cwbl4 WBL4 VSS 6.4f
-cwblb4 WBLB4 VSS 6.4f
-crbl4 RBL4 VSS 6.4f
-cwbl5 WBL5 VSS 6.4f
-cwblb5 WBLB5 VSS 6.4f
-crbl5 RBL5 VSS 6.4f
-cwbl6 WBL6 VSS 6.4f
-cwblb6 WBLB6 VSS 6.4f
-crbl6 RBL6 VSS 6.4f
-cwbl7 WBL7 VSS 6.4f
-cwblb7 WBLB7 VSS 6.4f
-crbl7 RBL7 VSS 6.4f
-cwbl8 WBL8 VSS 6.4f
-cwblb8 WBLB8 VSS 6.4f
-crbl8 RBL8 VSS 6.4f
-cwbl9 WBL9 VSS 6.4f
-cwblb9 WBLB9 VSS 6.4f
-crbl9 RBL9 VSS 6.4f
-cwbl10 WBL10 VSS 6.4f
-cwblb10 WBLB10 VSS 6.4f
-crbl10 RBL10 VSS 6.4f
-cwbl11 WBL11 VSS 6.4f
-cwblb11 WBLB11 VSS 6.4f
-crbl11 RBL11 VSS 6.4f
-cwbl12 WBL12 VSS 6.4f
-cwblb12 WBLB12 VSS 6.4f
-crbl12 RBL12 VSS 6.4f
-cwbl13 WBL13 VSS 6.4f
-cwblb13 WBLB13 VSS 6.4f
-crbl13 RBL13 VSS 6.4f
-cwbl14 WBL14 VSS 6.4f
-cwblb14 WBLB14 VSS 6.4f
-crbl14 RBL14 VSS 6.4f
-cwbl15 WBL15 VSS 6.4f
-cwblb15 WBLB15 VSS 6.4f
-crbl15 RBL15 VSS 6.4f
 .ends issra_array

@@ -61,4 +61,54 @@ xarray
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
 + VDDA VSS issra_array
+* estimated periphery wires until drawn, 0.2 fF/um on Metal2 and Metal3 with their neighbours
+* (the drawn array's word lines extract at 0.21 fF/um); the array is 77 um wide and 61 um tall
+cclka CLKA VSS 28f $ 140 um: along the 16 write drivers, then up the write decoder
+cclkb CLKB VSS 14f $ 70 um: up the read decoder
+cwea WEA VSS 3f $ 15 um: pin to the write enable latch
+caa0 AA0 VSS 3f $ 15 um: pin to the address latch
+caa1 AA1 VSS 3f $ 15 um
+caa2 AA2 VSS 3f $ 15 um
+caa3 AA3 VSS 3f $ 15 um
+creb REB VSS 3f $ 15 um: pin to the read enable latch
+cab0 AB0 VSS 3f $ 15 um: pin to the address latch
+cab1 AB1 VSS 3f $ 15 um
+cab2 AB2 VSS 3f $ 15 um
+cab3 AB3 VSS 3f $ 15 um
+cda0 DA0 VSS 1f $ 5 um: pin to its write driver
+cda1 DA1 VSS 1f $ 5 um
+cda2 DA2 VSS 1f $ 5 um
+cda3 DA3 VSS 1f $ 5 um
+cda4 DA4 VSS 1f $ 5 um
+cda5 DA5 VSS 1f $ 5 um
+cda6 DA6 VSS 1f $ 5 um
+cda7 DA7 VSS 1f $ 5 um
+cda8 DA8 VSS 1f $ 5 um
+cda9 DA9 VSS 1f $ 5 um
+cda10 DA10 VSS 1f $ 5 um
+cda11 DA11 VSS 1f $ 5 um
+cda12 DA12 VSS 1f $ 5 um
+cda13 DA13 VSS 1f $ 5 um
+cda14 DA14 VSS 1f $ 5 um
+cda15 DA15 VSS 1f $ 5 um
+ciso ISO VSS 40f $ 200 um: up both decoders and along the 16 read buffers
+cready READY VSS 28f $ 140 um: up both decoders and to the pin
+cperiph_off PERIPH_OFF VSS 6f $ 30 um: sequencer to the sleep block
+carray_off ARRAY_OFF VSS 6f $ 30 um
+cqb0 QB0 VSS 2f $ 10 um: read buffer to the pin
+cqb1 QB1 VSS 2f $ 10 um
+cqb2 QB2 VSS 2f $ 10 um
+cqb3 QB3 VSS 2f $ 10 um
+cqb4 QB4 VSS 2f $ 10 um
+cqb5 QB5 VSS 2f $ 10 um
+cqb6 QB6 VSS 2f $ 10 um
+cqb7 QB7 VSS 2f $ 10 um
+cqb8 QB8 VSS 2f $ 10 um
+cqb9 QB9 VSS 2f $ 10 um
+cqb10 QB10 VSS 2f $ 10 um
+cqb11 QB11 VSS 2f $ 10 um
+cqb12 QB12 VSS 2f $ 10 um
+cqb13 QB13 VSS 2f $ 10 um
+cqb14 QB14 VSS 2f $ 10 um
+cqb15 QB15 VSS 2f $ 10 um
 .ends issra_core

@@ -91,3 +91,21 @@ def test_wake_ignores_the_read_before_ready(tmp_path):
     reads = expected["programs"]["0"]["reads"]
     assert [read["cycle"] for read in reads] == list(range(4, 20))
     assert "vsleep" in (tmp_path / "wake.sp").read_text()
+
+
+def test_stop_time_follows_the_last_read(tmp_path, monkeypatch):
+    print("stimulus: the run stops 3.5 ns after the last read is sampled, whatever the clock offset")
+    assert stimulus.stop_time(17) == pytest.approx(885e-9)
+    monkeypatch.setattr(stimulus, "CLKB_DELAY", 30e-9)
+    assert stimulus.stop_time(17) == pytest.approx(902.5e-9)
+    last = stimulus.expected_reads(stimulus.pattern_program(1))[-1]
+    assert stimulus.stop_time(17) > last["sample"]
+
+
+def test_written_stimulus_sets_the_stop_time(tmp_path):
+    print("stimulus: the generated file carries .param tstop for the deck")
+    case = tmp_path / "patterns.toml"
+    case.write_text('kind = "patterns"\npatterns = [1]\n')
+    stimulus.write_bench(case, tmp_path)
+    text = (tmp_path / "patterns.sp").read_text()
+    assert ".param tstop=885.0000n" in text

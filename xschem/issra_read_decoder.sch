@@ -379,3 +379,36 @@ C {opin.sym} 8740 1230 0 0 {name=p40 lab=RWLB15}
 C {iopin.sym} 8740 1260 0 0 {name=p41 lab=VDDP}
 C {iopin.sym} 8740 1290 0 0 {name=p42 lab=VDD}
 C {iopin.sym} 8740 1320 0 0 {name=p43 lab=VSS}
+T {predecode lines along the 16 rows, estimated wire until drawn} 40 1280 0 0 0.3 0.3 {}
+C {capa.sym} 100 1400 0 0 {name=CW0 m=1 value=12.2f footprint=1206 device="wire estimate"}
+T {61 um at 0.2 fF/um} 60 1450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 100 1370 0 0 {name=lw0p lab=P0}
+C {lab_pin.sym} 100 1430 0 0 {name=lw0m lab=VSS}
+C {capa.sym} 300 1400 0 0 {name=CW1 m=1 value=12.2f footprint=1206 device="wire estimate"}
+T {61 um at 0.2 fF/um} 260 1450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 300 1370 0 0 {name=lw1p lab=P1}
+C {lab_pin.sym} 300 1430 0 0 {name=lw1m lab=VSS}
+C {capa.sym} 500 1400 0 0 {name=CW2 m=1 value=12.2f footprint=1206 device="wire estimate"}
+T {61 um at 0.2 fF/um} 460 1450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 500 1370 0 0 {name=lw2p lab=P2}
+C {lab_pin.sym} 500 1430 0 0 {name=lw2m lab=VSS}
+C {capa.sym} 700 1400 0 0 {name=CW3 m=1 value=12.2f footprint=1206 device="wire estimate"}
+T {61 um at 0.2 fF/um} 660 1450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 1370 0 0 {name=lw3p lab=P3}
+C {lab_pin.sym} 700 1430 0 0 {name=lw3m lab=VSS}
+C {capa.sym} 900 1400 0 0 {name=CW4 m=1 value=12.2f footprint=1206 device="wire estimate"}
+T {61 um at 0.2 fF/um} 860 1450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 900 1370 0 0 {name=lw4p lab=Q0}
+C {lab_pin.sym} 900 1430 0 0 {name=lw4m lab=VSS}
+C {capa.sym} 1100 1400 0 0 {name=CW5 m=1 value=12.2f footprint=1206 device="wire estimate"}
+T {61 um at 0.2 fF/um} 1060 1450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 1370 0 0 {name=lw5p lab=Q1}
+C {lab_pin.sym} 1100 1430 0 0 {name=lw5m lab=VSS}
+C {capa.sym} 1300 1400 0 0 {name=CW6 m=1 value=12.2f footprint=1206 device="wire estimate"}
+T {61 um at 0.2 fF/um} 1260 1450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1300 1370 0 0 {name=lw6p lab=Q2}
+C {lab_pin.sym} 1300 1430 0 0 {name=lw6m lab=VSS}
+C {capa.sym} 1500 1400 0 0 {name=CW7 m=1 value=12.2f footprint=1206 device="wire estimate"}
+T {61 um at 0.2 fF/um} 1460 1450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1500 1370 0 0 {name=lw7p lab=Q3}
+C {lab_pin.sym} 1500 1430 0 0 {name=lw7m lab=VSS}

@@ -302,3 +302,36 @@ C {opin.sym} 3040 750 0 0 {name=p24 lab=WWL15}
 C {iopin.sym} 3040 780 0 0 {name=p25 lab=VDDP}
 C {iopin.sym} 3040 810 0 0 {name=p26 lab=VDD}
 C {iopin.sym} 3040 840 0 0 {name=p27 lab=VSS}
+T {predecode lines along the 16 rows, estimated wire until drawn} 40 2280 0 0 0.3 0.3 {}
+C {capa.sym} 100 2400 0 0 {name=CW0 m=1 value=12.2f footprint=1206 device="wire estimate"}
+T {61 um at 0.2 fF/um} 60 2450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 100 2370 0 0 {name=lw0p lab=LOWB0}
+C {lab_pin.sym} 100 2430 0 0 {name=lw0m lab=VSS}
+C {capa.sym} 300 2400 0 0 {name=CW1 m=1 value=12.2f footprint=1206 device="wire estimate"}
+T {61 um at 0.2 fF/um} 260 2450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 300 2370 0 0 {name=lw1p lab=LOWB1}
+C {lab_pin.sym} 300 2430 0 0 {name=lw1m lab=VSS}
+C {capa.sym} 500 2400 0 0 {name=CW2 m=1 value=12.2f footprint=1206 device="wire estimate"}
+T {61 um at 0.2 fF/um} 460 2450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 500 2370 0 0 {name=lw2p lab=LOWB2}
+C {lab_pin.sym} 500 2430 0 0 {name=lw2m lab=VSS}
+C {capa.sym} 700 2400 0 0 {name=CW3 m=1 value=12.2f footprint=1206 device="wire estimate"}
+T {61 um at 0.2 fF/um} 660 2450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 2370 0 0 {name=lw3p lab=LOWB3}
+C {lab_pin.sym} 700 2430 0 0 {name=lw3m lab=VSS}
+C {capa.sym} 900 2400 0 0 {name=CW4 m=1 value=12.2f footprint=1206 device="wire estimate"}
+T {61 um at 0.2 fF/um} 860 2450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 900 2370 0 0 {name=lw4p lab=HIGHB0}
+C {lab_pin.sym} 900 2430 0 0 {name=lw4m lab=VSS}
+C {capa.sym} 1100 2400 0 0 {name=CW5 m=1 value=12.2f footprint=1206 device="wire estimate"}
+T {61 um at 0.2 fF/um} 1060 2450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 2370 0 0 {name=lw5p lab=HIGHB1}
+C {lab_pin.sym} 1100 2430 0 0 {name=lw5m lab=VSS}
+C {capa.sym} 1300 2400 0 0 {name=CW6 m=1 value=12.2f footprint=1206 device="wire estimate"}
+T {61 um at 0.2 fF/um} 1260 2450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1300 2370 0 0 {name=lw6p lab=HIGHB2}
+C {lab_pin.sym} 1300 2430 0 0 {name=lw6m lab=VSS}
+C {capa.sym} 1500 2400 0 0 {name=CW7 m=1 value=12.2f footprint=1206 device="wire estimate"}
+T {61 um at 0.2 fF/um} 1460 2450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1500 2370 0 0 {name=lw7p lab=HIGHB3}
+C {lab_pin.sym} 1500 2430 0 0 {name=lw7m lab=VSS}

@@ -1,13 +1,12 @@
-read path with a 16 x 16 array at typical
-.lib cornerMOSlv.lib mos_tt
+read path with a 16 x 16 array
+.include corner.inc
 .include sg13g2_stdcell.spice
 .include ../../build/xschem/issra_bitcell.spice
 .include ../../build/xschem/issra_read_decoder.spice
 .include ../../build/xschem/issra_read_buffer.spice
-.include ../../spice/issra_array.sp
-.param vdd=1.20
+* the array netlist is chosen by make, the schematic one unless ARRAY_NETLIST names another
+.include array.inc
 .csparam vdd={vdd}
-.temp 27
 .options method=gear reltol=1e-4
 
 * split the supplies to measure energy per rail
@@ -102,270 +101,273 @@ cqb15 qb15 0 10f
 
 * start every cell with its word and every read bitline low
 * use .ic, because the operating point needs gmin stepping, which drops a .nodeset
-.ic v(xarr.xr0.xc0.q)={vdd} v(xarr.xr0.xc0.qb)=0
-+ v(xarr.xr0.xc1.q)=0 v(xarr.xr0.xc1.qb)={vdd}
-+ v(xarr.xr0.xc2.q)=0 v(xarr.xr0.xc2.qb)={vdd}
-+ v(xarr.xr0.xc3.q)=0 v(xarr.xr0.xc3.qb)={vdd}
-+ v(xarr.xr0.xc4.q)=0 v(xarr.xr0.xc4.qb)={vdd}
-+ v(xarr.xr0.xc5.q)=0 v(xarr.xr0.xc5.qb)={vdd}
-+ v(xarr.xr0.xc6.q)={vdd} v(xarr.xr0.xc6.qb)=0
-+ v(xarr.xr0.xc7.q)={vdd} v(xarr.xr0.xc7.qb)=0
-+ v(xarr.xr0.xc8.q)={vdd} v(xarr.xr0.xc8.qb)=0
-+ v(xarr.xr0.xc9.q)=0 v(xarr.xr0.xc9.qb)={vdd}
-+ v(xarr.xr0.xc10.q)={vdd} v(xarr.xr0.xc10.qb)=0
-+ v(xarr.xr0.xc11.q)=0 v(xarr.xr0.xc11.qb)={vdd}
-+ v(xarr.xr0.xc12.q)=0 v(xarr.xr0.xc12.qb)={vdd}
-+ v(xarr.xr0.xc13.q)={vdd} v(xarr.xr0.xc13.qb)=0
-+ v(xarr.xr0.xc14.q)={vdd} v(xarr.xr0.xc14.qb)=0
-+ v(xarr.xr0.xc15.q)=0 v(xarr.xr0.xc15.qb)={vdd}
-.ic v(xarr.xr1.xc0.q)={vdd} v(xarr.xr1.xc0.qb)=0
-+ v(xarr.xr1.xc1.q)=0 v(xarr.xr1.xc1.qb)={vdd}
-+ v(xarr.xr1.xc2.q)={vdd} v(xarr.xr1.xc2.qb)=0
-+ v(xarr.xr1.xc3.q)=0 v(xarr.xr1.xc3.qb)={vdd}
-+ v(xarr.xr1.xc4.q)={vdd} v(xarr.xr1.xc4.qb)=0
-+ v(xarr.xr1.xc5.q)={vdd} v(xarr.xr1.xc5.qb)=0
-+ v(xarr.xr1.xc6.q)=0 v(xarr.xr1.xc6.qb)={vdd}
-+ v(xarr.xr1.xc7.q)=0 v(xarr.xr1.xc7.qb)={vdd}
-+ v(xarr.xr1.xc8.q)={vdd} v(xarr.xr1.xc8.qb)=0
-+ v(xarr.xr1.xc9.q)=0 v(xarr.xr1.xc9.qb)={vdd}
-+ v(xarr.xr1.xc10.q)=0 v(xarr.xr1.xc10.qb)={vdd}
-+ v(xarr.xr1.xc11.q)={vdd} v(xarr.xr1.xc11.qb)=0
-+ v(xarr.xr1.xc12.q)=0 v(xarr.xr1.xc12.qb)={vdd}
-+ v(xarr.xr1.xc13.q)=0 v(xarr.xr1.xc13.qb)={vdd}
-+ v(xarr.xr1.xc14.q)={vdd} v(xarr.xr1.xc14.qb)=0
-+ v(xarr.xr1.xc15.q)=0 v(xarr.xr1.xc15.qb)={vdd}
-.ic v(xarr.xr2.xc0.q)=0 v(xarr.xr2.xc0.qb)={vdd}
-+ v(xarr.xr2.xc1.q)={vdd} v(xarr.xr2.xc1.qb)=0
-+ v(xarr.xr2.xc2.q)=0 v(xarr.xr2.xc2.qb)={vdd}
-+ v(xarr.xr2.xc3.q)={vdd} v(xarr.xr2.xc3.qb)=0
-+ v(xarr.xr2.xc4.q)=0 v(xarr.xr2.xc4.qb)={vdd}
-+ v(xarr.xr2.xc5.q)={vdd} v(xarr.xr2.xc5.qb)=0
-+ v(xarr.xr2.xc6.q)={vdd} v(xarr.xr2.xc6.qb)=0
-+ v(xarr.xr2.xc7.q)=0 v(xarr.xr2.xc7.qb)={vdd}
-+ v(xarr.xr2.xc8.q)=0 v(xarr.xr2.xc8.qb)={vdd}
-+ v(xarr.xr2.xc9.q)={vdd} v(xarr.xr2.xc9.qb)=0
-+ v(xarr.xr2.xc10.q)=0 v(xarr.xr2.xc10.qb)={vdd}
-+ v(xarr.xr2.xc11.q)=0 v(xarr.xr2.xc11.qb)={vdd}
-+ v(xarr.xr2.xc12.q)={vdd} v(xarr.xr2.xc12.qb)=0
-+ v(xarr.xr2.xc13.q)=0 v(xarr.xr2.xc13.qb)={vdd}
-+ v(xarr.xr2.xc14.q)={vdd} v(xarr.xr2.xc14.qb)=0
-+ v(xarr.xr2.xc15.q)=0 v(xarr.xr2.xc15.qb)={vdd}
-.ic v(xarr.xr3.xc0.q)={vdd} v(xarr.xr3.xc0.qb)=0
-+ v(xarr.xr3.xc1.q)=0 v(xarr.xr3.xc1.qb)={vdd}
-+ v(xarr.xr3.xc2.q)={vdd} v(xarr.xr3.xc2.qb)=0
-+ v(xarr.xr3.xc3.q)=0 v(xarr.xr3.xc3.qb)={vdd}
-+ v(xarr.xr3.xc4.q)=0 v(xarr.xr3.xc4.qb)={vdd}
-+ v(xarr.xr3.xc5.q)={vdd} v(xarr.xr3.xc5.qb)=0
-+ v(xarr.xr3.xc6.q)=0 v(xarr.xr3.xc6.qb)={vdd}
-+ v(xarr.xr3.xc7.q)={vdd} v(xarr.xr3.xc7.qb)=0
-+ v(xarr.xr3.xc8.q)={vdd} v(xarr.xr3.xc8.qb)=0
-+ v(xarr.xr3.xc9.q)={vdd} v(xarr.xr3.xc9.qb)=0
-+ v(xarr.xr3.xc10.q)=0 v(xarr.xr3.xc10.qb)={vdd}
-+ v(xarr.xr3.xc11.q)=0 v(xarr.xr3.xc11.qb)={vdd}
-+ v(xarr.xr3.xc12.q)={vdd} v(xarr.xr3.xc12.qb)=0
-+ v(xarr.xr3.xc13.q)=0 v(xarr.xr3.xc13.qb)={vdd}
-+ v(xarr.xr3.xc14.q)={vdd} v(xarr.xr3.xc14.qb)=0
-+ v(xarr.xr3.xc15.q)=0 v(xarr.xr3.xc15.qb)={vdd}
-.ic v(xarr.xr4.xc0.q)=0 v(xarr.xr4.xc0.qb)={vdd}
-+ v(xarr.xr4.xc1.q)=0 v(xarr.xr4.xc1.qb)={vdd}
-+ v(xarr.xr4.xc2.q)={vdd} v(xarr.xr4.xc2.qb)=0
-+ v(xarr.xr4.xc3.q)=0 v(xarr.xr4.xc3.qb)={vdd}
-+ v(xarr.xr4.xc4.q)={vdd} v(xarr.xr4.xc4.qb)=0
-+ v(xarr.xr4.xc5.q)=0 v(xarr.xr4.xc5.qb)={vdd}
-+ v(xarr.xr4.xc6.q)={vdd} v(xarr.xr4.xc6.qb)=0
-+ v(xarr.xr4.xc7.q)={vdd} v(xarr.xr4.xc7.qb)=0
-+ v(xarr.xr4.xc8.q)=0 v(xarr.xr4.xc8.qb)={vdd}
-+ v(xarr.xr4.xc9.q)=0 v(xarr.xr4.xc9.qb)={vdd}
-+ v(xarr.xr4.xc10.q)={vdd} v(xarr.xr4.xc10.qb)=0
-+ v(xarr.xr4.xc11.q)=0 v(xarr.xr4.xc11.qb)={vdd}
-+ v(xarr.xr4.xc12.q)=0 v(xarr.xr4.xc12.qb)={vdd}
-+ v(xarr.xr4.xc13.q)={vdd} v(xarr.xr4.xc13.qb)=0
-+ v(xarr.xr4.xc14.q)={vdd} v(xarr.xr4.xc14.qb)=0
-+ v(xarr.xr4.xc15.q)=0 v(xarr.xr4.xc15.qb)={vdd}
-.ic v(xarr.xr5.xc0.q)=0 v(xarr.xr5.xc0.qb)={vdd}
-+ v(xarr.xr5.xc1.q)={vdd} v(xarr.xr5.xc1.qb)=0
-+ v(xarr.xr5.xc2.q)={vdd} v(xarr.xr5.xc2.qb)=0
-+ v(xarr.xr5.xc3.q)={vdd} v(xarr.xr5.xc3.qb)=0
-+ v(xarr.xr5.xc4.q)={vdd} v(xarr.xr5.xc4.qb)=0
-+ v(xarr.xr5.xc5.q)={vdd} v(xarr.xr5.xc5.qb)=0
-+ v(xarr.xr5.xc6.q)=0 v(xarr.xr5.xc6.qb)={vdd}
-+ v(xarr.xr5.xc7.q)=0 v(xarr.xr5.xc7.qb)={vdd}
-+ v(xarr.xr5.xc8.q)=0 v(xarr.xr5.xc8.qb)={vdd}
-+ v(xarr.xr5.xc9.q)={vdd} v(xarr.xr5.xc9.qb)=0
-+ v(xarr.xr5.xc10.q)=0 v(xarr.xr5.xc10.qb)={vdd}
-+ v(xarr.xr5.xc11.q)={vdd} v(xarr.xr5.xc11.qb)=0
-+ v(xarr.xr5.xc12.q)={vdd} v(xarr.xr5.xc12.qb)=0
-+ v(xarr.xr5.xc13.q)=0 v(xarr.xr5.xc13.qb)={vdd}
-+ v(xarr.xr5.xc14.q)={vdd} v(xarr.xr5.xc14.qb)=0
-+ v(xarr.xr5.xc15.q)=0 v(xarr.xr5.xc15.qb)={vdd}
-.ic v(xarr.xr6.xc0.q)=0 v(xarr.xr6.xc0.qb)={vdd}
-+ v(xarr.xr6.xc1.q)={vdd} v(xarr.xr6.xc1.qb)=0
-+ v(xarr.xr6.xc2.q)={vdd} v(xarr.xr6.xc2.qb)=0
-+ v(xarr.xr6.xc3.q)={vdd} v(xarr.xr6.xc3.qb)=0
-+ v(xarr.xr6.xc4.q)={vdd} v(xarr.xr6.xc4.qb)=0
-+ v(xarr.xr6.xc5.q)={vdd} v(xarr.xr6.xc5.qb)=0
-+ v(xarr.xr6.xc6.q)=0 v(xarr.xr6.xc6.qb)={vdd}
-+ v(xarr.xr6.xc7.q)=0 v(xarr.xr6.xc7.qb)={vdd}
-+ v(xarr.xr6.xc8.q)={vdd} v(xarr.xr6.xc8.qb)=0
-+ v(xarr.xr6.xc9.q)={vdd} v(xarr.xr6.xc9.qb)=0
-+ v(xarr.xr6.xc10.q)={vdd} v(xarr.xr6.xc10.qb)=0
-+ v(xarr.xr6.xc11.q)=0 v(xarr.xr6.xc11.qb)={vdd}
-+ v(xarr.xr6.xc12.q)={vdd} v(xarr.xr6.xc12.qb)=0
-+ v(xarr.xr6.xc13.q)={vdd} v(xarr.xr6.xc13.qb)=0
-+ v(xarr.xr6.xc14.q)={vdd} v(xarr.xr6.xc14.qb)=0
-+ v(xarr.xr6.xc15.q)=0 v(xarr.xr6.xc15.qb)={vdd}
-.ic v(xarr.xr7.xc0.q)={vdd} v(xarr.xr7.xc0.qb)=0
-+ v(xarr.xr7.xc1.q)={vdd} v(xarr.xr7.xc1.qb)=0
-+ v(xarr.xr7.xc2.q)=0 v(xarr.xr7.xc2.qb)={vdd}
-+ v(xarr.xr7.xc3.q)=0 v(xarr.xr7.xc3.qb)={vdd}
-+ v(xarr.xr7.xc4.q)={vdd} v(xarr.xr7.xc4.qb)=0
-+ v(xarr.xr7.xc5.q)={vdd} v(xarr.xr7.xc5.qb)=0
-+ v(xarr.xr7.xc6.q)={vdd} v(xarr.xr7.xc6.qb)=0
-+ v(xarr.xr7.xc7.q)=0 v(xarr.xr7.xc7.qb)={vdd}
-+ v(xarr.xr7.xc8.q)=0 v(xarr.xr7.xc8.qb)={vdd}
-+ v(xarr.xr7.xc9.q)=0 v(xarr.xr7.xc9.qb)={vdd}
-+ v(xarr.xr7.xc10.q)=0 v(xarr.xr7.xc10.qb)={vdd}
-+ v(xarr.xr7.xc11.q)=0 v(xarr.xr7.xc11.qb)={vdd}
-+ v(xarr.xr7.xc12.q)=0 v(xarr.xr7.xc12.qb)={vdd}
-+ v(xarr.xr7.xc13.q)=0 v(xarr.xr7.xc13.qb)={vdd}
-+ v(xarr.xr7.xc14.q)={vdd} v(xarr.xr7.xc14.qb)=0
-+ v(xarr.xr7.xc15.q)=0 v(xarr.xr7.xc15.qb)={vdd}
-.ic v(xarr.xr8.xc0.q)=0 v(xarr.xr8.xc0.qb)={vdd}
-+ v(xarr.xr8.xc1.q)=0 v(xarr.xr8.xc1.qb)={vdd}
-+ v(xarr.xr8.xc2.q)=0 v(xarr.xr8.xc2.qb)={vdd}
-+ v(xarr.xr8.xc3.q)={vdd} v(xarr.xr8.xc3.qb)=0
-+ v(xarr.xr8.xc4.q)=0 v(xarr.xr8.xc4.qb)={vdd}
-+ v(xarr.xr8.xc5.q)={vdd} v(xarr.xr8.xc5.qb)=0
-+ v(xarr.xr8.xc6.q)=0 v(xarr.xr8.xc6.qb)={vdd}
-+ v(xarr.xr8.xc7.q)={vdd} v(xarr.xr8.xc7.qb)=0
-+ v(xarr.xr8.xc8.q)={vdd} v(xarr.xr8.xc8.qb)=0
-+ v(xarr.xr8.xc9.q)=0 v(xarr.xr8.xc9.qb)={vdd}
-+ v(xarr.xr8.xc10.q)=0 v(xarr.xr8.xc10.qb)={vdd}
-+ v(xarr.xr8.xc11.q)={vdd} v(xarr.xr8.xc11.qb)=0
-+ v(xarr.xr8.xc12.q)=0 v(xarr.xr8.xc12.qb)={vdd}
-+ v(xarr.xr8.xc13.q)=0 v(xarr.xr8.xc13.qb)={vdd}
-+ v(xarr.xr8.xc14.q)={vdd} v(xarr.xr8.xc14.qb)=0
-+ v(xarr.xr8.xc15.q)=0 v(xarr.xr8.xc15.qb)={vdd}
-.ic v(xarr.xr9.xc0.q)={vdd} v(xarr.xr9.xc0.qb)=0
-+ v(xarr.xr9.xc1.q)=0 v(xarr.xr9.xc1.qb)={vdd}
-+ v(xarr.xr9.xc2.q)={vdd} v(xarr.xr9.xc2.qb)=0
-+ v(xarr.xr9.xc3.q)={vdd} v(xarr.xr9.xc3.qb)=0
-+ v(xarr.xr9.xc4.q)={vdd} v(xarr.xr9.xc4.qb)=0
-+ v(xarr.xr9.xc5.q)=0 v(xarr.xr9.xc5.qb)={vdd}
-+ v(xarr.xr9.xc6.q)={vdd} v(xarr.xr9.xc6.qb)=0
-+ v(xarr.xr9.xc7.q)={vdd} v(xarr.xr9.xc7.qb)=0
-+ v(xarr.xr9.xc8.q)=0 v(xarr.xr9.xc8.qb)={vdd}
-+ v(xarr.xr9.xc9.q)={vdd} v(xarr.xr9.xc9.qb)=0
-+ v(xarr.xr9.xc10.q)=0 v(xarr.xr9.xc10.qb)={vdd}
-+ v(xarr.xr9.xc11.q)=0 v(xarr.xr9.xc11.qb)={vdd}
-+ v(xarr.xr9.xc12.q)={vdd} v(xarr.xr9.xc12.qb)=0
-+ v(xarr.xr9.xc13.q)=0 v(xarr.xr9.xc13.qb)={vdd}
-+ v(xarr.xr9.xc14.q)={vdd} v(xarr.xr9.xc14.qb)=0
-+ v(xarr.xr9.xc15.q)=0 v(xarr.xr9.xc15.qb)={vdd}
-.ic v(xarr.xr10.xc0.q)={vdd} v(xarr.xr10.xc0.qb)=0
-+ v(xarr.xr10.xc1.q)=0 v(xarr.xr10.xc1.qb)={vdd}
-+ v(xarr.xr10.xc2.q)=0 v(xarr.xr10.xc2.qb)={vdd}
-+ v(xarr.xr10.xc3.q)=0 v(xarr.xr10.xc3.qb)={vdd}
-+ v(xarr.xr10.xc4.q)={vdd} v(xarr.xr10.xc4.qb)=0
-+ v(xarr.xr10.xc5.q)={vdd} v(xarr.xr10.xc5.qb)=0
-+ v(xarr.xr10.xc6.q)=0 v(xarr.xr10.xc6.qb)={vdd}
-+ v(xarr.xr10.xc7.q)=0 v(xarr.xr10.xc7.qb)={vdd}
-+ v(xarr.xr10.xc8.q)={vdd} v(xarr.xr10.xc8.qb)=0
-+ v(xarr.xr10.xc9.q)=0 v(xarr.xr10.xc9.qb)={vdd}
-+ v(xarr.xr10.xc10.q)={vdd} v(xarr.xr10.xc10.qb)=0
-+ v(xarr.xr10.xc11.q)=0 v(xarr.xr10.xc11.qb)={vdd}
-+ v(xarr.xr10.xc12.q)={vdd} v(xarr.xr10.xc12.qb)=0
-+ v(xarr.xr10.xc13.q)=0 v(xarr.xr10.xc13.qb)={vdd}
-+ v(xarr.xr10.xc14.q)={vdd} v(xarr.xr10.xc14.qb)=0
-+ v(xarr.xr10.xc15.q)=0 v(xarr.xr10.xc15.qb)={vdd}
-.ic v(xarr.xr11.xc0.q)={vdd} v(xarr.xr11.xc0.qb)=0
-+ v(xarr.xr11.xc1.q)={vdd} v(xarr.xr11.xc1.qb)=0
-+ v(xarr.xr11.xc2.q)={vdd} v(xarr.xr11.xc2.qb)=0
-+ v(xarr.xr11.xc3.q)=0 v(xarr.xr11.xc3.qb)={vdd}
-+ v(xarr.xr11.xc4.q)=0 v(xarr.xr11.xc4.qb)={vdd}
-+ v(xarr.xr11.xc5.q)=0 v(xarr.xr11.xc5.qb)={vdd}
-+ v(xarr.xr11.xc6.q)={vdd} v(xarr.xr11.xc6.qb)=0
-+ v(xarr.xr11.xc7.q)=0 v(xarr.xr11.xc7.qb)={vdd}
-+ v(xarr.xr11.xc8.q)={vdd} v(xarr.xr11.xc8.qb)=0
-+ v(xarr.xr11.xc9.q)=0 v(xarr.xr11.xc9.qb)={vdd}
-+ v(xarr.xr11.xc10.q)={vdd} v(xarr.xr11.xc10.qb)=0
-+ v(xarr.xr11.xc11.q)=0 v(xarr.xr11.xc11.qb)={vdd}
-+ v(xarr.xr11.xc12.q)=0 v(xarr.xr11.xc12.qb)={vdd}
-+ v(xarr.xr11.xc13.q)={vdd} v(xarr.xr11.xc13.qb)=0
-+ v(xarr.xr11.xc14.q)={vdd} v(xarr.xr11.xc14.qb)=0
-+ v(xarr.xr11.xc15.q)=0 v(xarr.xr11.xc15.qb)={vdd}
-.ic v(xarr.xr12.xc0.q)=0 v(xarr.xr12.xc0.qb)={vdd}
-+ v(xarr.xr12.xc1.q)=0 v(xarr.xr12.xc1.qb)={vdd}
-+ v(xarr.xr12.xc2.q)={vdd} v(xarr.xr12.xc2.qb)=0
-+ v(xarr.xr12.xc3.q)={vdd} v(xarr.xr12.xc3.qb)=0
-+ v(xarr.xr12.xc4.q)={vdd} v(xarr.xr12.xc4.qb)=0
-+ v(xarr.xr12.xc5.q)={vdd} v(xarr.xr12.xc5.qb)=0
-+ v(xarr.xr12.xc6.q)={vdd} v(xarr.xr12.xc6.qb)=0
-+ v(xarr.xr12.xc7.q)=0 v(xarr.xr12.xc7.qb)={vdd}
-+ v(xarr.xr12.xc8.q)=0 v(xarr.xr12.xc8.qb)={vdd}
-+ v(xarr.xr12.xc9.q)={vdd} v(xarr.xr12.xc9.qb)=0
-+ v(xarr.xr12.xc10.q)={vdd} v(xarr.xr12.xc10.qb)=0
-+ v(xarr.xr12.xc11.q)={vdd} v(xarr.xr12.xc11.qb)=0
-+ v(xarr.xr12.xc12.q)=0 v(xarr.xr12.xc12.qb)={vdd}
-+ v(xarr.xr12.xc13.q)={vdd} v(xarr.xr12.xc13.qb)=0
-+ v(xarr.xr12.xc14.q)={vdd} v(xarr.xr12.xc14.qb)=0
-+ v(xarr.xr12.xc15.q)=0 v(xarr.xr12.xc15.qb)={vdd}
-.ic v(xarr.xr13.xc0.q)={vdd} v(xarr.xr13.xc0.qb)=0
-+ v(xarr.xr13.xc1.q)=0 v(xarr.xr13.xc1.qb)={vdd}
-+ v(xarr.xr13.xc2.q)=0 v(xarr.xr13.xc2.qb)={vdd}
-+ v(xarr.xr13.xc3.q)=0 v(xarr.xr13.xc3.qb)={vdd}
-+ v(xarr.xr13.xc4.q)={vdd} v(xarr.xr13.xc4.qb)=0
-+ v(xarr.xr13.xc5.q)={vdd} v(xarr.xr13.xc5.qb)=0
-+ v(xarr.xr13.xc6.q)=0 v(xarr.xr13.xc6.qb)={vdd}
-+ v(xarr.xr13.xc7.q)={vdd} v(xarr.xr13.xc7.qb)=0
-+ v(xarr.xr13.xc8.q)={vdd} v(xarr.xr13.xc8.qb)=0
-+ v(xarr.xr13.xc9.q)={vdd} v(xarr.xr13.xc9.qb)=0
-+ v(xarr.xr13.xc10.q)={vdd} v(xarr.xr13.xc10.qb)=0
-+ v(xarr.xr13.xc11.q)=0 v(xarr.xr13.xc11.qb)={vdd}
-+ v(xarr.xr13.xc12.q)={vdd} v(xarr.xr13.xc12.qb)=0
-+ v(xarr.xr13.xc13.q)={vdd} v(xarr.xr13.xc13.qb)=0
-+ v(xarr.xr13.xc14.q)={vdd} v(xarr.xr13.xc14.qb)=0
-+ v(xarr.xr13.xc15.q)=0 v(xarr.xr13.xc15.qb)={vdd}
-.ic v(xarr.xr14.xc0.q)=0 v(xarr.xr14.xc0.qb)={vdd}
-+ v(xarr.xr14.xc1.q)={vdd} v(xarr.xr14.xc1.qb)=0
-+ v(xarr.xr14.xc2.q)={vdd} v(xarr.xr14.xc2.qb)=0
-+ v(xarr.xr14.xc3.q)=0 v(xarr.xr14.xc3.qb)={vdd}
-+ v(xarr.xr14.xc4.q)=0 v(xarr.xr14.xc4.qb)={vdd}
-+ v(xarr.xr14.xc5.q)={vdd} v(xarr.xr14.xc5.qb)=0
-+ v(xarr.xr14.xc6.q)={vdd} v(xarr.xr14.xc6.qb)=0
-+ v(xarr.xr14.xc7.q)={vdd} v(xarr.xr14.xc7.qb)=0
-+ v(xarr.xr14.xc8.q)=0 v(xarr.xr14.xc8.qb)={vdd}
-+ v(xarr.xr14.xc9.q)=0 v(xarr.xr14.xc9.qb)={vdd}
-+ v(xarr.xr14.xc10.q)=0 v(xarr.xr14.xc10.qb)={vdd}
-+ v(xarr.xr14.xc11.q)=0 v(xarr.xr14.xc11.qb)={vdd}
-+ v(xarr.xr14.xc12.q)=0 v(xarr.xr14.xc12.qb)={vdd}
-+ v(xarr.xr14.xc13.q)=0 v(xarr.xr14.xc13.qb)={vdd}
-+ v(xarr.xr14.xc14.q)={vdd} v(xarr.xr14.xc14.qb)=0
-+ v(xarr.xr14.xc15.q)=0 v(xarr.xr14.xc15.qb)={vdd}
-.ic v(xarr.xr15.xc0.q)=0 v(xarr.xr15.xc0.qb)={vdd}
-+ v(xarr.xr15.xc1.q)={vdd} v(xarr.xr15.xc1.qb)=0
-+ v(xarr.xr15.xc2.q)={vdd} v(xarr.xr15.xc2.qb)=0
-+ v(xarr.xr15.xc3.q)=0 v(xarr.xr15.xc3.qb)={vdd}
-+ v(xarr.xr15.xc4.q)={vdd} v(xarr.xr15.xc4.qb)=0
-+ v(xarr.xr15.xc5.q)=0 v(xarr.xr15.xc5.qb)={vdd}
-+ v(xarr.xr15.xc6.q)=0 v(xarr.xr15.xc6.qb)={vdd}
-+ v(xarr.xr15.xc7.q)={vdd} v(xarr.xr15.xc7.qb)=0
-+ v(xarr.xr15.xc8.q)=0 v(xarr.xr15.xc8.qb)={vdd}
-+ v(xarr.xr15.xc9.q)=0 v(xarr.xr15.xc9.qb)={vdd}
-+ v(xarr.xr15.xc10.q)={vdd} v(xarr.xr15.xc10.qb)=0
-+ v(xarr.xr15.xc11.q)={vdd} v(xarr.xr15.xc11.qb)=0
-+ v(xarr.xr15.xc12.q)=0 v(xarr.xr15.xc12.qb)={vdd}
-+ v(xarr.xr15.xc13.q)=0 v(xarr.xr15.xc13.qb)={vdd}
-+ v(xarr.xr15.xc14.q)=0 v(xarr.xr15.xc14.qb)={vdd}
-+ v(xarr.xr15.xc15.q)={vdd} v(xarr.xr15.xc15.qb)=0
+.ic v(xarr.xr0_xc0_q)={vdd} v(xarr.xr0_xc0_qb)=0
++ v(xarr.xr0_xc1_q)=0 v(xarr.xr0_xc1_qb)={vdd}
++ v(xarr.xr0_xc2_q)=0 v(xarr.xr0_xc2_qb)={vdd}
++ v(xarr.xr0_xc3_q)=0 v(xarr.xr0_xc3_qb)={vdd}
++ v(xarr.xr0_xc4_q)=0 v(xarr.xr0_xc4_qb)={vdd}
++ v(xarr.xr0_xc5_q)=0 v(xarr.xr0_xc5_qb)={vdd}
++ v(xarr.xr0_xc6_q)={vdd} v(xarr.xr0_xc6_qb)=0
++ v(xarr.xr0_xc7_q)={vdd} v(xarr.xr0_xc7_qb)=0
++ v(xarr.xr0_xc8_q)={vdd} v(xarr.xr0_xc8_qb)=0
++ v(xarr.xr0_xc9_q)=0 v(xarr.xr0_xc9_qb)={vdd}
++ v(xarr.xr0_xc10_q)={vdd} v(xarr.xr0_xc10_qb)=0
++ v(xarr.xr0_xc11_q)=0 v(xarr.xr0_xc11_qb)={vdd}
++ v(xarr.xr0_xc12_q)=0 v(xarr.xr0_xc12_qb)={vdd}
++ v(xarr.xr0_xc13_q)={vdd} v(xarr.xr0_xc13_qb)=0
++ v(xarr.xr0_xc14_q)={vdd} v(xarr.xr0_xc14_qb)=0
++ v(xarr.xr0_xc15_q)=0 v(xarr.xr0_xc15_qb)={vdd}
+.ic v(xarr.xr1_xc0_q)={vdd} v(xarr.xr1_xc0_qb)=0
++ v(xarr.xr1_xc1_q)=0 v(xarr.xr1_xc1_qb)={vdd}
++ v(xarr.xr1_xc2_q)={vdd} v(xarr.xr1_xc2_qb)=0
++ v(xarr.xr1_xc3_q)=0 v(xarr.xr1_xc3_qb)={vdd}
++ v(xarr.xr1_xc4_q)={vdd} v(xarr.xr1_xc4_qb)=0
++ v(xarr.xr1_xc5_q)={vdd} v(xarr.xr1_xc5_qb)=0
++ v(xarr.xr1_xc6_q)=0 v(xarr.xr1_xc6_qb)={vdd}
++ v(xarr.xr1_xc7_q)=0 v(xarr.xr1_xc7_qb)={vdd}
++ v(xarr.xr1_xc8_q)={vdd} v(xarr.xr1_xc8_qb)=0
++ v(xarr.xr1_xc9_q)=0 v(xarr.xr1_xc9_qb)={vdd}
++ v(xarr.xr1_xc10_q)=0 v(xarr.xr1_xc10_qb)={vdd}
++ v(xarr.xr1_xc11_q)={vdd} v(xarr.xr1_xc11_qb)=0
++ v(xarr.xr1_xc12_q)=0 v(xarr.xr1_xc12_qb)={vdd}
++ v(xarr.xr1_xc13_q)=0 v(xarr.xr1_xc13_qb)={vdd}
++ v(xarr.xr1_xc14_q)={vdd} v(xarr.xr1_xc14_qb)=0
++ v(xarr.xr1_xc15_q)=0 v(xarr.xr1_xc15_qb)={vdd}
+.ic v(xarr.xr2_xc0_q)=0 v(xarr.xr2_xc0_qb)={vdd}
++ v(xarr.xr2_xc1_q)={vdd} v(xarr.xr2_xc1_qb)=0
++ v(xarr.xr2_xc2_q)=0 v(xarr.xr2_xc2_qb)={vdd}
++ v(xarr.xr2_xc3_q)={vdd} v(xarr.xr2_xc3_qb)=0
++ v(xarr.xr2_xc4_q)=0 v(xarr.xr2_xc4_qb)={vdd}
++ v(xarr.xr2_xc5_q)={vdd} v(xarr.xr2_xc5_qb)=0
++ v(xarr.xr2_xc6_q)={vdd} v(xarr.xr2_xc6_qb)=0
++ v(xarr.xr2_xc7_q)=0 v(xarr.xr2_xc7_qb)={vdd}
++ v(xarr.xr2_xc8_q)=0 v(xarr.xr2_xc8_qb)={vdd}
++ v(xarr.xr2_xc9_q)={vdd} v(xarr.xr2_xc9_qb)=0
++ v(xarr.xr2_xc10_q)=0 v(xarr.xr2_xc10_qb)={vdd}
++ v(xarr.xr2_xc11_q)=0 v(xarr.xr2_xc11_qb)={vdd}
++ v(xarr.xr2_xc12_q)={vdd} v(xarr.xr2_xc12_qb)=0
++ v(xarr.xr2_xc13_q)=0 v(xarr.xr2_xc13_qb)={vdd}
++ v(xarr.xr2_xc14_q)={vdd} v(xarr.xr2_xc14_qb)=0
++ v(xarr.xr2_xc15_q)=0 v(xarr.xr2_xc15_qb)={vdd}
+.ic v(xarr.xr3_xc0_q)={vdd} v(xarr.xr3_xc0_qb)=0
++ v(xarr.xr3_xc1_q)=0 v(xarr.xr3_xc1_qb)={vdd}
++ v(xarr.xr3_xc2_q)={vdd} v(xarr.xr3_xc2_qb)=0
++ v(xarr.xr3_xc3_q)=0 v(xarr.xr3_xc3_qb)={vdd}
++ v(xarr.xr3_xc4_q)=0 v(xarr.xr3_xc4_qb)={vdd}
++ v(xarr.xr3_xc5_q)={vdd} v(xarr.xr3_xc5_qb)=0
++ v(xarr.xr3_xc6_q)=0 v(xarr.xr3_xc6_qb)={vdd}
++ v(xarr.xr3_xc7_q)={vdd} v(xarr.xr3_xc7_qb)=0
++ v(xarr.xr3_xc8_q)={vdd} v(xarr.xr3_xc8_qb)=0
++ v(xarr.xr3_xc9_q)={vdd} v(xarr.xr3_xc9_qb)=0
++ v(xarr.xr3_xc10_q)=0 v(xarr.xr3_xc10_qb)={vdd}
++ v(xarr.xr3_xc11_q)=0 v(xarr.xr3_xc11_qb)={vdd}
++ v(xarr.xr3_xc12_q)={vdd} v(xarr.xr3_xc12_qb)=0
++ v(xarr.xr3_xc13_q)=0 v(xarr.xr3_xc13_qb)={vdd}
++ v(xarr.xr3_xc14_q)={vdd} v(xarr.xr3_xc14_qb)=0
++ v(xarr.xr3_xc15_q)=0 v(xarr.xr3_xc15_qb)={vdd}
+.ic v(xarr.xr4_xc0_q)=0 v(xarr.xr4_xc0_qb)={vdd}
++ v(xarr.xr4_xc1_q)=0 v(xarr.xr4_xc1_qb)={vdd}
++ v(xarr.xr4_xc2_q)={vdd} v(xarr.xr4_xc2_qb)=0
++ v(xarr.xr4_xc3_q)=0 v(xarr.xr4_xc3_qb)={vdd}
++ v(xarr.xr4_xc4_q)={vdd} v(xarr.xr4_xc4_qb)=0
++ v(xarr.xr4_xc5_q)=0 v(xarr.xr4_xc5_qb)={vdd}
++ v(xarr.xr4_xc6_q)={vdd} v(xarr.xr4_xc6_qb)=0
++ v(xarr.xr4_xc7_q)={vdd} v(xarr.xr4_xc7_qb)=0
++ v(xarr.xr4_xc8_q)=0 v(xarr.xr4_xc8_qb)={vdd}
++ v(xarr.xr4_xc9_q)=0 v(xarr.xr4_xc9_qb)={vdd}
++ v(xarr.xr4_xc10_q)={vdd} v(xarr.xr4_xc10_qb)=0
++ v(xarr.xr4_xc11_q)=0 v(xarr.xr4_xc11_qb)={vdd}
++ v(xarr.xr4_xc12_q)=0 v(xarr.xr4_xc12_qb)={vdd}
++ v(xarr.xr4_xc13_q)={vdd} v(xarr.xr4_xc13_qb)=0
++ v(xarr.xr4_xc14_q)={vdd} v(xarr.xr4_xc14_qb)=0
++ v(xarr.xr4_xc15_q)=0 v(xarr.xr4_xc15_qb)={vdd}
+.ic v(xarr.xr5_xc0_q)=0 v(xarr.xr5_xc0_qb)={vdd}
++ v(xarr.xr5_xc1_q)={vdd} v(xarr.xr5_xc1_qb)=0
++ v(xarr.xr5_xc2_q)={vdd} v(xarr.xr5_xc2_qb)=0
++ v(xarr.xr5_xc3_q)={vdd} v(xarr.xr5_xc3_qb)=0
++ v(xarr.xr5_xc4_q)={vdd} v(xarr.xr5_xc4_qb)=0
++ v(xarr.xr5_xc5_q)={vdd} v(xarr.xr5_xc5_qb)=0
++ v(xarr.xr5_xc6_q)=0 v(xarr.xr5_xc6_qb)={vdd}
++ v(xarr.xr5_xc7_q)=0 v(xarr.xr5_xc7_qb)={vdd}
++ v(xarr.xr5_xc8_q)=0 v(xarr.xr5_xc8_qb)={vdd}
++ v(xarr.xr5_xc9_q)={vdd} v(xarr.xr5_xc9_qb)=0
++ v(xarr.xr5_xc10_q)=0 v(xarr.xr5_xc10_qb)={vdd}
++ v(xarr.xr5_xc11_q)={vdd} v(xarr.xr5_xc11_qb)=0
++ v(xarr.xr5_xc12_q)={vdd} v(xarr.xr5_xc12_qb)=0
++ v(xarr.xr5_xc13_q)=0 v(xarr.xr5_xc13_qb)={vdd}
++ v(xarr.xr5_xc14_q)={vdd} v(xarr.xr5_xc14_qb)=0
++ v(xarr.xr5_xc15_q)=0 v(xarr.xr5_xc15_qb)={vdd}
+.ic v(xarr.xr6_xc0_q)=0 v(xarr.xr6_xc0_qb)={vdd}
++ v(xarr.xr6_xc1_q)={vdd} v(xarr.xr6_xc1_qb)=0
++ v(xarr.xr6_xc2_q)={vdd} v(xarr.xr6_xc2_qb)=0
++ v(xarr.xr6_xc3_q)={vdd} v(xarr.xr6_xc3_qb)=0
++ v(xarr.xr6_xc4_q)={vdd} v(xarr.xr6_xc4_qb)=0
++ v(xarr.xr6_xc5_q)={vdd} v(xarr.xr6_xc5_qb)=0
++ v(xarr.xr6_xc6_q)=0 v(xarr.xr6_xc6_qb)={vdd}
++ v(xarr.xr6_xc7_q)=0 v(xarr.xr6_xc7_qb)={vdd}
++ v(xarr.xr6_xc8_q)={vdd} v(xarr.xr6_xc8_qb)=0
++ v(xarr.xr6_xc9_q)={vdd} v(xarr.xr6_xc9_qb)=0
++ v(xarr.xr6_xc10_q)={vdd} v(xarr.xr6_xc10_qb)=0
++ v(xarr.xr6_xc11_q)=0 v(xarr.xr6_xc11_qb)={vdd}
++ v(xarr.xr6_xc12_q)={vdd} v(xarr.xr6_xc12_qb)=0
++ v(xarr.xr6_xc13_q)={vdd} v(xarr.xr6_xc13_qb)=0
++ v(xarr.xr6_xc14_q)={vdd} v(xarr.xr6_xc14_qb)=0
++ v(xarr.xr6_xc15_q)=0 v(xarr.xr6_xc15_qb)={vdd}
+.ic v(xarr.xr7_xc0_q)={vdd} v(xarr.xr7_xc0_qb)=0
++ v(xarr.xr7_xc1_q)={vdd} v(xarr.xr7_xc1_qb)=0
++ v(xarr.xr7_xc2_q)=0 v(xarr.xr7_xc2_qb)={vdd}
++ v(xarr.xr7_xc3_q)=0 v(xarr.xr7_xc3_qb)={vdd}
++ v(xarr.xr7_xc4_q)={vdd} v(xarr.xr7_xc4_qb)=0
++ v(xarr.xr7_xc5_q)={vdd} v(xarr.xr7_xc5_qb)=0
++ v(xarr.xr7_xc6_q)={vdd} v(xarr.xr7_xc6_qb)=0
++ v(xarr.xr7_xc7_q)=0 v(xarr.xr7_xc7_qb)={vdd}
++ v(xarr.xr7_xc8_q)=0 v(xarr.xr7_xc8_qb)={vdd}
++ v(xarr.xr7_xc9_q)=0 v(xarr.xr7_xc9_qb)={vdd}
++ v(xarr.xr7_xc10_q)=0 v(xarr.xr7_xc10_qb)={vdd}
++ v(xarr.xr7_xc11_q)=0 v(xarr.xr7_xc11_qb)={vdd}
++ v(xarr.xr7_xc12_q)=0 v(xarr.xr7_xc12_qb)={vdd}
++ v(xarr.xr7_xc13_q)=0 v(xarr.xr7_xc13_qb)={vdd}
++ v(xarr.xr7_xc14_q)={vdd} v(xarr.xr7_xc14_qb)=0
++ v(xarr.xr7_xc15_q)=0 v(xarr.xr7_xc15_qb)={vdd}
+.ic v(xarr.xr8_xc0_q)=0 v(xarr.xr8_xc0_qb)={vdd}
++ v(xarr.xr8_xc1_q)=0 v(xarr.xr8_xc1_qb)={vdd}
++ v(xarr.xr8_xc2_q)=0 v(xarr.xr8_xc2_qb)={vdd}
++ v(xarr.xr8_xc3_q)={vdd} v(xarr.xr8_xc3_qb)=0
++ v(xarr.xr8_xc4_q)=0 v(xarr.xr8_xc4_qb)={vdd}
++ v(xarr.xr8_xc5_q)={vdd} v(xarr.xr8_xc5_qb)=0
++ v(xarr.xr8_xc6_q)=0 v(xarr.xr8_xc6_qb)={vdd}
++ v(xarr.xr8_xc7_q)={vdd} v(xarr.xr8_xc7_qb)=0
++ v(xarr.xr8_xc8_q)={vdd} v(xarr.xr8_xc8_qb)=0
++ v(xarr.xr8_xc9_q)=0 v(xarr.xr8_xc9_qb)={vdd}
++ v(xarr.xr8_xc10_q)=0 v(xarr.xr8_xc10_qb)={vdd}
++ v(xarr.xr8_xc11_q)={vdd} v(xarr.xr8_xc11_qb)=0
++ v(xarr.xr8_xc12_q)=0 v(xarr.xr8_xc12_qb)={vdd}
++ v(xarr.xr8_xc13_q)=0 v(xarr.xr8_xc13_qb)={vdd}
++ v(xarr.xr8_xc14_q)={vdd} v(xarr.xr8_xc14_qb)=0
++ v(xarr.xr8_xc15_q)=0 v(xarr.xr8_xc15_qb)={vdd}
+.ic v(xarr.xr9_xc0_q)={vdd} v(xarr.xr9_xc0_qb)=0
++ v(xarr.xr9_xc1_q)=0 v(xarr.xr9_xc1_qb)={vdd}
++ v(xarr.xr9_xc2_q)={vdd} v(xarr.xr9_xc2_qb)=0
++ v(xarr.xr9_xc3_q)={vdd} v(xarr.xr9_xc3_qb)=0
++ v(xarr.xr9_xc4_q)={vdd} v(xarr.xr9_xc4_qb)=0
++ v(xarr.xr9_xc5_q)=0 v(xarr.xr9_xc5_qb)={vdd}
++ v(xarr.xr9_xc6_q)={vdd} v(xarr.xr9_xc6_qb)=0
++ v(xarr.xr9_xc7_q)={vdd} v(xarr.xr9_xc7_qb)=0
++ v(xarr.xr9_xc8_q)=0 v(xarr.xr9_xc8_qb)={vdd}
++ v(xarr.xr9_xc9_q)={vdd} v(xarr.xr9_xc9_qb)=0
++ v(xarr.xr9_xc10_q)=0 v(xarr.xr9_xc10_qb)={vdd}
++ v(xarr.xr9_xc11_q)=0 v(xarr.xr9_xc11_qb)={vdd}
++ v(xarr.xr9_xc12_q)={vdd} v(xarr.xr9_xc12_qb)=0
++ v(xarr.xr9_xc13_q)=0 v(xarr.xr9_xc13_qb)={vdd}
++ v(xarr.xr9_xc14_q)={vdd} v(xarr.xr9_xc14_qb)=0
++ v(xarr.xr9_xc15_q)=0 v(xarr.xr9_xc15_qb)={vdd}
+.ic v(xarr.xr10_xc0_q)={vdd} v(xarr.xr10_xc0_qb)=0
++ v(xarr.xr10_xc1_q)=0 v(xarr.xr10_xc1_qb)={vdd}
++ v(xarr.xr10_xc2_q)=0 v(xarr.xr10_xc2_qb)={vdd}
++ v(xarr.xr10_xc3_q)=0 v(xarr.xr10_xc3_qb)={vdd}
++ v(xarr.xr10_xc4_q)={vdd} v(xarr.xr10_xc4_qb)=0
++ v(xarr.xr10_xc5_q)={vdd} v(xarr.xr10_xc5_qb)=0
++ v(xarr.xr10_xc6_q)=0 v(xarr.xr10_xc6_qb)={vdd}
++ v(xarr.xr10_xc7_q)=0 v(xarr.xr10_xc7_qb)={vdd}
++ v(xarr.xr10_xc8_q)={vdd} v(xarr.xr10_xc8_qb)=0
++ v(xarr.xr10_xc9_q)=0 v(xarr.xr10_xc9_qb)={vdd}
++ v(xarr.xr10_xc10_q)={vdd} v(xarr.xr10_xc10_qb)=0
++ v(xarr.xr10_xc11_q)=0 v(xarr.xr10_xc11_qb)={vdd}
++ v(xarr.xr10_xc12_q)={vdd} v(xarr.xr10_xc12_qb)=0
++ v(xarr.xr10_xc13_q)=0 v(xarr.xr10_xc13_qb)={vdd}
++ v(xarr.xr10_xc14_q)={vdd} v(xarr.xr10_xc14_qb)=0
++ v(xarr.xr10_xc15_q)=0 v(xarr.xr10_xc15_qb)={vdd}
+.ic v(xarr.xr11_xc0_q)={vdd} v(xarr.xr11_xc0_qb)=0
++ v(xarr.xr11_xc1_q)={vdd} v(xarr.xr11_xc1_qb)=0
++ v(xarr.xr11_xc2_q)={vdd} v(xarr.xr11_xc2_qb)=0
++ v(xarr.xr11_xc3_q)=0 v(xarr.xr11_xc3_qb)={vdd}
++ v(xarr.xr11_xc4_q)=0 v(xarr.xr11_xc4_qb)={vdd}
++ v(xarr.xr11_xc5_q)=0 v(xarr.xr11_xc5_qb)={vdd}
++ v(xarr.xr11_xc6_q)={vdd} v(xarr.xr11_xc6_qb)=0
++ v(xarr.xr11_xc7_q)=0 v(xarr.xr11_xc7_qb)={vdd}
++ v(xarr.xr11_xc8_q)={vdd} v(xarr.xr11_xc8_qb)=0
++ v(xarr.xr11_xc9_q)=0 v(xarr.xr11_xc9_qb)={vdd}
++ v(xarr.xr11_xc10_q)={vdd} v(xarr.xr11_xc10_qb)=0
++ v(xarr.xr11_xc11_q)=0 v(xarr.xr11_xc11_qb)={vdd}
++ v(xarr.xr11_xc12_q)=0 v(xarr.xr11_xc12_qb)={vdd}
++ v(xarr.xr11_xc13_q)={vdd} v(xarr.xr11_xc13_qb)=0
++ v(xarr.xr11_xc14_q)={vdd} v(xarr.xr11_xc14_qb)=0
++ v(xarr.xr11_xc15_q)=0 v(xarr.xr11_xc15_qb)={vdd}
+.ic v(xarr.xr12_xc0_q)=0 v(xarr.xr12_xc0_qb)={vdd}
++ v(xarr.xr12_xc1_q)=0 v(xarr.xr12_xc1_qb)={vdd}
++ v(xarr.xr12_xc2_q)={vdd} v(xarr.xr12_xc2_qb)=0
++ v(xarr.xr12_xc3_q)={vdd} v(xarr.xr12_xc3_qb)=0
++ v(xarr.xr12_xc4_q)={vdd} v(xarr.xr12_xc4_qb)=0
++ v(xarr.xr12_xc5_q)={vdd} v(xarr.xr12_xc5_qb)=0
++ v(xarr.xr12_xc6_q)={vdd} v(xarr.xr12_xc6_qb)=0
++ v(xarr.xr12_xc7_q)=0 v(xarr.xr12_xc7_qb)={vdd}
++ v(xarr.xr12_xc8_q)=0 v(xarr.xr12_xc8_qb)={vdd}
++ v(xarr.xr12_xc9_q)={vdd} v(xarr.xr12_xc9_qb)=0
++ v(xarr.xr12_xc10_q)={vdd} v(xarr.xr12_xc10_qb)=0
++ v(xarr.xr12_xc11_q)={vdd} v(xarr.xr12_xc11_qb)=0
++ v(xarr.xr12_xc12_q)=0 v(xarr.xr12_xc12_qb)={vdd}
++ v(xarr.xr12_xc13_q)={vdd} v(xarr.xr12_xc13_qb)=0
++ v(xarr.xr12_xc14_q)={vdd} v(xarr.xr12_xc14_qb)=0
++ v(xarr.xr12_xc15_q)=0 v(xarr.xr12_xc15_qb)={vdd}
+.ic v(xarr.xr13_xc0_q)={vdd} v(xarr.xr13_xc0_qb)=0
++ v(xarr.xr13_xc1_q)=0 v(xarr.xr13_xc1_qb)={vdd}
++ v(xarr.xr13_xc2_q)=0 v(xarr.xr13_xc2_qb)={vdd}
++ v(xarr.xr13_xc3_q)=0 v(xarr.xr13_xc3_qb)={vdd}
++ v(xarr.xr13_xc4_q)={vdd} v(xarr.xr13_xc4_qb)=0
++ v(xarr.xr13_xc5_q)={vdd} v(xarr.xr13_xc5_qb)=0
++ v(xarr.xr13_xc6_q)=0 v(xarr.xr13_xc6_qb)={vdd}
++ v(xarr.xr13_xc7_q)={vdd} v(xarr.xr13_xc7_qb)=0
++ v(xarr.xr13_xc8_q)={vdd} v(xarr.xr13_xc8_qb)=0
++ v(xarr.xr13_xc9_q)={vdd} v(xarr.xr13_xc9_qb)=0
++ v(xarr.xr13_xc10_q)={vdd} v(xarr.xr13_xc10_qb)=0
++ v(xarr.xr13_xc11_q)=0 v(xarr.xr13_xc11_qb)={vdd}
++ v(xarr.xr13_xc12_q)={vdd} v(xarr.xr13_xc12_qb)=0
++ v(xarr.xr13_xc13_q)={vdd} v(xarr.xr13_xc13_qb)=0
++ v(xarr.xr13_xc14_q)={vdd} v(xarr.xr13_xc14_qb)=0
++ v(xarr.xr13_xc15_q)=0 v(xarr.xr13_xc15_qb)={vdd}
+.ic v(xarr.xr14_xc0_q)=0 v(xarr.xr14_xc0_qb)={vdd}
++ v(xarr.xr14_xc1_q)={vdd} v(xarr.xr14_xc1_qb)=0
++ v(xarr.xr14_xc2_q)={vdd} v(xarr.xr14_xc2_qb)=0
++ v(xarr.xr14_xc3_q)=0 v(xarr.xr14_xc3_qb)={vdd}
++ v(xarr.xr14_xc4_q)=0 v(xarr.xr14_xc4_qb)={vdd}
++ v(xarr.xr14_xc5_q)={vdd} v(xarr.xr14_xc5_qb)=0
++ v(xarr.xr14_xc6_q)={vdd} v(xarr.xr14_xc6_qb)=0
++ v(xarr.xr14_xc7_q)={vdd} v(xarr.xr14_xc7_qb)=0
++ v(xarr.xr14_xc8_q)=0 v(xarr.xr14_xc8_qb)={vdd}
++ v(xarr.xr14_xc9_q)=0 v(xarr.xr14_xc9_qb)={vdd}
++ v(xarr.xr14_xc10_q)=0 v(xarr.xr14_xc10_qb)={vdd}
++ v(xarr.xr14_xc11_q)=0 v(xarr.xr14_xc11_qb)={vdd}
++ v(xarr.xr14_xc12_q)=0 v(xarr.xr14_xc12_qb)={vdd}
++ v(xarr.xr14_xc13_q)=0 v(xarr.xr14_xc13_qb)={vdd}
++ v(xarr.xr14_xc14_q)={vdd} v(xarr.xr14_xc14_qb)=0
++ v(xarr.xr14_xc15_q)=0 v(xarr.xr14_xc15_qb)={vdd}
+.ic v(xarr.xr15_xc0_q)=0 v(xarr.xr15_xc0_qb)={vdd}
++ v(xarr.xr15_xc1_q)={vdd} v(xarr.xr15_xc1_qb)=0
++ v(xarr.xr15_xc2_q)={vdd} v(xarr.xr15_xc2_qb)=0
++ v(xarr.xr15_xc3_q)=0 v(xarr.xr15_xc3_qb)={vdd}
++ v(xarr.xr15_xc4_q)={vdd} v(xarr.xr15_xc4_qb)=0
++ v(xarr.xr15_xc5_q)=0 v(xarr.xr15_xc5_qb)={vdd}
++ v(xarr.xr15_xc6_q)=0 v(xarr.xr15_xc6_qb)={vdd}
++ v(xarr.xr15_xc7_q)={vdd} v(xarr.xr15_xc7_qb)=0
++ v(xarr.xr15_xc8_q)=0 v(xarr.xr15_xc8_qb)={vdd}
++ v(xarr.xr15_xc9_q)=0 v(xarr.xr15_xc9_qb)={vdd}
++ v(xarr.xr15_xc10_q)={vdd} v(xarr.xr15_xc10_qb)=0
++ v(xarr.xr15_xc11_q)={vdd} v(xarr.xr15_xc11_qb)=0
++ v(xarr.xr15_xc12_q)=0 v(xarr.xr15_xc12_qb)={vdd}
++ v(xarr.xr15_xc13_q)=0 v(xarr.xr15_xc13_qb)={vdd}
++ v(xarr.xr15_xc14_q)=0 v(xarr.xr15_xc14_qb)={vdd}
++ v(xarr.xr15_xc15_q)={vdd} v(xarr.xr15_xc15_qb)=0
 .ic v(rbl0)=0 v(rbl1)=0 v(rbl2)=0 v(rbl3)=0 v(rbl4)=0 v(rbl5)=0 v(rbl6)=0 v(rbl7)=0
 + v(rbl8)=0 v(rbl9)=0 v(rbl10)=0 v(rbl11)=0 v(rbl12)=0 v(rbl13)=0 v(rbl14)=0 v(rbl15)=0
 
 .control
 save v(clkb) v(iso) i(vdd) i(vddp) i(vdda) v(rbl1) v(rbl14) v(rbl15) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15)
 save v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15) v(rwlb0) v(rwlb1) v(rwlb2) v(rwlb3) v(rwlb4) v(rwlb5) v(rwlb6) v(rwlb7) v(rwlb8) v(rwlb9) v(rwlb10) v(rwlb11) v(rwlb12) v(rwlb13) v(rwlb14) v(rwlb15)
-tran 0.1n 420n
+* let the time step grow to 1 ns between edges, the edges themselves are held by the error control
+tran 1n 420n
+rusage totiter traniter tranpoints
 let fails = 0
+let bits_wrong = 0
 
 * check every QB bit in the high phase and before the next edge
 compose expect values 26049 26049 23102 23102 23102 23102 21809 21809 35990 0 0 35990 21413 21413 21413 21413
@@ -384,7 +386,7 @@ while j < 16
     end
   end
   echo "check at $&tc s: word $&w, $&errors bits wrong"
-  let fails = fails + errors
+  let bits_wrong = bits_wrong + errors
   let j = j + 1
 end
 
@@ -445,11 +447,26 @@ if (hold_high lt 0.9 * vdd) or (hold_low gt 0.1 * vdd)
   let fails = fails + 1
 end
 
-echo "read_path typ: $&fails failures"
+* print the figures of the row
+let fails = fails + bits_wrong
+let access_ns = t_access * 1e9
+let keeper_high_mv = hold_high * 1e3
+let keeper_low_mv = hold_low * 1e3
+let isolated_mv = max(max(worst_rwl, vdd - worst_rwlb), worst_qb) * 1e3
+let same_fj = e_same * 1e15
+let change8_fj = e_change8 * 1e15
+echo "figure access_ns = $&access_ns"
+echo "figure bits_wrong = $&bits_wrong"
+echo "figure keeper_high_mv = $&keeper_high_mv"
+echo "figure keeper_low_mv = $&keeper_low_mv"
+echo "figure isolated_mv = $&isolated_mv"
+echo "figure same_fj = $&same_fj"
+echo "figure change8_fj = $&change8_fj"
+echo "read_path: $&fails failures"
 if fails eq 0
-  echo "read_path typ: PASS"
+  echo "read_path: PASS"
 else
-  echo "read_path typ: FAIL"
+  echo "read_path: FAIL"
 end
 .endc
 .end

@@ -1,26 +1,13 @@
-ISSRA sleep sequencer on kit-cell transistors at typical: reset, sleep, wake, and a start from ARRAY_CLAMP
-* make block-sequencer   (mk/sequencer.mk builds the netlist, the ARRAY_CLAMP
-* nodesets and the second deck before this runs in build/blocks/sequencer)
-*
-* Run 1 (this circuit): CLKB 20 MHz through a kit buffer on a bench supply,
-* rising edges at 25 + 50k ns.  RST_N released at 40 ns, READY awaited,
-* SLEEP raised trel = 0.5 ns after the 225 ns edge, ARRAY_CLAMP reached and held,
-* SLEEP released 0.5 ns after the 475 ns edge, READY again.
-* Run 2 (sequencer_clamp.sp in the run folder, a copy of this deck made by
-* mk/sequencer.mk: lines tagged @run1 dropped, lines "*@run2 " enabled): no
-* reset, SLEEP high and CLKB low at the operating point, whose nodesets come
-* from issra/sequencer_state.py for ARRAY_CLAMP (with --card both: the .ic
-* copies hold the flops through ngspice's gmin stepping, which drops nodesets); it must sit there for two
-* edges, then wake when SLEEP falls 0.5 ns after the 75 ns edge.
-*
-* Each check prints ISO PERIPH_OFF ARRAY_OFF READY (and the SUB bit that tells
-* HEADER_ON from SETTLE) mid-cycle; a wrong level, a failed .meas or a wake
-* time outside 150..200 ns prints FAIL, and the last line is PASS or FAIL.
+ISSRA sleep sequencer on kit-cell transistors: reset, sleep, wake, and a start from ARRAY_CLAMP
+* Run 2 is sequencer_clamp.sp in the run folder, a copy of this deck that mk/sequencer.mk makes
+* with the @run1 lines dropped and the "*@run2 " lines enabled. It starts from the ARRAY_CLAMP
+* operating point, whose .ic and .nodeset cards come from issra/sequencer_state.py, because gmin
+* stepping drops a nodeset and the flops would otherwise settle in HEADER_ON.
 
-.param vdd=1.2 trel=0.5n
+.include corner.inc
+.param trel=0.5n
 .csparam vdd={vdd}
 .csparam trel={trel}
-.lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../../build/sequencer/issra_sequencer.spice
 .options method=gear reltol=1e-4
@@ -60,8 +47,8 @@ let half = vdd/2
 let t_lo = 150e-9 - trel
 
 * ---------------- run 1: reset, sleep, wake ----------------
-echo "RUN1 reset -> READY -> sleep -> ARRAY_CLAMP -> wake -> READY (typ, tt, 1.2 V, 27 C)"
-tran 50p 700n
+echo "RUN1 reset -> READY -> sleep -> ARRAY_CLAMP -> wake -> READY"
+tran 0.5n 700n
 let nfail1 = 0
 *               t/ns  state        ISO PO AO RDY SUB
 compose tchk  values 20n 60n 100n 150n 200n 250n 300n 350n 400n 450n 500n 550n 600n 650n 695n
@@ -127,10 +114,16 @@ if (gclk_max lt -1) | (gclk_max gt 0.1)
 end
 let nfail = nfail + nfail1
 
+* carry run 1's figures as strings, because run 2's plot hides this one's vectors
+let gclk_mv = gclk_max * 1e3
+set wake_ns = $&t_wake_ns
+set sleep_ns = $&t_sleep_ns
+set gated_clock_mv = $&gclk_mv
+
 * ---------------- run 2: start in ARRAY_CLAMP from nodesets ----------------
 echo "RUN2 from the ARRAY_CLAMP operating point (SLEEP high, CLKB low), then wake"
 source sequencer_clamp.sp
-tran 50p 300n
+tran 0.5n 300n
 let nfail2 = 0
 compose tchk  values 0 20n 70n 120n 150n 200n 250n 295n
 compose e_iso values 1   1   1    1    1    1    0    0
@@ -188,10 +181,17 @@ if (t_wake2 lt t_lo) | (t_wake2 gt 200e-9)
 end
 let nfail = nfail + nfail2
 
-if nfail gt 0
-  echo "SEQUENCER_BENCH FAIL ($&nfail failures)"
+* print the figures of the row
+echo "figure wake_ns = $wake_ns"
+echo "figure wake_clamp_ns = $&t_wake2_ns"
+echo "figure sleep_ns = $sleep_ns"
+echo "figure gated_clock_mv = $gated_clock_mv"
+echo "figure failures = $&nfail"
+echo "sequencer: $&nfail failures"
+if nfail eq 0
+  echo "sequencer: PASS"
 else
-  echo "SEQUENCER_BENCH PASS"
+  echo "sequencer: FAIL"
 end
 .endc
 .end

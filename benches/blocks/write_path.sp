@@ -1,13 +1,11 @@
-write path with 16 x 16 array at typ
-.lib cornerMOSlv.lib mos_tt
+write path with a 16 x 16 array
+.include corner.inc
 .include sg13g2_stdcell.spice
 .include ../../build/xschem/issra_bitcell.spice
 .include ../../build/xschem/issra_write_decoder.spice
 .include ../../build/xschem/issra_write_driver.spice
-.include ../../spice/issra_array.sp
-
-.param vdd=1.2
-.temp 27
+.include array.inc
+.csparam vdd={vdd}
 .options method=gear reltol=1e-4
 
 * supplies, VDDP and VDDA tied to VDD through ammeters
@@ -93,90 +91,162 @@ vrwlb rwlb 0 {vdd}
 xarr wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwl rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb rwlb vdda 0 issra_array
 
 * start the array on a checkerboard and the write enable latch at 1
-.ic v(xarr.xr0.xc0.q)=0 v(xarr.xr0.xc1.q)={vdd} v(xarr.xr0.xc2.q)=0 v(xarr.xr0.xc3.q)={vdd} v(xarr.xr0.xc4.q)=0 v(xarr.xr0.xc5.q)={vdd} v(xarr.xr0.xc6.q)=0 v(xarr.xr0.xc7.q)={vdd}
-.ic v(xarr.xr0.xc8.q)=0 v(xarr.xr0.xc9.q)={vdd} v(xarr.xr0.xc10.q)=0 v(xarr.xr0.xc11.q)={vdd} v(xarr.xr0.xc12.q)=0 v(xarr.xr0.xc13.q)={vdd} v(xarr.xr0.xc14.q)=0 v(xarr.xr0.xc15.q)={vdd}
-.ic v(xarr.xr1.xc0.q)={vdd} v(xarr.xr1.xc1.q)=0 v(xarr.xr1.xc2.q)={vdd} v(xarr.xr1.xc3.q)=0 v(xarr.xr1.xc4.q)={vdd} v(xarr.xr1.xc5.q)=0 v(xarr.xr1.xc6.q)={vdd} v(xarr.xr1.xc7.q)=0
-.ic v(xarr.xr1.xc8.q)={vdd} v(xarr.xr1.xc9.q)=0 v(xarr.xr1.xc10.q)={vdd} v(xarr.xr1.xc11.q)=0 v(xarr.xr1.xc12.q)={vdd} v(xarr.xr1.xc13.q)=0 v(xarr.xr1.xc14.q)={vdd} v(xarr.xr1.xc15.q)=0
-.ic v(xarr.xr2.xc0.q)=0 v(xarr.xr2.xc1.q)={vdd} v(xarr.xr2.xc2.q)=0 v(xarr.xr2.xc3.q)={vdd} v(xarr.xr2.xc4.q)=0 v(xarr.xr2.xc5.q)={vdd} v(xarr.xr2.xc6.q)=0 v(xarr.xr2.xc7.q)={vdd}
-.ic v(xarr.xr2.xc8.q)=0 v(xarr.xr2.xc9.q)={vdd} v(xarr.xr2.xc10.q)=0 v(xarr.xr2.xc11.q)={vdd} v(xarr.xr2.xc12.q)=0 v(xarr.xr2.xc13.q)={vdd} v(xarr.xr2.xc14.q)=0 v(xarr.xr2.xc15.q)={vdd}
-.ic v(xarr.xr3.xc0.q)={vdd} v(xarr.xr3.xc1.q)=0 v(xarr.xr3.xc2.q)={vdd} v(xarr.xr3.xc3.q)=0 v(xarr.xr3.xc4.q)={vdd} v(xarr.xr3.xc5.q)=0 v(xarr.xr3.xc6.q)={vdd} v(xarr.xr3.xc7.q)=0
-.ic v(xarr.xr3.xc8.q)={vdd} v(xarr.xr3.xc9.q)=0 v(xarr.xr3.xc10.q)={vdd} v(xarr.xr3.xc11.q)=0 v(xarr.xr3.xc12.q)={vdd} v(xarr.xr3.xc13.q)=0 v(xarr.xr3.xc14.q)={vdd} v(xarr.xr3.xc15.q)=0
-.ic v(xarr.xr4.xc0.q)=0 v(xarr.xr4.xc1.q)={vdd} v(xarr.xr4.xc2.q)=0 v(xarr.xr4.xc3.q)={vdd} v(xarr.xr4.xc4.q)=0 v(xarr.xr4.xc5.q)={vdd} v(xarr.xr4.xc6.q)=0 v(xarr.xr4.xc7.q)={vdd}
-.ic v(xarr.xr4.xc8.q)=0 v(xarr.xr4.xc9.q)={vdd} v(xarr.xr4.xc10.q)=0 v(xarr.xr4.xc11.q)={vdd} v(xarr.xr4.xc12.q)=0 v(xarr.xr4.xc13.q)={vdd} v(xarr.xr4.xc14.q)=0 v(xarr.xr4.xc15.q)={vdd}
-.ic v(xarr.xr5.xc0.q)={vdd} v(xarr.xr5.xc1.q)=0 v(xarr.xr5.xc2.q)={vdd} v(xarr.xr5.xc3.q)=0 v(xarr.xr5.xc4.q)={vdd} v(xarr.xr5.xc5.q)=0 v(xarr.xr5.xc6.q)={vdd} v(xarr.xr5.xc7.q)=0
-.ic v(xarr.xr5.xc8.q)={vdd} v(xarr.xr5.xc9.q)=0 v(xarr.xr5.xc10.q)={vdd} v(xarr.xr5.xc11.q)=0 v(xarr.xr5.xc12.q)={vdd} v(xarr.xr5.xc13.q)=0 v(xarr.xr5.xc14.q)={vdd} v(xarr.xr5.xc15.q)=0
-.ic v(xarr.xr6.xc0.q)=0 v(xarr.xr6.xc1.q)={vdd} v(xarr.xr6.xc2.q)=0 v(xarr.xr6.xc3.q)={vdd} v(xarr.xr6.xc4.q)=0 v(xarr.xr6.xc5.q)={vdd} v(xarr.xr6.xc6.q)=0 v(xarr.xr6.xc7.q)={vdd}
-.ic v(xarr.xr6.xc8.q)=0 v(xarr.xr6.xc9.q)={vdd} v(xarr.xr6.xc10.q)=0 v(xarr.xr6.xc11.q)={vdd} v(xarr.xr6.xc12.q)=0 v(xarr.xr6.xc13.q)={vdd} v(xarr.xr6.xc14.q)=0 v(xarr.xr6.xc15.q)={vdd}
-.ic v(xarr.xr7.xc0.q)={vdd} v(xarr.xr7.xc1.q)=0 v(xarr.xr7.xc2.q)={vdd} v(xarr.xr7.xc3.q)=0 v(xarr.xr7.xc4.q)={vdd} v(xarr.xr7.xc5.q)=0 v(xarr.xr7.xc6.q)={vdd} v(xarr.xr7.xc7.q)=0
-.ic v(xarr.xr7.xc8.q)={vdd} v(xarr.xr7.xc9.q)=0 v(xarr.xr7.xc10.q)={vdd} v(xarr.xr7.xc11.q)=0 v(xarr.xr7.xc12.q)={vdd} v(xarr.xr7.xc13.q)=0 v(xarr.xr7.xc14.q)={vdd} v(xarr.xr7.xc15.q)=0
-.ic v(xarr.xr8.xc0.q)=0 v(xarr.xr8.xc1.q)={vdd} v(xarr.xr8.xc2.q)=0 v(xarr.xr8.xc3.q)={vdd} v(xarr.xr8.xc4.q)=0 v(xarr.xr8.xc5.q)={vdd} v(xarr.xr8.xc6.q)=0 v(xarr.xr8.xc7.q)={vdd}
-.ic v(xarr.xr8.xc8.q)=0 v(xarr.xr8.xc9.q)={vdd} v(xarr.xr8.xc10.q)=0 v(xarr.xr8.xc11.q)={vdd} v(xarr.xr8.xc12.q)=0 v(xarr.xr8.xc13.q)={vdd} v(xarr.xr8.xc14.q)=0 v(xarr.xr8.xc15.q)={vdd}
-.ic v(xarr.xr9.xc0.q)={vdd} v(xarr.xr9.xc1.q)=0 v(xarr.xr9.xc2.q)={vdd} v(xarr.xr9.xc3.q)=0 v(xarr.xr9.xc4.q)={vdd} v(xarr.xr9.xc5.q)=0 v(xarr.xr9.xc6.q)={vdd} v(xarr.xr9.xc7.q)=0
-.ic v(xarr.xr9.xc8.q)={vdd} v(xarr.xr9.xc9.q)=0 v(xarr.xr9.xc10.q)={vdd} v(xarr.xr9.xc11.q)=0 v(xarr.xr9.xc12.q)={vdd} v(xarr.xr9.xc13.q)=0 v(xarr.xr9.xc14.q)={vdd} v(xarr.xr9.xc15.q)=0
-.ic v(xarr.xr10.xc0.q)=0 v(xarr.xr10.xc1.q)={vdd} v(xarr.xr10.xc2.q)=0 v(xarr.xr10.xc3.q)={vdd} v(xarr.xr10.xc4.q)=0 v(xarr.xr10.xc5.q)={vdd} v(xarr.xr10.xc6.q)=0 v(xarr.xr10.xc7.q)={vdd}
-.ic v(xarr.xr10.xc8.q)=0 v(xarr.xr10.xc9.q)={vdd} v(xarr.xr10.xc10.q)=0 v(xarr.xr10.xc11.q)={vdd} v(xarr.xr10.xc12.q)=0 v(xarr.xr10.xc13.q)={vdd} v(xarr.xr10.xc14.q)=0 v(xarr.xr10.xc15.q)={vdd}
-.ic v(xarr.xr11.xc0.q)={vdd} v(xarr.xr11.xc1.q)=0 v(xarr.xr11.xc2.q)={vdd} v(xarr.xr11.xc3.q)=0 v(xarr.xr11.xc4.q)={vdd} v(xarr.xr11.xc5.q)=0 v(xarr.xr11.xc6.q)={vdd} v(xarr.xr11.xc7.q)=0
-.ic v(xarr.xr11.xc8.q)={vdd} v(xarr.xr11.xc9.q)=0 v(xarr.xr11.xc10.q)={vdd} v(xarr.xr11.xc11.q)=0 v(xarr.xr11.xc12.q)={vdd} v(xarr.xr11.xc13.q)=0 v(xarr.xr11.xc14.q)={vdd} v(xarr.xr11.xc15.q)=0
-.ic v(xarr.xr12.xc0.q)=0 v(xarr.xr12.xc1.q)={vdd} v(xarr.xr12.xc2.q)=0 v(xarr.xr12.xc3.q)={vdd} v(xarr.xr12.xc4.q)=0 v(xarr.xr12.xc5.q)={vdd} v(xarr.xr12.xc6.q)=0 v(xarr.xr12.xc7.q)={vdd}
-.ic v(xarr.xr12.xc8.q)=0 v(xarr.xr12.xc9.q)={vdd} v(xarr.xr12.xc10.q)=0 v(xarr.xr12.xc11.q)={vdd} v(xarr.xr12.xc12.q)=0 v(xarr.xr12.xc13.q)={vdd} v(xarr.xr12.xc14.q)=0 v(xarr.xr12.xc15.q)={vdd}
-.ic v(xarr.xr13.xc0.q)={vdd} v(xarr.xr13.xc1.q)=0 v(xarr.xr13.xc2.q)={vdd} v(xarr.xr13.xc3.q)=0 v(xarr.xr13.xc4.q)={vdd} v(xarr.xr13.xc5.q)=0 v(xarr.xr13.xc6.q)={vdd} v(xarr.xr13.xc7.q)=0
-.ic v(xarr.xr13.xc8.q)={vdd} v(xarr.xr13.xc9.q)=0 v(xarr.xr13.xc10.q)={vdd} v(xarr.xr13.xc11.q)=0 v(xarr.xr13.xc12.q)={vdd} v(xarr.xr13.xc13.q)=0 v(xarr.xr13.xc14.q)={vdd} v(xarr.xr13.xc15.q)=0
-.ic v(xarr.xr14.xc0.q)=0 v(xarr.xr14.xc1.q)={vdd} v(xarr.xr14.xc2.q)=0 v(xarr.xr14.xc3.q)={vdd} v(xarr.xr14.xc4.q)=0 v(xarr.xr14.xc5.q)={vdd} v(xarr.xr14.xc6.q)=0 v(xarr.xr14.xc7.q)={vdd}
-.ic v(xarr.xr14.xc8.q)=0 v(xarr.xr14.xc9.q)={vdd} v(xarr.xr14.xc10.q)=0 v(xarr.xr14.xc11.q)={vdd} v(xarr.xr14.xc12.q)=0 v(xarr.xr14.xc13.q)={vdd} v(xarr.xr14.xc14.q)=0 v(xarr.xr14.xc15.q)={vdd}
-.ic v(xarr.xr15.xc0.q)={vdd} v(xarr.xr15.xc1.q)=0 v(xarr.xr15.xc2.q)={vdd} v(xarr.xr15.xc3.q)=0 v(xarr.xr15.xc4.q)={vdd} v(xarr.xr15.xc5.q)=0 v(xarr.xr15.xc6.q)={vdd} v(xarr.xr15.xc7.q)=0
-.ic v(xarr.xr15.xc8.q)={vdd} v(xarr.xr15.xc9.q)=0 v(xarr.xr15.xc10.q)={vdd} v(xarr.xr15.xc11.q)=0 v(xarr.xr15.xc12.q)={vdd} v(xarr.xr15.xc13.q)=0 v(xarr.xr15.xc14.q)={vdd} v(xarr.xr15.xc15.q)=0
+.ic v(xarr.xr0_xc0_q)=0 v(xarr.xr0_xc1_q)={vdd} v(xarr.xr0_xc2_q)=0 v(xarr.xr0_xc3_q)={vdd} v(xarr.xr0_xc4_q)=0 v(xarr.xr0_xc5_q)={vdd} v(xarr.xr0_xc6_q)=0 v(xarr.xr0_xc7_q)={vdd}
+.ic v(xarr.xr0_xc8_q)=0 v(xarr.xr0_xc9_q)={vdd} v(xarr.xr0_xc10_q)=0 v(xarr.xr0_xc11_q)={vdd} v(xarr.xr0_xc12_q)=0 v(xarr.xr0_xc13_q)={vdd} v(xarr.xr0_xc14_q)=0 v(xarr.xr0_xc15_q)={vdd}
+.ic v(xarr.xr1_xc0_q)={vdd} v(xarr.xr1_xc1_q)=0 v(xarr.xr1_xc2_q)={vdd} v(xarr.xr1_xc3_q)=0 v(xarr.xr1_xc4_q)={vdd} v(xarr.xr1_xc5_q)=0 v(xarr.xr1_xc6_q)={vdd} v(xarr.xr1_xc7_q)=0
+.ic v(xarr.xr1_xc8_q)={vdd} v(xarr.xr1_xc9_q)=0 v(xarr.xr1_xc10_q)={vdd} v(xarr.xr1_xc11_q)=0 v(xarr.xr1_xc12_q)={vdd} v(xarr.xr1_xc13_q)=0 v(xarr.xr1_xc14_q)={vdd} v(xarr.xr1_xc15_q)=0
+.ic v(xarr.xr2_xc0_q)=0 v(xarr.xr2_xc1_q)={vdd} v(xarr.xr2_xc2_q)=0 v(xarr.xr2_xc3_q)={vdd} v(xarr.xr2_xc4_q)=0 v(xarr.xr2_xc5_q)={vdd} v(xarr.xr2_xc6_q)=0 v(xarr.xr2_xc7_q)={vdd}
+.ic v(xarr.xr2_xc8_q)=0 v(xarr.xr2_xc9_q)={vdd} v(xarr.xr2_xc10_q)=0 v(xarr.xr2_xc11_q)={vdd} v(xarr.xr2_xc12_q)=0 v(xarr.xr2_xc13_q)={vdd} v(xarr.xr2_xc14_q)=0 v(xarr.xr2_xc15_q)={vdd}
+.ic v(xarr.xr3_xc0_q)={vdd} v(xarr.xr3_xc1_q)=0 v(xarr.xr3_xc2_q)={vdd} v(xarr.xr3_xc3_q)=0 v(xarr.xr3_xc4_q)={vdd} v(xarr.xr3_xc5_q)=0 v(xarr.xr3_xc6_q)={vdd} v(xarr.xr3_xc7_q)=0
+.ic v(xarr.xr3_xc8_q)={vdd} v(xarr.xr3_xc9_q)=0 v(xarr.xr3_xc10_q)={vdd} v(xarr.xr3_xc11_q)=0 v(xarr.xr3_xc12_q)={vdd} v(xarr.xr3_xc13_q)=0 v(xarr.xr3_xc14_q)={vdd} v(xarr.xr3_xc15_q)=0
+.ic v(xarr.xr4_xc0_q)=0 v(xarr.xr4_xc1_q)={vdd} v(xarr.xr4_xc2_q)=0 v(xarr.xr4_xc3_q)={vdd} v(xarr.xr4_xc4_q)=0 v(xarr.xr4_xc5_q)={vdd} v(xarr.xr4_xc6_q)=0 v(xarr.xr4_xc7_q)={vdd}
+.ic v(xarr.xr4_xc8_q)=0 v(xarr.xr4_xc9_q)={vdd} v(xarr.xr4_xc10_q)=0 v(xarr.xr4_xc11_q)={vdd} v(xarr.xr4_xc12_q)=0 v(xarr.xr4_xc13_q)={vdd} v(xarr.xr4_xc14_q)=0 v(xarr.xr4_xc15_q)={vdd}
+.ic v(xarr.xr5_xc0_q)={vdd} v(xarr.xr5_xc1_q)=0 v(xarr.xr5_xc2_q)={vdd} v(xarr.xr5_xc3_q)=0 v(xarr.xr5_xc4_q)={vdd} v(xarr.xr5_xc5_q)=0 v(xarr.xr5_xc6_q)={vdd} v(xarr.xr5_xc7_q)=0
+.ic v(xarr.xr5_xc8_q)={vdd} v(xarr.xr5_xc9_q)=0 v(xarr.xr5_xc10_q)={vdd} v(xarr.xr5_xc11_q)=0 v(xarr.xr5_xc12_q)={vdd} v(xarr.xr5_xc13_q)=0 v(xarr.xr5_xc14_q)={vdd} v(xarr.xr5_xc15_q)=0
+.ic v(xarr.xr6_xc0_q)=0 v(xarr.xr6_xc1_q)={vdd} v(xarr.xr6_xc2_q)=0 v(xarr.xr6_xc3_q)={vdd} v(xarr.xr6_xc4_q)=0 v(xarr.xr6_xc5_q)={vdd} v(xarr.xr6_xc6_q)=0 v(xarr.xr6_xc7_q)={vdd}
+.ic v(xarr.xr6_xc8_q)=0 v(xarr.xr6_xc9_q)={vdd} v(xarr.xr6_xc10_q)=0 v(xarr.xr6_xc11_q)={vdd} v(xarr.xr6_xc12_q)=0 v(xarr.xr6_xc13_q)={vdd} v(xarr.xr6_xc14_q)=0 v(xarr.xr6_xc15_q)={vdd}
+.ic v(xarr.xr7_xc0_q)={vdd} v(xarr.xr7_xc1_q)=0 v(xarr.xr7_xc2_q)={vdd} v(xarr.xr7_xc3_q)=0 v(xarr.xr7_xc4_q)={vdd} v(xarr.xr7_xc5_q)=0 v(xarr.xr7_xc6_q)={vdd} v(xarr.xr7_xc7_q)=0
+.ic v(xarr.xr7_xc8_q)={vdd} v(xarr.xr7_xc9_q)=0 v(xarr.xr7_xc10_q)={vdd} v(xarr.xr7_xc11_q)=0 v(xarr.xr7_xc12_q)={vdd} v(xarr.xr7_xc13_q)=0 v(xarr.xr7_xc14_q)={vdd} v(xarr.xr7_xc15_q)=0
+.ic v(xarr.xr8_xc0_q)=0 v(xarr.xr8_xc1_q)={vdd} v(xarr.xr8_xc2_q)=0 v(xarr.xr8_xc3_q)={vdd} v(xarr.xr8_xc4_q)=0 v(xarr.xr8_xc5_q)={vdd} v(xarr.xr8_xc6_q)=0 v(xarr.xr8_xc7_q)={vdd}
+.ic v(xarr.xr8_xc8_q)=0 v(xarr.xr8_xc9_q)={vdd} v(xarr.xr8_xc10_q)=0 v(xarr.xr8_xc11_q)={vdd} v(xarr.xr8_xc12_q)=0 v(xarr.xr8_xc13_q)={vdd} v(xarr.xr8_xc14_q)=0 v(xarr.xr8_xc15_q)={vdd}
+.ic v(xarr.xr9_xc0_q)={vdd} v(xarr.xr9_xc1_q)=0 v(xarr.xr9_xc2_q)={vdd} v(xarr.xr9_xc3_q)=0 v(xarr.xr9_xc4_q)={vdd} v(xarr.xr9_xc5_q)=0 v(xarr.xr9_xc6_q)={vdd} v(xarr.xr9_xc7_q)=0
+.ic v(xarr.xr9_xc8_q)={vdd} v(xarr.xr9_xc9_q)=0 v(xarr.xr9_xc10_q)={vdd} v(xarr.xr9_xc11_q)=0 v(xarr.xr9_xc12_q)={vdd} v(xarr.xr9_xc13_q)=0 v(xarr.xr9_xc14_q)={vdd} v(xarr.xr9_xc15_q)=0
+.ic v(xarr.xr10_xc0_q)=0 v(xarr.xr10_xc1_q)={vdd} v(xarr.xr10_xc2_q)=0 v(xarr.xr10_xc3_q)={vdd} v(xarr.xr10_xc4_q)=0 v(xarr.xr10_xc5_q)={vdd} v(xarr.xr10_xc6_q)=0 v(xarr.xr10_xc7_q)={vdd}
+.ic v(xarr.xr10_xc8_q)=0 v(xarr.xr10_xc9_q)={vdd} v(xarr.xr10_xc10_q)=0 v(xarr.xr10_xc11_q)={vdd} v(xarr.xr10_xc12_q)=0 v(xarr.xr10_xc13_q)={vdd} v(xarr.xr10_xc14_q)=0 v(xarr.xr10_xc15_q)={vdd}
+.ic v(xarr.xr11_xc0_q)={vdd} v(xarr.xr11_xc1_q)=0 v(xarr.xr11_xc2_q)={vdd} v(xarr.xr11_xc3_q)=0 v(xarr.xr11_xc4_q)={vdd} v(xarr.xr11_xc5_q)=0 v(xarr.xr11_xc6_q)={vdd} v(xarr.xr11_xc7_q)=0
+.ic v(xarr.xr11_xc8_q)={vdd} v(xarr.xr11_xc9_q)=0 v(xarr.xr11_xc10_q)={vdd} v(xarr.xr11_xc11_q)=0 v(xarr.xr11_xc12_q)={vdd} v(xarr.xr11_xc13_q)=0 v(xarr.xr11_xc14_q)={vdd} v(xarr.xr11_xc15_q)=0
+.ic v(xarr.xr12_xc0_q)=0 v(xarr.xr12_xc1_q)={vdd} v(xarr.xr12_xc2_q)=0 v(xarr.xr12_xc3_q)={vdd} v(xarr.xr12_xc4_q)=0 v(xarr.xr12_xc5_q)={vdd} v(xarr.xr12_xc6_q)=0 v(xarr.xr12_xc7_q)={vdd}
+.ic v(xarr.xr12_xc8_q)=0 v(xarr.xr12_xc9_q)={vdd} v(xarr.xr12_xc10_q)=0 v(xarr.xr12_xc11_q)={vdd} v(xarr.xr12_xc12_q)=0 v(xarr.xr12_xc13_q)={vdd} v(xarr.xr12_xc14_q)=0 v(xarr.xr12_xc15_q)={vdd}
+.ic v(xarr.xr13_xc0_q)={vdd} v(xarr.xr13_xc1_q)=0 v(xarr.xr13_xc2_q)={vdd} v(xarr.xr13_xc3_q)=0 v(xarr.xr13_xc4_q)={vdd} v(xarr.xr13_xc5_q)=0 v(xarr.xr13_xc6_q)={vdd} v(xarr.xr13_xc7_q)=0
+.ic v(xarr.xr13_xc8_q)={vdd} v(xarr.xr13_xc9_q)=0 v(xarr.xr13_xc10_q)={vdd} v(xarr.xr13_xc11_q)=0 v(xarr.xr13_xc12_q)={vdd} v(xarr.xr13_xc13_q)=0 v(xarr.xr13_xc14_q)={vdd} v(xarr.xr13_xc15_q)=0
+.ic v(xarr.xr14_xc0_q)=0 v(xarr.xr14_xc1_q)={vdd} v(xarr.xr14_xc2_q)=0 v(xarr.xr14_xc3_q)={vdd} v(xarr.xr14_xc4_q)=0 v(xarr.xr14_xc5_q)={vdd} v(xarr.xr14_xc6_q)=0 v(xarr.xr14_xc7_q)={vdd}
+.ic v(xarr.xr14_xc8_q)=0 v(xarr.xr14_xc9_q)={vdd} v(xarr.xr14_xc10_q)=0 v(xarr.xr14_xc11_q)={vdd} v(xarr.xr14_xc12_q)=0 v(xarr.xr14_xc13_q)={vdd} v(xarr.xr14_xc14_q)=0 v(xarr.xr14_xc15_q)={vdd}
+.ic v(xarr.xr15_xc0_q)={vdd} v(xarr.xr15_xc1_q)=0 v(xarr.xr15_xc2_q)={vdd} v(xarr.xr15_xc3_q)=0 v(xarr.xr15_xc4_q)={vdd} v(xarr.xr15_xc5_q)=0 v(xarr.xr15_xc6_q)={vdd} v(xarr.xr15_xc7_q)=0
+.ic v(xarr.xr15_xc8_q)={vdd} v(xarr.xr15_xc9_q)=0 v(xarr.xr15_xc10_q)={vdd} v(xarr.xr15_xc11_q)=0 v(xarr.xr15_xc12_q)={vdd} v(xarr.xr15_xc13_q)=0 v(xarr.xr15_xc14_q)={vdd} v(xarr.xr15_xc15_q)=0
 .ic v(xdec.we)={vdd} v(xdec.wen)=0
 
 .save v(clka) v(xdec.we) v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
-.save v(xarr.xr0.xc0.q) v(xarr.xr0.xc1.q) v(xarr.xr0.xc2.q) v(xarr.xr0.xc3.q) v(xarr.xr0.xc4.q) v(xarr.xr0.xc5.q) v(xarr.xr0.xc6.q) v(xarr.xr0.xc7.q) v(xarr.xr0.xc8.q) v(xarr.xr0.xc9.q) v(xarr.xr0.xc10.q) v(xarr.xr0.xc11.q) v(xarr.xr0.xc12.q) v(xarr.xr0.xc13.q) v(xarr.xr0.xc14.q) v(xarr.xr0.xc15.q) v(xarr.xr1.xc0.q) v(xarr.xr1.xc1.q) v(xarr.xr1.xc2.q) v(xarr.xr1.xc3.q) v(xarr.xr1.xc4.q) v(xarr.xr1.xc5.q) v(xarr.xr1.xc6.q) v(xarr.xr1.xc7.q) v(xarr.xr1.xc8.q) v(xarr.xr1.xc9.q) v(xarr.xr1.xc10.q) v(xarr.xr1.xc11.q) v(xarr.xr1.xc12.q) v(xarr.xr1.xc13.q) v(xarr.xr1.xc14.q) v(xarr.xr1.xc15.q) v(xarr.xr2.xc0.q) v(xarr.xr2.xc1.q) v(xarr.xr2.xc2.q) v(xarr.xr2.xc3.q) v(xarr.xr2.xc4.q) v(xarr.xr2.xc5.q) v(xarr.xr2.xc6.q) v(xarr.xr2.xc7.q) v(xarr.xr2.xc8.q) v(xarr.xr2.xc9.q) v(xarr.xr2.xc10.q) v(xarr.xr2.xc11.q) v(xarr.xr2.xc12.q) v(xarr.xr2.xc13.q) v(xarr.xr2.xc14.q) v(xarr.xr2.xc15.q) v(xarr.xr3.xc0.q) v(xarr.xr3.xc1.q) v(xarr.xr3.xc2.q) v(xarr.xr3.xc3.q) v(xarr.xr3.xc4.q) v(xarr.xr3.xc5.q) v(xarr.xr3.xc6.q) v(xarr.xr3.xc7.q) v(xarr.xr3.xc8.q) v(xarr.xr3.xc9.q) v(xarr.xr3.xc10.q) v(xarr.xr3.xc11.q) v(xarr.xr3.xc12.q) v(xarr.xr3.xc13.q) v(xarr.xr3.xc14.q) v(xarr.xr3.xc15.q) v(xarr.xr4.xc0.q) v(xarr.xr4.xc1.q) v(xarr.xr4.xc2.q) v(xarr.xr4.xc3.q) v(xarr.xr4.xc4.q) v(xarr.xr4.xc5.q) v(xarr.xr4.xc6.q) v(xarr.xr4.xc7.q) v(xarr.xr4.xc8.q) v(xarr.xr4.xc9.q) v(xarr.xr4.xc10.q) v(xarr.xr4.xc11.q) v(xarr.xr4.xc12.q) v(xarr.xr4.xc13.q) v(xarr.xr4.xc14.q) v(xarr.xr4.xc15.q) v(xarr.xr5.xc0.q) v(xarr.xr5.xc1.q) v(xarr.xr5.xc2.q) v(xarr.xr5.xc3.q) v(xarr.xr5.xc4.q) v(xarr.xr5.xc5.q) v(xarr.xr5.xc6.q) v(xarr.xr5.xc7.q) v(xarr.xr5.xc8.q) v(xarr.xr5.xc9.q) v(xarr.xr5.xc10.q) v(xarr.xr5.xc11.q) v(xarr.xr5.xc12.q) v(xarr.xr5.xc13.q) v(xarr.xr5.xc14.q) v(xarr.xr5.xc15.q) v(xarr.xr6.xc0.q) v(xarr.xr6.xc1.q) v(xarr.xr6.xc2.q) v(xarr.xr6.xc3.q) v(xarr.xr6.xc4.q) v(xarr.xr6.xc5.q) v(xarr.xr6.xc6.q) v(xarr.xr6.xc7.q) v(xarr.xr6.xc8.q) v(xarr.xr6.xc9.q) v(xarr.xr6.xc10.q) v(xarr.xr6.xc11.q) v(xarr.xr6.xc12.q) v(xarr.xr6.xc13.q) v(xarr.xr6.xc14.q) v(xarr.xr6.xc15.q) v(xarr.xr7.xc0.q) v(xarr.xr7.xc1.q) v(xarr.xr7.xc2.q) v(xarr.xr7.xc3.q) v(xarr.xr7.xc4.q) v(xarr.xr7.xc5.q) v(xarr.xr7.xc6.q) v(xarr.xr7.xc7.q) v(xarr.xr7.xc8.q) v(xarr.xr7.xc9.q) v(xarr.xr7.xc10.q) v(xarr.xr7.xc11.q) v(xarr.xr7.xc12.q) v(xarr.xr7.xc13.q) v(xarr.xr7.xc14.q) v(xarr.xr7.xc15.q) v(xarr.xr8.xc0.q) v(xarr.xr8.xc1.q) v(xarr.xr8.xc2.q) v(xarr.xr8.xc3.q) v(xarr.xr8.xc4.q) v(xarr.xr8.xc5.q) v(xarr.xr8.xc6.q) v(xarr.xr8.xc7.q) v(xarr.xr8.xc8.q) v(xarr.xr8.xc9.q) v(xarr.xr8.xc10.q) v(xarr.xr8.xc11.q) v(xarr.xr8.xc12.q) v(xarr.xr8.xc13.q) v(xarr.xr8.xc14.q) v(xarr.xr8.xc15.q) v(xarr.xr9.xc0.q) v(xarr.xr9.xc1.q) v(xarr.xr9.xc2.q) v(xarr.xr9.xc3.q) v(xarr.xr9.xc4.q) v(xarr.xr9.xc5.q) v(xarr.xr9.xc6.q) v(xarr.xr9.xc7.q) v(xarr.xr9.xc8.q) v(xarr.xr9.xc9.q) v(xarr.xr9.xc10.q) v(xarr.xr9.xc11.q) v(xarr.xr9.xc12.q) v(xarr.xr9.xc13.q) v(xarr.xr9.xc14.q) v(xarr.xr9.xc15.q) v(xarr.xr10.xc0.q) v(xarr.xr10.xc1.q) v(xarr.xr10.xc2.q) v(xarr.xr10.xc3.q) v(xarr.xr10.xc4.q) v(xarr.xr10.xc5.q) v(xarr.xr10.xc6.q) v(xarr.xr10.xc7.q) v(xarr.xr10.xc8.q) v(xarr.xr10.xc9.q) v(xarr.xr10.xc10.q) v(xarr.xr10.xc11.q) v(xarr.xr10.xc12.q) v(xarr.xr10.xc13.q) v(xarr.xr10.xc14.q) v(xarr.xr10.xc15.q) v(xarr.xr11.xc0.q) v(xarr.xr11.xc1.q) v(xarr.xr11.xc2.q) v(xarr.xr11.xc3.q) v(xarr.xr11.xc4.q) v(xarr.xr11.xc5.q) v(xarr.xr11.xc6.q) v(xarr.xr11.xc7.q) v(xarr.xr11.xc8.q) v(xarr.xr11.xc9.q) v(xarr.xr11.xc10.q) v(xarr.xr11.xc11.q) v(xarr.xr11.xc12.q) v(xarr.xr11.xc13.q) v(xarr.xr11.xc14.q) v(xarr.xr11.xc15.q) v(xarr.xr12.xc0.q) v(xarr.xr12.xc1.q) v(xarr.xr12.xc2.q) v(xarr.xr12.xc3.q) v(xarr.xr12.xc4.q) v(xarr.xr12.xc5.q) v(xarr.xr12.xc6.q) v(xarr.xr12.xc7.q) v(xarr.xr12.xc8.q) v(xarr.xr12.xc9.q) v(xarr.xr12.xc10.q) v(xarr.xr12.xc11.q) v(xarr.xr12.xc12.q) v(xarr.xr12.xc13.q) v(xarr.xr12.xc14.q) v(xarr.xr12.xc15.q) v(xarr.xr13.xc0.q) v(xarr.xr13.xc1.q) v(xarr.xr13.xc2.q) v(xarr.xr13.xc3.q) v(xarr.xr13.xc4.q) v(xarr.xr13.xc5.q) v(xarr.xr13.xc6.q) v(xarr.xr13.xc7.q) v(xarr.xr13.xc8.q) v(xarr.xr13.xc9.q) v(xarr.xr13.xc10.q) v(xarr.xr13.xc11.q) v(xarr.xr13.xc12.q) v(xarr.xr13.xc13.q) v(xarr.xr13.xc14.q) v(xarr.xr13.xc15.q) v(xarr.xr14.xc0.q) v(xarr.xr14.xc1.q) v(xarr.xr14.xc2.q) v(xarr.xr14.xc3.q) v(xarr.xr14.xc4.q) v(xarr.xr14.xc5.q) v(xarr.xr14.xc6.q) v(xarr.xr14.xc7.q) v(xarr.xr14.xc8.q) v(xarr.xr14.xc9.q) v(xarr.xr14.xc10.q) v(xarr.xr14.xc11.q) v(xarr.xr14.xc12.q) v(xarr.xr14.xc13.q) v(xarr.xr14.xc14.q) v(xarr.xr14.xc15.q) v(xarr.xr15.xc0.q) v(xarr.xr15.xc1.q) v(xarr.xr15.xc2.q) v(xarr.xr15.xc3.q) v(xarr.xr15.xc4.q) v(xarr.xr15.xc5.q) v(xarr.xr15.xc6.q) v(xarr.xr15.xc7.q) v(xarr.xr15.xc8.q) v(xarr.xr15.xc9.q) v(xarr.xr15.xc10.q) v(xarr.xr15.xc11.q) v(xarr.xr15.xc12.q) v(xarr.xr15.xc13.q) v(xarr.xr15.xc14.q) v(xarr.xr15.xc15.q)
+.save v(xarr.xr0_xc0_q) v(xarr.xr0_xc1_q) v(xarr.xr0_xc2_q) v(xarr.xr0_xc3_q) v(xarr.xr0_xc4_q) v(xarr.xr0_xc5_q) v(xarr.xr0_xc6_q) v(xarr.xr0_xc7_q) v(xarr.xr0_xc8_q) v(xarr.xr0_xc9_q) v(xarr.xr0_xc10_q) v(xarr.xr0_xc11_q) v(xarr.xr0_xc12_q) v(xarr.xr0_xc13_q) v(xarr.xr0_xc14_q) v(xarr.xr0_xc15_q) v(xarr.xr1_xc0_q) v(xarr.xr1_xc1_q) v(xarr.xr1_xc2_q) v(xarr.xr1_xc3_q) v(xarr.xr1_xc4_q) v(xarr.xr1_xc5_q) v(xarr.xr1_xc6_q) v(xarr.xr1_xc7_q) v(xarr.xr1_xc8_q) v(xarr.xr1_xc9_q) v(xarr.xr1_xc10_q) v(xarr.xr1_xc11_q) v(xarr.xr1_xc12_q) v(xarr.xr1_xc13_q) v(xarr.xr1_xc14_q) v(xarr.xr1_xc15_q) v(xarr.xr2_xc0_q) v(xarr.xr2_xc1_q) v(xarr.xr2_xc2_q) v(xarr.xr2_xc3_q) v(xarr.xr2_xc4_q) v(xarr.xr2_xc5_q) v(xarr.xr2_xc6_q) v(xarr.xr2_xc7_q) v(xarr.xr2_xc8_q) v(xarr.xr2_xc9_q) v(xarr.xr2_xc10_q) v(xarr.xr2_xc11_q) v(xarr.xr2_xc12_q) v(xarr.xr2_xc13_q) v(xarr.xr2_xc14_q) v(xarr.xr2_xc15_q) v(xarr.xr3_xc0_q) v(xarr.xr3_xc1_q) v(xarr.xr3_xc2_q) v(xarr.xr3_xc3_q) v(xarr.xr3_xc4_q) v(xarr.xr3_xc5_q) v(xarr.xr3_xc6_q) v(xarr.xr3_xc7_q) v(xarr.xr3_xc8_q) v(xarr.xr3_xc9_q) v(xarr.xr3_xc10_q) v(xarr.xr3_xc11_q) v(xarr.xr3_xc12_q) v(xarr.xr3_xc13_q) v(xarr.xr3_xc14_q) v(xarr.xr3_xc15_q) v(xarr.xr4_xc0_q) v(xarr.xr4_xc1_q) v(xarr.xr4_xc2_q) v(xarr.xr4_xc3_q) v(xarr.xr4_xc4_q) v(xarr.xr4_xc5_q) v(xarr.xr4_xc6_q) v(xarr.xr4_xc7_q) v(xarr.xr4_xc8_q) v(xarr.xr4_xc9_q) v(xarr.xr4_xc10_q) v(xarr.xr4_xc11_q) v(xarr.xr4_xc12_q) v(xarr.xr4_xc13_q) v(xarr.xr4_xc14_q) v(xarr.xr4_xc15_q) v(xarr.xr5_xc0_q) v(xarr.xr5_xc1_q) v(xarr.xr5_xc2_q) v(xarr.xr5_xc3_q) v(xarr.xr5_xc4_q) v(xarr.xr5_xc5_q) v(xarr.xr5_xc6_q) v(xarr.xr5_xc7_q) v(xarr.xr5_xc8_q) v(xarr.xr5_xc9_q) v(xarr.xr5_xc10_q) v(xarr.xr5_xc11_q) v(xarr.xr5_xc12_q) v(xarr.xr5_xc13_q) v(xarr.xr5_xc14_q) v(xarr.xr5_xc15_q) v(xarr.xr6_xc0_q) v(xarr.xr6_xc1_q) v(xarr.xr6_xc2_q) v(xarr.xr6_xc3_q) v(xarr.xr6_xc4_q) v(xarr.xr6_xc5_q) v(xarr.xr6_xc6_q) v(xarr.xr6_xc7_q) v(xarr.xr6_xc8_q) v(xarr.xr6_xc9_q) v(xarr.xr6_xc10_q) v(xarr.xr6_xc11_q) v(xarr.xr6_xc12_q) v(xarr.xr6_xc13_q) v(xarr.xr6_xc14_q) v(xarr.xr6_xc15_q) v(xarr.xr7_xc0_q) v(xarr.xr7_xc1_q) v(xarr.xr7_xc2_q) v(xarr.xr7_xc3_q) v(xarr.xr7_xc4_q) v(xarr.xr7_xc5_q) v(xarr.xr7_xc6_q) v(xarr.xr7_xc7_q) v(xarr.xr7_xc8_q) v(xarr.xr7_xc9_q) v(xarr.xr7_xc10_q) v(xarr.xr7_xc11_q) v(xarr.xr7_xc12_q) v(xarr.xr7_xc13_q) v(xarr.xr7_xc14_q) v(xarr.xr7_xc15_q) v(xarr.xr8_xc0_q) v(xarr.xr8_xc1_q) v(xarr.xr8_xc2_q) v(xarr.xr8_xc3_q) v(xarr.xr8_xc4_q) v(xarr.xr8_xc5_q) v(xarr.xr8_xc6_q) v(xarr.xr8_xc7_q) v(xarr.xr8_xc8_q) v(xarr.xr8_xc9_q) v(xarr.xr8_xc10_q) v(xarr.xr8_xc11_q) v(xarr.xr8_xc12_q) v(xarr.xr8_xc13_q) v(xarr.xr8_xc14_q) v(xarr.xr8_xc15_q) v(xarr.xr9_xc0_q) v(xarr.xr9_xc1_q) v(xarr.xr9_xc2_q) v(xarr.xr9_xc3_q) v(xarr.xr9_xc4_q) v(xarr.xr9_xc5_q) v(xarr.xr9_xc6_q) v(xarr.xr9_xc7_q) v(xarr.xr9_xc8_q) v(xarr.xr9_xc9_q) v(xarr.xr9_xc10_q) v(xarr.xr9_xc11_q) v(xarr.xr9_xc12_q) v(xarr.xr9_xc13_q) v(xarr.xr9_xc14_q) v(xarr.xr9_xc15_q) v(xarr.xr10_xc0_q) v(xarr.xr10_xc1_q) v(xarr.xr10_xc2_q) v(xarr.xr10_xc3_q) v(xarr.xr10_xc4_q) v(xarr.xr10_xc5_q) v(xarr.xr10_xc6_q) v(xarr.xr10_xc7_q) v(xarr.xr10_xc8_q) v(xarr.xr10_xc9_q) v(xarr.xr10_xc10_q) v(xarr.xr10_xc11_q) v(xarr.xr10_xc12_q) v(xarr.xr10_xc13_q) v(xarr.xr10_xc14_q) v(xarr.xr10_xc15_q) v(xarr.xr11_xc0_q) v(xarr.xr11_xc1_q) v(xarr.xr11_xc2_q) v(xarr.xr11_xc3_q) v(xarr.xr11_xc4_q) v(xarr.xr11_xc5_q) v(xarr.xr11_xc6_q) v(xarr.xr11_xc7_q) v(xarr.xr11_xc8_q) v(xarr.xr11_xc9_q) v(xarr.xr11_xc10_q) v(xarr.xr11_xc11_q) v(xarr.xr11_xc12_q) v(xarr.xr11_xc13_q) v(xarr.xr11_xc14_q) v(xarr.xr11_xc15_q) v(xarr.xr12_xc0_q) v(xarr.xr12_xc1_q) v(xarr.xr12_xc2_q) v(xarr.xr12_xc3_q) v(xarr.xr12_xc4_q) v(xarr.xr12_xc5_q) v(xarr.xr12_xc6_q) v(xarr.xr12_xc7_q) v(xarr.xr12_xc8_q) v(xarr.xr12_xc9_q) v(xarr.xr12_xc10_q) v(xarr.xr12_xc11_q) v(xarr.xr12_xc12_q) v(xarr.xr12_xc13_q) v(xarr.xr12_xc14_q) v(xarr.xr12_xc15_q) v(xarr.xr13_xc0_q) v(xarr.xr13_xc1_q) v(xarr.xr13_xc2_q) v(xarr.xr13_xc3_q) v(xarr.xr13_xc4_q) v(xarr.xr13_xc5_q) v(xarr.xr13_xc6_q) v(xarr.xr13_xc7_q) v(xarr.xr13_xc8_q) v(xarr.xr13_xc9_q) v(xarr.xr13_xc10_q) v(xarr.xr13_xc11_q) v(xarr.xr13_xc12_q) v(xarr.xr13_xc13_q) v(xarr.xr13_xc14_q) v(xarr.xr13_xc15_q) v(xarr.xr14_xc0_q) v(xarr.xr14_xc1_q) v(xarr.xr14_xc2_q) v(xarr.xr14_xc3_q) v(xarr.xr14_xc4_q) v(xarr.xr14_xc5_q) v(xarr.xr14_xc6_q) v(xarr.xr14_xc7_q) v(xarr.xr14_xc8_q) v(xarr.xr14_xc9_q) v(xarr.xr14_xc10_q) v(xarr.xr14_xc11_q) v(xarr.xr14_xc12_q) v(xarr.xr14_xc13_q) v(xarr.xr14_xc14_q) v(xarr.xr14_xc15_q) v(xarr.xr15_xc0_q) v(xarr.xr15_xc1_q) v(xarr.xr15_xc2_q) v(xarr.xr15_xc3_q) v(xarr.xr15_xc4_q) v(xarr.xr15_xc5_q) v(xarr.xr15_xc6_q) v(xarr.xr15_xc7_q) v(xarr.xr15_xc8_q) v(xarr.xr15_xc9_q) v(xarr.xr15_xc10_q) v(xarr.xr15_xc11_q) v(xarr.xr15_xc12_q) v(xarr.xr15_xc13_q) v(xarr.xr15_xc14_q) v(xarr.xr15_xc15_q)
 .save i(vdd) i(vddp) i(vdda)
-.tran 20p 460n
+
+.control
+* let the time step grow to 1 ns between edges, the edges themselves are held by the error control
+tran 1n 460n
+rusage totiter traniter tranpoints
+let fails = 0
+let half = vdd / 2
+
+* name the storage nodes through variables, because an underscore after $r would join the variable name
+set xc = "_xc"
+set q = "_q"
 
 * no word line while ISO is high, and the cleared latch stays 0 after ISO falls with CLKA parked high
-.meas tran wwl_parked max par('max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(wwl0), v(wwl1)), v(wwl2)), v(wwl3)), v(wwl4)), v(wwl5)), v(wwl6)), v(wwl7)), v(wwl8)), v(wwl9)), v(wwl10)), v(wwl11)), v(wwl12)), v(wwl13)), v(wwl14)), v(wwl15))') from=0 to=50n
-.meas tran we_after_iso find v(xdec.we) at=45n
-.meas tran wwl_iso max par('max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(wwl0), v(wwl1)), v(wwl2)), v(wwl3)), v(wwl4)), v(wwl5)), v(wwl6)), v(wwl7)), v(wwl8)), v(wwl9)), v(wwl10)), v(wwl11)), v(wwl12)), v(wwl13)), v(wwl14)), v(wwl15))') from=260n to=310n
+let wwl_parked = 0
+let wwl_iso = 0
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran wwl_peak max v(wwl$r) from=0 to=50n
+  let wwl_parked = max(wwl_parked, wwl_peak)
+  meas tran wwl_peak max v(wwl$r) from=260n to=310n
+  let wwl_iso = max(wwl_iso, wwl_peak)
+end
+let we_after_iso = -1
+meas tran we_after_iso find v(xdec.we) at=45n
+echo "isolated: highest WWL $&wwl_parked V parked, $&wwl_iso V in cycle 5, WE latch $&we_after_iso V after ISO"
+if (wwl_parked gt 0.1) or (wwl_iso gt 0.1) or (we_after_iso gt 0.1) or (we_after_iso lt -0.1)
+  let fails = fails + 1
+end
 
-* write time, CLKA rising to the storage node at 50%, one rising and one falling bit per write
-.meas tran tw_1_rise trig v(clka) val={vdd/2} rise=1 td=70n targ v(xarr.xr5.xc1.q) val={vdd/2} rise=1 td=70n
-.meas tran tw_1_fall trig v(clka) val={vdd/2} rise=1 td=70n targ v(xarr.xr5.xc2.q) val={vdd/2} fall=1 td=70n
-.meas tran tw_2_rise trig v(clka) val={vdd/2} rise=1 td=120n targ v(xarr.xr10.xc4.q) val={vdd/2} rise=1 td=120n
-.meas tran tw_2_fall trig v(clka) val={vdd/2} rise=1 td=120n targ v(xarr.xr10.xc5.q) val={vdd/2} fall=1 td=120n
-.meas tran tw_4_rise trig v(clka) val={vdd/2} rise=1 td=220n targ v(xarr.xr15.xc5.q) val={vdd/2} rise=1 td=220n
-.meas tran tw_4_fall trig v(clka) val={vdd/2} rise=1 td=220n targ v(xarr.xr15.xc0.q) val={vdd/2} fall=1 td=220n
-.meas tran tw_6_rise trig v(clka) val={vdd/2} rise=1 td=320n targ v(xarr.xr0.xc0.q) val={vdd/2} rise=1 td=320n
-.meas tran tw_6_fall trig v(clka) val={vdd/2} rise=1 td=320n targ v(xarr.xr0.xc1.q) val={vdd/2} fall=1 td=320n
-.meas tran tw_7_rise trig v(clka) val={vdd/2} rise=1 td=370n targ v(xarr.xr5.xc2.q) val={vdd/2} rise=1 td=370n
-.meas tran tw_7_fall trig v(clka) val={vdd/2} rise=1 td=370n targ v(xarr.xr5.xc0.q) val={vdd/2} fall=1 td=370n
-.meas tran tw_worst param='max(max(max(max(max(max(max(max(max(tw_1_rise, tw_1_fall), tw_2_rise), tw_2_fall), tw_4_rise), tw_4_fall), tw_6_rise), tw_6_fall), tw_7_rise), tw_7_fall)'
+* measure write time, CLKA rising to the storage node at 50%, one rising and one falling bit per write
+let tw_1_rise = -1
+let tw_1_fall = -1
+let tw_2_rise = -1
+let tw_2_fall = -1
+let tw_4_rise = -1
+let tw_4_fall = -1
+let tw_6_rise = -1
+let tw_6_fall = -1
+let tw_7_rise = -1
+let tw_7_fall = -1
+meas tran tw_1_rise trig v(clka) val=$&half rise=1 td=70n targ v(xarr.xr5_xc1_q) val=$&half rise=1 td=70n
+meas tran tw_1_fall trig v(clka) val=$&half rise=1 td=70n targ v(xarr.xr5_xc2_q) val=$&half fall=1 td=70n
+meas tran tw_2_rise trig v(clka) val=$&half rise=1 td=120n targ v(xarr.xr10_xc4_q) val=$&half rise=1 td=120n
+meas tran tw_2_fall trig v(clka) val=$&half rise=1 td=120n targ v(xarr.xr10_xc5_q) val=$&half fall=1 td=120n
+meas tran tw_4_rise trig v(clka) val=$&half rise=1 td=220n targ v(xarr.xr15_xc5_q) val=$&half rise=1 td=220n
+meas tran tw_4_fall trig v(clka) val=$&half rise=1 td=220n targ v(xarr.xr15_xc0_q) val=$&half fall=1 td=220n
+meas tran tw_6_rise trig v(clka) val=$&half rise=1 td=320n targ v(xarr.xr0_xc0_q) val=$&half rise=1 td=320n
+meas tran tw_6_fall trig v(clka) val=$&half rise=1 td=320n targ v(xarr.xr0_xc1_q) val=$&half fall=1 td=320n
+meas tran tw_7_rise trig v(clka) val=$&half rise=1 td=370n targ v(xarr.xr5_xc2_q) val=$&half rise=1 td=370n
+meas tran tw_7_fall trig v(clka) val=$&half rise=1 td=370n targ v(xarr.xr5_xc0_q) val=$&half fall=1 td=370n
+let tw_all = vector(10)
+let tw_all[0] = tw_1_rise
+let tw_all[1] = tw_1_fall
+let tw_all[2] = tw_2_rise
+let tw_all[3] = tw_2_fall
+let tw_all[4] = tw_4_rise
+let tw_all[5] = tw_4_fall
+let tw_all[6] = tw_6_rise
+let tw_all[7] = tw_6_fall
+let tw_all[8] = tw_7_rise
+let tw_all[9] = tw_7_fall
+let tw_worst = vecmax(tw_all)
+let tw_shortest = vecmin(tw_all)
+echo "write time: worst $&tw_worst s, shortest $&tw_shortest s"
+if tw_shortest le 0
+  let fails = fails + 1
+end
 
-* word-line timing of the first write
-.meas tran wwl_on trig v(clka) val={vdd/2} rise=1 td=70n targ v(wwl5) val={vdd/2} rise=1 td=70n
-.meas tran wwl_off trig v(clka) val={vdd/2} fall=1 td=95n targ v(wwl5) val={vdd/2} fall=1 td=95n
-.meas tran wwl_off_low trig v(clka) val={vdd/2} fall=1 td=95n targ v(wwl5) val={vdd/10} fall=1 td=95n
+* measure the word-line pulse of the first write
+let wwl_on = -1
+let wwl_off = -1
+meas tran wwl_on trig v(clka) val=$&half rise=1 td=70n targ v(wwl5) val=$&half rise=1 td=70n
+meas tran wwl_off trig v(clka) val=$&half fall=1 td=95n targ v(wwl5) val=$&half fall=1 td=95n
 
-* stored words, checked against the expected contents
-.meas tran word5_mid find par('(v(xarr.xr5.xc0.q)>vdd/2)*1+(v(xarr.xr5.xc1.q)>vdd/2)*2+(v(xarr.xr5.xc2.q)>vdd/2)*4+(v(xarr.xr5.xc3.q)>vdd/2)*8+(v(xarr.xr5.xc4.q)>vdd/2)*16+(v(xarr.xr5.xc5.q)>vdd/2)*32+(v(xarr.xr5.xc6.q)>vdd/2)*64+(v(xarr.xr5.xc7.q)>vdd/2)*128+(v(xarr.xr5.xc8.q)>vdd/2)*256+(v(xarr.xr5.xc9.q)>vdd/2)*512+(v(xarr.xr5.xc10.q)>vdd/2)*1024+(v(xarr.xr5.xc11.q)>vdd/2)*2048+(v(xarr.xr5.xc12.q)>vdd/2)*4096+(v(xarr.xr5.xc13.q)>vdd/2)*8192+(v(xarr.xr5.xc14.q)>vdd/2)*16384+(v(xarr.xr5.xc15.q)>vdd/2)*32768') at=120n
-.meas tran word0 find par('(v(xarr.xr0.xc0.q)>vdd/2)*1+(v(xarr.xr0.xc1.q)>vdd/2)*2+(v(xarr.xr0.xc2.q)>vdd/2)*4+(v(xarr.xr0.xc3.q)>vdd/2)*8+(v(xarr.xr0.xc4.q)>vdd/2)*16+(v(xarr.xr0.xc5.q)>vdd/2)*32+(v(xarr.xr0.xc6.q)>vdd/2)*64+(v(xarr.xr0.xc7.q)>vdd/2)*128+(v(xarr.xr0.xc8.q)>vdd/2)*256+(v(xarr.xr0.xc9.q)>vdd/2)*512+(v(xarr.xr0.xc10.q)>vdd/2)*1024+(v(xarr.xr0.xc11.q)>vdd/2)*2048+(v(xarr.xr0.xc12.q)>vdd/2)*4096+(v(xarr.xr0.xc13.q)>vdd/2)*8192+(v(xarr.xr0.xc14.q)>vdd/2)*16384+(v(xarr.xr0.xc15.q)>vdd/2)*32768') at=455n
-.meas tran word1 find par('(v(xarr.xr1.xc0.q)>vdd/2)*1+(v(xarr.xr1.xc1.q)>vdd/2)*2+(v(xarr.xr1.xc2.q)>vdd/2)*4+(v(xarr.xr1.xc3.q)>vdd/2)*8+(v(xarr.xr1.xc4.q)>vdd/2)*16+(v(xarr.xr1.xc5.q)>vdd/2)*32+(v(xarr.xr1.xc6.q)>vdd/2)*64+(v(xarr.xr1.xc7.q)>vdd/2)*128+(v(xarr.xr1.xc8.q)>vdd/2)*256+(v(xarr.xr1.xc9.q)>vdd/2)*512+(v(xarr.xr1.xc10.q)>vdd/2)*1024+(v(xarr.xr1.xc11.q)>vdd/2)*2048+(v(xarr.xr1.xc12.q)>vdd/2)*4096+(v(xarr.xr1.xc13.q)>vdd/2)*8192+(v(xarr.xr1.xc14.q)>vdd/2)*16384+(v(xarr.xr1.xc15.q)>vdd/2)*32768') at=455n
-.meas tran word2 find par('(v(xarr.xr2.xc0.q)>vdd/2)*1+(v(xarr.xr2.xc1.q)>vdd/2)*2+(v(xarr.xr2.xc2.q)>vdd/2)*4+(v(xarr.xr2.xc3.q)>vdd/2)*8+(v(xarr.xr2.xc4.q)>vdd/2)*16+(v(xarr.xr2.xc5.q)>vdd/2)*32+(v(xarr.xr2.xc6.q)>vdd/2)*64+(v(xarr.xr2.xc7.q)>vdd/2)*128+(v(xarr.xr2.xc8.q)>vdd/2)*256+(v(xarr.xr2.xc9.q)>vdd/2)*512+(v(xarr.xr2.xc10.q)>vdd/2)*1024+(v(xarr.xr2.xc11.q)>vdd/2)*2048+(v(xarr.xr2.xc12.q)>vdd/2)*4096+(v(xarr.xr2.xc13.q)>vdd/2)*8192+(v(xarr.xr2.xc14.q)>vdd/2)*16384+(v(xarr.xr2.xc15.q)>vdd/2)*32768') at=455n
-.meas tran word3 find par('(v(xarr.xr3.xc0.q)>vdd/2)*1+(v(xarr.xr3.xc1.q)>vdd/2)*2+(v(xarr.xr3.xc2.q)>vdd/2)*4+(v(xarr.xr3.xc3.q)>vdd/2)*8+(v(xarr.xr3.xc4.q)>vdd/2)*16+(v(xarr.xr3.xc5.q)>vdd/2)*32+(v(xarr.xr3.xc6.q)>vdd/2)*64+(v(xarr.xr3.xc7.q)>vdd/2)*128+(v(xarr.xr3.xc8.q)>vdd/2)*256+(v(xarr.xr3.xc9.q)>vdd/2)*512+(v(xarr.xr3.xc10.q)>vdd/2)*1024+(v(xarr.xr3.xc11.q)>vdd/2)*2048+(v(xarr.xr3.xc12.q)>vdd/2)*4096+(v(xarr.xr3.xc13.q)>vdd/2)*8192+(v(xarr.xr3.xc14.q)>vdd/2)*16384+(v(xarr.xr3.xc15.q)>vdd/2)*32768') at=455n
-.meas tran word4 find par('(v(xarr.xr4.xc0.q)>vdd/2)*1+(v(xarr.xr4.xc1.q)>vdd/2)*2+(v(xarr.xr4.xc2.q)>vdd/2)*4+(v(xarr.xr4.xc3.q)>vdd/2)*8+(v(xarr.xr4.xc4.q)>vdd/2)*16+(v(xarr.xr4.xc5.q)>vdd/2)*32+(v(xarr.xr4.xc6.q)>vdd/2)*64+(v(xarr.xr4.xc7.q)>vdd/2)*128+(v(xarr.xr4.xc8.q)>vdd/2)*256+(v(xarr.xr4.xc9.q)>vdd/2)*512+(v(xarr.xr4.xc10.q)>vdd/2)*1024+(v(xarr.xr4.xc11.q)>vdd/2)*2048+(v(xarr.xr4.xc12.q)>vdd/2)*4096+(v(xarr.xr4.xc13.q)>vdd/2)*8192+(v(xarr.xr4.xc14.q)>vdd/2)*16384+(v(xarr.xr4.xc15.q)>vdd/2)*32768') at=455n
-.meas tran word5 find par('(v(xarr.xr5.xc0.q)>vdd/2)*1+(v(xarr.xr5.xc1.q)>vdd/2)*2+(v(xarr.xr5.xc2.q)>vdd/2)*4+(v(xarr.xr5.xc3.q)>vdd/2)*8+(v(xarr.xr5.xc4.q)>vdd/2)*16+(v(xarr.xr5.xc5.q)>vdd/2)*32+(v(xarr.xr5.xc6.q)>vdd/2)*64+(v(xarr.xr5.xc7.q)>vdd/2)*128+(v(xarr.xr5.xc8.q)>vdd/2)*256+(v(xarr.xr5.xc9.q)>vdd/2)*512+(v(xarr.xr5.xc10.q)>vdd/2)*1024+(v(xarr.xr5.xc11.q)>vdd/2)*2048+(v(xarr.xr5.xc12.q)>vdd/2)*4096+(v(xarr.xr5.xc13.q)>vdd/2)*8192+(v(xarr.xr5.xc14.q)>vdd/2)*16384+(v(xarr.xr5.xc15.q)>vdd/2)*32768') at=455n
-.meas tran word6 find par('(v(xarr.xr6.xc0.q)>vdd/2)*1+(v(xarr.xr6.xc1.q)>vdd/2)*2+(v(xarr.xr6.xc2.q)>vdd/2)*4+(v(xarr.xr6.xc3.q)>vdd/2)*8+(v(xarr.xr6.xc4.q)>vdd/2)*16+(v(xarr.xr6.xc5.q)>vdd/2)*32+(v(xarr.xr6.xc6.q)>vdd/2)*64+(v(xarr.xr6.xc7.q)>vdd/2)*128+(v(xarr.xr6.xc8.q)>vdd/2)*256+(v(xarr.xr6.xc9.q)>vdd/2)*512+(v(xarr.xr6.xc10.q)>vdd/2)*1024+(v(xarr.xr6.xc11.q)>vdd/2)*2048+(v(xarr.xr6.xc12.q)>vdd/2)*4096+(v(xarr.xr6.xc13.q)>vdd/2)*8192+(v(xarr.xr6.xc14.q)>vdd/2)*16384+(v(xarr.xr6.xc15.q)>vdd/2)*32768') at=455n
-.meas tran word7 find par('(v(xarr.xr7.xc0.q)>vdd/2)*1+(v(xarr.xr7.xc1.q)>vdd/2)*2+(v(xarr.xr7.xc2.q)>vdd/2)*4+(v(xarr.xr7.xc3.q)>vdd/2)*8+(v(xarr.xr7.xc4.q)>vdd/2)*16+(v(xarr.xr7.xc5.q)>vdd/2)*32+(v(xarr.xr7.xc6.q)>vdd/2)*64+(v(xarr.xr7.xc7.q)>vdd/2)*128+(v(xarr.xr7.xc8.q)>vdd/2)*256+(v(xarr.xr7.xc9.q)>vdd/2)*512+(v(xarr.xr7.xc10.q)>vdd/2)*1024+(v(xarr.xr7.xc11.q)>vdd/2)*2048+(v(xarr.xr7.xc12.q)>vdd/2)*4096+(v(xarr.xr7.xc13.q)>vdd/2)*8192+(v(xarr.xr7.xc14.q)>vdd/2)*16384+(v(xarr.xr7.xc15.q)>vdd/2)*32768') at=455n
-.meas tran word8 find par('(v(xarr.xr8.xc0.q)>vdd/2)*1+(v(xarr.xr8.xc1.q)>vdd/2)*2+(v(xarr.xr8.xc2.q)>vdd/2)*4+(v(xarr.xr8.xc3.q)>vdd/2)*8+(v(xarr.xr8.xc4.q)>vdd/2)*16+(v(xarr.xr8.xc5.q)>vdd/2)*32+(v(xarr.xr8.xc6.q)>vdd/2)*64+(v(xarr.xr8.xc7.q)>vdd/2)*128+(v(xarr.xr8.xc8.q)>vdd/2)*256+(v(xarr.xr8.xc9.q)>vdd/2)*512+(v(xarr.xr8.xc10.q)>vdd/2)*1024+(v(xarr.xr8.xc11.q)>vdd/2)*2048+(v(xarr.xr8.xc12.q)>vdd/2)*4096+(v(xarr.xr8.xc13.q)>vdd/2)*8192+(v(xarr.xr8.xc14.q)>vdd/2)*16384+(v(xarr.xr8.xc15.q)>vdd/2)*32768') at=455n
-.meas tran word9 find par('(v(xarr.xr9.xc0.q)>vdd/2)*1+(v(xarr.xr9.xc1.q)>vdd/2)*2+(v(xarr.xr9.xc2.q)>vdd/2)*4+(v(xarr.xr9.xc3.q)>vdd/2)*8+(v(xarr.xr9.xc4.q)>vdd/2)*16+(v(xarr.xr9.xc5.q)>vdd/2)*32+(v(xarr.xr9.xc6.q)>vdd/2)*64+(v(xarr.xr9.xc7.q)>vdd/2)*128+(v(xarr.xr9.xc8.q)>vdd/2)*256+(v(xarr.xr9.xc9.q)>vdd/2)*512+(v(xarr.xr9.xc10.q)>vdd/2)*1024+(v(xarr.xr9.xc11.q)>vdd/2)*2048+(v(xarr.xr9.xc12.q)>vdd/2)*4096+(v(xarr.xr9.xc13.q)>vdd/2)*8192+(v(xarr.xr9.xc14.q)>vdd/2)*16384+(v(xarr.xr9.xc15.q)>vdd/2)*32768') at=455n
-.meas tran word10 find par('(v(xarr.xr10.xc0.q)>vdd/2)*1+(v(xarr.xr10.xc1.q)>vdd/2)*2+(v(xarr.xr10.xc2.q)>vdd/2)*4+(v(xarr.xr10.xc3.q)>vdd/2)*8+(v(xarr.xr10.xc4.q)>vdd/2)*16+(v(xarr.xr10.xc5.q)>vdd/2)*32+(v(xarr.xr10.xc6.q)>vdd/2)*64+(v(xarr.xr10.xc7.q)>vdd/2)*128+(v(xarr.xr10.xc8.q)>vdd/2)*256+(v(xarr.xr10.xc9.q)>vdd/2)*512+(v(xarr.xr10.xc10.q)>vdd/2)*1024+(v(xarr.xr10.xc11.q)>vdd/2)*2048+(v(xarr.xr10.xc12.q)>vdd/2)*4096+(v(xarr.xr10.xc13.q)>vdd/2)*8192+(v(xarr.xr10.xc14.q)>vdd/2)*16384+(v(xarr.xr10.xc15.q)>vdd/2)*32768') at=455n
-.meas tran word11 find par('(v(xarr.xr11.xc0.q)>vdd/2)*1+(v(xarr.xr11.xc1.q)>vdd/2)*2+(v(xarr.xr11.xc2.q)>vdd/2)*4+(v(xarr.xr11.xc3.q)>vdd/2)*8+(v(xarr.xr11.xc4.q)>vdd/2)*16+(v(xarr.xr11.xc5.q)>vdd/2)*32+(v(xarr.xr11.xc6.q)>vdd/2)*64+(v(xarr.xr11.xc7.q)>vdd/2)*128+(v(xarr.xr11.xc8.q)>vdd/2)*256+(v(xarr.xr11.xc9.q)>vdd/2)*512+(v(xarr.xr11.xc10.q)>vdd/2)*1024+(v(xarr.xr11.xc11.q)>vdd/2)*2048+(v(xarr.xr11.xc12.q)>vdd/2)*4096+(v(xarr.xr11.xc13.q)>vdd/2)*8192+(v(xarr.xr11.xc14.q)>vdd/2)*16384+(v(xarr.xr11.xc15.q)>vdd/2)*32768') at=455n
-.meas tran word12 find par('(v(xarr.xr12.xc0.q)>vdd/2)*1+(v(xarr.xr12.xc1.q)>vdd/2)*2+(v(xarr.xr12.xc2.q)>vdd/2)*4+(v(xarr.xr12.xc3.q)>vdd/2)*8+(v(xarr.xr12.xc4.q)>vdd/2)*16+(v(xarr.xr12.xc5.q)>vdd/2)*32+(v(xarr.xr12.xc6.q)>vdd/2)*64+(v(xarr.xr12.xc7.q)>vdd/2)*128+(v(xarr.xr12.xc8.q)>vdd/2)*256+(v(xarr.xr12.xc9.q)>vdd/2)*512+(v(xarr.xr12.xc10.q)>vdd/2)*1024+(v(xarr.xr12.xc11.q)>vdd/2)*2048+(v(xarr.xr12.xc12.q)>vdd/2)*4096+(v(xarr.xr12.xc13.q)>vdd/2)*8192+(v(xarr.xr12.xc14.q)>vdd/2)*16384+(v(xarr.xr12.xc15.q)>vdd/2)*32768') at=455n
-.meas tran word13 find par('(v(xarr.xr13.xc0.q)>vdd/2)*1+(v(xarr.xr13.xc1.q)>vdd/2)*2+(v(xarr.xr13.xc2.q)>vdd/2)*4+(v(xarr.xr13.xc3.q)>vdd/2)*8+(v(xarr.xr13.xc4.q)>vdd/2)*16+(v(xarr.xr13.xc5.q)>vdd/2)*32+(v(xarr.xr13.xc6.q)>vdd/2)*64+(v(xarr.xr13.xc7.q)>vdd/2)*128+(v(xarr.xr13.xc8.q)>vdd/2)*256+(v(xarr.xr13.xc9.q)>vdd/2)*512+(v(xarr.xr13.xc10.q)>vdd/2)*1024+(v(xarr.xr13.xc11.q)>vdd/2)*2048+(v(xarr.xr13.xc12.q)>vdd/2)*4096+(v(xarr.xr13.xc13.q)>vdd/2)*8192+(v(xarr.xr13.xc14.q)>vdd/2)*16384+(v(xarr.xr13.xc15.q)>vdd/2)*32768') at=455n
-.meas tran word14 find par('(v(xarr.xr14.xc0.q)>vdd/2)*1+(v(xarr.xr14.xc1.q)>vdd/2)*2+(v(xarr.xr14.xc2.q)>vdd/2)*4+(v(xarr.xr14.xc3.q)>vdd/2)*8+(v(xarr.xr14.xc4.q)>vdd/2)*16+(v(xarr.xr14.xc5.q)>vdd/2)*32+(v(xarr.xr14.xc6.q)>vdd/2)*64+(v(xarr.xr14.xc7.q)>vdd/2)*128+(v(xarr.xr14.xc8.q)>vdd/2)*256+(v(xarr.xr14.xc9.q)>vdd/2)*512+(v(xarr.xr14.xc10.q)>vdd/2)*1024+(v(xarr.xr14.xc11.q)>vdd/2)*2048+(v(xarr.xr14.xc12.q)>vdd/2)*4096+(v(xarr.xr14.xc13.q)>vdd/2)*8192+(v(xarr.xr14.xc14.q)>vdd/2)*16384+(v(xarr.xr14.xc15.q)>vdd/2)*32768') at=455n
-.meas tran word15 find par('(v(xarr.xr15.xc0.q)>vdd/2)*1+(v(xarr.xr15.xc1.q)>vdd/2)*2+(v(xarr.xr15.xc2.q)>vdd/2)*4+(v(xarr.xr15.xc3.q)>vdd/2)*8+(v(xarr.xr15.xc4.q)>vdd/2)*16+(v(xarr.xr15.xc5.q)>vdd/2)*32+(v(xarr.xr15.xc6.q)>vdd/2)*64+(v(xarr.xr15.xc7.q)>vdd/2)*128+(v(xarr.xr15.xc8.q)>vdd/2)*256+(v(xarr.xr15.xc9.q)>vdd/2)*512+(v(xarr.xr15.xc10.q)>vdd/2)*1024+(v(xarr.xr15.xc11.q)>vdd/2)*2048+(v(xarr.xr15.xc12.q)>vdd/2)*4096+(v(xarr.xr15.xc13.q)>vdd/2)*8192+(v(xarr.xr15.xc14.q)>vdd/2)*16384+(v(xarr.xr15.xc15.q)>vdd/2)*32768') at=455n
-.meas tran errors param='(word5_mid != 42435) + (word0 != 38505) + (word1 != 21845) + (word2 != 43690) + (word3 != 21845) + (word4 != 43690) + (word5 != 23100) + (word6 != 43690) + (word7 != 21845) + (word8 != 43690) + (word9 != 21845) + (word10 != 15450) + (word11 != 21845) + (word12 != 43690) + (word13 != 21845) + (word14 != 43690) + (word15 != 4080) + (wwl_parked > 0.1) + (wwl_iso > 0.1) + (we_after_iso > 0.1)'
+* check word 5 after its first write and every word at the end
+let bits_wrong = 0
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit = floor(42435 / 2^$c) - 2 * floor(42435 / 2^($c + 1))
+  let qv = -1
+  meas tran qv find v(xarr.xr5$xc$c$q) at=120n
+  if (qv gt half) ne bit
+    let bits_wrong = bits_wrong + 1
+  end
+end
+compose expect values 38505 21845 43690 21845 43690 23100 43690 21845 43690 21845 15450 21845 43690 21845 43690 4080
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let w = expect[$r]
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let bit = floor(w / 2^$c) - 2 * floor(w / 2^($c + 1))
+    let qv = -1
+    meas tran qv find v(xarr.xr$r$xc$c$q) at=455n
+    if (qv gt half) ne bit
+      let bits_wrong = bits_wrong + 1
+    end
+  end
+end
+echo "stored words: $&bits_wrong bits wrong of 272"
+let fails = fails + bits_wrong
 
-* supply current over the clocked cycles
-.meas tran i_vdd avg par('-i(vdd)') from=50n to=450n
-.meas tran i_vddp avg i(vddp) from=50n to=450n
-.meas tran i_vdda avg i(vdda) from=50n to=450n
+* measure supply current over the clocked cycles, VDDP and VDDA are part of VDD
+let i_vdd = 0
+meas tran i_vdd avg i(vdd) from=50n to=450n
+let supply_ua = -i_vdd * 1e6
+
+* print the figures of the row
+let write_ns = tw_worst * 1e9
+let wwl_on_ns = wwl_on * 1e9
+let wwl_off_ns = wwl_off * 1e9
+let isolated_mv = max(wwl_parked, wwl_iso) * 1e3
+echo "figure write_ns = $&write_ns"
+echo "figure bits_wrong = $&bits_wrong"
+echo "figure wwl_on_ns = $&wwl_on_ns"
+echo "figure wwl_off_ns = $&wwl_off_ns"
+echo "figure isolated_mv = $&isolated_mv"
+echo "figure supply_ua = $&supply_ua"
+echo "write_path: $&fails failures"
+if fails eq 0
+  echo "write_path: PASS"
+else
+  echo "write_path: FAIL"
+end
+.endc
 .end

@@ -1,0 +1,104 @@
+# ISSRA 16 x 16 bitcell array
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set cell issra_array
+set rows 16
+set columns 16
+
+# take the pitch and tracks as drawn in the bitcell
+set width 4.83
+set height 3.80
+set bitlines {WBL 0.30 WBLB 2.84 RBL 4.37}
+set wordlines {WWL 0.55 RWL 1.70 RWLB 2.97}
+set rail 0.25
+set vdda_rail 0.54
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc label_port {name layer x1 y1 x2 y2 index class use} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+    port class $class
+    port use $use
+}
+
+# find a track's position from the lower edge of its row or column
+proc place_track {offset pitch flipped} {
+    return [expr {$flipped ? $pitch - $offset : $offset}]
+}
+
+# start the array cell and find the bitcell
+file delete -force $out/$cell.mag
+addpath $out
+load issra_bitcell
+load $cell
+
+# place the cells, row 0 at the bottom next to the periphery
+# Odd rows flip about their VDDA rail and odd columns about their side, so
+# neighbours share rails, wells and taps.
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column * $width}]
+        set y [expr {$row * $height}]
+        box ${x}um ${y}um ${x}um ${y}um
+        getcell issra_bitcell
+        identify xr${row}_c${column}
+        if {$row % 2} { upsidedown }
+        if {$column % 2} { sideways }
+    }
+}
+select clear
+
+# join the VSS rails on the left and the VDDA rails on the right
+# The rails of alternate rows carry different supplies, so each strap meets only its own.
+set array_width [expr {$columns * $width}]
+set array_height [expr {$rows * $height}]
+rect m1 -0.56 0 -0.30 $array_height
+for {set row 0} {$row <= $rows} {incr row 2} {
+    set y [expr {$row * $height}]
+    rect m1 -0.56 [expr {max(0, $y - $rail)}] 0 [expr {min($array_height, $y + $rail)}]
+}
+set right [expr {$array_width + 0.30}]
+rect m1 $right 0 [expr {$right + 0.26}] $array_height
+for {set row 1} {$row < $rows} {incr row 2} {
+    set y [expr {$row * $height}]
+    rect m1 $array_width [expr {$y - $vdda_rail}] [expr {$right + 0.26}] [expr {$y + $vdda_rail}]
+}
+
+# label the bitlines at the bottom edge, next to row 0
+set index 1
+foreach {name offset} $bitlines {
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column * $width + [place_track $offset $width [expr {$column % 2}]]}]
+        rect m2 [expr {$x - 0.10}] 0 [expr {$x + 0.10}] 0.20
+        label_port $name$column m2 [expr {$x - 0.10}] 0 [expr {$x + 0.10}] 0.20 $index bidirectional signal
+        incr index
+    }
+}
+
+# label the word lines at the left edge
+foreach {name offset} $wordlines {
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$row * $height + [place_track $offset $height [expr {$row % 2}]]}]
+        rect m3 0 [expr {$y - 0.10}] 0.20 [expr {$y + 0.10}]
+        label_port $name$row m3 0 [expr {$y - 0.10}] 0.20 [expr {$y + 0.10}] $index input signal
+        incr index
+    }
+}
+
+# label the supplies on their straps
+label_port VDDA m1 $right 0 [expr {$right + 0.26}] 0.26 $index inout power
+incr index
+label_port VSS m1 -0.56 0 -0.30 0.26 $index inout ground
+
+# write the views
+select top cell
+cd $out
+save $cell
+gds write $cell
+puts "issra_array: $rows x $columns cells, [format %.2f $array_width] x [format %.2f $array_height] um written to $out"
+quit -noprompt

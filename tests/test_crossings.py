@@ -1,0 +1,118 @@
+# Crossings log parsing and table
+import pytest
+
+from issra.crossings import FIGURES, Run, load_run, parse_log, parse_name, table
+
+READ_PATH_LOG = """Circuit: read path with a 16 x 16 array
+Note: Starting dynamic gmin stepping
+Total iterations = 7350
+check at 4E-08 s: word 26049, 0 bits wrong
+access rise 1.07904E-09 s, fall 9.60144E-10 s, worse 1.07904E-09 s
+figure access_ns = 1.07903
+figure bits_wrong = 0
+figure keeper_high_mv = 1199.64
+figure keeper_low_mv = 0.200684
+figure isolated_mv = 0.216002
+figure same_fj = 89.4196
+figure change8_fj = 334.534
+read_path: 0 failures
+read_path: PASS
+Note: Simulation executed from .control section
+exit status 0
+"""
+
+
+def write_log(folder, name, text):
+    run = folder / name
+    run.mkdir()
+    (run / "run.log").write_text(text)
+    return run / "run.log"
+
+
+def test_known_log_passes_with_its_figures():
+    print("a read path log at typical")
+    figures, problems = parse_log(READ_PATH_LOG, "read_path")
+    assert problems == []
+    assert figures["access_ns"] == pytest.approx(1.07903)
+    assert figures["keeper_low_mv"] == pytest.approx(0.200684)
+    assert figures["change8_fj"] == pytest.approx(334.534)
+    assert set(figures) == set(FIGURES["read_path"])
+
+
+def test_deck_failure_fails():
+    print("a deck that prints FAIL")
+    text = READ_PATH_LOG.replace("read_path: PASS", "read_path: FAIL")
+    figures, problems = parse_log(text, "read_path")
+    assert "the deck reports FAIL" in problems
+    assert figures["access_ns"] == pytest.approx(1.07903)
+
+
+def test_failed_measure_and_solver_stop_fail():
+    print("a failed measure, then a stopped transient")
+    text = READ_PATH_LOG.replace("figure bits_wrong", " meas tran t_rise trig v(clkb) val=0.6 failed!\nfigure bits_wrong")
+    assert any("failed!" in problem for problem in parse_log(text, "read_path")[1])
+    stopped = READ_PATH_LOG.split("figure access_ns")[0] + "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07\n"
+    problems = parse_log(stopped, "read_path")[1]
+    assert any("Timestep too small" in problem for problem in problems)
+    assert "the run stopped before its end" in problems
+    assert "no access_ns" in problems
+
+
+def test_garbled_logs_fail():
+    print("an empty figure, a nan, a doubled figure, two verdicts, a wrong block")
+    empty = READ_PATH_LOG.replace("figure access_ns = 1.07903", "figure access_ns = ")
+    problems = parse_log(empty, "read_path")[1]
+    assert any(problem.startswith("unparsed line") for problem in problems)
+    assert "no access_ns" in problems
+    not_a_number = READ_PATH_LOG.replace("1199.64", "nan")
+    assert "no keeper_high_mv" in parse_log(not_a_number, "read_path")[1]
+    doubled = READ_PATH_LOG.replace("figure bits_wrong = 0", "figure bits_wrong = 0\nfigure bits_wrong = 3")
+    assert "bits_wrong printed twice" in parse_log(doubled, "read_path")[1]
+    twice = READ_PATH_LOG.replace("read_path: PASS", "read_path: PASS\nread_path: PASS")
+    assert "2 verdict lines" in parse_log(twice, "read_path")[1]
+    assert parse_log(READ_PATH_LOG, "write_path")[1]
+
+
+def test_exit_status_and_stop_fail():
+    print("a non-zero exit, and a log cut before its exit status")
+    problems = parse_log(READ_PATH_LOG.replace("exit status 0", "exit status 1"), "read_path")[1]
+    assert problems == ["exit status 1"]
+    problems = parse_log(READ_PATH_LOG.replace("exit status 0", ""), "read_path")[1]
+    assert problems == ["the run stopped before its end"]
+    python_stop = "estimate 0.880 V: VDDA 0.6000 V, 12 of 256 cells at their data\nno operating point held\nexit status 1\n"
+    problems = parse_log(python_stop, "bitcell")[1]
+    assert "no verdict (last output: no operating point held)" in problems
+    assert "exit status 1" in problems
+
+
+def test_missing_log_fails(tmp_path):
+    print("a run folder without its log")
+    run = load_run(tmp_path / "sleep-ff-1.32-85" / "run.log")
+    assert (run.block, run.process, run.vdd, run.temp) == ("sleep", "ff", 1.32, 85.0)
+    assert not run.passed
+    assert run.problems == ["no log"]
+
+
+def test_run_names():
+    print("folder names of the crossings")
+    assert parse_name("read_path-ss-1.08-0") == ("read_path", "ss", 1.08, 0.0)
+    assert parse_name("write_path-ff-1.32-85") == ("write_path", "ff", 1.32, 85.0)
+    for bad in ("read_path-ss-1.08", "read_path-xx-1.08-0", "flash-ss-1.08-0", "sleep-ss-high-0"):
+        with pytest.raises(ValueError):
+            parse_name(bad)
+
+
+def test_table_lists_every_run_and_its_failure(tmp_path):
+    print("a table of one passing and one failing run")
+    good = load_run(write_log(tmp_path, "read_path-ss-1.32-85", READ_PATH_LOG))
+    bad = load_run(write_log(tmp_path, "read_path-ff-1.08-0", READ_PATH_LOG.replace("exit status 0", "")))
+    missing = Run("sequencer", "fs", 1.08, 0.0, problems=["no log"])
+    page = table([missing, good, bad], "2026-01-01 00:00 UTC")
+    assert "generated by issra/crossings.py" in page
+    assert "1 of 3 runs passed" in page
+    rows = [line for line in page.splitlines() if line.startswith("   * - read_path") or line.startswith("   * - sequencer")]
+    assert rows[-2:] == ["   * - read_path", "   * - sequencer"]
+    assert "FAIL: the run stopped before its end" in page
+    assert "access_ns = 1.079" in page
+    assert "``sequencer-fs-1.08-0``: no log" in page
+    assert page.index("``read_path-ff-1.08-0``") < page.index("``sequencer-fs-1.08-0``")

@@ -1,10 +1,22 @@
 # Whole-macro runs stop with "timestep too small"
 
 ## Symptom
-With `reltol=1e-3` the traffic bench at typical stopped at 121 ns with "timestep too small". With `reltol=3e-4`, the first whole sign-off run lost 3 of 15 pattern runs (all at fs) and 6 of 40 mismatch samples the same way. Every failure came 0.7 to 1.2 ns after a rising CLKA edge, while the written cells flip, and ngspice named the inner node of the kit buffer that drives CLKA, which sits a few microvolts from ground.
+In the first whole sign-off run, 3 of 15 pattern runs (all at fs) and 6 of 40 mismatch samples stopped with ngspice's "timestep too small", 0.7 to 1.2 ns after a rising CLKA edge. The stop was deterministic: the same time point under Sparse and KLU, with vntol 1e-5 and with gmin 1e-10, always on the CLKA net (node clka, or the inner node of the bench's CLKA buffer).
 
-## Cause
-The Newton iteration stops converging at some time points of the kit's PSP models, at any step size. The failure is chaotic: changing only the saved nodes or the stop time moved or removed it. Each of these cured some failing decks and broke others that had run: `reltol=1e-4` (the traffic run and two sf samples then stopped), `itl4=100`, trapezoidal integration, a stronger CLKA buffer (sg13g2_buf_8), `rshunt=1e12`, `vntol=1e-5`, and `cshunt=1e-17` (with `reltol=1e-4` it carried every earlier failure through, then stopped all three pattern runs at typical).
+## First cause and fix
+The periphery carried no estimated wire load. CLKA ran past 16 write drivers and into the write decoder with gate capacitance alone. Every periphery net that crosses the macro now carries its estimated wire capacitance from its length at 0.2 fF/um (the CLKA and CLKB spines, address, enable and data pins, predecode lines, ISO, READY, PERIPH_OFF, ARRAY_OFF and the QB routes). With these loads all three fs pattern runs read 256 of 256 bits (20,414 to 21,075 Newton iterations each), and all 20 fs mismatch samples read 32 of 32 (`signoff sim signoff/issra.toml patterns --corner fs` and `cell_mismatch`, schematic).
 
-## Status
-Not mended. The benches run at `reltol=3e-4` with Gear integration, and the rows whose runs stop are listed in `signoff/pending` with the count of runs that stopped. The root cause in the device model or the solver is still open.
+## What remained
+Three sf mismatch samples (12, 16 and 17 of the 20) still stopped, at 21.2 ns and 121.2 ns, 1.2 ns after a rising CLKA edge, while the 16 cells of the written row pass through their switching point. ngspice named the inner node of the bench's CLKA buffer (`xbclka.net1`), which by then had settled within microvolts of ground.
+
+These runs were taken apart as follows.
+- The buffer's devices at the bias they see there were swept as one-device decks at sf, 0 C: the pull-down NMOS across a drain voltage of 0 V (current, output conductance and every capacitance), and the output stage's gates across 0 V (gate current and gate capacitance). Every curve is smooth, with no step in value or slope beyond the symmetric kink of the capacitances at a drain voltage of 0 V.
+- The saved waves of sample 12 show that the node named is not where the trouble starts. At the stop the written cells' storage nodes are moving fastest, and the named node is simply the first node near 0 V, whose convergence tolerance is the tightest (vntol against a node of almost no voltage).
+- The stop moves or vanishes when only the step sequence changes. Sample 12 ran through the same write when only the saving window of the transient changed, sample 16 and 17 ran to their end with vntol 1e-5, and sample 12 ran to its end at reltol 1e-4. The circuit and the biases are the same in each case.
+
+The remaining cause is therefore numerical, in the Newton iteration of the kit's PSP models during a write of 16 regenerating cells, and not a device whose current or charge steps.
+
+## Fix
+Every bench now runs at reltol 1e-4 with Gear integration (`[spice]` of each configuration), in place of 3e-4. At 1e-4 the three sf samples ran to their end (`signoff sim signoff/issra.toml cell_mismatch --corner sf --samples 17`, whose samples 12, 16 and 17 stopped at 3e-4 and were rerun in the same deck at 1e-4). A whole-macro run costs about 40% more Newton iterations at 1e-4 (7,094 against 5,000 for a mismatch sample).
+
+A rerun of the transient inside the deck, at a second tolerance only when the first run stops, was tried first and dropped. The rerun itself ran through, but the sign-off voids every run whose log holds an ngspice error, so the first run's stop still cost the sample its figures.
