@@ -95,3 +95,28 @@ This misses the aim of 180 CPU minutes, within which a 2-core machine would fini
 120 minutes, by about 110 CPU minutes. The item stands in ``signoff/pending`` (``ci_cost``). The
 whole-macro benches cost what their iterations cost, so the saving must come from fewer devices
 evaluated per iteration or fewer time points, not from the benches' structure.
+
+Second cut: wire loads, drawn array and reltol 1e-4
+---------------------------------------------------
+
+Three changes raise the cost of every whole-macro run. The periphery nets carry their estimated
+wire capacitance, the array is simulated as its extracted netlist (the same 2,560 devices, plus
+about 5,000 wiring capacitors with their couplings), and every bench runs at ``reltol=1e-4`` in
+place of ``3e-4``, because three sf mismatch samples stopped at ``3e-4`` and ran to their end at
+``1e-4`` (``doc/failures/traffic-timestep-too-small.md``). A mismatch sample at sf took 7,094
+Newton iterations at ``1e-4`` against about 5,000 at ``3e-4``. The read_energy run at typical
+took 22 minutes with the machine loaded by other runs.
+
+The layout's DRC, LVS and extraction of the bitcell and the array add a few CPU minutes.
+
+The block decks were trimmed by raising their maximum time step (read path from 0.1 to 1 ns,
+write path from 20 ps to 1 ns, sequencer from 50 ps to 0.5 ns), which cut the read path at
+typical from 313 to about 190 s and the write path from 1,087 to about 170 s. Their access
+and write times moved by less than 1%. These decks run in ``make crossings``, not in CI.
+
+The sign-off itself keeps every run that the specification asks for: 15 pattern runs, 40
+mismatch samples and 300 hold SNM samples. Estimated from the iteration counts above, the
+whole sign-off needs about 450 CPU minutes, roughly an hour on 8 cores, against the aim of 30 minutes. The aim
+stays out of reach because the whole-macro runs cost what their Newton iterations cost (about
+4 us per device and iteration), and no run or row can be dropped. The item stands in
+``signoff/pending`` (``ci_cost``).

@@ -140,15 +140,17 @@ stopped.
        its length at 0.2 fF/um: the CLKA and CLKB spines, address, enable and data pins,
        predecode lines, ISO, READY, PERIPH_OFF, ARRAY_OFF and the QB routes
        (``spice/issra_core.sp``, ``spice/issra_top.sp``, the two decoder schematics).
-     - ``patterns`` row at all five corners and ``cell_mismatch`` row in all 40 samples.
-       ``doc/failures/traffic-timestep-too-small.md``.
+     - ``patterns`` row at all five corners and ``cell_mismatch`` row in all 40 samples, at
+       reltol 1e-4, which three sf samples needed after the wire loads were in
+       (``doc/failures/traffic-timestep-too-small.md``).
    * - C2
      - The collapsed periphery settled in another subthreshold state than the imposed sleeping
        point, so VDDP ended 18 to 56 mV away and the wake bench started from a point that a
        real sleep does not reach.
      - moderate
      - PERIPH_OFF also discharges VDDP through an NMOS driven from VDD, so the sleeping
-       periphery has exactly one state.
+       periphery has exactly one state. The periphery header is 40 um at L 0.26 um, so that it
+       leaks 22 nA at fast with the whole supply across it.
      - Project rows ``sleep_rails_settled`` (every corner) and ``wake_rails_at_release``;
        ``retention_current`` and its stretch row.
    * - C3

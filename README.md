@@ -16,50 +16,55 @@ ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from 
                                 | RBL[15:0]                               |
                      +----------v-----------+               +-------------v------------+
                      | read buffers x16     |---> QB[15:0]  | sleep block              |
-                     | inverter, keeper,    |               | VDD -> VDDP header       |
-                     | QB driver on VDD     |               | VDD -> VDDA header, clamp|
+                     | inverter, keeper,    |               | VDD -> VDDP header,      |
+                     | QB driver on VDD     |               | VDDP discharge           |
+                     |                      |               | VDD -> VDDA header, clamp|
                      +----------------------+               +--------------------------+
 ```
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted from xschem, estimated wire loads, no layout yet). All of them were made by `signoff run signoff/issra.toml` (the run that `make check` starts) on a clean clone, on this machine, at the configuration's `reltol=3e-4`. Its table lands in `build/signoff/issra/spec/table.md`. The one exception is the fs pattern rerun, made by `signoff sim signoff/issra.toml patterns --corner fs` at `reltol=1e-4`.
+The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is still schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um. Each figure below names the run that made it. The `signoff sim` runs were made on this machine while the design was finished: rows marked schematic array ran before the drawn array entered the configuration, the others on the committed configuration (reltol 1e-4, Gear). The whole sign-off, `signoff run signoff/issra.toml`, is what `make check` starts, and its table lands in `build/signoff/issra/spec/table.md`.
 
-| Row | Limit | Result | Corner | Status |
-|---|---|---|---|---|
-| patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in the 12 runs at typ, slow, fast and sf; the 3 runs at fs stop in ngspice (256 of 256 in a rerun at reltol 1e-4) | every corner | pending |
-| traffic: random writes and reads, every read checked | 512 bits | 512 | typ | met |
-| read access, CLKB 50% to QB 50%, worst bit and edge | 6 ns (stretch 3 ns) | 2.07 ns at 0 C, 1.89 ns at 85 C | slow | met, stretch met |
-| power, both ports at 20 MHz, random data and addresses | 150 uW | 12.98 uW | typ | met |
-| read energy, same word over random words | 35% | 29.4% (fixed 0.098 pJ, random 0.33 pJ, 0.061 pJ a rising bitline) | typ | met |
-| retention current, sequencer excluded, pins held high | 2 uA (stretch 0.7 uA) | 0.664 uA (0.27 nA through the pins) | fast | met, stretch met |
-| clamp start-up, every bit held after 200 ms asleep | 256 bits | 256 | every corner | met |
-| wake-up, SLEEP 50% to READY 50% | 300 ns | 150.1 ns | slow | met |
-| first read after wake | 16 bits | 16 | slow | met |
-| hold SNM at the retention voltage, mean - 4 sigma of 100 samples | 50 mV | 369 mV (mean 397, sigma 7.1) | slow, VDDA 0.892 V | met |
-| | 50 mV | 347 mV (mean 394, sigma 11.7) | fast, VDDA 1.119 V | met |
-| | 50 mV | 280 mV (mean 324, sigma 11.0) | fs, VDDA 0.837 V (project row) | met |
-| cell mismatch, critical word written and read both ways, 20 samples | 32 bits | 32 of 32 in the 34 samples that ran; 6 samples stop in ngspice | sf, fs | pending |
-| model against extracted read access | 15% | not built | typ | pending |
-| sequencer bench, reset test, flow and slack | 0 failures, 0 violations, slack 0 | not built | | pending |
-| all 256 bits after wake, CLKA parked high, WEA latch started at 1 (project row) | 256 bits | 256 | slow | met |
-| rails at the end of the clamp start-up (project row) | 10 mV | VDDA within 0.7 mV; VDDP 18 mV (typ), 56 mV (slow), 46 mV (sf) | every corner | missed at typ, slow and sf, pending |
-| bitcell area | reported | no layout yet | | pending |
+| Row | Limit | Result | Corner | View and run | Status |
+|---|---|---|---|---|---|
+| patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | see the sign-off table; 256 of 256 in the three fs runs with wire loads (`signoff sim ... patterns --corner fs`, schematic array, reltol 3e-4) | every corner | whole sign-off | met at fs; the other corners are judged by the whole sign-off |
+| read access, CLKB 50% to QB 50%, worst bit and edge | 6 ns (stretch 3 ns) | 2.67 ns at 0 C, 2.41 ns at 85 C | slow | extracted array, `signoff sim signoff/issra.toml read_access` | met, stretch met |
+| read energy, same word over random words | 35% | 31.3% (fixed 0.140 pJ, random 0.448 pJ, 0.082 pJ a rising bitline) | typ | extracted array, `signoff sim ... read_energy --corner typ` | met |
+| retention current, sequencer excluded, pins held high | 2 uA (stretch 0.7 uA) | 0.645 uA | fast | schematic array, `signoff sim ... sleep --corner fast` | met, stretch met |
+| rails at the end of the clamp start-up (project row) | 10 mV | 0.0076 (typ), 0.00003 (slow), 0.00044 (fast), 0.041 (sf), 0.0072 mV (fs) | every corner | schematic array, `signoff sim ... sleep` at each corner | met |
+| clamp start-up, every bit held after 200 ms asleep | 256 bits | 256 at each corner | every corner | schematic array, same runs | met |
+| wake-up, SLEEP 50% to READY 50% | 300 ns | 150.3 ns, first read 16 of 16, all 256 bits after wake, rails 0.18 mV from the sleeping point at release | slow | schematic array, `signoff sim ... wake --corner slow` | met |
+| cell mismatch, critical word written and read both ways, 20 samples at each skew | 32 bits | 32 of 32 in all 20 fs samples (reltol 3e-4) and in the sf samples 1 to 17 (12, 16 and 17 at reltol 1e-4) | sf, fs | schematic array with estimated wires, `signoff sim ... cell_mismatch` | judged on the extracted array by the whole sign-off |
+| bitcell read bitline swing, drawn bitcell alone (project row) | 0.9 ns | 0.811 ns | slow | extracted, `signoff run signoff/issra_bitcell.toml` | met |
+| critical column read delay, drawn array alone (project row) | 1.1 ns | 0.766 ns | slow | extracted, `signoff run signoff/issra_array.toml` | met |
+| bitcell area | reported | 18.50 um2 (4.83 x 3.80 um pitch) | | drawn, `signoff run signoff/issra_bitcell.toml` | reported |
+| traffic, power, hold SNM | see the sign-off table | | | whole sign-off | |
+| model against extracted read access | 15% | not built | typ | | pending |
+| sequencer bench, reset test, flow and slack | 0 failures, 0 violations, slack 0 | not built | | | pending |
 
-The split figures in brackets are the benches' own printed figures (`fixed_pj`, `random_pj`, `per_rise_pj`, `pin_current_na`, `vret_mv`, `access_ns`). The runs that ngspice stops are explained in `doc/failures/traffic-timestep-too-small.md`, and everything still open is in `signoff/pending`.
+The block decks also run at every crossing of the specification's ranges that CI does not run (`make crossings`). The table in `doc/crossings.rst` (80 of 80 runs passed) comes from a run made before the read and write path decks moved onto the extracted array, and its rerun on the committed netlists is still open. What is still open is in `signoff/pending`.
 
 ## Building and checking
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Yosys (with read_slang built in), Python 3.11 with numpy, and the project's sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Magic, KLayout, Yosys (with read_slang built in), Python 3.11 with numpy, and the project's sign-off command `signoff`, which judges every row of the specification, the layout's DRC and LVS and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf cells, synthesises the sequencer, writes the bench stimulus, then runs the three patterns on the whole macro at typical |
+| `make` | netlists the leaf cells, draws the bitcell and array, synthesises the sequencer, writes the bench stimulus, then runs the three patterns on the whole macro at typical |
 | `make check` | the test command: Python tests, `signoff run` on every configuration in `signoff/`, and the list of what is still open |
-| `make block-NAME` | one block deck of `benches/blocks/` at typical, with plain ngspice |
+| `make block-NAME CORNER=fast` | one block deck of `benches/blocks/` at a corner (typ, slow, fast, sf, fs; `VDD=` and `TEMP=` override it), with plain ngspice |
+| `make crossings` | every block deck at the 16 crossings of process, supply and temperature that CI does not run, one job per core, then `doc/crossings.rst` |
+| `make layout-images` | the bitcell and array pictures in `doc/images/` |
 | `signoff sim signoff/issra.toml BENCH --corner typ` | one bench at one corner while you work |
 
 `.ci/run` installs the Python packages that the checks use and calls `make check`.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/issra.toml` | models | every row of the specification on the whole macro, with the drawn array extracted |
+| `signoff/issra_bitcell.toml` | analog | the drawn bitcell: DRC, LVS, its read bitline swing, and the planted layout fault |
+| `signoff/issra_array.toml` | analog | the drawn array: DRC, LVS and the critical column's read delay |
 
 ## Files
 
@@ -67,9 +72,10 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Yosys (with read
 |---|---|
 | `xschem/` | leaf cells: bitcell, write decoder, write driver, read decoder, read buffer, sleep block |
 | `spice/` | array, core and top, hand-written above the leaf cells |
+| `layout/` | Magic Tcl scripts of the bitcell and the array, and the picture generator |
 | `rtl/`, `synth/` | sleep sequencer in SystemVerilog and its Yosys script |
-| `benches/` | ngspice testbenches of the specification rows; `benches/blocks/` holds block decks |
-| `issra/` | stimulus generator, measurements, netlist writer for the sequencer |
-| `tests/` | Python tests; `tests/cases/` holds the bench definitions |
-| `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | design review, design failures, attempts and cost records |
+| `benches/` | ngspice testbenches of the specification rows; `benches/blocks/` holds one deck per block, `benches/drawn/` the decks of the drawn cells |
+| `issra/` | stimulus generator, measurements, crossing table, netlist writer for the sequencer |
+| `tests/` | Python tests; `tests/cases/` holds the bench definitions, `tests/faults/` the planted faults |
+| `signoff/` | configurations, locked limits and the pending list |
+| `doc/` | design review, design failures, attempts, cost records, crossing table and layout pictures |
