@@ -28,11 +28,11 @@ The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses
 
 | Row | Limit | Result | Corner | View and run | Status |
 |---|---|---|---|---|---|
-| patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | see the sign-off table; 256 of 256 in the three fs runs with wire loads (`signoff sim ... patterns --corner fs`, schematic array, reltol 3e-4) | every corner | whole sign-off | met at fs; the other corners are judged by the whole sign-off |
+| patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in the 8 runs at typ, slow and fast that had finished when a clean-clone `bash .ci/run` was read before its end (1,557 to 1,748 s each, with other runs loading the machine); 256 of 256 in the three fs runs with wire loads on the schematic array at reltol 3e-4 | every corner | extracted array, clean-clone `bash .ci/run`; fs: `signoff sim ... patterns --corner fs` | met where run; sf and the extracted fs runs are judged by the whole sign-off |
 | read access, CLKB 50% to QB 50%, worst bit and edge | 6 ns (stretch 3 ns) | 2.67 ns at 0 C, 2.41 ns at 85 C | slow | extracted array, `signoff sim signoff/issra.toml read_access` | met, stretch met |
 | read energy, same word over random words | 35% | 31.3% (fixed 0.140 pJ, random 0.448 pJ, 0.082 pJ a rising bitline) | typ | extracted array, `signoff sim ... read_energy --corner typ` | met |
-| retention current, sequencer excluded, pins held high | 2 uA (stretch 0.7 uA) | 0.645 uA | fast | schematic array, `signoff sim ... sleep --corner fast` | met, stretch met |
-| rails at the end of the clamp start-up (project row) | 10 mV | 0.0076 (typ), 0.00003 (slow), 0.00044 (fast), 0.041 (sf), 0.0072 mV (fs) | every corner | schematic array, `signoff sim ... sleep` at each corner | met |
+| retention current, sequencer excluded, pins held high | 2 uA (stretch 0.7 uA) | 0.643 uA (0.28 nA through the pins) | fast | extracted array, `signoff sim ... sleep --corner fast` | met, stretch met |
+| rails at the end of the clamp start-up (project row) | 10 mV | 0.0076 (typ), 0.00003 (slow), 0.041 (sf), 0.0072 mV (fs) on the schematic array; 0.00044 mV (fast) on the extracted array | every corner | `signoff sim ... sleep` at each corner | met |
 | clamp start-up, every bit held after 200 ms asleep | 256 bits | 256 at each corner | every corner | schematic array, same runs | met |
 | wake-up, SLEEP 50% to READY 50% | 300 ns | 150.3 ns, first read 16 of 16, all 256 bits after wake, rails 0.18 mV from the sleeping point at release | slow | schematic array, `signoff sim ... wake --corner slow` | met |
 | cell mismatch, critical word written and read both ways, 20 samples at each skew | 32 bits | 32 of 32 in all 20 fs samples (reltol 3e-4) and in the sf samples 1 to 17 (12, 16 and 17 at reltol 1e-4) | sf, fs | schematic array with estimated wires, `signoff sim ... cell_mismatch` | judged on the extracted array by the whole sign-off |

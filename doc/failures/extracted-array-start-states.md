@@ -6,8 +6,8 @@ With the drawn array listed as a cell (layout `build/layout/issra_array.gds`, sc
 ## Cause
 signoff replaces the deck's `issra_array` with the flat extracted netlist, whose storage nodes are named `xr0_xc0_q`. It renames inner nets to that form only for a drawn cell that the deck instantiates itself (a test deck with `.ic v(xdut.xr15.xc15.q)` on the array got `xdut.xr15_xc15_q`). In the whole-core decks the array sits inside the hand-written `issra_core` as `xdut.xarray`, and those `.ic` cards reach ngspice unchanged and name nodes that no longer exist.
 
-## Status
-Open. A copy of each run's deck with the start states renamed to `xdut.xarray.xrR_xcC_q` and `_qb` ran to its end and read every bit (table below). The stimulus writer must emit the flat names once the array is drawn, or signoff must rename nets below a hand-written parent.
+## Fix
+The stimulus writer, the sleep bench's probe lists and the block decks name every storage node in the flat form of the drawn array, `xdut.xarray.xrR_xcC_q` and `_qb` (`issra.stimulus.cell_node`). A copy of each run's deck with the start states renamed this way ran to its end and read every bit (table below), and the committed read_access bench reads 48 of 48 bits on the extracted array (2.67 ns at 0 C, 2.41 ns at 85 C, `signoff sim signoff/issra.toml read_access`).
 
 | Run | Array | Bits | Access |
 |---|---|---|---|
