@@ -120,3 +120,8 @@ whole sign-off needs about 450 CPU minutes, roughly an hour on 8 cores, against 
 stays out of reach because the whole-macro runs cost what their Newton iterations cost (about
 4 us per device and iteration), and no run or row can be dropped. The item stands in
 ``signoff/pending`` (``ci_cost``).
+
+The bench time limits in ``signoff/issra.toml`` were raised with the new cost: a pattern run
+took 26 to 29 minutes with the machine loaded, and a wake run at slow did not finish within its
+old 40 minutes under the same load. Patterns and read_energy now have 60 minutes, traffic and
+wake 90, and each mismatch sample 30.
