@@ -12,6 +12,10 @@ ISSRA sleep testbench
 * follows it. At 1e-12 S that draws nanoamps from the sleeping array, so gmin is lowered to 1e-15 S.
 .option gmin=1e-15
 
+* KLU finds a singular matrix at a PSP gate node of the sleeping array and loses the operating point,
+* so this deck keeps the Sparse solver
+.option sparse
+
 * supplies
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}

@@ -115,13 +115,42 @@ typical from 313 to about 190 s and the write path from 1,087 to about 170 s. Th
 and write times moved by less than 1%. These decks run in ``make crossings``, not in CI.
 
 The sign-off itself keeps every run that the specification asks for: 15 pattern runs, 40
-mismatch samples and 300 hold SNM samples. Estimated from the iteration counts above, the
-whole sign-off needs about 450 CPU minutes, roughly an hour on 8 cores, against the aim of 30 minutes. The aim
-stays out of reach because the whole-macro runs cost what their Newton iterations cost (about
-4 us per device and iteration), and no run or row can be dropped. The item stands in
-``signoff/pending`` (``ci_cost``).
+mismatch samples and 300 hold SNM samples. From the iteration counts above it was estimated at
+about 450 CPU minutes. That estimate took the iteration cost of an idle core, and with every core
+busy a pattern run took 26 to 29 minutes. The clean-clone CI run of this configuration did not
+finish within CI's 120 minutes.
 
 The bench time limits in ``signoff/issra.toml`` were raised with the new cost: a pattern run
 took 26 to 29 minutes with the machine loaded, and a wake run at slow did not finish within its
 old 40 minutes under the same load. Patterns and read_energy now have 60 minutes, traffic and
 wake 90, and each mismatch sample 30.
+
+Third cut: the KLU solver
+-------------------------
+
+ngspice's default solver, Sparse 1.3, spent about a third of each whole-macro iteration in the
+factorisation of the extracted array's matrix. Every configuration now asks for KLU in its
+``[spice]`` options. The first 150 ns of pattern 2 at typical took the same 5,006 Newton
+iterations and 1,363 time points with both solvers, in 138 s with KLU against 222 s with Sparse.
+In the first 60 ns of the same run with KLU, 86% of the time went to loading the devices (24 ms an
+iteration with the machine loaded) and 9% to the factorisation.
+
+With KLU a mismatch sample takes 7,230 to 7,410 iterations and 182 to 267 s with seven samples
+sharing the cores (``signoff sim signoff/issra.toml cell_mismatch`` at sf and at fs, 20 samples
+each, all 32 of 32 bits). The sleep and wake decks keep Sparse, because KLU loses the operating
+point of the sleeping macro (``doc/failures/klu-sleeping-operating-point.md``). The sleep bench at
+slow then takes 182 s.
+
+Two further savings were measured and not taken. A looser tolerance (``reltol=1e-3``) needs 46%
+fewer iterations, but five of the first ten sf mismatch samples stopped with it, with Gear and
+with trapezoidal integration alike (``doc/failures/traffic-timestep-too-small.md``). A maximum
+step of 5 ns in place of the 0.5 ns print step saved 11% of the iterations of the first 60 ns,
+which is too little to change the bench decks for.
+
+In the hold SNM bench each sample costs about 13 s, of which about 5 s go to reading the netlist
+and 4 s to the operating point of the sleeping array. That operating point needs its 768
+nodesets (every storage node and read node): without the read nodes it took 1,397 iterations and
+came out in another state (VDDA 743 mV instead of 896 mV). With Sparse, one operating-point
+iteration with the nodesets took 208 ms and one without them 14 ms, and KLU cut the device load
+time of the point from 7.3 to 4.0 s.
+

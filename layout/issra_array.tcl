@@ -13,18 +13,7 @@ set wordlines {WWL 0.55 RWL 1.70 RWLB 2.97}
 set rail 0.25
 set vdda_rail 0.54
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc label_port {name layer x1 y1 x2 y2 index class use} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-    port class $class
-    port use $use
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # find a track's position from the lower edge of its row or column
 proc place_track {offset pitch flipped} {

@@ -27,10 +27,7 @@ set r2 [expr {$r0 + 1.02}]
 set width [expr {$r2 + 0.46}]
 set height 3.80
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # paint a shape of the core and its mirror image about the core axis
 proc pair {layer x1 y1 x2 y2} {
@@ -42,14 +39,6 @@ proc pair {layer x1 y1 x2 y2} {
 # paint a square of side 2 * half centred at x, y
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc label_port {name layer x1 y1 x2 y2 index class use} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-    port class $class
-    port use $use
 }
 
 # start an empty cell

@@ -8,12 +8,12 @@ MAGIC_BATCH = LAYOUT_OUT=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC
 build: layout
 layout: $(LAYOUT_DIR)/issra_bitcell.gds $(LAYOUT_DIR)/issra_array.gds $(LAYOUT_DIR)/issra_array.spice
 
-$(LAYOUT_DIR)/issra_bitcell.gds: layout/issra_bitcell.tcl
+$(LAYOUT_DIR)/issra_bitcell.gds: layout/issra_bitcell.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	$(MAGIC_BATCH) $< > $(LAYOUT_DIR)/issra_bitcell.log 2>&1 || { tail -20 $(LAYOUT_DIR)/issra_bitcell.log; exit 1; }
 	@test -s $@ && test -s $(LAYOUT_DIR)/issra_bitcell.mag
 
-$(LAYOUT_DIR)/issra_array.gds: layout/issra_array.tcl $(LAYOUT_DIR)/issra_bitcell.gds
+$(LAYOUT_DIR)/issra_array.gds: layout/issra_array.tcl layout/draw.tcl $(LAYOUT_DIR)/issra_bitcell.gds
 	$(MAGIC_BATCH) $< > $(LAYOUT_DIR)/issra_array.log 2>&1 || { tail -20 $(LAYOUT_DIR)/issra_array.log; exit 1; }
 	@test -s $@
 

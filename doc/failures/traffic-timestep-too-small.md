@@ -20,3 +20,16 @@ The remaining cause is therefore numerical, in the Newton iteration of the kit's
 Every bench now runs at reltol 1e-4 with Gear integration (`[spice]` of each configuration), in place of 3e-4. At 1e-4 the three sf samples ran to their end (`signoff sim signoff/issra.toml cell_mismatch --corner sf --samples 17`, whose samples 12, 16 and 17 stopped at 3e-4 and were rerun in the same deck at 1e-4). A whole-macro run costs about 40% more Newton iterations at 1e-4 (7,094 against 5,000 for a mismatch sample).
 
 A rerun of the transient inside the deck, at a second tolerance only when the first run stops, was tried first and dropped. The rerun itself ran through, but the sign-off voids every run whose log holds an ngspice error, so the first run's stop still cost the sample its figures.
+
+## Solver
+Every configuration also uses ngspice's KLU solver in place of Sparse 1.3. The first 150 ns of
+pattern 2 at typical took the same 5,006 Newton iterations and 1,363 time points with both, in
+138 s with KLU against 222 s with Sparse. With KLU, all 20 sf mismatch samples ran to their
+end at reltol 1e-4 (`signoff sim` of `cell_mismatch --corner sf --samples 20`, 7,228 to 7,410
+iterations each).
+
+A looser tolerance was tried again with KLU and does not hold. At reltol 1e-3 with Gear, sf
+samples 1, 3, 4, 9 and 10 stopped 1.3 to 1.9 ns after the first rising CLKA edge, again naming
+`xbclka.net1`. Trapezoidal integration at 1e-3 ran sample 1 through and stopped sample 10. A
+stronger bench buffer on CLKA (sg13g2_buf_8) moved the stop of sample 1 from the first write to
+the second. The benches therefore stay at reltol 1e-4 with Gear.
