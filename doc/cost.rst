@@ -135,11 +135,11 @@ iterations and 1,363 time points with both solvers, in 138 s with KLU against 22
 In the first 60 ns of the same run with KLU, 86% of the time went to loading the devices (24 ms an
 iteration with the machine loaded) and 9% to the factorisation.
 
-With KLU a mismatch sample takes 7,230 to 7,410 iterations and 182 to 267 s with seven samples
+With KLU a mismatch sample takes 6,910 to 7,430 iterations and 181 to 267 s with seven samples
 sharing the cores (``signoff sim signoff/issra.toml cell_mismatch`` at sf and at fs, 20 samples
 each, all 32 of 32 bits). The sleep and wake decks keep Sparse, because KLU loses the operating
-point of the sleeping macro (``doc/failures/klu-sleeping-operating-point.md``). The sleep bench at
-slow then takes 182 s.
+point of the sleeping macro, and so do the block decks
+(``doc/failures/klu-sleeping-operating-point.md``). The sleep bench at slow then takes 182 s.
 
 Two further savings were measured and not taken. A looser tolerance (``reltol=1e-3``) needs 46%
 fewer iterations, but five of the first ten sf mismatch samples stopped with it, with Gear and
@@ -154,3 +154,51 @@ came out in another state (VDDA 743 mV instead of 896 mV). With Sparse, one oper
 iteration with the nodesets took 208 ms and one without them 14 ms, and KLU cut the device load
 time of the point from 7.3 to 4.0 s.
 
+Clean-clone CI with KLU
+-----------------------
+
+A clean-clone ``bash .ci/run`` of commit 97a3656, with an empty home folder, took 3,924 s (65.4
+minutes) on 8 cores and passed. The specification check of ``signoff/issra.toml`` took 3,608 s of
+it, the planted keeper fault 120 s, and the bitcell and array configurations about two minutes
+together. The ngspice time of each bench, read from the run logs of that CI run, is below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - ngspice minutes
+   * - patterns
+     - 15
+     - 228
+   * - cell_mismatch
+     - 40
+     - 112
+   * - traffic
+     - 1
+     - 27
+   * - wake (Sparse)
+     - 1
+     - 18
+   * - sleep (Sparse)
+     - 5
+     - 15
+   * - read_energy
+     - 1
+     - 11
+   * - read_access
+     - 2
+     - 4
+   * - hold_snm (300 samples, from 23:39 to 00:07 beside the other runs)
+     - 300
+     - about 75
+
+That is about 490 CPU minutes, and the run misses the aim of 30 minutes on 8 cores by 35 minutes,
+or a factor of 2.2. A pattern run costs 30,100 to 33,200 Newton iterations at about 29 ms each
+with every core busy, so the 15 pattern runs alone need 28 minutes of 8 cores. The aim would need
+either half the device evaluations per iteration or a tolerance looser than the one at which the
+mismatch samples still stop, and neither was found. The item stays in ``signoff/pending``
+(``ci_cost``).
+
+``make crossings`` on the committed block decks (Sparse, extracted array in the read and write
+path decks) took 16.5 minutes on 8 cores and 130 CPU minutes for its 80 runs. It is not part of CI.

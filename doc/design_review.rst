@@ -156,9 +156,10 @@ stopped.
    * - C3
      - A clean-clone CI run took 36.7 minutes on 8 cores before any layout check.
      - moderate
-     - Cost measured on a clean clone with the layout's checks included and recorded.
-     - ``doc/cost.rst`` and the CI duration (``ci_cost`` in ``signoff/pending`` while the aim
-       is missed).
+     - Cost measured on a clean clone with the layout's checks included and recorded. The
+       awake benches use ngspice's KLU solver, which cut a whole-macro run by about 40%.
+     - ``doc/cost.rst`` with a clean-clone CI run of 65.4 minutes on 8 cores, against the
+       30-minute aim (``ci_cost`` in ``signoff/pending`` while the aim is missed).
    * - C4
      - The block decks were copied once per corner, so a fix to one missed the others.
      - minor

@@ -183,8 +183,8 @@ def table(runs, when):
         lines += [f"   * - {block}", f"     - {CRITERIA[block]}"]
     lines += [
         "",
-        "The hold SNM limit of the specification applies to the mean minus 4 sigma of 100 mismatch samples,",
-        "so a nominal cell at 50 mV would still miss it. The bitcell row shows where the nominal margin goes.",
+        "The specification holds the mean hold SNM of 100 mismatch samples to 50 mV, and its goal the mean",
+        "minus 4 sigma, so the nominal cell of the bitcell row must keep room above 50 mV for the spread.",
         "",
         "Results",
         "-------",

@@ -7,7 +7,7 @@ read path with a 16 x 16 array
 * the array netlist is chosen by make, the schematic one unless ARRAY_NETLIST names another
 .include array.inc
 .csparam vdd={vdd}
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 
 * split the supplies to measure energy per rail
 vdd vdd 0 {vdd}

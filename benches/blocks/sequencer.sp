@@ -10,7 +10,7 @@ ISSRA sleep sequencer on kit-cell transistors: reset, sleep, wake, and a start f
 .csparam trel={trel}
 .include sg13g2_stdcell.spice
 .include ../../build/sequencer/issra_sequencer.spice
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 *@run2 .include clamp_nodeset.inc
 
 * sequencer supply and bench supply

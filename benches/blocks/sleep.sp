@@ -6,7 +6,7 @@ sleep block clamp start-up with the array as its load
 .include ../../spice/issra_array.sp
 .csparam vdd={vdd}
 .param awake=1
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 
 * supplies
 vdd vdd 0 {vdd}

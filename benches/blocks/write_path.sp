@@ -6,7 +6,7 @@ write path with a 16 x 16 array
 .include ../../build/xschem/issra_write_driver.spice
 .include array.inc
 .csparam vdd={vdd}
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 
 * supplies, VDDP and VDDA tied to VDD through ammeters
 vdd vdd 0 {vdd}

@@ -24,26 +24,32 @@ ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from 
 
 ## Results
 
-The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is still schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um. Each figure below names the run that made it. The `signoff sim` runs were made on this machine while the design was finished: rows marked schematic array ran before the drawn array entered the configuration, the others on the committed configuration (reltol 1e-4, Gear). The whole sign-off, `signoff run signoff/issra.toml`, is what `make check` starts, and its table lands in `build/signoff/issra/spec/table.md`.
+The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um, so the sign-off reports these rows as met on the schematic. Unless a row says otherwise, each figure comes from one clean-clone `bash .ci/run` of commit 97a3656 (the whole `signoff run signoff/issra.toml`, reltol 1e-4, Gear, KLU for the awake benches and Sparse for the sleeping ones), which took 65.4 minutes on 8 cores. Its table lands in `build/signoff/issra/spec/table.md`.
 
-| Row | Limit | Result | Corner | View and run | Status |
-|---|---|---|---|---|---|
-| patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in all 15 runs | every corner | extracted array, reltol 1e-4, the pattern runs of a clean-clone `bash .ci/run` (read before the whole run had ended) | met |
-| read access, CLKB 50% to QB 50%, worst bit and edge | 6 ns (stretch 3 ns) | 2.67 ns at 0 C, 2.41 ns at 85 C | slow | extracted array, `signoff sim signoff/issra.toml read_access` | met, stretch met |
-| read energy, same word over random words | 35% | 31.3% (fixed 0.140 pJ, random 0.448 pJ, 0.082 pJ a rising bitline) | typ | extracted array, `signoff sim ... read_energy --corner typ` | met |
-| retention current, sequencer excluded, pins held high | 2 uA (stretch 0.7 uA) | 0.643 uA (0.28 nA through the pins) | fast | extracted array, `signoff sim ... sleep --corner fast` | met, stretch met |
-| rails at the end of the clamp start-up (project row) | 10 mV | 0.0076 (typ), 0.00003 (slow), 0.041 (sf), 0.0072 mV (fs) on the schematic array; 0.00044 mV (fast) on the extracted array | every corner | `signoff sim ... sleep` at each corner | met |
-| clamp start-up, every bit held after 200 ms asleep | 256 bits | 256 at each corner | every corner | schematic array, same runs | met |
-| wake-up, SLEEP 50% to READY 50% | 300 ns | 150.3 ns, first read 16 of 16, all 256 bits after wake, rails 0.18 mV from the sleeping point at release | slow | schematic array, `signoff sim ... wake --corner slow` | met |
-| cell mismatch, critical word written and read both ways, 20 samples at each skew | 32 bits | 32 of 32 in all 20 fs samples (reltol 3e-4) and in the sf samples 1 to 17 (12, 16 and 17 at reltol 1e-4) | sf, fs | schematic array with estimated wires, `signoff sim ... cell_mismatch` | judged on the extracted array by the whole sign-off |
-| bitcell read bitline swing, drawn bitcell alone (project row) | 0.9 ns | 0.811 ns | slow | extracted, `signoff run signoff/issra_bitcell.toml` | met |
-| critical column read delay, drawn array alone (project row) | 1.1 ns | 0.766 ns | slow | extracted, `signoff run signoff/issra_array.toml` | met |
-| bitcell area | reported | 18.50 um2 (4.83 x 3.80 um pitch) | | drawn, `signoff run signoff/issra_bitcell.toml` | reported |
-| traffic, power, hold SNM | see the sign-off table | | | whole sign-off | |
-| model against extracted read access | 15% | not built | typ | | pending |
-| sequencer bench, reset test, flow and slack | 0 failures, 0 violations, slack 0 | not built | | | pending |
+| Row | Limit | Result | Corner | Status |
+|---|---|---|---|---|
+| patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in all 15 runs | every corner | met |
+| random traffic on both ports at 20 MHz | 512 bits | 512 of 512 | typ | met |
+| power, both ports at 20 MHz, with the sequencer | 150 uW | 18.6 uW | typ | met |
+| read access, CLKB 50% to QB 50%, worst bit and edge | 6 ns (stretch 3 ns) | 2.67 ns at 0 C, 2.41 ns at 85 C | slow | met, stretch met |
+| read energy, same word over random words | 35% | 31.3% (fixed 0.140 pJ, random 0.448 pJ, 0.082 pJ a rising bitline) | typ | met |
+| retention current, sequencer excluded, pins held high | 2 uA (stretch 0.7 uA) | 0.643 uA | fast | met, stretch met |
+| clamp start-up, every bit held after 200 ms asleep | 256 bits | 256 at each corner | every corner | met |
+| rails at the end of the clamp start-up (project row) | 10 mV | 0.0072 mV at worst (typ) | every corner | met |
+| wake-up, SLEEP 50% to READY 50% | 300 ns | 150.3 ns | slow | met |
+| first read after wake, and every word after wake | 16 bits, 256 bits | 16 of 16, 256 of 256 | slow | met |
+| rails at sleep release (project row) | 10 mV | 0.24 mV | slow | met |
+| hold SNM at the retention voltage, mean of 100 samples | 50 mV | 398.9 mV (slow), 392.2 mV (fast), 322.4 mV (fs, project row) | slow, fast, fs | met |
+| hold SNM mean minus 4 sigma (goal) | 50 mV | 369.2 mV (slow), 341.8 mV (fast), 275.6 mV (fs) | slow, fast, fs | met |
+| cell mismatch, critical word written and read both ways, 20 samples at each skew | 32 bits | 32 of 32 in all 40 samples | sf, fs | met |
+| bitcell read bitline swing, drawn bitcell alone (project row) | 0.9 ns | 0.811 ns, extracted, `signoff run signoff/issra_bitcell.toml` | slow | met |
+| critical column read delay, drawn array alone (project row) | 1.1 ns | 0.766 ns, extracted, `signoff run signoff/issra_array.toml` | slow | met |
+| bitcell area | reported | 18.50 um2 (4.83 x 3.80 um pitch), drawn | | reported |
+| planted faults: keeper width and length swapped, missing RBL via | caught | read access 48.8 ns against 6 ns; LVS mismatch | slow | caught |
+| model against extracted read access | 15% | not built | typ | pending |
+| sequencer bench, reset test, flow and slack | 0 failures, 0 violations, slack 0 | not built | | pending |
 
-The block decks also run at every crossing of the specification's ranges that CI does not run (`make crossings`). The table in `doc/crossings.rst` (80 of 80 runs passed) comes from a run made before the read and write path decks moved onto the extracted array, and its rerun on the committed netlists is still open. What is still open is in `signoff/pending`.
+The bitcell and array rows come from their own configurations, which the same CI run signed off (SIGNOFF PASS on each). The block decks also run at every crossing of the specification's ranges that CI does not run (`make crossings`, on the extracted array where a deck uses the array). All 80 runs passed, and `doc/crossings.rst` holds their figures. What is still open is in `signoff/pending`.
 
 ## Building and checking
 
@@ -72,10 +78,10 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Magic, KLayout, 
 |---|---|
 | `xschem/` | leaf cells: bitcell, write decoder, write driver, read decoder, read buffer, sleep block |
 | `spice/` | array, core and top, hand-written above the leaf cells |
-| `layout/` | Magic Tcl scripts of the bitcell and the array, and the picture generator |
+| `layout/` | Magic Tcl scripts of the bitcell and the array, their shared drawing procedures, and the picture generator |
 | `rtl/`, `synth/` | sleep sequencer in SystemVerilog and its Yosys script |
 | `benches/` | ngspice testbenches of the specification rows; `benches/blocks/` holds one deck per block, `benches/drawn/` the decks of the drawn cells |
 | `issra/` | stimulus generator, measurements, crossing table, netlist writer for the sequencer |
 | `tests/` | Python tests; `tests/cases/` holds the bench definitions, `tests/faults/` the planted faults |
 | `signoff/` | configurations, locked limits and the pending list |
-| `doc/` | design review, design failures, attempts, cost records, crossing table and layout pictures |
+| `doc/` | design review, design failures, cost records, crossing table and layout pictures |

@@ -26,10 +26,12 @@ Every configuration also uses ngspice's KLU solver in place of Sparse 1.3. The f
 pattern 2 at typical took the same 5,006 Newton iterations and 1,363 time points with both, in
 138 s with KLU against 222 s with Sparse. With KLU, all 20 sf mismatch samples ran to their
 end at reltol 1e-4 (`signoff sim` of `cell_mismatch --corner sf --samples 20`, 7,228 to 7,410
-iterations each).
+iterations each), and so did all 20 fs samples and all 40 samples of the clean-clone CI run.
 
 A looser tolerance was tried again with KLU and does not hold. At reltol 1e-3 with Gear, sf
 samples 1, 3, 4, 9 and 10 stopped 1.3 to 1.9 ns after the first rising CLKA edge, again naming
 `xbclka.net1`. Trapezoidal integration at 1e-3 ran sample 1 through and stopped sample 10. A
 stronger bench buffer on CLKA (sg13g2_buf_8) moved the stop of sample 1 from the first write to
-the second. The benches therefore stay at reltol 1e-4 with Gear.
+the second. The benches therefore stay at reltol 1e-4 with Gear. The sleep, wake and block decks
+keep Sparse, because with KLU the sleeping macro lost its operating point and the write path deck
+stopped (`doc/failures/klu-sleeping-operating-point.md`).
