@@ -29,6 +29,7 @@ xdut clka wea aa0 aa1 aa2 aa3
 + sleep ready rst_n vdd 0 issra_top
 
 .save v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) v(clkb) v(sleep) v(ready) v(xdut.xcore.vdda) v(xdut.xcore.vddp) v(xdut.xcore.xwdec.we) i(vdd)
+
 * KLU finds a singular matrix at a PSP gate node of the sleeping array and loses the operating point,
 * so this deck keeps the Sparse solver. Gmin stepping on the sleeping macro is slow, so the point
 * uses source stepping, as the sleep bench does.
