@@ -142,8 +142,9 @@ point of the sleeping macro, and so do the block decks
 (``doc/failures/klu-sleeping-operating-point.md``). The sleep bench at slow then takes 182 s.
 
 Two further savings were measured and not taken. A looser tolerance (``reltol=1e-3``) needs 46%
-fewer iterations, but five of the first ten sf mismatch samples stopped with it, with Gear and
-with trapezoidal integration alike (``doc/failures/traffic-timestep-too-small.md``). A maximum
+fewer iterations, but five of the first ten sf mismatch samples stopped with it under Gear, and
+of the two of them rerun with trapezoidal integration one still stopped
+(``doc/failures/traffic-timestep-too-small.md``). A maximum
 step of 5 ns in place of the 0.5 ns print step saved 11% of the iterations of the first 60 ns,
 which is too little to change the bench decks for.
 

@@ -29,7 +29,7 @@ end at reltol 1e-4 (`signoff sim` of `cell_mismatch --corner sf --samples 20`, 7
 iterations each), and so did all 20 fs samples and all 40 samples of the clean-clone CI run.
 
 A looser tolerance was tried again with KLU and does not hold. At reltol 1e-3 with Gear, sf
-samples 1, 3, 4, 9 and 10 stopped 1.3 to 1.9 ns after the first rising CLKA edge, again naming
+samples 1, 3, 4, 9 and 10 stopped 1.9 to 2.1 ns after the first rising CLKA edge, again naming
 `xbclka.net1`. Trapezoidal integration at 1e-3 ran sample 1 through and stopped sample 10. A
 stronger bench buffer on CLKA (sg13g2_buf_8) moved the stop of sample 1 from the first write to
 the second. The benches therefore stay at reltol 1e-4 with Gear. The sleep, wake and block decks
