@@ -194,6 +194,9 @@ together. The ngspice time of each bench, read from the run logs of that CI run,
      - 300
      - about 75
 
+A second clean-clone run, of commit 8182da0, which differs only in a comment of the wake deck,
+took 3,500 s (58.3 minutes) and printed the same figures.
+
 That is about 490 CPU minutes, and the run misses the aim of 30 minutes on 8 cores by 35 minutes,
 or a factor of 2.2. A pattern run costs 30,100 to 33,200 Newton iterations at about 29 ms each
 with every core busy, so the 15 pattern runs alone need 28 minutes of 8 cores. The aim would need
