@@ -52,8 +52,12 @@ First review
        raises READY with SLEEP still high.
      - moderate
      - DRAIN state between READY and PERIPH_DOWN, SETTLE leaves for READY only with SLEEP low.
-     - Sequencer transistor-level block deck (``make block-sequencer``) steps through both
-       sequences. The self-checking Icarus bench is not built yet (pending).
+     - ``sequencer_bench`` row: the self-checking Icarus bench
+       (``benches/sequencer/sequencer_tb.sv``) raises SLEEP at the edge of an accepted read and
+       fails if ISO rises in that read's cycle, and asserts RST_N in every sleeping state with
+       SLEEP released high and low, failing if READY rises with SLEEP high. The planted fault
+       ``tests/faults/sequencer_settle_ignores_sleep.patch`` must fail that row. The
+       transistor-level block deck (``make block-sequencer``) steps through both sequences.
    * - R5
      - The mismatch run sat at slow, where the write margin and the keeper fight are mild.
      - moderate
@@ -173,3 +177,31 @@ stopped.
      - The generated stimulus sets ``tstop`` from the sampling time of the last read.
      - ``tests/test_stimulus.py`` (the stop follows a changed offset) and the readback, which
        fails on a read outside the run.
+
+Review of the datasheet characterisation
+----------------------------------------
+
+The setup and hold search of both ports, made for the datasheet, was read as a review of the
+port timing. The circuit changed by it went through the same runs as every other cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At slow, DA changed at any time during the high phase of CLKA was written over the word
+       of the rising edge, because the write driver's latch reopened at the falling edge and
+       moved the bitline 0.7 ns before the word line was off. A controller launching DA on the rising edge would
+       corrupt every word, and no bench changed DA before the falling edge.
+     - serious
+     - The driver's latch is clocked by NOR(CLKA, delayed CLKA), so it closes at the rising
+       edge as before and reopens only after every WWL is off
+       (``doc/failures/write-data-race-at-falling-clka.md``).
+     - DA hold search of ``make datasheet-runs`` (``issra/port_timing.py``, which checks the
+       stored word 4 ns after the falling edge); ``patterns``, ``traffic`` and
+       ``cell_mismatch`` rows on the changed driver.

@@ -1,0 +1,327 @@
+# Port setup and hold search
+import argparse
+import json
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = {"typ": ("tt", 1.20, 27), "slow": ("ss", 1.08, 0), "fast": ("ff", 1.32, 85)}
+
+# clock edge, high phase at 20 MHz, input edges as in every bench; the run goes on 4 ns past the
+# falling edge, where the latches reopen
+EDGE_NS = 6.0
+HIGH_NS = 25.0
+RISE_NS = 0.1
+STOP_NS = EDGE_NS + HIGH_NS + 4.0
+
+# search window around the edge and its resolution
+WINDOW_NS = 4.0
+STEPS = 6
+
+# lumped loads where the deck has one column of cells: 15 cells' gates on each word line
+# (two 0.20 um access gates or one 0.30 um pass gate, about 0.6 fF) and 77 um of wire at 0.2 fF/um
+ROW_LOAD_FF = 25.0
+# 61 um of bitline wire at 0.2 fF/um
+COLUMN_WIRE_FF = 12.0
+
+# column data of the one column of cells: rows 0 and 15 differ
+COLUMN_BITS = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1]
+
+
+class TimingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Case:
+    """One search: a signal moves from `before` to `after` at a time relative to the clock edge.
+
+    `kind` is "setup" (the `after` value must be taken) or "hold" (the `before` value must be taken).
+    """
+    port: str
+    signal: str
+    kind: str
+    before: int
+    after: int
+
+    @property
+    def name(self):
+        return f"{self.port}_{self.signal}_{self.kind}_{self.before}to{self.after}"
+
+
+def cases():
+    found = []
+    for kind in ("setup", "hold"):
+        for before, after in ((0, 15), (15, 0)):
+            found.append(Case("read", "ab", kind, before, after))
+            found.append(Case("write", "aa", kind, before, after))
+        for before, after in ((0, 1), (1, 0)):
+            found.append(Case("read", "reb", kind, before, after))
+            found.append(Case("write", "wea", kind, before, after))
+            found.append(Case("write", "da", kind, before, after))
+    return found
+
+
+def pwl(before, after, change_ns, vdd):
+    """A 100 ps input edge at change_ns, or a constant when the level does not move."""
+    if before == after:
+        return f"pwl(0 {before * vdd})"
+    start = max(change_ns, 0.01)
+    return f"pwl(0 {before * vdd} {start:.4f}n {before * vdd} {start + RISE_NS:.4f}n {after * vdd})"
+
+
+def clock(vdd):
+    return (f"pwl(0 0 {EDGE_NS}n 0 {EDGE_NS + RISE_NS}n {vdd} {EDGE_NS + HIGH_NS}n {vdd} "
+            f"{EDGE_NS + HIGH_NS + RISE_NS}n 0)")
+
+
+def header(corner, title):
+    process, vdd, temp = CORNERS[corner]
+    return [
+        title,
+        f".lib cornerMOSlv.lib mos_{process}",
+        ".include sg13g2_stdcell.spice",
+        f'.include "{ROOT}/build/xschem/issra_bitcell.spice"',
+        f".param vdd={vdd}",
+        f".temp {temp}",
+        ".options method=gear reltol=1e-4",
+        "vdd vdd 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+    ], vdd
+
+
+def port_header(corner, port, clock_pin, cells):
+    """Models, the port's cells, its clock through a kit buffer, and the awake controls."""
+    lines, vdd = header(corner, f"{port} port setup and hold")
+    lines += [f'.include "{ROOT}/build/xschem/{cell}.spice"' for cell in cells]
+    lines += [f"v{clock_pin} {clock_pin}_in 0 {clock(vdd)}", f"xb{clock_pin} {clock_pin} {clock_pin}_in vbench 0 sg13g2_buf_1",
+              "viso iso 0 0", "vready ready 0 {vdd}"]
+    return lines, vdd
+
+
+def address_bits(word):
+    return [(word >> bit) & 1 for bit in range(4)]
+
+
+def stimulus(case, change_ns, vdd, address_pins, enable_pin, data_pin=None):
+    """Sources and kit buffers of one port's inputs for one case."""
+    word = None if case.signal in ("ab", "aa") else 15
+    lines = []
+    for bit, pin in enumerate(address_pins):
+        if word is None:
+            start, end = address_bits(case.before)[bit], address_bits(case.after)[bit]
+        else:
+            start = end = address_bits(word)[bit]
+        lines.append(f"v{pin} {pin}_in 0 {pwl(start, end, change_ns, vdd)}")
+    enable = (case.before, case.after) if case.signal in ("reb", "wea") else (1, 1)
+    lines.append(f"v{enable_pin} {enable_pin}_in 0 {pwl(*enable, change_ns, vdd)}")
+    pins = list(address_pins) + [enable_pin]
+    if data_pin:
+        data = (case.before, case.after) if case.signal == "da" else (1, 1)
+        lines.append(f"v{data_pin} {data_pin}_in 0 {pwl(*data, change_ns, vdd)}")
+        pins.append(data_pin)
+    lines += [f"xb{pin} {pin} {pin}_in vbench 0 sg13g2_buf_1" for pin in pins]
+    return lines
+
+
+def read_deck(case, change_ns, corner):
+    lines, vdd = port_header(corner, "read", "clkb", ["issra_read_decoder", "issra_read_buffer"])
+    lines += stimulus(case, change_ns, vdd, [f"ab{bit}" for bit in range(4)], "reb")
+    rwl = " ".join(f"rwl{row}" for row in range(16))
+    rwlb = " ".join(f"rwlb{row}" for row in range(16))
+    lines.append(f"xdec clkb reb ab0 ab1 ab2 ab3 iso ready {rwl} {rwlb} vdd vdd 0 issra_read_decoder")
+
+    # place one column of cells, the rest of each row lumped
+    for row in range(16):
+        lines.append(f"xc{row} 0 0 0 rwl{row} rwlb{row} rbl vdd 0 issra_bitcell")
+        lines.append(f"crwl{row} rwl{row} 0 {ROW_LOAD_FF}f")
+        lines.append(f"crwlb{row} rwlb{row} 0 {ROW_LOAD_FF}f")
+    lines += [f"crbl rbl 0 {COLUMN_WIRE_FF}f", "xbuf rbl iso qb vdd vdd 0 issra_read_buffer",
+              "xload qbl qb vbench 0 sg13g2_inv_1", "cqb qb 0 10f"]
+
+    # start the cells at their data and the bitline at the bit that the case must not show
+    for row, bit in enumerate(COLUMN_BITS):
+        lines.append(f".ic v(xc{row}.q)={bit * vdd} v(xc{row}.qb)={(1 - bit) * vdd}")
+    lines.append(f".ic v(rbl)={initial_bitline(case) * vdd}")
+    lines += [f".tran 0.02n {STOP_NS}n", ".control", "run",
+              f"meas tran qb_fall find v(qb) at={EDGE_NS + HIGH_NS}n",
+              f"meas tran qb_end find v(qb) at={STOP_NS - 0.1}n", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def write_deck(case, change_ns, corner):
+    lines, vdd = port_header(corner, "write", "clka", ["issra_write_decoder", "issra_write_driver"])
+    lines += stimulus(case, change_ns, vdd, [f"aa{bit}" for bit in range(4)], "wea", "da")
+    wwl = " ".join(f"wwl{row}" for row in range(16))
+    lines.append(f"xdec clka wea aa0 aa1 aa2 aa3 iso ready {wwl} vdd vdd 0 issra_write_decoder")
+    lines.append("xdrv clka da wbl wblb vdd 0 issra_write_driver")
+
+    # place one column of cells, the rest of each row lumped
+    for row in range(16):
+        lines.append(f"xc{row} wbl wblb wwl{row} 0 vdd 0 vdd 0 issra_bitcell")
+        lines.append(f"cwwl{row} wwl{row} 0 {ROW_LOAD_FF}f")
+    lines += [f"cwbl wbl 0 {COLUMN_WIRE_FF}f", f"cwblb wblb 0 {COLUMN_WIRE_FF}f"]
+
+    # start every cell at the opposite of the data to be written
+    start = write_start(case)
+    for row in range(16):
+        lines.append(f".ic v(xc{row}.q)={start * vdd} v(xc{row}.qb)={(1 - start) * vdd}")
+    lines += [f".tran 0.02n {STOP_NS}n", ".control", "run"]
+    lines += [f"meas tran q{row}_end find v(xc{row}.q) at={STOP_NS - 0.1}n" for row in range(16)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def write_start(case):
+    """Every cell starts at the opposite of the bit that the case must leave in its word."""
+    if case.signal == "da":
+        wanted = case.after if case.kind == "setup" else case.before
+        return 1 - wanted
+    return 0
+
+
+def expected_read(case):
+    """The bit QB must show at the falling clock edge and still show 4 ns later."""
+    taken = case.after if case.kind == "setup" else case.before
+    if case.signal == "ab":
+        return COLUMN_BITS[taken]
+    return COLUMN_BITS[15] if taken else COLUMN_BITS[0]
+
+
+def initial_bitline(case):
+    """The read bitline starts at the bit of the word that the case must not read."""
+    if case.signal == "ab":
+        return 1 - expected_read(case)
+    return COLUMN_BITS[0]
+
+
+def expected_write(case):
+    """The 16 stored bits after the cycle."""
+    taken = case.after if case.kind == "setup" else case.before
+    if case.signal == "aa":
+        return [int(row == taken) for row in range(16)]
+    if case.signal == "wea":
+        return [int(taken and row == 15) for row in range(16)]
+    return [taken if row == 15 else 1 - taken for row in range(16)]
+
+
+def measured(output, names):
+    values = {}
+    for line in output.splitlines():
+        parts = line.replace("=", " ").split()
+        if len(parts) >= 2 and parts[0].lower() in names:
+            try:
+                values[parts[0].lower()] = float(parts[1])
+            except ValueError:
+                pass
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise TimingError(f"ngspice printed no {', '.join(missing[:3])}")
+    return values
+
+
+def levels(values, vdd):
+    """Logic levels of node voltages, which must sit within 20% of a rail."""
+    bits = []
+    for value in values:
+        if value > 0.8 * vdd:
+            bits.append(1)
+        elif value < 0.2 * vdd:
+            bits.append(0)
+        else:
+            bits.append(None)
+    return bits
+
+
+def simulate(case, change_ns, corner, folder):
+    """True when the cycle took the value that the case requires."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{case.name}_{change_ns:+.4f}.sp"
+    builder = read_deck if case.port == "read" else write_deck
+    deck.write_text(builder(case, change_ns, corner))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "build/ngspice")))
+    output = done.stdout + done.stderr
+    deck.with_suffix(".log").write_text(output)
+    if done.returncode != 0 or "Timestep too small" in output:
+        raise TimingError(f"ngspice failed on {deck.name}")
+    vdd = CORNERS[corner][1]
+    if case.port == "read":
+        values = measured(output, ["qb_fall", "qb_end"])
+        got = levels([values["qb_fall"], values["qb_end"]], vdd)
+        return got == [expected_read(case)] * 2
+    names = [f"q{row}_end" for row in range(16)]
+    values = measured(output, names)
+    return levels([values[name] for name in names], vdd) == expected_write(case)
+
+
+def boundary(passes, low, high, steps):
+    """Smallest x in [low, high] at which passes(x) holds, by bisection; passes must rise with x."""
+    if not passes(high):
+        raise TimingError(f"fails even at {high} ns")
+    if passes(low):
+        return low
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def search(case, corner, folder):
+    """Setup: how long before the edge the change must come. Hold: how long after it."""
+    if case.kind == "setup":
+        def passes(setup_ns):
+            return simulate(case, EDGE_NS - setup_ns, corner, folder)
+    else:
+        def passes(hold_ns):
+            return simulate(case, EDGE_NS + hold_ns, corner, folder)
+    return boundary(passes, -WINDOW_NS, WINDOW_NS, STEPS)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    arguments = parser.parse_args()
+
+    for cell in ("issra_bitcell", "issra_read_decoder", "issra_read_buffer", "issra_write_decoder",
+                 "issra_write_driver"):
+        if not (ROOT / f"build/xschem/{cell}.spice").is_file():
+            raise SystemExit(f"build/xschem/{cell}.spice is missing: run make netlists")
+    if not (ROOT / "build/ngspice/.spiceinit").is_file():
+        raise SystemExit("build/ngspice/.spiceinit is missing: run make build/ngspice/.spiceinit")
+
+    # search every case, a few at a time
+    folder = arguments.out / arguments.corner
+    print(f"searching {len(cases())} cases at {arguments.corner}", flush=True)
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        futures = {case: pool.submit(search, case, arguments.corner, folder / case.name) for case in cases()}
+        results = {}
+        for case, future in futures.items():
+            results[case.name] = future.result()
+            print(f"{case.name}_ns = {results[case.name]:.3f}", flush=True)
+
+    # worst case of each signal
+    worst = {}
+    for case in cases():
+        key = f"{case.signal}_{case.kind}_ns"
+        worst[key] = max(worst.get(key, -np.inf), results[case.name])
+    for key, value in worst.items():
+        print(f"{key} = {value:.3f}", flush=True)
+    (folder / "port_timing.json").write_text(json.dumps({"corner": arguments.corner, "cases": results,
+                                                          "worst": worst}, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+# Port setup and hold search
+import pytest
+
+from issra import port_timing as timing
+
+
+def test_boundary_finds_a_step_within_its_resolution():
+    edge = 1.37
+    found = timing.boundary(lambda x: x >= edge, -4.0, 4.0, 7)
+    assert edge <= found <= edge + 8.0 / 2 ** 7
+
+
+def test_boundary_finds_a_negative_step():
+    found = timing.boundary(lambda x: x >= -0.8, -4.0, 4.0, 7)
+    assert -0.8 <= found <= -0.8 + 8.0 / 2 ** 7
+
+
+def test_boundary_fails_when_the_window_never_passes():
+    with pytest.raises(timing.TimingError):
+        timing.boundary(lambda x: False, -4.0, 4.0, 7)
+
+
+def test_boundary_returns_the_low_end_when_everything_passes():
+    assert timing.boundary(lambda x: True, -4.0, 4.0, 7) == -4.0
+
+
+def test_levels_leave_a_middle_voltage_undecided():
+    assert timing.levels([1.1, 0.05, 0.6], 1.2) == [1, 0, None]
+
+
+def test_setup_takes_the_new_address_and_hold_the_old_one():
+    setup = timing.Case("read", "ab", "setup", 0, 15)
+    hold = timing.Case("read", "ab", "hold", 0, 15)
+    assert timing.expected_read(setup) == timing.COLUMN_BITS[15]
+    assert timing.expected_read(hold) == timing.COLUMN_BITS[0]
+    assert timing.COLUMN_BITS[0] != timing.COLUMN_BITS[15]
+
+
+def test_write_address_cases_write_exactly_one_row():
+    setup = timing.expected_write(timing.Case("write", "aa", "setup", 15, 0))
+    hold = timing.expected_write(timing.Case("write", "aa", "hold", 15, 0))
+    assert setup == [1] + [0] * 15
+    assert hold == [0] * 15 + [1]
+
+
+def test_write_enable_dropped_before_the_edge_writes_nothing():
+    assert timing.expected_write(timing.Case("write", "wea", "setup", 1, 0)) == [0] * 16
+    assert timing.expected_write(timing.Case("write", "wea", "hold", 1, 0)) == [0] * 15 + [1]
+
+
+def test_data_cases_start_every_cell_at_the_other_bit():
+    for kind in ("setup", "hold"):
+        for before, after in ((0, 1), (1, 0)):
+            case = timing.Case("write", "da", kind, before, after)
+            wanted = timing.expected_write(case)[15]
+            assert timing.write_start(case) == 1 - wanted
+            assert timing.expected_write(case)[:15] == [1 - wanted] * 15
+
+
+def test_input_edge_lands_at_the_change_time():
+    assert timing.pwl(0, 1, 5.0, 1.2) == "pwl(0 0.0 5.0000n 0.0 5.1000n 1.2)"
+    assert timing.pwl(1, 1, 5.0, 1.2) == "pwl(0 1.2)"
+
+
+def test_missing_measure_fails():
+    with pytest.raises(timing.TimingError):
+        timing.measured("qb_end = 1.1e+00\n", ["qb_end", "q0_end"])
+
+
+def test_garbled_measure_fails():
+    with pytest.raises(timing.TimingError):
+        timing.measured("qb_end = failed\n", ["qb_end"])
+
+
+def test_every_signal_has_both_kinds_and_both_directions():
+    names = {case.name for case in timing.cases()}
+    assert len(names) == 20
+    for signal in ("ab", "reb", "aa", "wea", "da"):
+        for kind in ("setup", "hold"):
+            assert sum(f"_{signal}_{kind}_" in name for name in names) == 2
+
+
+def test_read_bitline_starts_where_a_wrong_outcome_shows():
+    for kind in ("setup", "hold"):
+        for before, after in ((0, 1), (1, 0)):
+            case = timing.Case("read", "reb", kind, before, after)
+            taken = after if kind == "setup" else before
+            assert (timing.initial_bitline(case) == timing.expected_read(case)) == (not taken)
+        for before, after in ((0, 15), (15, 0)):
+            case = timing.Case("read", "ab", kind, before, after)
+            assert timing.initial_bitline(case) != timing.expected_read(case)
