@@ -33,3 +33,9 @@ $(SEQ_RUN)/sequencer_clamp.sp: benches/blocks/sequencer.sp
 	sed -e '/^\.control/,/^\.endc/d' -e '/@run1/d' -e 's/^\*@run2 //' \
 	    -e 's|\.\./\.\./build/sequencer/|../../sequencer/|' \
 	    -e '1s/.*/ISSRA sequencer run 2: start from ARRAY_CLAMP nodesets, then wake/' $< > $@
+
+# Icarus benches: random against the reference model, then the reset test
+.PHONY: sequencer-bench
+sequencer-bench: sequencer
+	bash benches/sequencer/run.sh bench
+	bash benches/sequencer/run.sh reset

@@ -307,7 +307,7 @@ C {lab_pin.sym} 7680 100 0 0 {name=l194 lab=ISO}
 C {lab_pin.sym} 7720 130 0 0 {name=l195 lab=RO15,RO14,RO13,RO12,RO11,RO10,RO9,RO8,RO7,RO6,RO5,RO4,RO3,RO2,RO1,RO0}
 C {lab_pin.sym} 7720 100 0 0 {name=l196 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8100 100 0 0 {name=MWAP[15:0] l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {two in series raise RWL, 16 gates and 8 fF, in about 0.2 ns at slow} 8060 160 0 0 0.15 0.15 {}
+T {two in series raise RWL, 24 fF with its 16 gates in the extracted array} 8060 160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 8120 70 0 0 {name=l197 lab=RO15,RO14,RO13,RO12,RO11,RO10,RO9,RO8,RO7,RO6,RO5,RO4,RO3,RO2,RO1,RO0}
 C {lab_pin.sym} 8080 100 0 0 {name=l198 lab=RN15,RN14,RN13,RN12,RN11,RN10,RN9,RN8,RN7,RN6,RN5,RN4,RN3,RN2,RN1,RN0}
 C {lab_pin.sym} 8120 130 0 0 {name=l199 lab=RWL15,RWL14,RWL13,RWL12,RWL11,RWL10,RWL9,RWL8,RWL7,RWL6,RWL5,RWL4,RWL3,RWL2,RWL1,RWL0}

@@ -1,0 +1,469 @@
+# ISSRA read path and energy model
+import argparse
+import csv
+import json
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+BITS = 16
+WORDS = 16
+CELLS = BITS * WORDS
+LOW_ADDRESS_BITS = (0, 1)
+HIGH_ADDRESS_BITS = (2, 3)
+
+# threshold mismatch of sg13_lv devices, mV um
+PELGROM_MV_UM = {"nmos": 3.9, "pmos": 2.2}
+
+
+class ModelError(ValueError):
+    """A parameter set or an input file that the model cannot use."""
+
+
+def _require(condition, message):
+    if not condition:
+        raise ModelError(message)
+
+
+def _finite(name, value):
+    _require(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value),
+             f"{name} is {value!r}, not a finite number")
+    return float(value)
+
+
+# read access
+
+def rc_delay_ns(resistance_kohm, capacitance_ff):
+    """50% delay of a step into one RC section.
+
+    t50 = ln 2 * R * C, with kohm times fF giving ps.
+    """
+    resistance_kohm = _finite("resistance_kohm", resistance_kohm)
+    capacitance_ff = _finite("capacitance_ff", capacitance_ff)
+    _require(resistance_kohm >= 0 and capacitance_ff >= 0, "a resistance or capacitance is negative")
+    return math.log(2) * resistance_kohm * capacitance_ff * 1e-3
+
+
+def vth_sigma_v(kind, width_um, length_um):
+    """Threshold sigma of one device from its gate area.
+
+    sigma_Vth = A_VT / sqrt(W * L), with A_VT of the device type.
+    """
+    _require(kind in PELGROM_MV_UM, f"device type {kind!r} is neither nmos nor pmos")
+    width_um = _finite("width_um", width_um)
+    length_um = _finite("length_um", length_um)
+    _require(width_um > 0 and length_um > 0, f"a {kind} of {width_um} by {length_um} um has no area")
+    return PELGROM_MV_UM[kind] * 1e-3 / math.sqrt(width_um * length_um)
+
+
+@dataclass
+class Device:
+    """One transistor of the read path and the slope of the access time against its threshold."""
+
+    name: str
+    kind: str
+    width_um: float
+    length_um: float
+    ns_per_v: float
+
+    def __post_init__(self):
+        self.ns_per_v = _finite(f"{self.name} ns_per_v", self.ns_per_v)
+        self.sigma_v = vth_sigma_v(self.kind, self.width_um, self.length_um)
+
+    @property
+    def sigma_ns(self):
+        """sigma_t = |dt/dVth| * sigma_Vth"""
+        return abs(self.ns_per_v) * self.sigma_v
+
+
+@dataclass
+class Part:
+    """A stage of the read path: its nominal delay, the devices whose thresholds move it, and its load if known."""
+
+    name: str
+    delay_ns: float
+    devices: list = field(default_factory=list)
+    load_ff: float = None
+
+    def __post_init__(self):
+        self.delay_ns = _finite(f"{self.name} delay_ns", self.delay_ns)
+        _require(self.delay_ns > 0, f"part {self.name} has a delay of {self.delay_ns} ns")
+        if self.load_ff is not None:
+            self.load_ff = _finite(f"{self.name} load_ff", self.load_ff)
+            _require(self.load_ff > 0, f"part {self.name} has a load of {self.load_ff} fF")
+
+    @classmethod
+    def from_rc(cls, name, resistance_kohm, load_ff, devices=()):
+        """A stage given as its driver's resistance into its load, t = ln 2 * R * C."""
+        return cls(name, rc_delay_ns(resistance_kohm, load_ff), list(devices), load_ff)
+
+    @property
+    def drive_kohm(self):
+        """R = t / (ln 2 * C), the resistance that gives the stage's delay into its load"""
+        _require(self.load_ff is not None, f"part {self.name} has no load")
+        return self.delay_ns / (math.log(2) * self.load_ff * 1e-3)
+
+    @property
+    def sigma_ns(self):
+        """sigma_part = sqrt(sum over devices of sigma_t^2), the thresholds being independent"""
+        return math.sqrt(sum(device.sigma_ns ** 2 for device in self.devices))
+
+
+@dataclass
+class Distribution:
+    mean_ns: float
+    sigma_ns: float
+
+    @property
+    def four_sigma_ns(self):
+        return self.mean_ns + 4 * self.sigma_ns
+
+
+def access_distribution(parts):
+    """Access time of one data edge as the sum of its parts.
+
+    t_access = sum t_part, sigma_access = sqrt(sum sigma_part^2). The model is linear in
+    each threshold, so the mean is the nominal sum.
+    """
+    _require(len(parts) > 0, "the read path has no parts")
+    return Distribution(sum(part.delay_ns for part in parts), math.sqrt(sum(part.sigma_ns ** 2 for part in parts)))
+
+
+def read_access(rising_parts, falling_parts):
+    """Both data edges and the worse of them, by mean + 4 sigma.
+
+    Returns (rising, falling, worst) distributions.
+    """
+    rising, falling = access_distribution(rising_parts), access_distribution(falling_parts)
+    worst = rising if rising.four_sigma_ns >= falling.four_sigma_ns else falling
+    return rising, falling, worst
+
+
+def access_error_pct(model_ns, transistor_ns):
+    """100 * |t_model - t_transistor| / t_transistor"""
+    model_ns = _finite("model_ns", model_ns)
+    transistor_ns = _finite("transistor_ns", transistor_ns)
+    _require(transistor_ns > 0, f"the transistor access time is {transistor_ns} ns")
+    return 100 * abs(model_ns - transistor_ns) / transistor_ns
+
+
+# retention
+
+def cell_failure_probability(mean_mv, sigma_mv):
+    """Probability that one cell has no hold margin, for a Gaussian hold SNM.
+
+    p = P(SNM < 0) = Phi(-mean / sigma) = erfc(mean / (sigma * sqrt 2)) / 2
+    """
+    mean_mv = _finite("mean_mv", mean_mv)
+    sigma_mv = _finite("sigma_mv", sigma_mv)
+    _require(sigma_mv > 0, f"the hold SNM sigma is {sigma_mv} mV")
+    return 0.5 * math.erfc(mean_mv / (sigma_mv * math.sqrt(2)))
+
+
+def array_failure_probability(cell_probability, cells=CELLS):
+    """Probability that any of the cells fails.
+
+    P = 1 - (1 - p)^N, computed as -expm1(N * log1p(-p)) so that a small p keeps its digits.
+    """
+    cell_probability = _finite("cell_probability", cell_probability)
+    _require(0 <= cell_probability <= 1, f"{cell_probability} is not a probability")
+    if cell_probability == 1:
+        return 1.0
+    return -math.expm1(cells * math.log1p(-cell_probability))
+
+
+def hold_margins(path):
+    """Hold SNM mean and sigma (mV) of every corner that a sign-off values.csv holds.
+
+    The corner is read from the row's where column, since signoff sim runs every row at the
+    corner it is given, whatever the row's name says.
+    """
+    path = Path(path)
+    _require(path.is_file(), f"{path} does not exist: run the hold_snm bench first")
+    try:
+        with path.open(newline="") as table:
+            rows = list(csv.DictReader(table))
+    except (OSError, csv.Error, UnicodeDecodeError) as error:
+        raise ModelError(f"{path}: {error}") from None
+    _require(rows and {"row", "where", "value"} <= set(rows[0]), f"{path} has no row, where and value columns")
+    values = {}
+    for row in rows:
+        name = row["row"] or ""
+        statistic = next((word for word in ("mean", "sigma") if name.startswith(f"hold_snm_{word}")), None)
+        if statistic is None:
+            continue
+        corner = ((row["where"] or "").split(",")[0].split() or [""])[0]
+        _require(corner, f"{path}: {name} names no corner")
+        try:
+            value = float(row["value"])
+        except (TypeError, ValueError):
+            raise ModelError(f"{path}: {name} holds {row['value']!r}, not a number") from None
+        known = values.setdefault(corner, {})
+        _require(known.get(statistic, value) == value, f"{path}: {corner} has two different hold SNM {statistic} values")
+        known[statistic] = value
+    margins = {corner: (pair["mean"], pair["sigma"]) for corner, pair in values.items() if len(pair) == 2}
+    _require(margins, f"{path} holds no hold_snm mean and sigma rows of one corner")
+    return margins
+
+
+# energy
+
+def rising_bits(before, after):
+    return bin(~before & after & 0xFFFF).count("1")
+
+
+def falling_bits(before, after):
+    return bin(before & ~after & 0xFFFF).count("1")
+
+
+def address_toggles(before, after, bits):
+    return sum(((before ^ after) >> bit) & 1 for bit in bits)
+
+
+@dataclass
+class ReadEnergy:
+    """Read-port energy parameters from block simulations at one corner.
+
+    fixed_dynamic_pj is what every read costs whatever its data and address (clock, latches,
+    predecoder, word line), without leakage. A bitline that is never precharged moves only
+    when its bit changes: a rising one costs rise_pj (RBL and QB charged from the supply),
+    a falling one fall_pj (the buffer's inner node). Each toggled address bit adds
+    address_low_pj (AB0, AB1) or address_high_pj (AB2, AB3, which also swap a predecode line).
+    """
+
+    fixed_dynamic_pj: float
+    rise_pj: float
+    fall_pj: float
+    address_low_pj: float
+    address_high_pj: float
+    leakage_uw: float
+
+    def __post_init__(self):
+        for name in ("fixed_dynamic_pj", "rise_pj", "fall_pj", "address_low_pj", "address_high_pj", "leakage_uw"):
+            setattr(self, name, _finite(name, getattr(self, name)))
+        _require(self.fixed_dynamic_pj > 0 and self.rise_pj > 0, "a read costs no energy")
+
+    def fixed_pj(self, period_ns):
+        """E_fixed = E_dynamic + P_leak * T"""
+        period_ns = _finite("period_ns", period_ns)
+        _require(period_ns > 0, f"the period is {period_ns} ns")
+        return self.fixed_dynamic_pj + self.leakage_uw * period_ns * 1e-3
+
+    def word_pj(self, before, after, period_ns, address_before=0, address_after=0):
+        """E_read = E_fixed + n_rise E_rise + n_fall E_fall + n_low E_low + n_high E_high"""
+        return (self.fixed_pj(period_ns) + rising_bits(before, after) * self.rise_pj
+                + falling_bits(before, after) * self.fall_pj
+                + self.address_pj(address_before, address_after))
+
+    def address_pj(self, before, after):
+        return (address_toggles(before, after, LOW_ADDRESS_BITS) * self.address_low_pj
+                + address_toggles(before, after, HIGH_ADDRESS_BITS) * self.address_high_pj)
+
+    def toggle_pj(self, toggle_share, period_ns, bits=BITS):
+        """Read energy against the share t of data bits that change from the last read.
+
+        Half of the changes are rises on average, so
+        E(t) = E_fixed + bits * t * (E_rise + E_fall) / 2, at a repeated address.
+        """
+        toggle_share = _finite("toggle_share", toggle_share)
+        _require(0 <= toggle_share <= 1, f"a toggle share of {toggle_share} is not between 0 and 1")
+        return self.fixed_pj(period_ns) + bits * toggle_share * (self.rise_pj + self.fall_pj) / 2
+
+
+@dataclass
+class WriteEnergy:
+    """Write-port energy parameters from block simulations at one corner.
+
+    Every write pays fixed_dynamic_pj. The write drivers follow DA, so each data bit that
+    differs from the last word on the bus swings WBL and WBLB (bus_pj), each cell whose
+    stored bit is overturned adds flip_pj, and each toggled address bit address_pj. The
+    leakage is the write port's own, since the cells' is in the read model.
+    """
+
+    fixed_dynamic_pj: float
+    bus_pj: float
+    flip_pj: float
+    address_pj: float
+    leakage_uw: float
+
+    def __post_init__(self):
+        for name in ("fixed_dynamic_pj", "bus_pj", "flip_pj", "address_pj", "leakage_uw"):
+            setattr(self, name, _finite(name, getattr(self, name)))
+        _require(self.fixed_dynamic_pj > 0, "a write costs no energy")
+
+    def word_pj(self, bus_before, word, stored, period_ns, address_before=0, address_after=0):
+        """E_write = E_fixed + P_leak * T + n_bus E_bus + n_flip E_flip + n_address E_address"""
+        bus_toggles = bin((bus_before ^ word) & 0xFFFF).count("1")
+        flips = bin((stored ^ word) & 0xFFFF).count("1")
+        moved = bin((address_before ^ address_after) & 0xF).count("1")
+        return (self.fixed_dynamic_pj + self.leakage_uw * period_ns * 1e-3 + bus_toggles * self.bus_pj
+                + flips * self.flip_pj + moved * self.address_pj)
+
+
+def bench_sequence_energy(read, reads, first_bitlines, period_ns):
+    """Model energy of each read of a sequence, booked as the read_energy bench books it.
+
+    reads is a list of (address, word). The bench books each cycle from one CLKB rise to the
+    next, and the address of a read changes in the cycle before it, so the energy of an
+    address change goes to the read before.
+    """
+    _require(len(reads) >= 2, "the sequence holds fewer than two reads")
+    energies, bitlines = [], first_bitlines
+    for index, (address, word) in enumerate(reads):
+        energy = read.word_pj(bitlines, word, period_ns)
+        if index + 1 < len(reads):
+            energy += read.address_pj(address, reads[index + 1][0])
+        energies.append(energy)
+        bitlines = word
+    return energies
+
+
+def ratio_figures(energies, repeats):
+    """fixed = mean of repeated reads 1 .. repeats-1, random = mean of the rest, and their ratio"""
+    same, random = energies[1:repeats], energies[repeats:]
+    _require(len(same) >= 2 and len(random) >= 2, "too few reads to compare")
+    fixed, mixed = sum(same) / len(same), sum(random) / len(random)
+    return {"fixed_pj": fixed, "random_pj": mixed, "ratio_pct": 100 * fixed / mixed}
+
+
+# workload replay
+
+def packet(preamble_word, preamble_words, payload):
+    """A packet: the preamble word repeated, then the payload words."""
+    _require(preamble_words >= 0, "a preamble cannot be negative")
+    words = [preamble_word] * preamble_words + list(payload)
+    for word in words:
+        _require(isinstance(word, int) and 0 <= word <= 0xFFFF, f"{word!r} is not a 16-bit word")
+    return words
+
+
+@dataclass
+class Replay:
+    read_pj: list
+    write_pj: list
+    access_ns: list
+
+    @property
+    def word_pj(self):
+        return [read + write for read, write in zip(self.read_pj, self.write_pj)]
+
+    @property
+    def total_pj(self):
+        return sum(self.read_pj) + sum(self.write_pj)
+
+
+def word_access_ns(before, after, rising_ns, falling_ns):
+    """Access of a read: the slower edge among the bits that change, 0 when QB holds still"""
+    times = [rising_ns] * (rising_bits(before, after) > 0) + [falling_ns] * (falling_bits(before, after) > 0)
+    return max(times, default=0.0)
+
+
+def replay(words, read, period_ns, write=None, timing=(0.0, 0.0), start_address=0, addresses=None,
+           bitlines=0, array=None):
+    """Replay a packet word by word through the macro.
+
+    Port A writes word k to address (start + k) mod 16 and port B reads it back from there,
+    unless addresses lists the read addresses. Each read costs E_read of its bitline and
+    address changes, and each write E_write of its bus and cell changes (nothing without
+    write parameters). timing gives the access of a rising and a falling bit (ns).
+    """
+    count = len(words)
+    if addresses is None:
+        addresses = [(start_address + index) % WORDS for index in range(count)]
+    _require(len(addresses) == count, "there is not one address for every word")
+    memory = list(array) if array is not None else [0] * WORDS
+    _require(len(memory) == WORDS, "the array does not hold 16 words")
+    read_pj, write_pj, access_ns = [], [], []
+    bus, last_address = 0, addresses[0] if addresses else 0
+    for word, address in zip(words, addresses):
+        if write is None:
+            write_pj.append(0.0)
+        else:
+            write_pj.append(write.word_pj(bus, word, memory[address], period_ns, last_address, address))
+            bus = word
+        memory[address] = word
+        read_pj.append(read.word_pj(bitlines, word, period_ns, last_address, address))
+        access_ns.append(word_access_ns(bitlines, word, *timing))
+        bitlines, last_address = word, address
+    return Replay(read_pj, write_pj, access_ns)
+
+
+# parameter sets
+
+@dataclass
+class Parameters:
+    """Every model parameter of one corner, as the model bench found it."""
+
+    corner: str
+    rising: list
+    falling: list
+    read: ReadEnergy
+    write: WriteEnergy
+
+    def access(self):
+        return read_access(self.rising, self.falling)
+
+
+def _part_record(part):
+    return {"name": part.name, "delay_ns": part.delay_ns, "load_ff": part.load_ff,
+            "devices": [{"name": device.name, "kind": device.kind, "width_um": device.width_um,
+                         "length_um": device.length_um, "ns_per_v": device.ns_per_v} for device in part.devices]}
+
+
+def save_parameters(path, parameters):
+    record = {"corner": parameters.corner,
+              "access": {"rise": [_part_record(part) for part in parameters.rising],
+                         "fall": [_part_record(part) for part in parameters.falling]},
+              "read_energy": vars(parameters.read), "write_energy": vars(parameters.write)}
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def load_parameters(path):
+    """A parameter set written by the model bench; a missing, garbled or partial file is a ModelError."""
+    path = Path(path)
+    _require(path.is_file(), f"{path} does not exist: run the model bench first")
+    try:
+        record = json.loads(path.read_text())
+        parts = {edge: [Part(part["name"], part["delay_ns"], [Device(**device) for device in part["devices"]], part["load_ff"])
+                        for part in record["access"][edge]] for edge in ("rise", "fall")}
+        return Parameters(str(record["corner"]), parts["rise"], parts["fall"],
+                          ReadEnergy(**record["read_energy"]), WriteEnergy(**record["write_energy"]))
+    except ModelError:
+        raise
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise ModelError(f"{path} is not a model parameter set: {error!r}") from None
+
+
+# command line
+
+def retention_report(values_path, cells=CELLS):
+    lines = []
+    for corner, (mean_mv, sigma_mv) in sorted(hold_margins(values_path).items()):
+        cell = cell_failure_probability(mean_mv, sigma_mv)
+        lines.append((corner, mean_mv, sigma_mv, cell, array_failure_probability(cell, cells)))
+    return lines
+
+
+def _probability(value):
+    return f"{value:.3g}" if value > 0 else "less than 1e-300"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="retention failure probability from the hold SNM spread")
+    parser.add_argument("values", nargs="?", default="build/signoff/issra/spec/values.csv",
+                        help="spec/values.csv of a sign-off run that holds the hold_snm rows")
+    parser.add_argument("--cells", type=int, default=CELLS)
+    options = parser.parse_args(arguments)
+    print(f"reading hold SNM rows from {options.values}", flush=True)
+    try:
+        report = retention_report(options.values, options.cells)
+    except ModelError as error:
+        sys.exit(f"retention: {error}")
+    for corner, mean_mv, sigma_mv, cell, array in report:
+        print(f"{corner}: hold SNM {mean_mv:.1f} mV mean, {sigma_mv:.2f} mV sigma, "
+              f"one cell fails with {_probability(cell)}, any of {options.cells} cells with {_probability(array)}")
+
+
+if __name__ == "__main__":
+    main()

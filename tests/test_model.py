@@ -1,0 +1,265 @@
+# Tests of the read path and energy model
+import json
+import math
+import time
+from pathlib import Path
+
+import pytest
+
+from issra import model, model_bench
+
+CASES = Path(__file__).parent / "cases"
+
+
+def read_energy(leakage_uw=1.0):
+    return model.ReadEnergy(fixed_dynamic_pj=0.1, rise_pj=0.05, fall_pj=0.01, address_low_pj=0.004,
+                            address_high_pj=0.03, leakage_uw=leakage_uw)
+
+
+def write_energy():
+    return model.WriteEnergy(fixed_dynamic_pj=0.09, bus_pj=0.03, flip_pj=0.01, address_pj=0.006, leakage_uw=0.0)
+
+
+def two_parts():
+    """1.0 ns on a 0.15 x 0.13 um NMOS at 0.5 ns/V, 0.5 ns on a 0.3 x 0.13 um PMOS at -1 ns/V."""
+    first = model.Part("decoder", 1.0, [model.Device("n", "nmos", 0.15, 0.13, 0.5)])
+    second = model.Part("buffer", 0.5, [model.Device("p", "pmos", 0.3, 0.13, -1.0)])
+    return [first, second]
+
+
+# read access
+
+def test_rc_part_delay_is_ln2_rc():
+    print("a 10 kohm, 100 fF section reaches 50% after ln 2 RC")
+    assert model.rc_delay_ns(10, 100) == pytest.approx(0.6931, abs=1e-4)
+    assert 1 - math.exp(-model.rc_delay_ns(3.3, 47) / (3.3 * 47e-3)) == pytest.approx(0.5, abs=1e-12)
+    part = model.Part.from_rc("bitline", 20, 17.7)
+    assert part.delay_ns == pytest.approx(0.2454, abs=1e-4)
+    assert part.drive_kohm == pytest.approx(20, rel=1e-12)
+    with pytest.raises(model.ModelError):
+        model.Part("clock", 0.1).drive_kohm
+
+
+def test_threshold_sigma_from_gate_area():
+    print("3.9 mV um over a 0.15 x 0.13 um NMOS is 27.9 mV, 2.2 mV um over a 0.3 x 0.13 um PMOS 11.1 mV")
+    assert model.vth_sigma_v("nmos", 0.15, 0.13) == pytest.approx(27.93e-3, rel=1e-3)
+    assert model.vth_sigma_v("pmos", 0.3, 0.13) == pytest.approx(11.14e-3, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.vth_sigma_v("nokit", 0.15, 0.13)
+    with pytest.raises(model.ModelError):
+        model.vth_sigma_v("nmos", 0.0, 0.13)
+
+
+def test_access_distribution_adds_parts_and_variances():
+    print("two parts: means add, sigmas add in quadrature whatever the slope's sign")
+    spread = model.access_distribution(two_parts())
+    first, second = 0.5 * 27.932e-3, 1.0 * 11.140e-3
+    assert spread.mean_ns == pytest.approx(1.5, abs=1e-12)
+    assert spread.sigma_ns == pytest.approx(math.hypot(first, second), rel=1e-3)
+    assert spread.four_sigma_ns == pytest.approx(1.5 + 4 * math.hypot(first, second), rel=1e-4)
+
+
+def test_worst_edge_in_both_orders():
+    print("the worse edge is taken by mean + 4 sigma, rising or falling")
+    slow = two_parts()
+    fast = [model.Part("decoder", 1.2, [])]
+    for rising, falling, expected in ((slow, fast, 1.5), (fast, slow, 1.5)):
+        worst = model.read_access(rising, falling)[2]
+        assert worst.mean_ns == pytest.approx(expected)
+    wide = [model.Part("decoder", 1.45, [model.Device("n", "nmos", 0.15, 0.13, 4.0)])]
+    assert model.read_access(slow, wide)[2].mean_ns == pytest.approx(1.45)
+    assert model.read_access(wide, slow)[2].mean_ns == pytest.approx(1.45)
+
+
+def test_access_error():
+    assert model.access_error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert model.access_error_pct(0.9, 1.0) == pytest.approx(10.0)
+    with pytest.raises(model.ModelError):
+        model.access_error_pct(1.0, 0.0)
+
+
+def test_part_needs_a_positive_delay():
+    with pytest.raises(model.ModelError):
+        model.Part("clock", -0.1)
+    with pytest.raises(model.ModelError):
+        model.Part("clock", float("nan"))
+
+
+# retention
+
+def test_retention_probability_at_four_sigma():
+    print("a margin of 4 sigma leaves 3.17e-5 per cell and 8.08e-3 for 256 cells")
+    cell = model.cell_failure_probability(200.0, 50.0)
+    assert cell == pytest.approx(3.167e-5, rel=1e-3)
+    assert model.array_failure_probability(cell) == pytest.approx(8.075e-3, rel=1e-3)
+    assert model.array_failure_probability(cell, cells=1) == pytest.approx(cell, rel=1e-9)
+    assert model.cell_failure_probability(0.0, 50.0) == pytest.approx(0.5)
+    assert model.cell_failure_probability(-200.0, 50.0) == pytest.approx(1 - 3.167e-5, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.cell_failure_probability(200.0, 0.0)
+
+
+def test_hold_margins_from_values_table():
+    print("rows are grouped by the corner in their where column, and a corner needs both statistics")
+    margins = model.hold_margins(CASES / "model_hold_snm.csv")
+    assert margins == {"slow": (200.0, 50.0), "fast": (150.0, 50.0)}
+    report = dict((corner, array) for corner, *_, array in model.retention_report(CASES / "model_hold_snm.csv"))
+    assert report["slow"] == pytest.approx(8.075e-3, rel=1e-3)
+    assert report["fast"] == pytest.approx(-math.expm1(256 * math.log1p(-model.cell_failure_probability(150, 50))))
+
+
+@pytest.mark.parametrize("name", ["model_hold_snm_garbled.csv", "model_hold_snm_conflict.csv", "no_such_values.csv",
+                                  "model_garbled.json"])
+def test_hold_margins_refuse_bad_tables(name):
+    with pytest.raises(model.ModelError):
+        model.hold_margins(CASES / name)
+
+
+def test_retention_command_fails_without_table(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        model.main([str(tmp_path / "values.csv")])
+    assert stopped.value.code != 0
+    model.main([str(CASES / "model_hold_snm.csv")])
+    assert "any of 256 cells with 0.00808" in capsys.readouterr().out
+
+
+# energy
+
+def test_toggle_rate_ends():
+    print("no toggles cost the fixed energy, all 16 cost 8 rises and 8 falls more")
+    energy = read_energy()
+    fixed = 0.1 + 1.0 * 50e-3
+    assert energy.toggle_pj(0.0, 50) == pytest.approx(fixed)
+    assert energy.toggle_pj(1.0, 50) == pytest.approx(fixed + 8 * 0.05 + 8 * 0.01)
+    assert energy.toggle_pj(0.25, 50) == pytest.approx(fixed + 2 * 0.06)
+    with pytest.raises(model.ModelError):
+        energy.toggle_pj(1.5, 50)
+
+
+def test_word_energy_counts_rises_falls_and_address_bits():
+    energy = read_energy(leakage_uw=0.0)
+    assert energy.word_pj(0x0000, 0xFFFF, 50) == pytest.approx(0.1 + 16 * 0.05)
+    assert energy.word_pj(0xFFFF, 0x0000, 50) == pytest.approx(0.1 + 16 * 0.01)
+    assert energy.word_pj(0x00FF, 0x0F0F, 50) == pytest.approx(0.1 + 4 * 0.05 + 4 * 0.01)
+    assert energy.word_pj(0x1234, 0x1234, 50, 0, 15) == pytest.approx(0.1 + 2 * 0.004 + 2 * 0.03)
+    assert energy.word_pj(0x1234, 0x1234, 50, 4, 1) == pytest.approx(0.1 + 1 * 0.004 + 1 * 0.03)
+
+
+def test_write_energy_counts_bus_and_flips():
+    write = write_energy()
+    assert write.word_pj(0x0000, 0x0000, 0x0000, 50) == pytest.approx(0.09)
+    assert write.word_pj(0x0000, 0x000F, 0x0000, 50) == pytest.approx(0.09 + 4 * 0.03 + 4 * 0.01)
+    assert write.word_pj(0x000F, 0x000F, 0x00FF, 50, 1, 2) == pytest.approx(0.09 + 4 * 0.01 + 2 * 0.006)
+
+
+def test_bench_sequence_books_address_changes_one_read_early():
+    energy = read_energy(leakage_uw=0.0)
+    reads = [(3, 0x0000)] * 3 + [(0, 0xFFFF), (3, 0x0000)]
+    energies = model.bench_sequence_energy(energy, reads, 0x0000, 50)
+    assert energies[:2] == pytest.approx([0.1, 0.1])
+    assert energies[2] == pytest.approx(0.1 + 2 * 0.004)
+    assert energies[3] == pytest.approx(0.1 + 16 * 0.05 + 2 * 0.004)
+    assert energies[4] == pytest.approx(0.1 + 16 * 0.01)
+    figures = model.ratio_figures(energies, 3)
+    assert figures["fixed_pj"] == pytest.approx(0.104)
+    assert figures["random_pj"] == pytest.approx((0.908 + 0.26) / 2)
+    assert figures["ratio_pct"] == pytest.approx(100 * 0.104 / 0.584)
+
+
+# replay
+
+def test_preamble_costs_fixed_energy_per_repeated_word():
+    print("a repeated preamble read at one address costs only the fixed energy")
+    energy = read_energy()
+    words = model.packet(0x5A5A, 8, [0x1234, 0xFFFF])
+    result = model.replay(words, energy, 50, addresses=[6] * len(words), bitlines=0x5A5A)
+    assert result.read_pj[:8] == pytest.approx([energy.fixed_pj(50)] * 8)
+    assert result.read_pj[8] == pytest.approx(energy.word_pj(0x5A5A, 0x1234, 50))
+    assert result.access_ns[:8] == [0.0] * 8
+
+    # read through successive addresses, a repeated word adds only its address bits
+    result = model.replay(words, energy, 50, bitlines=0x5A5A)
+    for index in range(1, 8):
+        extra = energy.address_pj(index - 1, index)
+        assert result.read_pj[index] == pytest.approx(energy.fixed_pj(50) + extra)
+
+
+def test_replay_writes_and_timing():
+    words = model.packet(0xFFFF, 2, [0x0000])
+    result = model.replay(words, read_energy(leakage_uw=0.0), 50, write=write_energy(), timing=(1.3, 1.2),
+                          addresses=[0, 0, 0])
+    assert result.write_pj == pytest.approx([0.09 + 16 * 0.04, 0.09, 0.09 + 16 * 0.04])
+    assert result.access_ns == [1.3, 0.0, 1.2]
+    assert result.total_pj == pytest.approx(sum(result.read_pj) + sum(result.write_pj))
+
+
+def test_long_packet_replays_quickly():
+    print("2,000 words must replay in well under a second")
+    payload = [(index * 40503) & 0xFFFF for index in range(1936)]
+    words = model.packet(0xAAAA, 64, payload)
+    started = time.perf_counter()
+    result = model.replay(words, read_energy(), 50, write=write_energy())
+    assert time.perf_counter() - started < 1.0
+    assert len(result.word_pj) == 2000
+    assert result.total_pj > 2000 * read_energy().fixed_pj(50)
+
+
+def test_packet_refuses_wide_words():
+    with pytest.raises(model.ModelError):
+        model.packet(0x10000, 4, [])
+
+
+# parameter sets
+
+def test_parameters_round_trip(tmp_path):
+    parameters = model.Parameters("typ", two_parts(), [model.Part("clock", 1.2)], read_energy(), write_energy())
+    model.save_parameters(tmp_path / "model.json", parameters)
+    loaded = model.load_parameters(tmp_path / "model.json")
+    assert loaded.access()[2].four_sigma_ns == pytest.approx(parameters.access()[2].four_sigma_ns)
+    assert loaded.read.toggle_pj(1.0, 50) == pytest.approx(parameters.read.toggle_pj(1.0, 50))
+
+
+def test_missing_or_garbled_parameters_fail(tmp_path):
+    with pytest.raises(model.ModelError, match="does not exist"):
+        model.load_parameters(tmp_path / "model.json")
+    with pytest.raises(model.ModelError):
+        model.load_parameters(CASES / "model_garbled.json")
+    parameters = model.Parameters("typ", two_parts(), two_parts(), read_energy(), write_energy())
+    model.save_parameters(tmp_path / "model.json", parameters)
+    record = json.loads((tmp_path / "model.json").read_text())
+    del record["read_energy"]["rise_pj"]
+    (tmp_path / "partial.json").write_text(json.dumps(record))
+    with pytest.raises(model.ModelError):
+        model.load_parameters(tmp_path / "partial.json")
+    record = json.loads((tmp_path / "model.json").read_text())
+    record["access"]["rise"][0]["devices"][0]["ns_per_v"] = "fast"
+    (tmp_path / "text.json").write_text(json.dumps(record))
+    with pytest.raises(model.ModelError):
+        model.load_parameters(tmp_path / "text.json")
+
+
+# netlist helpers of the model bench
+
+def test_bench_reads_devices_and_roles():
+    text = (CASES / "model_cells.spice").read_text()
+    bitcell = model_bench.transistors(model_bench.subcircuit(text, "issra_bitcell"))
+    roles = model_bench.cell_roles(bitcell)
+    assert {name: device.name for name, device in roles.items()} == {"read_p": "X3", "pass_p": "X4", "read_n": "X8",
+                                                                       "pass_n": "X9"}
+    assert (roles["read_n"].width_um, roles["pass_n"].width_um, roles["pass_p"].kind) == (0.25, 0.35, "pmos")
+    decoder = model_bench.renamed_copy(model_bench.subcircuit(text, "issra_read_decoder"), "model_read_decoder")
+    assert decoder[0].startswith(".subckt model_read_decoder ")
+    devices = model_bench.transistors(decoder)
+    assert sorted(devices) == ["XMCK1P", "XMPCN_3"]
+    assert devices["XMPCN_3"].width_um == pytest.approx(0.4)
+    assert model_bench.size_um("600n") == pytest.approx(0.6)
+
+
+def test_bench_refuses_broken_netlists():
+    text = (CASES / "model_cells.spice").read_text()
+    with pytest.raises(SystemExit):
+        model_bench.subcircuit(text, "issra_read_buffer")
+    with pytest.raises(SystemExit):
+        model_bench.subcircuit(text, "issra_array")
+    with pytest.raises(SystemExit):
+        model_bench.cell_roles(model_bench.transistors(model_bench.subcircuit(text, "issra_read_decoder")))
