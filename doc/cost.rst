@@ -206,3 +206,17 @@ mismatch samples still stop, and neither was found. The item stays in ``signoff/
 
 ``make crossings`` on the committed block decks (Sparse, extracted array in the read and write
 path decks) took 16.5 minutes on 8 cores and 130 CPU minutes for its 80 runs. It is not part of CI.
+
+Model, sequencer and datasheet
+------------------------------
+
+The model bench runs once in CI, at typical, and again under its planted fault. At typical it
+takes 67,783 Newton iterations and 205 to 221 s of ngspice CPU (loads 375 iterations, the read
+path with its threshold shifts 53,534, the write path 12,197 and the extracted critical column
+1,677), at slow 246 s and at fast 227 s (``make model-corners``). The sequencer's Icarus bench
+and reset test take a few seconds each, and the stock OpenROAD flow of the sequencer 41 to 51 s
+of wall time on two threads.
+
+The runs of ``make datasheet-runs`` are not part of CI. The port setup and hold search runs 20
+bisections of 8 decks at each of two corners, each deck 8 to 17 s with one column of cells.
+

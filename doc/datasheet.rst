@@ -1,0 +1,485 @@
+ISSRA datasheet
+===============
+
+ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from sg13_lv MOS for
+1.08 to 1.32 V and 0 to 85 C. It is meant as the packet buffer of a low-power radio: port A writes
+received words on CLKA while port B reads them out on CLKB. Each bit is a 10T cell whose read
+inverter and transmission gate drive a read bitline that is never precharged, so a read draws
+supply charge only for the bits that rise from the word read before. Between packets the macro
+sleeps with its periphery off and its array on a diode clamp, and a sequencer on CLKB steps it
+in and out of sleep.
+
+Every figure below names the run that made it and says whether it comes from the model, the
+schematic or the extracted layout. Runs made by ``make datasheet-runs`` and
+``make model-corners`` are named by their make target. Their benches simulate the extracted
+bitcell array with the periphery as schematic (leaf cells netlisted from xschem, with estimated
+wire loads). "CI" means the clean-clone ``bash .ci/run`` of commit 8182da0 recorded in
+``doc/cost.rst``, made before the write driver was changed
+(``doc/failures/write-data-race-at-falling-clka.md``). Its figures are quoted only where noted.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLKA
+     - input
+     - write clock; inputs of port A are latched at its rising edge
+   * - WEA
+     - input
+     - write enable, high to write
+   * - AA[3:0]
+     - input
+     - write address
+   * - DA[15:0]
+     - input
+     - write data
+   * - CLKB
+     - input
+     - read clock; inputs of port B are latched at its rising edge, and it also clocks the
+       sequencer
+   * - REB
+     - input
+     - read enable, high to read
+   * - AB[3:0]
+     - input
+     - read address
+   * - QB[15:0]
+     - output
+     - read data, held until a later read changes it
+   * - SLEEP
+     - input
+     - sleep request, synchronous to CLKB
+   * - READY
+     - output
+     - high while the macro accepts reads and writes
+   * - RST_N
+     - input
+     - sequencer reset, asynchronous, active low; the macro wakes after it
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V; VDD must stay on during sleep
+
+Block diagram
+-------------
+
+::
+
+    CLKA WEA AA[3:0] DA[15:0]                     CLKB REB AB[3:0]        SLEEP RST_N
+       |    |     |       |                          |    |     |            |
+   +---v----v-----v--+ +--v---------------+  +-------v----v-----v---+  +-----v------+
+   | write decoder   | | write drivers x16|  | read decoder         |  | sequencer  |
+   | latches, WWL    | | latch, WBL, WBLB |  | latches, RWL, RWLB   |  | kit cells  |
+   +-------+---------+ +--------+---------+  +----------+-----------+  +--+--+--+---+
+           | WWL[15:0]          | WBL, WBLB[15:0]       | RWL, RWLB[15:0]  |  |  |
+         +-v--------------------v-----------------------v---+   ISO -----+  |  +--> READY
+         |  bitcell array, 16 x 16 10T single-ended cells   |               |
+         +------------------------+-------------------------+    PERIPH_OFF, ARRAY_OFF
+                                  | RBL[15:0]                               |
+                       +----------v-----------+               +-------------v------------+
+                       | read buffers x16     |---> QB[15:0]  | sleep block              |
+                       | inverter, keeper,    |               | VDD -> VDDP header,      |
+                       | QB driver on VDD     |               | VDDP discharge           |
+                       |                      |               | VDD -> VDDA header, clamp|
+                       +----------------------+               +--------------------------+
+
+Operation
+---------
+
+Each port latches its address, data and enable while its clock is low and closes the latches at
+the rising edge. During the high phase of CLKA the selected write word line is high and the write
+drivers hold the bitline pair at the data, so the whole word is written. During the high phase
+of CLKB the selected read word line is high, the selected cells drive the read bitlines, and QB
+follows. When the read word line falls, the keeper in each read buffer holds its bitline, so QB
+stays valid until a later read changes it. Reads and writes are ignored while READY is low.
+
+::
+
+              _____________             _____________
+    CLK  ____|             |___________|             |______
+         ____ ____________________________ _________________
+    A, D ____X_____ valid ________________X_________________
+             |<-->|<-->|
+             setup  hold
+                  |<--- word line high --->|
+                  |<- tacc ->|
+    QB   ====================X_____ new word, held __________
+
+Timing
+------
+
+The access time is measured from CLKB at 50% to QB at 50%, on a bit that changes, as the worse
+of a rising and a falling output, with QB loaded by one ``sg13g2_inv_1`` and 10 fF. Setup and
+hold are the least times, before and after the rising clock edge, at which an input change
+still leaves the cycle with the intended result: the addressed word read on QB, or exactly the
+addressed word written with the intended data and no other word disturbed. They were found by
+bisection to 0.125 ns on the schematic periphery driving one column of schematic cells, the rest
+of each row lumped at 25 fF (``make datasheet-runs``, ``issra/port_timing.py``), with each input
+moving in both directions (all four address bits at once) through a kit buffer with 100 ps
+edges. Every bench of the sign-off changes its inputs 10 ns after the falling clock edge, which
+gives them 15 ns of setup and 35 ns of hold at 20 MHz.
+
+.. list-table:: Port timing, schematic periphery (``make datasheet-runs``, ``issra/port_timing.py``)
+   :header-rows: 1
+   :widths: 40 12 16 16
+
+   * - Parameter
+     - Unit
+     - slow, 1.08 V, 0 C
+     - fast, 1.32 V, 85 C
+   * - AB setup to CLKB rising
+     - ns
+     - 0.125
+     - 0.125
+   * - AB hold after CLKB rising
+     - ns
+     - 0.000
+     - 0.000
+   * - REB setup to CLKB rising
+     - ns
+     - 0.125
+     - 0.125
+   * - REB hold after CLKB rising
+     - ns
+     - 0.000
+     - 0.000
+   * - AA setup to CLKA rising
+     - ns
+     - 0.250
+     - 0.125
+   * - AA hold after CLKA rising
+     - ns
+     - 0.000
+     - 0.000
+   * - WEA setup to CLKA rising
+     - ns
+     - 0.250
+     - 0.125
+   * - WEA hold after CLKA rising
+     - ns
+     - 0.000
+     - 0.000
+   * - DA setup to CLKA rising
+     - ns
+     - 0.250
+     - 0.125
+   * - DA hold after CLKA rising
+     - ns
+     - -0.125
+     - 0.000
+
+The search steps by 0.125 ns, so a figure of 0.125 ns means that a change 0.125 ns before the
+edge passed and one at the edge failed. The pass criterion is checked 4 ns after the falling
+clock edge as well, so an input that moves during the high phase is shown not to disturb the
+word when the latches reopen. Add margin for the clock and input wiring of your floorplan,
+which these runs do not see.
+
+.. list-table:: Read access, CLKB 50% to QB 50%, worse data edge
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner
+     - Transistors
+     - Model mean
+     - Model mean + 4 sigma
+   * - typ, 1.20 V, 27 C
+     - 1.42 ns
+     - 1.44 ns
+     - 1.54 ns
+   * - slow, 1.08 V, 0 C
+     - 2.69 ns (2.67 ns in CI, whole core)
+     - 2.72 ns
+     - 3.06 ns
+   * - slow, 1.08 V, 85 C
+     - 2.41 ns (CI, whole core)
+     -
+     -
+   * - fast, 1.32 V, 85 C
+     - 0.87 ns
+     - 0.88 ns
+     - 0.92 ns
+
+The transistor figures come from the critical column (row 15 into column 15) on the extracted
+array with the schematic decoder, read buffers and sleep block, simulated by the model bench
+(``make model-corners``), and at slow also from the read_access bench of CI, which runs the whole
+core. The model figures come from the same model bench runs. The specification bounds read
+access at 6 ns at slow, with a stretch aim of 3 ns.
+
+Collision window
+~~~~~~~~~~~~~~~~
+
+A read and a write of the same word collide when their word-line pulses overlap. With the word
+lines high for the whole high phase of their clocks, any read and write of the same word whose
+clock high phases overlap collide, in either order and across adjacent cycles. At 20 MHz with a
+50% duty cycle each high phase lasts 25 ns. Such a read is undefined. No bench issues one, so
+what it returns and what the write leaves are not known. The traffic bench runs CLKB a quarter
+period behind CLKA, so that the rule is exercised with unaligned clocks.
+
+Sleep and wake-up
+~~~~~~~~~~~~~~~~~
+
+The sequencer samples SLEEP at each rising edge of CLKB and steps through these states. Every
+output is the output of one flip-flop, so none can glitch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 12 12 8 42
+
+   * - State
+     - ISO
+     - PERIPH_OFF
+     - ARRAY_OFF
+     - READY
+     - Leaves
+   * - READY
+     - 0
+     - 0
+     - 0
+     - 1
+     - to DRAIN at an edge that samples SLEEP high
+   * - DRAIN
+     - 0
+     - 0
+     - 0
+     - 0
+     - at the next edge
+   * - PERIPH_DOWN
+     - 1
+     - 1
+     - 0
+     - 0
+     - at the next edge
+   * - ARRAY_CLAMP
+     - 1
+     - 1
+     - 1
+     - 0
+     - to HEADER_ON at an edge that samples SLEEP low
+   * - HEADER_ON
+     - 1
+     - 0
+     - 0
+     - 0
+     - at the next edge
+   * - SETTLE
+     - 1
+     - 0
+     - 0
+     - 0
+     - after one cycle, to READY if SLEEP is low, else to DRAIN
+
+Sleep entry takes three CLKB cycles from the edge that samples SLEEP: READY falls at that edge,
+a read accepted there completes during DRAIN, and the array is on its clamp from the third edge.
+Wake-up takes three edges after SLEEP falls (sampling, HEADER_ON, SETTLE).
+
+.. list-table:: Sleep and wake-up
+   :header-rows: 1
+   :widths: 44 20 36
+
+   * - Parameter
+     - Value
+     - Source
+   * - SLEEP sampled high to array on its clamp
+     - 3 CLKB cycles
+     - state table, ``sequencer_bench``
+   * - SLEEP 50% to READY 50%, SLEEP released just after a CLKB edge
+     - 150.3 ns at slow, 1.08 V, 0 C
+     - wake bench of ``make datasheet-runs``
+   * - first read after wake-up
+     - 16 of 16 bits
+     - wake bench of ``make datasheet-runs``
+   * - words held through sleep
+     - 256 of 256 bits
+     - wake bench of ``make datasheet-runs``
+
+The wake bench starts from the sleeping operating point, with the rails at the clamp's
+retention voltage and the periphery discharged, so the figure includes the charging of VDDP
+and VDDA through the headers. The specification bounds wake-up at 300 ns.
+
+Electrical characteristics
+--------------------------
+
+Figures marked "model" come from the model bench of ``make model-corners``, whose parameters are
+simulated on the extracted array with the schematic periphery at that corner. Figures marked
+"transistors" come from whole-macro runs of ``make datasheet-runs`` on the same views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 16 16 18
+
+   * - Parameter
+     - Unit
+     - typ, 1.20 V, 27 C
+     - slow, 1.08 V, 0 C
+     - fast, 1.32 V, 85 C
+   * - Power, both ports at 20 MHz, random data and addresses, sequencer included (transistors)
+     - uW
+     - 27.9
+     - 21.4
+     - 40.6
+   * - Read energy, same word at the same address (transistors)
+     - pJ
+     - 0.141
+     -
+     -
+   * - Read energy, random words at random addresses (transistors)
+     - pJ
+     - 0.449
+     -
+     -
+   * - Read energy, same word over random words (transistors; limit 35% at typ)
+     - %
+     - 31.5
+     -
+     -
+   * - Read energy, same word (model)
+     - pJ
+     - 0.143
+     - 0.113
+     - 0.249
+   * - Read energy, random words (model, the read_energy sequence)
+     - pJ
+     - 0.427
+     - 0.348
+     - 0.603
+   * - Read energy per rising bitline, per falling bitline (model)
+     - pJ
+     - 0.056, 0.010
+     - 0.047, 0.008
+     - 0.069, 0.014
+   * - Write energy, same word at the same address (model)
+     - pJ
+     - 0.56
+     - 0.39
+     - 0.89
+   * - Retention current, asleep, sequencer excluded (transistors; limit 2 uA at fast)
+     - uA
+     - 0.0072
+     - 0.00023
+     - 0.643
+   * - Retention voltage, VDDA asleep (transistors)
+     - mV
+     - 1030
+     - 896
+     - 1116
+   * - Hold SNM at the retention voltage, mean of 100 samples (CI, extracted bitcell, schematic sleep block)
+     - mV
+     -
+     - 398.9
+     - 392.2
+   * - Hold SNM, sigma of the same samples (CI, extracted bitcell, schematic sleep block)
+     - mV
+     -
+     - 7.42
+     - 12.62
+
+The fast corner's read energy is higher mostly because of leakage, which the model books into
+every 50 ns cycle (1.41 uW on the read port at 85 C). At fs, 1.08 V, 85 C, where the retention
+voltage is lowest, the hold SNM mean is 322.4 mV and its sigma 11.68 mV (CI), so the mean minus
+4 sigma is 275.6 mV against the specification's 50 mV.
+
+Read energy against data toggle rate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The read bitlines are never precharged, so a read draws charge from the supply only for the
+bitlines that rise from the word read before, besides a fixed part for the clock, the latches,
+the predecoder and the word line. The model writes the energy of a read as
+
+  E(t) = E_fixed + 16 t (E_rise + E_fall) / 2
+
+for a share t of the 16 bits that change, at a repeated address, half of the changes being rises.
+A changed address adds 0.006 pJ for each of AB0 and AB1 and 0.037 pJ for each of AB2 and AB3 at
+typ, which also swap a predecode line. The plot shows the model lines at the three corners and,
+at typ, the read_energy bench's own sequence of 12 repeated and 12 random reads (7.5 bits change
+in a random read on average) on transistors and in the model. The model's random read is 5%
+below the transistors' at typ, and its ratio 33.5% against 31.5%.
+
+A packet replayed through the model (``python3 -m issra.workload build/model/typ/spec/model/typ/model.json``,
+a 32-word preamble of 0xAAAA and 1,968 random words, each written to the next address and read
+back) costs 0.160 pJ per preamble read and 0.427 pJ per payload read, 0.423 pJ per read and
+0.895 pJ per write on average, 2.64 nJ in all, at typ. The replay of 2,000 words takes about
+0.02 s of CPU.
+
+.. image:: images/read_energy_toggle.png
+   :alt: read energy per word against the share of bits that change
+
+Read access distribution
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model adds the delays of the read path's four parts (clock buffer and latch, decoder and
+read word line, read bitline through the cell's read inverter and transmission gate, read
+buffer into QB), each simulated on the loads of the extracted array. Its spread comes from each
+device's threshold sigma (3.9 mV um for NMOS and 2.2 mV um for PMOS over the square root of the
+gate area) times the part's sensitivity to that threshold, simulated by shifting it, with the
+devices taken as independent. The model agrees with the extracted critical column within 1.3%
+at every corner run (limit 15% at typ). At slow the sigma of the rising edge is 86 ps, and its
+largest parts are the bitline (52 ps, mostly the cell's transmission gate) and the read buffer
+(46 ps, mostly its input NMOS), so the mean plus 4 sigma reaches 3.06 ns.
+
+.. image:: images/read_access_distribution.png
+   :alt: read access time distribution at typical, slow and fast
+
+Retention
+~~~~~~~~~
+
+Asleep, the periphery rail VDDP is off and discharged, and the array rail VDDA sits on the
+clamp, 170 to 205 mV below VDD at typ and fast and 184 mV at slow in these runs. The retention current is what VDD delivers, less
+the sequencer's, with every input pin held high. It rises about tenfold for every 55 C, and the
+retention voltage falls by 14 to 26 mV from 0 to 85 C as the array's leakage grows against the
+clamp. The plot comes from the sleep runs of ``make datasheet-runs`` at typ and fast. A run at
+ss, 1.08 V, 85 C, which no row asks for, was stopped after 25 minutes of gmin stepping towards
+its sleeping operating point and is not quoted.
+
+The model gives the probability that a cell has no hold margin from the mean and sigma of the
+hold SNM samples, P = Phi(-mean / sigma), and that any of the 256 cells fails,
+1 - (1 - P)^256 (``python3 -m issra.model`` on a sign-off run's values). With the CI figures this
+is 5e-168 per cell at fs and 2e-212 at fast, and below the floating-point range at slow. Tails
+that far out are beyond what 100 samples can show, so read them as "none of the samples came
+within 275 mV of failing".
+
+.. image:: images/retention_temperature.png
+   :alt: retention current and retention voltage against temperature
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Block
+     - Area
+   * - Bitcell, drawn
+     - 18.50 um\ :sup:`2` (4.83 x 3.80 um pitch)
+   * - Array of 16 x 16 cells with its straps, drawn
+     - 4,771 um\ :sup:`2` (78.4 x 60.86 um)
+   * - Periphery and sequencer
+     - not drawn; the sequencer alone was placed and routed by the stock flow in a 100 um core
+       for its timing and routing rows
+
+The bitcell area is the bitcell configuration's area row, and the array size is the bounding box
+of its GDS.
+
+.. image:: images/issra_bitcell.png
+   :alt: the drawn 10T bitcell
+
+Operating rules
+---------------
+
+- Keep port A idle (WEA low) from one CLKA cycle before SLEEP rises until READY is high again.
+  ISO is not synchronous to CLKA, so a write in that window can be cut.
+- Raise SLEEP only as a level synchronous to CLKB, and keep CLKB running until the sequencer
+  reaches ARRAY_CLAMP (three edges) and again from the release of SLEEP until READY is high.
+  You may stop CLKB while the macro sleeps.
+- QB is not defined after wake-up until the first read. Read the words you need again before you
+  use QB.
+- Never read a word in a cycle whose CLKB high phase overlaps a CLKA high phase that writes the
+  same word.
+- Keep VDD on during sleep. The array holds its data only while VDD feeds its clamp.
+- After RST_N the macro is in HEADER_ON and wakes like a release of SLEEP, whatever the state of
+  SLEEP when reset was asserted. It reaches READY only with SLEEP low.

@@ -24,13 +24,13 @@ ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from 
 
 ## Results
 
-The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um, so the sign-off reports these rows as met on the schematic. Unless a row says otherwise, each figure comes from one clean-clone `bash .ci/run` of commit 97a3656 (the whole `signoff run signoff/issra.toml`, reltol 1e-4, Gear, KLU for the awake benches and Sparse for the sleeping ones), which took 65.4 minutes on 8 cores. Its table lands in `build/signoff/issra/spec/table.md`.
+The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um, so the sign-off reports these rows as met on the schematic. Unless a row says otherwise, each figure comes from one clean-clone `bash .ci/run` of commit 97a3656 (the whole `signoff run signoff/issra.toml`, reltol 1e-4, Gear, KLU for the awake benches and Sparse for the sleeping ones), which took 65.4 minutes on 8 cores. Its table lands in `build/signoff/issra/spec/table.md`. After that run the write driver's data latch was changed, because data that moved during the high phase of CLKA overwrote the word at the falling edge (`doc/failures/write-data-race-at-falling-clka.md`). On the changed design the patterns at typ read 256 of 256 bits in all three runs, every write path crossing passed, the traffic runs of `make datasheet-runs` read 512 of 512 bits at typ, slow and fast, and its wake run at slow gave 150.3 ns with 16 of 16 bits on the first read; the other rows of the table are from the run before the change.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
 | patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in all 15 runs | every corner | met |
 | random traffic on both ports at 20 MHz | 512 bits | 512 of 512 | typ | met |
-| power, both ports at 20 MHz, with the sequencer | 150 uW | 18.6 uW | typ | met |
+| power, both ports at 20 MHz, with the sequencer | 150 uW | 27.9 uW after the write driver change (traffic run of `make datasheet-runs`; 18.6 uW before it) | typ | met |
 | read access, CLKB 50% to QB 50%, worst bit and edge | 6 ns (stretch 3 ns) | 2.67 ns at 0 C, 2.41 ns at 85 C | slow | met, stretch met |
 | read energy, same word over random words | 35% | 31.3% (fixed 0.140 pJ, random 0.448 pJ, 0.082 pJ a rising bitline) | typ | met |
 | retention current, sequencer excluded, pins held high | 2 uA (stretch 0.7 uA) | 0.643 uA | fast | met, stretch met |
@@ -46,14 +46,19 @@ The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses
 | critical column read delay, drawn array alone (project row) | 1.1 ns | 0.766 ns, extracted, `signoff run signoff/issra_array.toml` | slow | met |
 | bitcell area | reported | 18.50 um2 (4.83 x 3.80 um pitch), drawn | | reported |
 | planted faults: keeper width and length swapped, missing RBL via | caught | read access 48.8 ns against 6 ns; LVS mismatch | slow | caught |
-| model against extracted read access | 15% | not built | typ | pending |
-| sequencer bench, reset test, flow and slack | 0 failures, 0 violations, slack 0 | not built | | pending |
+| planted faults: RWL driver PMOS ten times too long, SETTLE leaving for READY with SLEEP high | caught | model mean plus 4 sigma 3.90 ns against 3 ns (`signoff sim` on a patched copy); 5,325 bench failures (signoff's faults check on a configuration holding only this fault) | typ | caught |
+| model read access against the extracted critical column | 15% | 1.30% (model 1.437 ns, transistors 1.419 ns), `make model-corners` | typ | met |
+| model read access, mean plus 4 sigma (project row) | 3 ns | 1.535 ns, `make model-corners` | typ | met |
+| sequencer self-checking bench, 10,000 random cycles with directed cases | 0 failures | 0, `signoff sim signoff/issra.toml sequencer_bench` | | met |
+| sequencer reset test, RTL and synthesised netlist with the kit's cell models | 0 unknown outputs | 0 in 24 cases, `signoff sim signoff/issra.toml sequencer_reset` | | met |
+| sequencer in the stock OpenROAD flow: routing violations | 0 | 0, `signoff sim signoff/issra.toml sequencer_flow` | | met |
+| sequencer setup and hold slack with a 5% derate | 0 ns | setup 38.90 ns (slow), 39.53 ns (fast); hold 0.368 ns (slow), 0.154 ns (fast), routed with the flow's extraction | slow, fast Liberty | met |
 
-The bitcell and array rows come from their own configurations, which the same CI run signed off (SIGNOFF PASS on each). The block decks also run at every crossing of the specification's ranges that CI does not run (`make crossings`, on the extracted array where a deck uses the array). All 80 runs passed, and `doc/crossings.rst` holds their figures. What is still open is in `signoff/pending`.
+The bitcell and array rows come from their own configurations, which the same CI run signed off (SIGNOFF PASS on each). The block decks also run at every crossing of the specification's ranges that CI does not run (`make crossings`, on the extracted array where a deck uses the array). All 80 runs passed, and `doc/crossings.rst` holds their figures; the 16 write path runs were made again after the write driver change described below. What is still open is in `signoff/pending`.
 
 ## Building and checking
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Magic, KLayout, Yosys (with read_slang built in), Python 3.11 with numpy, and the project's sign-off command `signoff`, which judges every row of the specification, the layout's DRC and LVS and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Magic, KLayout, Yosys (with read_slang built in), Icarus Verilog, the stock OpenROAD flow under `$FLOW_HOME` with its OpenROAD and OpenSTA, Python 3.11 with numpy and matplotlib, and the project's sign-off command `signoff`, which judges every row of the specification, the layout's DRC and LVS and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -62,6 +67,11 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Magic, KLayout, 
 | `make block-NAME CORNER=fast` | one block deck of `benches/blocks/` at a corner (typ, slow, fast, sf, fs; `VDD=` and `TEMP=` override it), with plain ngspice |
 | `make crossings` | every block deck at the 16 crossings of process, supply and temperature that CI does not run, one job per core, then `doc/crossings.rst` |
 | `make layout-images` | the bitcell and array pictures in `doc/images/` |
+| `make sequencer-bench` | the sequencer's self-checking Icarus bench and its reset test |
+| `make sequencer-flow` | the sequencer through the stock OpenROAD flow, with its routing violations and slacks |
+| `make model-corners` | the model bench at typ, slow and fast, into `build/model/` |
+| `make datasheet-runs` | the whole-macro runs and the port setup and hold search that the datasheet quotes |
+| `make datasheet-plots` | the datasheet's plots in `doc/images/` from those runs, and a packet replayed through the model |
 | `signoff sim signoff/issra.toml BENCH --corner typ` | one bench at one corner while you work |
 
 `.ci/run` installs the Python packages that the checks use and calls `make check`.
@@ -80,8 +90,9 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Magic, KLayout, 
 | `spice/` | array, core and top, hand-written above the leaf cells |
 | `layout/` | Magic Tcl scripts of the bitcell and the array, their shared drawing procedures, and the picture generator |
 | `rtl/`, `synth/` | sleep sequencer in SystemVerilog and its Yosys script |
-| `benches/` | ngspice testbenches of the specification rows; `benches/blocks/` holds one deck per block, `benches/drawn/` the decks of the drawn cells |
-| `issra/` | stimulus generator, measurements, crossing table, netlist writer for the sequencer |
+| `flow/` | the sequencer's configuration, constraints and run script for the stock OpenROAD flow |
+| `benches/` | ngspice testbenches of the specification rows; `benches/blocks/` holds one deck per block, `benches/drawn/` the decks of the drawn cells, `benches/sequencer/` the Icarus benches |
+| `issra/` | stimulus generator, measurements, the model and its bench, workload replay, port timing search, datasheet plots, crossing table, netlist writer for the sequencer |
 | `tests/` | Python tests; `tests/cases/` holds the bench definitions, `tests/faults/` the planted faults |
 | `signoff/` | configurations, locked limits and the pending list |
-| `doc/` | design review, design failures, cost records, crossing table and layout pictures |
+| `doc/` | datasheet, design review, design failures, cost records, crossing table, plots and layout pictures |

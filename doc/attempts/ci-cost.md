@@ -1,0 +1,38 @@
+# CI duration against the 30-minute aim
+
+The specification aims CI at 30 minutes. Every run that the specification asks for is kept in
+CI: 15 whole-macro pattern runs, 40 mismatch samples, 300 hold SNM samples, the sleep, wake,
+traffic, read energy and read access runs, the model bench and the planted faults. Each attempt
+below was measured with a clean-clone `bash .ci/run` on 8 cores, or, where it says so, on the
+runs it would change. Details are in `doc/cost.rst`.
+
+## Attempt 1: fewer cycles and longer steps
+
+The pattern runs were trimmed to the 17 cycles that the data needs, the benches hold clocks
+still wherever the row allows, and the block decks got longer maximum steps. The first cut's
+clean-clone run then took 36.7 minutes, before the array was drawn and extracted. With the
+extracted array and the tolerance that the sf mismatch samples need (reltol 1e-4) the same
+configuration did not finish within 120 minutes.
+
+## Attempt 2: the KLU solver
+
+The awake benches use KLU, which ran the same Newton iterations as Sparse in 62% of the time
+(138 s against 222 s for the first 150 ns of a pattern run). The clean-clone runs of commits
+97a3656 and 8182da0 took 65.4 and 58.3 minutes, about 490 CPU minutes. This is the best figure.
+Of that, 86% of each whole-macro iteration is spent loading the PSP devices, which no solver
+option changes.
+
+## Attempt 3: a looser tolerance
+
+At reltol 1e-3 a pattern run needs 46% fewer iterations, which would cut the simulation time
+of CI by nearly half.
+Five of the first ten sf mismatch samples stopped with "timestep too small" about 2 ns after the
+first CLKA edge under Gear, and one of the two rerun with trapezoidal integration still stopped
+(`doc/failures/traffic-timestep-too-small.md`). A bench that stops fails its row, so the looser
+tolerance was not taken.
+
+## Result
+
+The aim needs either half the device evaluations per iteration or a tolerance at which the
+mismatch samples still run, and neither was found. The item stays printed as unmet in
+`signoff/pending` with its best figure, 58.3 minutes on 8 cores.
