@@ -169,9 +169,11 @@ tran 0.1n 10n
 wrdata sleep_point.txt $rails $cells
 
 * start the clamp from the awake state, clocks stopped
+* dynamic gmin stepping on the awake core did not finish in 30 minutes at fs, so this point
+* uses source stepping too
 alterparam awake=1
 reset
-option gminsteps=1
+option gminsteps=0
 tran 10n 200m 0 2m
 rusage totiter traniter tranpoints time
 wrdata sleep_rails.txt $rails

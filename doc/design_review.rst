@@ -83,7 +83,8 @@ First review
      - The collision rule covers any two same-word accesses whose word-line pulses overlap.
        Benches run CLKB a quarter period behind CLKA and never read the word written in the
        same cycle.
-     - Traffic bench (the stimulus generator refuses a same-cycle collision).
+     - Traffic bench (the stimulus generator refuses a same-cycle collision); the collision
+       window in the timing section of ``doc/datasheet.rst``.
    * - R9
      - The power row excluded the sequencer.
      - minor
@@ -162,8 +163,9 @@ stopped.
      - moderate
      - Cost measured on a clean clone with the layout's checks included and recorded. The
        awake benches use ngspice's KLU solver, which cut a whole-macro run by about 40%.
-     - ``doc/cost.rst`` with a clean-clone CI run of 65.4 minutes on 8 cores, against the
-       30-minute aim (``ci_cost`` in ``signoff/pending`` while the aim is missed).
+     - ``doc/cost.rst`` with clean-clone CI runs of 58.3 to 65.4 minutes on 8 cores, against the
+       30-minute aim, and three recorded attempts in ``doc/attempts/ci-cost.md`` (``ci_cost``
+       stays in ``signoff/pending`` as missed).
    * - C4
      - The block decks were copied once per corner, so a fix to one missed the others.
      - minor
