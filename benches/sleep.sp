@@ -18,6 +18,11 @@ ISSRA sleep testbench
 
 * supplies
 vdd vdd 0 {vdd}
+
+* temperature of the run, read by the control section to choose how the awake point is found
+btemperature temperature 0 v=temper
+rtemperature temperature 0 1meg
+.save v(temperature)
 vbench vbench 0 {vdd}
 
 * pins held through sleep, each through a kit buffer and a current sense
@@ -169,11 +174,16 @@ tran 0.1n 10n
 wrdata sleep_point.txt $rails $cells
 
 * start the clamp from the awake state, clocks stopped
-* dynamic gmin stepping on the awake core did not finish in 30 minutes at fs, so this point
-* uses source stepping too
+* The awake point is found by source stepping at 85 C, where dynamic gmin stepping ran for over
+* 25 minutes, and by gmin stepping at 0 and 27 C, where source stepping failed at slow.
+let hot = v(temperature)[0] > 50
 alterparam awake=1
 reset
-option gminsteps=0
+if hot
+  option gminsteps=0
+else
+  option gminsteps=1
+end
 tran 10n 200m 0 2m
 rusage totiter traniter tranpoints time
 wrdata sleep_rails.txt $rails
