@@ -220,3 +220,11 @@ of wall time on two threads.
 The runs of ``make datasheet-runs`` are not part of CI. The port setup and hold search runs 20
 bisections of 8 decks at each of two corners, each deck 8 to 17 s with one column of cells.
 
+
+Two clean-clone runs after the write driver change did not pass. The run of commit 7f8724a was
+stopped after 74 minutes, when its sleep bench at fs had spent 25 minutes of CPU in gmin stepping
+towards the awake operating point. The run of commit cfb886f, which found that point by source
+stepping, lost it at slow. Both are recorded in ``doc/failures/sleep-awake-point-gmin-stepping.md``.
+In the run of cfb886f the pattern runs started at once, and the whole-macro benches, the sleep
+runs at the other four corners and the first 29 mismatch samples finished within 60 minutes.
+The fixed sleep deck took 125 s at fs and 172 s at slow with ``signoff sim``.
