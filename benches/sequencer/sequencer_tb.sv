@@ -283,15 +283,13 @@ module sequencer_tb;
         wait (lane_1.done && lane_3.done);
         $display("cycles = %0d", lane_1.cycles + lane_3.cycles);
         $display("sleep_at_read_edge = %0d", lane_1.sleep_at_read_edge + lane_3.sleep_at_read_edge);
-        for (int s = 0; s < 6; s++)
-            $display("sleep_drop_%s = %0d", lane_1.case_name[s],
-                     lane_1.sleep_drop[s] + lane_3.sleep_drop[s]);
+        for (int s = 0; s < 6; s++) begin
+            $display("sleep_drop_%s = %0d", lane_1.case_name[s], lane_1.sleep_drop[s] + lane_3.sleep_drop[s]);
+            $display("reset_in_%s = %0d", lane_1.case_name[s], lane_1.reset_in[s] + lane_3.reset_in[s]);
+        end
         $display("sleep_toggle_in_settle = %0d", lane_1.sleep_toggle_in_settle + lane_3.sleep_toggle_in_settle);
         $display("settle_to_drain = %0d", lane_1.settle_to_drain + lane_3.settle_to_drain);
         $display("settle_to_ready = %0d", lane_1.settle_to_ready + lane_3.settle_to_ready);
-        for (int s = 0; s < 6; s++)
-            $display("reset_in_%s = %0d", lane_1.case_name[s],
-                     lane_1.reset_in[s] + lane_3.reset_in[s]);
         $display("reset_release_sleep_high = %0d", lane_1.release_sleep_high + lane_3.release_sleep_high);
         $display("reset_release_sleep_low = %0d", lane_1.release_sleep_low + lane_3.release_sleep_low);
         $display("clock_parked_low = %0d", lane_1.clock_parked_low + lane_3.clock_parked_low);
