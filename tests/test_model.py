@@ -238,7 +238,7 @@ def test_missing_or_garbled_parameters_fail(tmp_path):
         model.load_parameters(tmp_path / "text.json")
 
 
-# netlist helpers of the model bench
+# netlist reading of the model bench
 
 def test_bench_reads_devices_and_roles():
     text = (CASES / "model_cells.spice").read_text()

@@ -1,4 +1,4 @@
-* cells for the model bench's netlist helpers
+* cells for the model bench's netlist reading
 .subckt issra_bitcell WBL WBLB WWL RWL RWLB RBL VDDA VSS
 X0 VSS qb q VSS sg13_lv_nmos ad=72f pd=0.87u as=65.5f ps=0.805u w=0.2u l=0.13u pre_layout=0
 X3 rd qb VDDA VDDA sg13_lv_pmos ad=57f pd=0.68u as=0.102p ps=1.28u w=0.3u l=0.13u pre_layout=0
