@@ -228,3 +228,47 @@ stepping, lost it at slow. Both are recorded in ``doc/failures/sleep-awake-point
 In the run of cfb886f the pattern runs started at once, and the whole-macro benches, the sleep
 runs at the other four corners and the first 29 mismatch samples finished within 60 minutes.
 The fixed sleep deck took 125 s at fs and 172 s at slow with ``signoff sim``.
+
+A clean-clone ``bash .ci/run`` of commit 901e0ae, with an empty home folder, took 4,403 s (73.4
+minutes) on 8 cores and passed: ``SIGNOFF PASS`` for ``signoff/issra.toml``,
+``signoff/issra_array.toml`` and ``signoff/issra_bitcell.toml``. The specification check of
+``signoff/issra.toml`` took 3,990 s of it and its three planted faults 198 s. The ngspice
+analysis time of each bench, summed from the run logs of that run, is below; the sleep and wake
+benches use Sparse, the others KLU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - ngspice analysis minutes
+   * - patterns
+     - 15
+     - 231
+   * - cell_mismatch
+     - 40
+     - 135
+   * - traffic
+     - 1
+     - 30
+   * - wake
+     - 1
+     - 20
+   * - sleep
+     - 5
+     - 19
+   * - read_energy
+     - 1
+     - 13
+   * - read_access
+     - 2
+     - 4
+   * - model (ngspice CPU, as the bench prints it)
+     - 1
+     - 3.5
+
+Against the table above, from the run of 97a3656, the mismatch samples took 23 minutes more and
+the other awake benches 1 to 3 minutes more each. Those decks now hold the delay chain and NOR
+gate of each write driver; how much of the difference they explain and how much the different
+mix of runs sharing the cores does was not measured apart. The run is 15 minutes longer than the
+best one, and ``ci_cost`` in ``signoff/pending`` gives both figures.

@@ -13,9 +13,11 @@ Every figure below names the run that made it and says whether it comes from the
 schematic or the extracted layout. Runs made by ``make datasheet-runs`` and
 ``make model-corners`` are named by their make target. Their benches simulate the extracted
 bitcell array with the periphery as schematic (leaf cells netlisted from xschem, with estimated
-wire loads). "CI" means the clean-clone ``bash .ci/run`` of commit 8182da0 recorded in
-``doc/cost.rst``, made before the write driver was changed
+wire loads). "CI" means the clean-clone ``bash .ci/run`` of commit 901e0ae recorded in
+``doc/cost.rst``, made after the write driver was changed
 (``doc/failures/write-data-race-at-falling-clka.md``). Its figures are quoted only where noted.
+The read access and hold SNM figures quoted from it are the same, to the digits given, as in the
+run of commit 8182da0 before that change.
 
 Pins
 ----

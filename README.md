@@ -24,7 +24,7 @@ ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from 
 
 ## Results
 
-The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um, so the sign-off reports these rows as met on the schematic. Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/run` of commit cfb886f (reltol 1e-4, Gear, KLU for the awake benches and Sparse for the sleeping ones). That run is not a pass: its sleep bench at slow lost the awake operating point from which the clamp start-up begins (`doc/failures/sleep-awake-point-gmin-stepping.md`), so the sleep rows have no figure at slow from it. The fixed sleep deck was run at slow and fs with `signoff sim`, and a whole clean-clone CI run of the fixed deck has not been made yet. The model, sequencer and planted-fault rows come from the runs named in them. The datasheet (`doc/datasheet.rst`) gives the figures per corner, the port timing and the model's curves.
+The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um, so the sign-off reports these rows as met on the schematic. Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/run` of commit 901e0ae (reltol 1e-4, Gear, KLU for the awake benches and Sparse for the sleeping ones), which took 73.4 minutes on 8 cores and ended `SIGNOFF PASS` for all three configurations (`doc/cost.rst`). The datasheet (`doc/datasheet.rst`) gives the figures per corner, the port timing and the model's curves.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
@@ -34,28 +34,28 @@ The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses
 | read access, CLKB 50% to QB 50%, worst bit and edge | 6 ns (stretch 3 ns) | 2.67 ns at 0 C, 2.41 ns at 85 C | slow | met, stretch met |
 | read energy, same word over random words | 35% | 31.5% (fixed 0.141 pJ, random 0.449 pJ, 0.082 pJ a rising bitline) | typ | met |
 | retention current, sequencer excluded, pins held high | 2 uA (stretch 0.7 uA) | 0.643 uA | fast | met, stretch met |
-| clamp start-up, every bit held after 200 ms asleep | 256 bits | 256 at typ, fast, sf and fs; 256 at slow with the fixed deck (`signoff sim`) | every corner | met |
-| rails at the end of the clamp start-up (project row) | 10 mV | 0.013 mV at worst (sf); 0.0000089 mV at slow with the fixed deck | every corner | met |
+| clamp start-up, every bit held after 200 ms asleep | 256 bits | 256 at every corner | every corner | met |
+| rails at the end of the clamp start-up (project row) | 10 mV | 0.0012 mV at worst (typ) | every corner | met |
 | wake-up, SLEEP 50% to READY 50% | 300 ns | 150.3 ns | slow | met |
 | first read after wake, and every word after wake | 16 bits, 256 bits | 16 of 16, 256 of 256 | slow | met |
 | rails at sleep release (project row) | 10 mV | 0.26 mV | slow | met |
-| hold SNM at the retention voltage, mean of 100 samples | 50 mV | 398.9 mV (slow), 392.2 mV (fast), 322.4 mV (fs, project row), CI of commit 8182da0 (one cell and the sleep block, unchanged since) | slow, fast, fs | met |
-| hold SNM mean minus 4 sigma (goal) | 50 mV | 369.2 mV (slow), 341.8 mV (fast), 275.6 mV (fs), CI of commit 8182da0 | slow, fast, fs | met |
-| cell mismatch, critical word written and read both ways, 20 samples at each skew | 32 bits | 32 of 32 in each of the 29 samples that the run of cfb886f had finished when it was read (all 20 at sf, 9 at fs); 32 of 32 in all 40 in the CI run of commit 8182da0, before the write driver change | sf, fs | met |
-| model read access against the extracted critical column | 15% | 1.30% (model 1.437 ns, extracted critical column 1.419 ns), `make model-corners` | typ | met |
-| model read access, mean plus 4 sigma (project row) | 3 ns | 1.535 ns, `make model-corners` | typ | met |
-| sequencer self-checking bench, 10,000 random cycles with directed cases | 0 failures | 0 failures in 10,000 cycles, `signoff sim` | | met |
-| sequencer reset test, RTL and synthesised netlist with the kit's cell models | 0 unknown outputs | 0 in 24 cases, `signoff sim` | | met |
-| sequencer in the stock OpenROAD flow: routing violations | 0 | 0, `signoff sim` | | met |
-| sequencer setup and hold slack with a 5% derate, routed, with the flow's extraction | 0 ns | setup 38.90 ns (slow), 39.53 ns (fast); hold 0.368 ns (slow), 0.154 ns (fast), `signoff sim` | slow, fast Liberty | met |
-| bitcell read bitline swing, drawn bitcell alone (project row) | 0.9 ns | 0.811 ns, extracted, CI of commit 8182da0 (`signoff/issra_bitcell.toml`) | slow | met |
-| critical column read delay, drawn array alone (project row) | 1.1 ns | 0.766 ns, extracted, CI of commit 8182da0 (`signoff/issra_array.toml`) | slow | met |
+| hold SNM at the retention voltage, mean of 100 samples | 50 mV | 398.9 mV (slow), 392.2 mV (fast), 322.4 mV (fs, project row) | slow, fast, fs | met |
+| hold SNM mean minus 4 sigma (goal) | 50 mV | 369.2 mV (slow), 341.8 mV (fast), 275.6 mV (fs) | slow, fast, fs | met |
+| cell mismatch, critical word written and read both ways, 20 samples at each skew | 32 bits | 32 of 32 in all 40 samples | sf, fs | met |
+| model read access against the extracted critical column | 15% | 1.30% (model 1.437 ns, extracted critical column 1.419 ns); slow 1.15%, fast 1.22% (`make model-corners`) | typ | met |
+| model read access, mean plus 4 sigma (project row) | 3 ns | 1.535 ns | typ | met |
+| sequencer self-checking bench, 10,000 random cycles with directed cases | 0 failures | 0 failures in 10,000 cycles | | met |
+| sequencer reset test, RTL and synthesised netlist with the kit's cell models | 0 unknown outputs | 0 in 24 cases | | met |
+| sequencer in the stock OpenROAD flow: routing violations | 0 | 0 | | met |
+| sequencer setup and hold slack with a 5% derate, routed, with the flow's extraction | 0 ns | setup 38.90 ns (slow), 39.53 ns (fast); hold 0.368 ns (slow), 0.154 ns (fast) | slow, fast Liberty | met |
+| bitcell read bitline swing, drawn bitcell alone (project row) | 0.9 ns | 0.811 ns, extracted (`signoff/issra_bitcell.toml`) | slow | met |
+| critical column read delay, drawn array alone (project row) | 1.1 ns | 0.766 ns, extracted (`signoff/issra_array.toml`) | slow | met |
 | bitcell area | reported | 18.50 um2 (4.83 x 3.80 um pitch), drawn | | reported |
-| planted circuit faults: keeper width and length swapped; RWL driver PMOS ten times too long | caught | read access 48.8 ns against 6 ns (CI of commit 8182da0); model mean plus 4 sigma 3.90 ns against 3 ns (`signoff sim` on a patched copy) | slow; typ | caught |
-| planted layout fault: missing RBL via | caught | LVS mismatch of the bitcell (CI of commit 8182da0) | | caught |
-| planted logic fault: SETTLE leaving for READY with SLEEP high | caught | 5,325 bench failures against 0 (signoff's faults check on a configuration holding only this fault) | | caught |
+| planted circuit faults: keeper width and length swapped; RWL driver PMOS ten times too long | caught | read access 48.8 ns against 6 ns; model mean plus 4 sigma 3.90 ns against 3 ns | slow; typ | caught |
+| planted layout fault: missing RBL via | caught | LVS mismatch of the bitcell: port RBL lacks its two read-device contacts | | caught |
+| planted logic fault: SETTLE leaving for READY with SLEEP high | caught | 5,325 bench failures against 0 | | caught |
 
-The model rows are judged on the model bench, which simulates its parts and the extracted critical column in the same run. The sequencer rows come from Icarus (RTL and Yosys netlist with the kit's Verilog models) and from the stock OpenROAD flow. The bitcell and array rows come from their own configurations, which the same CI run signed off. The block decks also run at every crossing of the specification's ranges that CI does not run (`make crossings`, on the extracted array where a deck uses the array). All 80 runs passed, and `doc/crossings.rst` holds their figures; the 16 write path runs were made again after the write driver's latch was changed (`doc/failures/write-data-race-at-falling-clka.md`). What is still open is in `signoff/pending`: CI misses its 30-minute aim after three recorded attempts (`doc/attempts/ci-cost.md`).
+The model rows are judged on the model bench, which simulates its parts and the extracted critical column in the same run. The sequencer rows come from Icarus (RTL and Yosys netlist with the kit's Verilog models) and from the stock OpenROAD flow. The bitcell and array rows come from their own configurations, which the same CI run signed off. The block decks also run at every crossing of the specification's ranges that CI does not run (`make crossings`, on the extracted array where a deck uses the array). All 80 runs passed, and `doc/crossings.rst` holds their figures; the 16 write path runs were made again after the write driver's latch was changed (`doc/failures/write-data-race-at-falling-clka.md`). What is still open is in `signoff/pending`: CI misses its 30-minute aim after three recorded attempts (`doc/attempts/ci-cost.md`); the run of 901e0ae took 73.4 minutes and the best run 58.3.
 
 ## Building and checking
 

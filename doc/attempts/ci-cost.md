@@ -36,3 +36,8 @@ tolerance was not taken.
 The aim needs either half the device evaluations per iteration or a tolerance at which the
 mismatch samples still run, and neither was found. The item stays printed as unmet in
 `signoff/pending` with its best figure, 58.3 minutes on 8 cores.
+
+The write driver's delayed latch clock (`doc/failures/write-data-race-at-falling-clka.md`) adds
+a delay chain and a NOR gate to each of the 16 drivers, and CI now also runs the model bench, the
+sequencer's benches and flow and two more planted faults. The clean-clone run of commit 901e0ae
+took 73.4 minutes on 8 cores (`doc/cost.rst`).

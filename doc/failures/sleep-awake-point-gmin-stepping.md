@@ -29,3 +29,10 @@ The deck reads the run's temperature from a behavioural source and finds the awa
 source stepping above 50 C and by dynamic gmin stepping below, which is what each corner had
 converged with. The deck keeps gmin at 1e-15 S, as it did for the sleeping point, so that the
 gmin left on every node by source stepping stays small against the array's leakage.
+
+## Check
+
+The clean-clone CI run of commit 901e0ae ran the fixed deck at all five corners. Every corner
+held 256 of 256 bits, and the rails ended at most 0.0012 mV (typ) from the sleeping point. The
+analysis took 84 s at typ, 113 s at fs, 173 s at slow, 330 s at fast and 458 s at sf, with the
+other benches of the run sharing the 8 cores.
