@@ -164,8 +164,9 @@ stopped.
      - Cost measured on a clean clone with the layout's checks included and recorded. The
        awake benches use ngspice's KLU solver, which cut a whole-macro run by about 40%.
      - ``doc/cost.rst`` with clean-clone CI runs of 58.3 to 65.4 minutes on 8 cores, and 73.4
-       minutes after the write driver change (commit 901e0ae), against the 30-minute aim, and three recorded attempts in ``doc/attempts/ci-cost.md`` (``ci_cost``
-       stays in ``signoff/pending`` as missed).
+       minutes after the write driver change (commit 901e0ae), against the 30-minute aim, and
+       three recorded attempts in ``doc/attempts/ci-cost.md`` (``ci_cost`` stays in
+       ``signoff/pending`` as missed).
    * - C4
      - The block decks were copied once per corner, so a fix to one missed the others.
      - minor

@@ -55,7 +55,7 @@ The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses
 | planted layout fault: missing RBL via | caught | LVS mismatch of the bitcell: port RBL lacks its two read-device contacts | | caught |
 | planted logic fault: SETTLE leaving for READY with SLEEP high | caught | 5,325 bench failures against 0 | | caught |
 
-The model rows are judged on the model bench, which simulates its parts and the extracted critical column in the same run. The sequencer rows come from Icarus (RTL and Yosys netlist with the kit's Verilog models) and from the stock OpenROAD flow. The bitcell and array rows come from their own configurations, which the same CI run signed off. The block decks also run at every crossing of the specification's ranges that CI does not run (`make crossings`, on the extracted array where a deck uses the array). All 80 runs passed, and `doc/crossings.rst` holds their figures; the 16 write path runs were made again after the write driver's latch was changed (`doc/failures/write-data-race-at-falling-clka.md`). What is still open is in `signoff/pending`: CI misses its 30-minute aim after three recorded attempts (`doc/attempts/ci-cost.md`); the run of 901e0ae took 73.4 minutes and the best run 58.3.
+The model rows are judged on the model bench, which simulates its parts and the extracted critical column in the same run. The sequencer rows come from Icarus (RTL and Yosys netlist with the kit's Verilog models) and from the stock OpenROAD flow. The bitcell and array rows come from their own configurations, which the same CI run signed off. The block decks also run at every crossing of the specification's ranges that CI does not run (`make crossings`, on the extracted array where a deck uses the array). All 80 runs passed, and `doc/crossings.rst` holds their figures; the 16 write path runs were made again after the write driver's latch was changed (`doc/failures/write-data-race-at-falling-clka.md`). What is still open is in `signoff/pending`: CI misses its 30-minute aim after three recorded attempts (`doc/attempts/ci-cost.md`), with its best run at 58.3 minutes.
 
 ## Building and checking
 
