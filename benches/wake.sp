@@ -34,7 +34,7 @@ xdut clka wea aa0 aa1 aa2 aa3
 * so this deck keeps the Sparse solver. Gmin stepping on the sleeping macro is slow, so the point
 * uses source stepping, as the sleep bench does.
 .option sparse gminsteps=0
-.tran 0.5n {tstop}
+.tran 0.5n {tstop} 0 5n
 
 .control
 set wr_singlescale

@@ -116,70 +116,103 @@ Timing
 ------
 
 The access time is measured from CLKB at 50% to QB at 50%, on a bit that changes, as the worse
-of a rising and a falling output, with QB loaded by one ``sg13g2_inv_1`` and 10 fF. Setup and
-hold are the least times, before and after the rising clock edge, at which an input change
-still leaves the cycle with the intended result: the addressed word read on QB, or exactly the
-addressed word written with the intended data and no other word disturbed. They were found by
-bisection to 0.125 ns on the schematic periphery driving one column of schematic cells, the rest
-of each row lumped at 25 fF (``make datasheet-runs``, ``issra/port_timing.py``), with each input
-moving in both directions (all four address bits at once) through a kit buffer with 100 ps
-edges. Every bench of the sign-off changes its inputs 10 ns after the falling clock edge, which
-gives them 15 ns of setup and 35 ns of hold at 20 MHz.
+of a rising and a falling output, with QB loaded by one ``sg13g2_inv_1`` and 10 fF. The worse
+data case is a read in which each bitline moves against its neighbour (0x5555 after 0xAAAA),
+because odd columns are mirrored and the read bitlines of columns 2k and 2k+1 run side by side
+for the whole column.
+
+Setup and hold are the least times, before and after the rising clock edge, at which an input
+change still leaves the cycle with the intended result: the addressed word read on QB, or
+exactly the addressed word written with the intended data and no other word disturbed. They
+were found by bisection to 0.125 ns on the schematic periphery (``make datasheet-runs``,
+``issra/port_timing.py``), with each input moving in both directions (all four address bits at
+once) through a kit buffer with 100 ps edges, and with the pin wires of the core. The read deck
+drives one column of cells with the rest of each row lumped at 25 fF. The write deck drives the
+two rows that its cases write with all 16 cells and 16 write drivers, neighbouring columns
+taking opposite data, and one cell of every other row with the rest of the row lumped.
+
+Every bench of the sign-off changes each port's inputs 0.5 ns after that port's rising clock
+edge, as a controller's flip-flops launch them. The next word then sits on the pins through the
+high phase and the falling edge, where the latches reopen, and the hold times below allow it at
+every corner.
 
 .. list-table:: Port timing, schematic periphery (``make datasheet-runs``, ``issra/port_timing.py``)
    :header-rows: 1
-   :widths: 40 12 16 16
+   :widths: 32 8 15 15 15 15
 
    * - Parameter
      - Unit
      - slow, 1.08 V, 0 C
      - fast, 1.32 V, 85 C
+     - sf, 1.08 V, 0 C
+     - fs, 1.08 V, 85 C
    * - AB setup to CLKB rising
      - ns
+     - 0.125
+     - 0.125
      - 0.125
      - 0.125
    * - AB hold after CLKB rising
      - ns
      - 0.000
      - 0.000
+     - 0.125
+     - 0.000
    * - REB setup to CLKB rising
      - ns
      - 0.125
      - 0.125
+     - 0.125
+     - 0.125
    * - REB hold after CLKB rising
      - ns
-     - 0.000
-     - 0.000
+     - 0.125
+     - 0.125
+     - 0.125
+     - 0.125
    * - AA setup to CLKA rising
      - ns
      - 0.250
      - 0.125
+     - 0.125
+     - 0.125
    * - AA hold after CLKA rising
      - ns
-     - 0.000
-     - 0.000
+     - 0.125
+     - 0.125
+     - 0.125
+     - 0.125
    * - WEA setup to CLKA rising
      - ns
-     - 0.250
+     - 0.125
+     - 0.125
+     - 0.125
      - 0.125
    * - WEA hold after CLKA rising
      - ns
-     - 0.000
-     - 0.000
+     - 0.250
+     - 0.125
+     - 0.125
+     - 0.250
    * - DA setup to CLKA rising
+     - ns
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - DA hold after CLKA rising
      - ns
      - 0.250
      - 0.125
-   * - DA hold after CLKA rising
-     - ns
-     - -0.125
-     - 0.000
+     - 0.125
+     - 0.125
 
 The search steps by 0.125 ns, so a figure of 0.125 ns means that a change 0.125 ns before the
 edge passed and one at the edge failed. The pass criterion is checked 4 ns after the falling
 clock edge as well, so an input that moves during the high phase is shown not to disturb the
-word when the latches reopen. Add margin for the clock and input wiring of your floorplan,
-which these runs do not see.
+word when the latches reopen. Every hold time is below the 0.5 ns after the edge at which the
+benches launch their inputs. Add margin for the clock and input wiring outside the macro, which
+these runs do not see. The four searches took 103 CPU minutes on this machine.
 
 .. list-table:: Read access, CLKB 50% to QB 50%, worse data edge
    :header-rows: 1

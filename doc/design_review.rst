@@ -208,3 +208,94 @@ port timing. The circuit changed by it went through the same runs as every other
      - DA hold search of ``make datasheet-runs`` (``issra/port_timing.py``, which checks the
        stored word 4 ns after the falling edge); ``patterns``, ``traffic`` and
        ``cell_mismatch`` rows on the changed driver.
+
+Review of the signed-off macro
+------------------------------
+
+The macro with every row met was read again as a whole (leaf netlists, layout scripts, decks,
+model bench, datasheet and pending list, with a clean-clone CI run and single-bench reruns), and
+the byte-write stage of the plan was reviewed with it. M2 and W2 to W4 belong to that stage and
+are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Odd columns are mirrored, so paired read bitlines run side by side. The read access bench
+       read only 0xFFFF after 0x0000, where every bitline moves the same way. With 0x5555 and
+       0xAAAA the core reads in 3.206 ns at slow, 0 C and 2.877 ns at 85 C, against 2.669 and
+       2.420 ns, and the 3 ns stretch row is missed.
+     - serious
+     - The read access bench reads the critical word with the pairs moving apart and together
+       in every run and reports the worse. Three layouts were tried
+       (``doc/attempts/read-access-stretch.md``). Unmirrored columns met the stretch on the
+       bench but face each read bitline with a write bitline that the write port moves at its
+       own time, so the mirrored array stays.
+     - ``read_access`` row (``access_apart_ns``, ``access_together_ns``);
+       ``tests/test_readback.py``; ``read_access_stretch`` in ``signoff/pending``.
+   * - M2
+     - Each write driver carries its own 8 um delay device, which raised the fixed write
+       energy from 0.089 to 0.557 pJ.
+     - moderate
+     - One timer in the write decoder, built with the byte-write enables.
+     - Not built yet: ``write_timer_shared`` in ``signoff/pending``.
+   * - M3
+     - The model's read energy came from reads in which every bitline moves together, so a
+       falling bitline was booked at 0.010 pJ against 0.018 pJ from a fit to single reads.
+     - moderate
+     - The model bench fits its energy parameters to 14 reads with mixed rising, falling and
+       still bitlines, with the pairs apart and together, and carries a pair term.
+     - ``model_agreement`` and ``model_access_4sigma_typ`` rows (model bench);
+       ``tests/test_model.py``.
+   * - M4
+     - The sign-off cost about 560 CPU minutes and would not finish on a 2-core machine. At
+       reltol 1e-3 the sf mismatch samples stopped in the bench's CLKA buffer.
+     - serious
+     - Every whole-macro deck takes a 5 ns maximum step. The stops were traced to the CLKA
+       net, and the pins keep the sg13g2_buf_1 and Gear integration
+       (``doc/tolerance.rst``). No bench agreed with reltol 1e-4 at a looser tolerance to the
+       digits quoted, so all stay at 1e-4.
+     - ``doc/tolerance.rst``; ``doc/cost.rst``; ``ci_cost`` in ``signoff/pending``.
+   * - M5
+     - The model bench wrote its decks as Python strings, beside a separate read path deck.
+     - minor
+     - The loads, path and write simulations are decks under ``benches/model/``, and
+       ``benches/blocks/read_path.sp`` is the one read path deck of the model bench and of
+       ``make crossings``. The Python assembles the model from the figures that they print.
+     - ``model`` bench; ``make block-read_path``; ``crossings_rerun`` in ``signoff/pending``.
+   * - W1
+     - Every bench changed its inputs 10 ns after the falling clock edge, so no bench raced
+       the latches that reopen at that edge against the word line.
+     - serious
+     - Every input changes 0.5 ns after its rising clock edge in every whole-macro bench. At
+       fast this stopped the pattern runs where the write latches reopen, and the write
+       driver's delay now ends in two inverters so that the latch reopens on a sharp edge
+       (``doc/failures/write-latch-slow-reopening-edge.md``). The port timing search's write
+       deck drives two whole rows and 16 drivers with the pin wires, at slow, fast, sf and fs.
+     - ``patterns``, ``traffic``, ``read_energy``, ``cell_mismatch``, ``read_access`` and
+       ``wake`` rows; ``tests/test_stimulus.py``; the port timing tables of the datasheet
+       (``make datasheet-runs``).
+   * - W2
+     - The byte-write pattern as first planned leaves most masked cells untested.
+     - moderate
+     - Every word starts at the complement of its address-in-data word, and a project row
+       holds program 4.
+     - Not built yet: ``byte_write_enables`` in ``signoff/pending``.
+   * - W3
+     - The wake bench cannot start an enable latch high, so a missing ISO clear on a second
+       enable latch would pass.
+     - moderate
+     - A write decoder block deck starts awake with both enable latches at 1 and pulses ISO.
+     - Not built yet: ``enable_latch_iso_deck`` in ``signoff/pending``.
+   * - W4
+     - The byte-write stage is not paid for, and a second bank on transistors would overrun CI.
+     - moderate
+     - Program 4 runs at sf and fast only, and the second bank is planned as two signed-off
+       macros behind a synthesised wrapper.
+     - Not built yet: ``byte_write_enables`` in ``signoff/pending``.

@@ -12,7 +12,7 @@ CORNERS = {"tt": "typ", "ss": "slow", "ff": "fast", "sf": "sf", "fs": "fs"}
 
 # figures that each block's deck must print, in table order
 FIGURES = {
-    "read_path": ("access_ns", "bits_wrong", "keeper_high_mv", "keeper_low_mv", "isolated_mv", "same_fj", "change8_fj"),
+    "read_path": ("access_ns", "bits_wrong", "keeper_high_mv", "keeper_low_mv", "isolated_mv", "same_fj", "change16_fj"),
     "write_path": ("write_ns", "bits_wrong", "wwl_on_ns", "wwl_off_ns", "isolated_mv", "supply_ua"),
     "bitcell": ("vret_mv", "lobe_low_mv", "lobe_high_mv", "snm_mv"),
     "sleep": ("vdda_sleep_mv", "vdda_end_mv", "rail_error_mv", "settle_ms", "cells_held", "supply_na"),
@@ -23,9 +23,9 @@ FIGURES = {
 VIEWS = {"read_path": "extracted array", "write_path": "extracted array"}
 
 CRITERIA = {
-    "read_path": "All 256 QB bits of the 16 checks are right, both access measures succeed, RWL and QB stay "
-                 "below 10% and RWLB above 90% of VDD while ISO is high, and the keeper holds RBL within 10% of "
-                 "its rail against 15 opposite cells.",
+    "read_path": "All 576 QB bits of the 36 checks are right, both access measures on column 15 succeed with "
+                 "RBL14 and RBL15 moving apart, RWL and QB stay below 10% and RWLB above 90% of VDD while ISO is "
+                 "high, and the keeper holds RBL within 10% of its rail against 15 opposite cells.",
     "write_path": "All 272 stored bits are right, no write word line rises above 0.1 V while ISO is high, the "
                   "cleared WEA latch stays below 0.1 V, and every write time is measured.",
     "bitcell": "Every cell of the sleeping array holds its data at the retention voltage, and the nominal "

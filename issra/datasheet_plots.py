@@ -138,7 +138,7 @@ def plot_access(models, out):
     runs = model_runs(models)
     figure, axes = plt.subplots(figsize=SIZE_IN, dpi=DPI)
 
-    # worst-edge distribution of each corner, with the transistors' critical column
+    # worst-edge distribution of each corner with the bitline pairs apart, and the transistors' critical column
     for corner, (parameters, printed) in sorted(runs.items()):
         worst = parameters.access()[2]
         times = np.linspace(worst.mean_ns - 5 * worst.sigma_ns, worst.mean_ns + 5 * worst.sigma_ns, 201)
@@ -148,7 +148,7 @@ def plot_access(models, out):
         transistor_ns, = need(printed, ["access_transistor_ns"], f"model run at {corner}")
         axes.plot([transistor_ns], [1.05], "v", color=line.get_color())
 
-    axes.set(xlabel="read access, CLKB 50% to QB 50% (ns)", ylabel="relative density", ylim=(0, 1.15))
+    axes.set(xlabel="read access, CLKB 50% to QB 50%, RBL pairs apart (ns)", ylabel="relative density", ylim=(0, 1.15))
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, title="dotted: mean + 4 sigma; marker: transistors", title_fontsize=7)
     figure.tight_layout()

@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 BITS = 16
 WORDS = 16
 CELLS = BITS * WORDS
@@ -15,6 +17,10 @@ HIGH_ADDRESS_BITS = (2, 3)
 
 # threshold mismatch of sg13_lv devices, mV um
 PELGROM_MV_UM = {"nmos": 3.9, "pmos": 2.2}
+
+# times the pair coupling is charged, by how a bitline's pair moves against it
+PAIR_SHARES = {"together": 0, "still": 1, "apart": 2}
+APART = PAIR_SHARES["apart"]
 
 
 class ModelError(ValueError):
@@ -79,12 +85,18 @@ class Device:
 
 @dataclass
 class Part:
-    """A stage of the read path: its nominal delay, the devices whose thresholds move it, and its load if known."""
+    """A stage of the read path: its nominal delay, the devices whose thresholds move it, and its load if known.
+
+    delay_ns is taken with every bitline moving the same way. A stage that drives a read bitline
+    also carries pair_ff, the coupling to the bitline that runs beside it, which that case leaves
+    uncharged.
+    """
 
     name: str
     delay_ns: float
     devices: list = field(default_factory=list)
     load_ff: float = None
+    pair_ff: float = None
 
     def __post_init__(self):
         self.delay_ns = _finite(f"{self.name} delay_ns", self.delay_ns)
@@ -92,6 +104,10 @@ class Part:
         if self.load_ff is not None:
             self.load_ff = _finite(f"{self.name} load_ff", self.load_ff)
             _require(self.load_ff > 0, f"part {self.name} has a load of {self.load_ff} fF")
+        if self.pair_ff is not None:
+            self.pair_ff = _finite(f"{self.name} pair_ff", self.pair_ff)
+            _require(self.pair_ff >= 0, f"part {self.name} has a pair coupling of {self.pair_ff} fF")
+            _require(self.load_ff is not None, f"part {self.name} has a pair coupling but no load")
 
     @classmethod
     def from_rc(cls, name, resistance_kohm, load_ff, devices=()):
@@ -109,6 +125,20 @@ class Part:
         """sigma_part = sqrt(sum over devices of sigma_t^2), the thresholds being independent"""
         return math.sqrt(sum(device.sigma_ns ** 2 for device in self.devices))
 
+    def scale(self, pair_share):
+        """(C_load + m C_pair) / C_load, with m the pair's share: 0 together, 1 beside a still line, 2 apart"""
+        _require(pair_share in PAIR_SHARES.values(), f"a pair share of {pair_share!r} is not 0, 1 or 2")
+        if self.pair_ff is None:
+            return 1.0
+        return (self.load_ff + pair_share * self.pair_ff) / self.load_ff
+
+    def delay_at(self, pair_share):
+        return self.delay_ns * self.scale(pair_share)
+
+    def sigma_at(self, pair_share):
+        """The drive sets the slope of each device as it sets the delay, so both scale with the load."""
+        return self.sigma_ns * self.scale(pair_share)
+
 
 @dataclass
 class Distribution:
@@ -120,22 +150,23 @@ class Distribution:
         return self.mean_ns + 4 * self.sigma_ns
 
 
-def access_distribution(parts):
-    """Access time of one data edge as the sum of its parts.
+def access_distribution(parts, pair_share=APART):
+    """Access time of one data edge as the sum of its parts, for one movement of the bitline's pair.
 
-    t_access = sum t_part, sigma_access = sqrt(sum sigma_part^2). The model is linear in
-    each threshold, so the mean is the nominal sum.
+    t_access = sum t_part (C_load + m C_pair) / C_load, sigma_access = sqrt(sum sigma_part^2),
+    each sigma scaled alike. The model is linear in each threshold, so the mean is the nominal sum.
     """
     _require(len(parts) > 0, "the read path has no parts")
-    return Distribution(sum(part.delay_ns for part in parts), math.sqrt(sum(part.sigma_ns ** 2 for part in parts)))
+    return Distribution(sum(part.delay_at(pair_share) for part in parts),
+                        math.sqrt(sum(part.sigma_at(pair_share) ** 2 for part in parts)))
 
 
-def read_access(rising_parts, falling_parts):
-    """Both data edges and the worse of them, by mean + 4 sigma.
+def read_access(rising_parts, falling_parts, pair_share=APART):
+    """Both data edges and the worse of them, by mean + 4 sigma, by default with the pair moving apart.
 
     Returns (rising, falling, worst) distributions.
     """
-    rising, falling = access_distribution(rising_parts), access_distribution(falling_parts)
+    rising, falling = access_distribution(rising_parts, pair_share), access_distribution(falling_parts, pair_share)
     worst = rising if rising.four_sigma_ns >= falling.four_sigma_ns else falling
     return rising, falling, worst
 
@@ -221,6 +252,22 @@ def address_toggles(before, after, bits):
     return sum(((before ^ after) >> bit) & 1 for bit in bits)
 
 
+def pair_charges(before, after, bits=BITS):
+    """Times the coupling of each bitline pair (columns 2k and 2k+1) is charged from the supply.
+
+    With d = RBL(2k) - RBL(2k+1) in units of VDD, the supply gives the pair's capacitance
+    d1^2 - d1 d0 times C V^2: 2 when the pair moves apart, 1 when one line leaves the other's
+    level, 0 when both move together or one returns to the other's level.
+    """
+    total = 0
+    for pair in range(bits // 2):
+        first, second = 2 * pair, 2 * pair + 1
+        old = ((before >> first) & 1) - ((before >> second) & 1)
+        new = ((after >> first) & 1) - ((after >> second) & 1)
+        total += new * new - new * old
+    return total
+
+
 @dataclass
 class ReadEnergy:
     """Read-port energy parameters from block simulations at one corner.
@@ -228,19 +275,22 @@ class ReadEnergy:
     fixed_dynamic_pj is what every read costs whatever its data and address (clock, latches,
     predecoder, word line), without leakage. A bitline that is never precharged moves only
     when its bit changes: a rising one costs rise_pj (RBL and QB charged from the supply),
-    a falling one fall_pj (the buffer's inner node). Each toggled address bit adds
+    a falling one fall_pj (the buffer's inner node). The coupling of each bitline pair adds
+    pair_pj each time the supply charges it (pair_charges). Each toggled address bit adds
     address_low_pj (AB0, AB1) or address_high_pj (AB2, AB3, which also swap a predecode line).
     """
 
     fixed_dynamic_pj: float
     rise_pj: float
     fall_pj: float
+    pair_pj: float
     address_low_pj: float
     address_high_pj: float
     leakage_uw: float
 
     def __post_init__(self):
-        for name in ("fixed_dynamic_pj", "rise_pj", "fall_pj", "address_low_pj", "address_high_pj", "leakage_uw"):
+        for name in ("fixed_dynamic_pj", "rise_pj", "fall_pj", "pair_pj", "address_low_pj", "address_high_pj",
+                     "leakage_uw"):
             setattr(self, name, _finite(name, getattr(self, name)))
         _require(self.fixed_dynamic_pj > 0 and self.rise_pj > 0, "a read costs no energy")
 
@@ -251,9 +301,9 @@ class ReadEnergy:
         return self.fixed_dynamic_pj + self.leakage_uw * period_ns * 1e-3
 
     def word_pj(self, before, after, period_ns, address_before=0, address_after=0):
-        """E_read = E_fixed + n_rise E_rise + n_fall E_fall + n_low E_low + n_high E_high"""
+        """E_read = E_fixed + n_rise E_rise + n_fall E_fall + n_pair E_pair + n_low E_low + n_high E_high"""
         return (self.fixed_pj(period_ns) + rising_bits(before, after) * self.rise_pj
-                + falling_bits(before, after) * self.fall_pj
+                + falling_bits(before, after) * self.fall_pj + pair_charges(before, after) * self.pair_pj
                 + self.address_pj(address_before, address_after))
 
     def address_pj(self, before, after):
@@ -263,12 +313,57 @@ class ReadEnergy:
     def toggle_pj(self, toggle_share, period_ns, bits=BITS):
         """Read energy against the share t of data bits that change from the last read.
 
-        Half of the changes are rises on average, so
-        E(t) = E_fixed + bits * t * (E_rise + E_fall) / 2, at a repeated address.
+        Half of the changes are rises on average, and on random data each pair's coupling is
+        charged t times per read on average, so
+        E(t) = E_fixed + bits * t * (E_rise + E_fall) / 2 + bits / 2 * t * E_pair, at a repeated address.
         """
         toggle_share = _finite("toggle_share", toggle_share)
         _require(0 <= toggle_share <= 1, f"a toggle share of {toggle_share} is not between 0 and 1")
-        return self.fixed_pj(period_ns) + bits * toggle_share * (self.rise_pj + self.fall_pj) / 2
+        return (self.fixed_pj(period_ns) + bits * toggle_share * (self.rise_pj + self.fall_pj) / 2
+                + bits // 2 * toggle_share * self.pair_pj)
+
+
+@dataclass
+class EnergyRead:
+    """One simulated read: the word on the bitlines before and after, both addresses, and its energy."""
+
+    before: int
+    after: int
+    address_before: int
+    address_after: int
+    energy_pj: float
+
+    def counts(self):
+        """[1, n_rise, n_fall, n_pair, n_low, n_high], the columns of the fit"""
+        return [1, rising_bits(self.before, self.after), falling_bits(self.before, self.after),
+                pair_charges(self.before, self.after),
+                address_toggles(self.address_before, self.address_after, LOW_ADDRESS_BITS),
+                address_toggles(self.address_before, self.address_after, HIGH_ADDRESS_BITS)]
+
+
+def fit_read_energy(reads, leakage_uw, window_ns):
+    """Read energy parameters fitted by least squares to reads with mixed transitions.
+
+    Each read's energy, taken over window_ns, is E_fixed + n_rise E_rise + n_fall E_fall +
+    n_pair E_pair + n_low E_low + n_high E_high, and the leakage over the window comes out of
+    E_fixed. The reads must move every term independently. Returns the parameters and each
+    read's model energy.
+    """
+    _require(len(reads) >= 6, f"{len(reads)} reads cannot fit six energy terms")
+    rows = [read.counts() for read in reads]
+    energies = [_finite("energy_pj", read.energy_pj) for read in reads]
+    columns = list(zip(*rows))
+    names = ["fixed", "rise", "fall", "pair", "address_low", "address_high"]
+    for name, column in zip(names[1:], columns[1:]):
+        _require(len(set(column)) > 1, f"the reads hold one {name} count only, so it cannot be fitted")
+    solution, _, rank, _ = numpy.linalg.lstsq(numpy.array(rows, float), numpy.array(energies), rcond=None)
+    _require(rank == len(names), f"the reads fix only {rank} of the {len(names)} energy terms")
+    fixed, rise, fall, pair, low, high = (float(value) for value in solution)
+    leakage_uw = _finite("leakage_uw", leakage_uw)
+    energy = ReadEnergy(fixed_dynamic_pj=fixed - leakage_uw * window_ns * 1e-3, rise_pj=rise, fall_pj=fall, pair_pj=pair,
+                        address_low_pj=low, address_high_pj=high, leakage_uw=leakage_uw)
+    fitted = [sum(count * value for count, value in zip(row, solution)) for row in rows]
+    return energy, fitted
 
 
 @dataclass
@@ -401,12 +496,12 @@ class Parameters:
     read: ReadEnergy
     write: WriteEnergy
 
-    def access(self):
-        return read_access(self.rising, self.falling)
+    def access(self, pair_share=APART):
+        return read_access(self.rising, self.falling, pair_share)
 
 
 def _part_record(part):
-    return {"name": part.name, "delay_ns": part.delay_ns, "load_ff": part.load_ff,
+    return {"name": part.name, "delay_ns": part.delay_ns, "load_ff": part.load_ff, "pair_ff": part.pair_ff,
             "devices": [{"name": device.name, "kind": device.kind, "width_um": device.width_um,
                          "length_um": device.length_um, "ns_per_v": device.ns_per_v} for device in part.devices]}
 
@@ -425,7 +520,8 @@ def load_parameters(path):
     _require(path.is_file(), f"{path} does not exist: run the model bench first")
     try:
         record = json.loads(path.read_text())
-        parts = {edge: [Part(part["name"], part["delay_ns"], [Device(**device) for device in part["devices"]], part["load_ff"])
+        parts = {edge: [Part(part["name"], part["delay_ns"], [Device(**device) for device in part["devices"]], part["load_ff"],
+                             part["pair_ff"])
                         for part in record["access"][edge]] for edge in ("rise", "fall")}
         return Parameters(str(record["corner"]), parts["rise"], parts["fall"],
                           ReadEnergy(**record["read_energy"]), WriteEnergy(**record["write_energy"]))

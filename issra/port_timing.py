@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = {"typ": ("tt", 1.20, 27), "slow": ("ss", 1.08, 0), "fast": ("ff", 1.32, 85)}
+CORNERS = {"typ": ("tt", 1.20, 27), "slow": ("ss", 1.08, 0), "fast": ("ff", 1.32, 85),
+           "sf": ("sf", 1.08, 0), "fs": ("fs", 1.08, 85)}
 
 # clock edge, high phase at 20 MHz, input edges as in every bench; the run goes on 4 ns past the
 # falling edge, where the latches reopen
@@ -24,11 +25,25 @@ STOP_NS = EDGE_NS + HIGH_NS + 4.0
 WINDOW_NS = 4.0
 STEPS = 6
 
-# lumped loads where the deck has one column of cells: 15 cells' gates on each word line
-# (two 0.20 um access gates or one 0.30 um pass gate, about 0.6 fF) and 77 um of wire at 0.2 fF/um
+# lumped loads where a row has one cell: 15 cells' gates on each word line (two 0.20 um access
+# gates or one 0.30 um pass gate, about 0.6 fF) and 77 um of wire at 0.2 fF/um
 ROW_LOAD_FF = 25.0
+# 77 um of Metal3 word line at 0.2 fF/um, beside a row of real cells
+ROW_WIRE_FF = 15.4
 # 61 um of bitline wire at 0.2 fF/um
 COLUMN_WIRE_FF = 12.0
+# pin wires as the core carries them, at 0.2 fF/um: the CLKA spine along the 16 write drivers and
+# up the write decoder (140 um), the CLKB spine up the read decoder (70 um), each address and
+# enable pin to its latch (15 um) and each data pin to its driver (5 um)
+CLOCK_WIRE_FF = {"clka": 28.0, "clkb": 14.0}
+PIN_WIRE_FF = 3.0
+DATA_WIRE_FF = 1.0
+# drains of the 14 access devices that a column of the write deck leaves out, about 0.2 fF each
+MISSING_DRAINS_FF = 2.8
+
+# the write deck draws the two rows that its cases write in full, and one cell of every other row
+COLUMNS = 16
+FULL_ROWS = (0, 15)
 
 # column data of the one column of cells: rows 0 and 15 differ
 COLUMN_BITS = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1]
@@ -101,7 +116,7 @@ def port_header(corner, port, clock_pin, cells):
     lines, vdd = header(corner, f"{port} port setup and hold")
     lines += [f'.include "{ROOT}/build/xschem/{cell}.spice"' for cell in cells]
     lines += [f"v{clock_pin} {clock_pin}_in 0 {clock(vdd)}", f"xb{clock_pin} {clock_pin} {clock_pin}_in vbench 0 sg13g2_buf_1",
-              "viso iso 0 0", "vready ready 0 {vdd}"]
+              f"c{clock_pin} {clock_pin} 0 {CLOCK_WIRE_FF[clock_pin]}f", "viso iso 0 0", "vready ready 0 {vdd}"]
     return lines, vdd
 
 
@@ -127,6 +142,7 @@ def stimulus(case, change_ns, vdd, address_pins, enable_pin, data_pin=None):
         lines.append(f"v{data_pin} {data_pin}_in 0 {pwl(*data, change_ns, vdd)}")
         pins.append(data_pin)
     lines += [f"xb{pin} {pin} {pin}_in vbench 0 sg13g2_buf_1" for pin in pins]
+    lines += [f"c{pin} {pin} 0 {PIN_WIRE_FF}f" for pin in pins]
     return lines
 
 
@@ -155,35 +171,65 @@ def read_deck(case, change_ns, corner):
     return "\n".join(lines)
 
 
+def column_data(case, column):
+    """Even columns take the case's data bit and odd columns its complement, so that
+    neighbouring bitlines move apart."""
+    bit = case.after if case.kind == "setup" else case.before
+    if case.signal != "da":
+        bit = 1
+    return bit if column % 2 == 0 else 1 - bit
+
+
+def write_cells():
+    """(row, column) of every drawn cell of the write deck."""
+    return [(row, column) for row in range(16) for column in range(COLUMNS)
+            if row in FULL_ROWS or column == 0]
+
+
 def write_deck(case, change_ns, corner):
     lines, vdd = port_header(corner, "write", "clka", ["issra_write_decoder", "issra_write_driver"])
-    lines += stimulus(case, change_ns, vdd, [f"aa{bit}" for bit in range(4)], "wea", "da")
     wwl = " ".join(f"wwl{row}" for row in range(16))
     lines.append(f"xdec clka wea aa0 aa1 aa2 aa3 iso ready {wwl} vdd vdd 0 issra_write_decoder")
-    lines.append("xdrv clka da wbl wblb vdd 0 issra_write_driver")
 
-    # place one column of cells, the rest of each row lumped
+    # address and enable sources, then one data source a column
+    lines += stimulus(case, change_ns, vdd, [f"aa{bit}" for bit in range(4)], "wea")
+    for column in range(COLUMNS):
+        even = case.signal == "da" and column % 2 == 0
+        odd = case.signal == "da" and column % 2 == 1
+        if even:
+            levels_ = (case.before, case.after)
+        elif odd:
+            levels_ = (1 - case.before, 1 - case.after)
+        else:
+            levels_ = (column_data(case, column),) * 2
+        lines.append(f"vda{column} da{column}_in 0 {pwl(*levels_, change_ns, vdd)}")
+        lines.append(f"xbda{column} da{column} da{column}_in vbench 0 sg13g2_buf_1")
+        lines.append(f"cda{column} da{column} 0 {DATA_WIRE_FF}f")
+        lines.append(f"xdrv{column} clka da{column} wbl{column} wblb{column} vdd 0 issra_write_driver")
+        lines.append(f"cwbl{column} wbl{column} 0 {COLUMN_WIRE_FF + (MISSING_DRAINS_FF if column else 0)}f")
+        lines.append(f"cwblb{column} wblb{column} 0 {COLUMN_WIRE_FF + (MISSING_DRAINS_FF if column else 0)}f")
+
+    # draw the written rows whole, and lump the rest of every other row
+    for row, column in write_cells():
+        lines.append(f"xc{row}_{column} wbl{column} wblb{column} wwl{row} 0 vdd 0 vdd 0 issra_bitcell")
     for row in range(16):
-        lines.append(f"xc{row} wbl wblb wwl{row} 0 vdd 0 vdd 0 issra_bitcell")
-        lines.append(f"cwwl{row} wwl{row} 0 {ROW_LOAD_FF}f")
-    lines += [f"cwbl wbl 0 {COLUMN_WIRE_FF}f", f"cwblb wblb 0 {COLUMN_WIRE_FF}f"]
+        load = ROW_WIRE_FF if row in FULL_ROWS else ROW_LOAD_FF
+        lines.append(f"cwwl{row} wwl{row} 0 {load}f")
 
     # start every cell at the opposite of the data to be written
-    start = write_start(case)
-    for row in range(16):
-        lines.append(f".ic v(xc{row}.q)={start * vdd} v(xc{row}.qb)={(1 - start) * vdd}")
-    lines += [f".tran 0.02n {STOP_NS}n", ".control", "run"]
-    lines += [f"meas tran q{row}_end find v(xc{row}.q) at={STOP_NS - 0.1}n" for row in range(16)]
+    for row, column in write_cells():
+        start = write_start(case, column)
+        lines.append(f".ic v(xc{row}_{column}.q)={start * vdd} v(xc{row}_{column}.qb)={(1 - start) * vdd}")
+    lines += [f".tran 0.02n {STOP_NS}n 0 0.5n", ".control", "run"]
+    lines += [f"meas tran q{row}_{column}_end find v(xc{row}_{column}.q) at={STOP_NS - 0.1}n"
+              for row, column in write_cells()]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def write_start(case):
+def write_start(case, column=0):
     """Every cell starts at the opposite of the bit that the case must leave in its word."""
-    if case.signal == "da":
-        wanted = case.after if case.kind == "setup" else case.before
-        return 1 - wanted
-    return 0
+    return 1 - column_data(case, column)
 
 
 def expected_read(case):
@@ -201,14 +247,20 @@ def initial_bitline(case):
     return COLUMN_BITS[0]
 
 
-def expected_write(case):
-    """The 16 stored bits after the cycle."""
+def written_rows(case):
     taken = case.after if case.kind == "setup" else case.before
     if case.signal == "aa":
-        return [int(row == taken) for row in range(16)]
+        return {taken}
     if case.signal == "wea":
-        return [int(taken and row == 15) for row in range(16)]
-    return [taken if row == 15 else 1 - taken for row in range(16)]
+        return {15} if taken else set()
+    return {15}
+
+
+def expected_write(case):
+    """The stored bit of every drawn cell after the cycle, by (row, column)."""
+    rows = written_rows(case)
+    return {(row, column): column_data(case, column) if row in rows else write_start(case, column)
+            for row, column in write_cells()}
 
 
 def measured(output, names):
@@ -256,9 +308,10 @@ def simulate(case, change_ns, corner, folder):
         values = measured(output, ["qb_fall", "qb_end"])
         got = levels([values["qb_fall"], values["qb_end"]], vdd)
         return got == [expected_read(case)] * 2
-    names = [f"q{row}_end" for row in range(16)]
+    wanted = expected_write(case)
+    names = [f"q{row}_{column}_end" for row, column in wanted]
     values = measured(output, names)
-    return levels([values[name] for name in names], vdd) == expected_write(case)
+    return levels([values[name] for name in names], vdd) == list(wanted.values())
 
 
 def boundary(passes, low, high, steps):

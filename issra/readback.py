@@ -3,6 +3,7 @@ import argparse
 import json
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -68,14 +69,36 @@ def check_reads(waves, reads, supply):
     return correct, margin
 
 
-def access_times(waves, reads, supply, bits=range(BITS)):
-    """Clock-to-output times of every bit that changes, as (bit, rising, seconds, late).
+@dataclass
+class Access:
+    """Clock-to-output time of one bit that changed, and how its paired bitline moved."""
 
-    A bit that has not reached its new value by the sampling time of its read is late: its
-    access time is at least the whole window, and the window is what it gets.
+    bit: int
+    rising: bool
+    seconds: float
+    late: bool
+    pair: str
+
+
+def pair_motion(before, after, index):
+    """How the paired bitline (columns 2k and 2k+1) moved while this one changed: apart, together or still."""
+    pair = index ^ 1
+    mine = stimulus.bit(after, index) - stimulus.bit(before, index)
+    theirs = stimulus.bit(after, pair) - stimulus.bit(before, pair)
+    if theirs == 0:
+        return "still"
+    return "together" if theirs == mine else "apart"
+
+
+def access_times(waves, reads, supply, bits=range(BITS), start=None):
+    """Clock-to-output times of every bit that changes, one Access each.
+
+    The first read is timed against the starting bitlines when they are given. A bit that has
+    not reached its new value by the sampling time of its read is late: its access time is at
+    least the whole window, and the window is what it gets.
     """
     time, clock = column(waves, "time"), column(waves, "v(clkb)")
-    found, previous = [], None
+    found, previous = [], start
     for read in reads:
         if previous is not None:
             edge = crossing(time, clock, supply / 2, read["clkb_rise"] - 1e-9, +1)
@@ -86,9 +109,14 @@ def access_times(waves, reads, supply, bits=range(BITS)):
                 if before != after:
                     output = crossing(time, column(waves, f"v(qb{index})"), supply / 2, edge, +1 if after else -1)
                     late = output is None or output > read["sample"]
-                    found.append((index, bool(after), (read["sample"] if late else output) - edge, late))
+                    found.append(Access(index, bool(after), (read["sample"] if late else output) - edge, late,
+                                        pair_motion(previous, read["word"], index)))
         previous = read["word"]
     return found
+
+
+def worst_ns(times, keep=lambda access: True):
+    return max((access.seconds for access in times if keep(access)), default=float("nan")) * 1e9
 
 
 def energy(waves, supply, start, stop):
@@ -135,13 +163,16 @@ def report(expected, folder, key, supply):
 
     # clock to output of every changing bit, which also shows mismatch where the counts cannot
     if kind in ("read_access", "write_read"):
-        times = access_times(waves, reads, supply)
+        times = access_times(waves, reads, supply, start=program.get("bitlines"))
         if not times:
             raise ValueError("no read changed a bit")
-        figures["access_ns"] = max(seconds for _, _, seconds, _ in times) * 1e9
-        figures["access_rise_ns"] = max((s for _, rising, s, _ in times if rising), default=float("nan")) * 1e9
-        figures["access_fall_ns"] = max((s for _, rising, s, _ in times if not rising), default=float("nan")) * 1e9
-        figures["late_bits"] = sum(late for *_, late in times)
+        figures["access_ns"] = worst_ns(times)
+        figures["access_rise_ns"] = worst_ns(times, lambda access: access.rising)
+        figures["access_fall_ns"] = worst_ns(times, lambda access: not access.rising)
+        for motion in ("apart", "together"):
+            if any(access.pair == motion for access in times):
+                figures[f"access_{motion}_ns"] = worst_ns(times, lambda access: access.pair == motion)
+        figures["late_bits"] = sum(access.late for access in times)
 
     # supply power over the cycles
     if kind == "traffic":

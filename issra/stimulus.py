@@ -11,9 +11,8 @@ HIGH = 25e-9
 CLKB_DELAY = 12.5e-9
 EDGE = 100e-12
 START = 20e-9
-CHANGE_AFTER_FALL = 10e-9
+LAUNCH_AFTER_RISE = 0.5e-9
 SAMPLE_BEFORE_EDGE = 1e-9
-SLEEP_AFTER_EDGE = 0.5e-9
 STOP_AFTER_SAMPLE = 3.5e-9
 WORDS = 16
 BITS = 16
@@ -82,14 +81,16 @@ def clock_levels(rise, cycles, running, parked):
 
 
 def input_levels(values, rise):
-    """An input that takes values[k] from 10 ns after the falling edge before cycle k.
+    """An input that takes values[k] 0.5 ns after the rising edge of cycle k - 1.
 
-    Every cycle gets its corner points, changed or not, so that programs selected by one
-    parameter share their time points.
+    A controller's flip-flops launch the next word at the clock edge, so it sits on the pins
+    through the whole high phase and the falling edge, where the latches reopen. Every cycle
+    gets its corner points, changed or not, so that programs selected by one parameter share
+    their time points.
     """
     points = [(0.0, values[0])]
     for cycle in range(1, len(values)):
-        change = rise(cycle - 1) + HIGH + CHANGE_AFTER_FALL
+        change = rise(cycle - 1) + LAUNCH_AFTER_RISE
         points += [(change, values[cycle - 1]), (change + EDGE, values[cycle])]
     return points
 
@@ -122,7 +123,7 @@ def port_levels(program):
         read_addresses.append(last_read)
     levels["REB"] = input_levels([int(read is not None) for read in reads], clkb_rise)
     if program.sleep_release is not None:
-        release = clkb_rise(program.sleep_release) + SLEEP_AFTER_EDGE
+        release = clkb_rise(program.sleep_release) + LAUNCH_AFTER_RISE
         levels["SLEEP"] = [(0.0, 1), (release, 1), (release + EDGE, 0)]
     for index in range(4):
         levels[f"AB{index}"] = input_levels([bit(address, index) for address in read_addresses], clkb_rise)
@@ -260,13 +261,21 @@ def write_read_program(address, word):
     return Program(cycles, start, bitlines=word ^ 0xFFFF)
 
 
-def read_access_program(address, word):
-    """Read the critical word and its complement so that every bitline moves both ways."""
-    other = (address + 1) % WORDS
+def read_access_program(address, other):
+    """Read every bit of the critical word both ways, with paired bitlines moving apart and together.
+
+    Odd columns are mirrored, so the read bitlines of columns 2k and 2k+1 run side by side. The
+    word is first read as 0x5555 and 0xAAAA, where each bitline moves against its pair, then as
+    0xFFFF and 0x0000, where every bitline moves with it. Port A rewrites the word between its
+    reads, and a read of the other word sets the bitlines for the second case.
+    """
+    apart, together = 0x5555, 0xFFFF
     start = [0] * WORDS
-    start[address], start[other] = word, word ^ 0xFFFF
-    cycles = [Cycle(read=address), Cycle(read=other), Cycle(read=address)]
-    return Program(cycles, start, bitlines=word ^ 0xFFFF, clka_running=False)
+    start[address], start[other] = apart, together ^ 0xFFFF
+    cycles = [Cycle(read=address), Cycle(write=(address, apart ^ 0xFFFF)), Cycle(read=address),
+              Cycle(write=(address, together), read=other), Cycle(read=address),
+              Cycle(write=(address, together ^ 0xFFFF)), Cycle(read=address)]
+    return Program(cycles, start, bitlines=apart ^ 0xFFFF)
 
 
 def held_program(seed):
@@ -311,7 +320,7 @@ BUILDERS = {
     "traffic": lambda case: {0: traffic_program(case["seed"], case["cycles"])},
     "read_energy": lambda case: {0: read_energy_program(case["seed"], case["repeats"], case["randoms"], case["tries"])},
     "write_read": lambda case: {0: write_read_program(case["address"], case["word"])},
-    "read_access": lambda case: {0: read_access_program(case["address"], case["word"])},
+    "read_access": lambda case: {0: read_access_program(case["address"], case["other"])},
     "sleep": lambda case: {0: held_program(case["seed"])},
     "wake": lambda case: {0: wake_program(case["seed"], case["release"], case["first_read"])},
 }
@@ -345,7 +354,8 @@ def write_bench(case_file, out_folder):
     out = Path(out_folder)
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{name}.sp").write_text("\n".join(lines) + "\n")
-    expected = {str(key): {"reads": expected_reads(program), "array": program.array, "extra": program.extra}
+    expected = {str(key): {"reads": expected_reads(program), "array": program.array, "bitlines": program.bitlines,
+                           "extra": program.extra}
                 for key, program in programs.items()}
     (out / f"{name}.json").write_text(json.dumps({"case": case, "programs": expected}, indent=1))
     print(f"wrote {name}: {len(programs)} program(s), {sum(len(p['reads']) for p in expected.values())} reads")

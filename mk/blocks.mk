@@ -55,11 +55,16 @@ $(NGSPICE_INIT):
 	  echo "setcs sourcepath = ( \$$sourcepath $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice )"; \
 	  for f in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi '$$f'"; done; } > $@
 
-# write a run folder's corner and array: $(call setup_run,FOLDER,PROCESS,VDD,TEMP,ARRAY)
+# the read path deck takes its cells from cells.inc, as the model bench hands them to it
+READ_PATH_CELLS := issra_read_decoder issra_read_buffer issra_sleep
+
+# write a run folder's corner, cells and array: $(call setup_run,FOLDER,PROCESS,VDD,TEMP,ARRAY)
 define setup_run
 mkdir -p $(1)
 printf '%s\n' '* $(2), $(3) V, $(4) C' '.lib cornerMOSlv.lib mos_$(2)' '.param vdd=$(3)' '.temp $(4)' > $(1)/corner.inc
 printf '%s\n' '.include $(abspath $(5))' > $(1)/array.inc
+printf '%s\n' '.include sg13g2_stdcell.spice' $(foreach cell,$(READ_PATH_CELLS),'.include $(abspath $(BUILD)/xschem/$(cell).spice)') \
+  '.include $(abspath $(5))' > $(1)/cells.inc
 endef
 
 # run a block in its folder and end its log with the exit status: $(call run_block,BLOCK,FOLDER,VDD)

@@ -10,8 +10,9 @@ datasheet-runs: build $(NGSPICE_INIT)
 	signoff sim signoff/issra.toml traffic --corner typ,slow,fast -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/traffic
 	signoff sim signoff/issra.toml read_energy --corner typ -j 1 --out $(DATASHEET_RUNS)/read_energy
 	signoff sim signoff/issra.toml wake --corner slow -j 1 --out $(DATASHEET_RUNS)/wake
-	$(PYTHON) -m issra.port_timing slow -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/port_timing
-	$(PYTHON) -m issra.port_timing fast -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/port_timing
+	for corner in slow fast sf fs; do \
+	  $(PYTHON) -m issra.port_timing $$corner -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/port_timing || exit 1; \
+	done
 
 # plots from the recorded runs of datasheet-runs and model-corners
 datasheet-plots:

@@ -14,7 +14,7 @@ figure keeper_high_mv = 1199.64
 figure keeper_low_mv = 0.200684
 figure isolated_mv = 0.216002
 figure same_fj = 89.4196
-figure change8_fj = 334.534
+figure change16_fj = 838.402
 read_path: 0 failures
 read_path: PASS
 Note: Simulation executed from .control section
@@ -35,7 +35,7 @@ def test_known_log_passes_with_its_figures():
     assert problems == []
     assert figures["access_ns"] == pytest.approx(1.07903)
     assert figures["keeper_low_mv"] == pytest.approx(0.200684)
-    assert figures["change8_fj"] == pytest.approx(334.534)
+    assert figures["change16_fj"] == pytest.approx(838.402)
     assert set(figures) == set(FIGURES["read_path"])
 
 

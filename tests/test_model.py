@@ -12,7 +12,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def read_energy(leakage_uw=1.0):
-    return model.ReadEnergy(fixed_dynamic_pj=0.1, rise_pj=0.05, fall_pj=0.01, address_low_pj=0.004,
+    return model.ReadEnergy(fixed_dynamic_pj=0.1, rise_pj=0.05, fall_pj=0.01, pair_pj=0.007, address_low_pj=0.004,
                             address_high_pj=0.03, leakage_uw=leakage_uw)
 
 
@@ -71,6 +71,26 @@ def test_worst_edge_in_both_orders():
     assert model.read_access(wide, slow)[2].mean_ns == pytest.approx(1.45)
 
 
+def bitline_parts():
+    """0.6 ns into 20 fF with 5 fF to the pair, after 0.4 ns of decoder."""
+    return [model.Part("decoder", 0.4), model.Part("bitline", 0.6, [model.Device("n", "nmos", 0.3, 0.13, 2.0)], 20.0, 5.0)]
+
+
+def test_pair_coupling_scales_the_bitline():
+    print("the pair's 5 fF counts twice apart, once beside a still line and not at all together")
+    for share, bitline in ((0, 0.6), (1, 0.75), (2, 0.9)):
+        spread = model.access_distribution(bitline_parts(), share)
+        assert spread.mean_ns == pytest.approx(0.4 + bitline)
+        assert spread.sigma_ns == pytest.approx(2.0 * model.vth_sigma_v("nmos", 0.3, 0.13) * bitline / 0.6)
+    assert model.access_distribution(bitline_parts()).mean_ns == pytest.approx(1.3)
+    with pytest.raises(model.ModelError):
+        model.access_distribution(bitline_parts(), 3)
+    with pytest.raises(model.ModelError):
+        model.Part("bitline", 0.6, [], None, 5.0)
+    with pytest.raises(model.ModelError):
+        model.Part("bitline", 0.6, [], 20.0, -1.0)
+
+
 def test_access_error():
     assert model.access_error_pct(1.1, 1.0) == pytest.approx(10.0)
     assert model.access_error_pct(0.9, 1.0) == pytest.approx(10.0)
@@ -126,21 +146,37 @@ def test_retention_command_fails_without_table(tmp_path, capsys):
 # energy
 
 def test_toggle_rate_ends():
-    print("no toggles cost the fixed energy, all 16 cost 8 rises and 8 falls more")
+    print("no toggles cost the fixed energy, all 16 cost 8 rises, 8 falls and 8 pair charges more")
     energy = read_energy()
     fixed = 0.1 + 1.0 * 50e-3
     assert energy.toggle_pj(0.0, 50) == pytest.approx(fixed)
-    assert energy.toggle_pj(1.0, 50) == pytest.approx(fixed + 8 * 0.05 + 8 * 0.01)
-    assert energy.toggle_pj(0.25, 50) == pytest.approx(fixed + 2 * 0.06)
+    assert energy.toggle_pj(1.0, 50) == pytest.approx(fixed + 8 * 0.05 + 8 * 0.01 + 8 * 0.007)
+    assert energy.toggle_pj(0.25, 50) == pytest.approx(fixed + 2 * 0.06 + 2 * 0.007)
     with pytest.raises(model.ModelError):
         energy.toggle_pj(1.5, 50)
 
 
-def test_word_energy_counts_rises_falls_and_address_bits():
+def test_pair_charges():
+    print("pairs apart charge their coupling twice, a line leaving its still pair once, pairs together never")
+    assert model.pair_charges(0x5555, 0xAAAA) == 16
+    assert model.pair_charges(0xAAAA, 0x5555) == 16
+    assert model.pair_charges(0x0000, 0xFFFF) == 0
+    assert model.pair_charges(0xFFFF, 0x0000) == 0
+    assert model.pair_charges(0x0000, 0x0001) == 1
+    assert model.pair_charges(0x0003, 0x0002) == 1
+    assert model.pair_charges(0x0002, 0x0003) == 0
+    assert model.pair_charges(0x0001, 0x0000) == 0
+    assert model.pair_charges(0x4000, 0x8000) == 2
+    assert model.pair_charges(0x1234, 0x1234) == 0
+
+
+def test_word_energy_counts_rises_falls_pairs_and_address_bits():
     energy = read_energy(leakage_uw=0.0)
     assert energy.word_pj(0x0000, 0xFFFF, 50) == pytest.approx(0.1 + 16 * 0.05)
     assert energy.word_pj(0xFFFF, 0x0000, 50) == pytest.approx(0.1 + 16 * 0.01)
+    assert energy.word_pj(0x5555, 0xAAAA, 50) == pytest.approx(0.1 + 8 * 0.05 + 8 * 0.01 + 16 * 0.007)
     assert energy.word_pj(0x00FF, 0x0F0F, 50) == pytest.approx(0.1 + 4 * 0.05 + 4 * 0.01)
+    assert energy.word_pj(0x0001, 0x0006, 50) == pytest.approx(0.1 + 2 * 0.05 + 0.01 + 3 * 0.007)
     assert energy.word_pj(0x1234, 0x1234, 50, 0, 15) == pytest.approx(0.1 + 2 * 0.004 + 2 * 0.03)
     assert energy.word_pj(0x1234, 0x1234, 50, 4, 1) == pytest.approx(0.1 + 1 * 0.004 + 1 * 0.03)
 
@@ -164,6 +200,44 @@ def test_bench_sequence_books_address_changes_one_read_early():
     assert figures["fixed_pj"] == pytest.approx(0.104)
     assert figures["random_pj"] == pytest.approx((0.908 + 0.26) / 2)
     assert figures["ratio_pct"] == pytest.approx(100 * 0.104 / 0.584)
+
+
+def fit_reads(energy, window_ns=20.0):
+    """Reads of a mixed sequence, each costing what the given parameters say."""
+    words = [0x4000, 0x7FFF, 0x7FFF, 0x4000, 0x5555, 0x6AAA, 0x4D0D, 0x4A1F, 0x4D0D, 0x7263, 0x65AC, 0x5555, 0xAAAA]
+    addresses = [0, 1, 1, 0, 2, 3, 13, 14, 13, 5, 9, 2, 15]
+    reads = []
+    for index in range(1, len(words)):
+        read = model.EnergyRead(words[index - 1], words[index], addresses[index - 1], addresses[index], 0.0)
+        read.energy_pj = energy.word_pj(read.before, read.after, window_ns, read.address_before, read.address_after)
+        reads.append(read)
+    return reads
+
+
+def test_energy_fit_recovers_known_parameters():
+    print("a fit to reads made from known parameters gives them back, leakage taken out of the fixed part")
+    known = read_energy(leakage_uw=2.0)
+    fitted, values = model.fit_read_energy(fit_reads(known), 2.0, 20.0)
+    for name in ("fixed_dynamic_pj", "rise_pj", "fall_pj", "pair_pj", "address_low_pj", "address_high_pj"):
+        assert getattr(fitted, name) == pytest.approx(getattr(known, name), abs=1e-9)
+    assert values == pytest.approx([read.energy_pj for read in fit_reads(known)])
+
+    # a pair term booked to the rising bitlines would leave an error, so the fit must move it back
+    reads = fit_reads(known)
+    reads[-1].energy_pj += 0.05
+    assert model.fit_read_energy(reads, 2.0, 20.0)[0].pair_pj != pytest.approx(known.pair_pj, abs=1e-4)
+
+
+def test_energy_fit_refuses_too_few_or_uniform_reads():
+    reads = fit_reads(read_energy())
+    with pytest.raises(model.ModelError):
+        model.fit_read_energy(reads[:5], 0.0, 20.0)
+    together = [model.EnergyRead(0x0000, 0xFFFF, 0, 1, 1.0), model.EnergyRead(0xFFFF, 0x0000, 1, 2, 0.3)] * 4
+    with pytest.raises(model.ModelError, match="pair"):
+        model.fit_read_energy(together, 0.0, 20.0)
+    reads[3].energy_pj = float("nan")
+    with pytest.raises(model.ModelError):
+        model.fit_read_energy(reads, 0.0, 20.0)
 
 
 # replay
@@ -217,6 +291,11 @@ def test_parameters_round_trip(tmp_path):
     loaded = model.load_parameters(tmp_path / "model.json")
     assert loaded.access()[2].four_sigma_ns == pytest.approx(parameters.access()[2].four_sigma_ns)
     assert loaded.read.toggle_pj(1.0, 50) == pytest.approx(parameters.read.toggle_pj(1.0, 50))
+    paired = model.Parameters("typ", bitline_parts(), bitline_parts(), read_energy(), write_energy())
+    model.save_parameters(tmp_path / "paired.json", paired)
+    loaded = model.load_parameters(tmp_path / "paired.json")
+    assert loaded.access()[2].mean_ns == pytest.approx(1.3)
+    assert loaded.access(0)[2].mean_ns == pytest.approx(1.0)
 
 
 def test_missing_or_garbled_parameters_fail(tmp_path):
@@ -227,7 +306,7 @@ def test_missing_or_garbled_parameters_fail(tmp_path):
     parameters = model.Parameters("typ", two_parts(), two_parts(), read_energy(), write_energy())
     model.save_parameters(tmp_path / "model.json", parameters)
     record = json.loads((tmp_path / "model.json").read_text())
-    del record["read_energy"]["rise_pj"]
+    del record["read_energy"]["pair_pj"]
     (tmp_path / "partial.json").write_text(json.dumps(record))
     with pytest.raises(model.ModelError):
         model.load_parameters(tmp_path / "partial.json")
@@ -263,3 +342,47 @@ def test_bench_refuses_broken_netlists():
         model_bench.subcircuit(text, "issra_array")
     with pytest.raises(SystemExit):
         model_bench.cell_roles(model_bench.transistors(model_bench.subcircuit(text, "issra_read_decoder")))
+
+
+def test_bench_reads_the_pair_capacitance():
+    print("the two capacitors between RBL14 and RBL15 add, the one to RBL13 does not")
+    text = (CASES / "model_array_pair.spice").read_text()
+    assert model_bench.pair_capacitance_ff(text) == pytest.approx(4.72809 + 0.25)
+    with pytest.raises(SystemExit):
+        model_bench.pair_capacitance_ff(text, 13, 12)
+    with pytest.raises(SystemExit):
+        model_bench.pair_capacitance_ff((CASES / "model_cells.spice").read_text())
+    assert model_bench.size_ff("4.72809e-15") == pytest.approx(4.72809)
+    assert model_bench.size_ff("0.5p") == pytest.approx(500)
+    with pytest.raises(SystemExit):
+        model_bench.size_ff("big")
+
+
+def test_bench_takes_reads_from_the_column_deck():
+    column = {f"word{read}": word for read, word in enumerate([0x4000, 0x7FFF] + [0x7FFF] * 13)}
+    column.update({f"address{read}": address for read, address in enumerate([0, 1] + [1] * 13)})
+    column.update({f"energy{read}": 100.0 + read for read in range(15)})
+    reads = model_bench.energy_reads(column)
+    assert len(reads) == 14
+    assert (reads[0].before, reads[0].after, reads[0].address_after) == (0x4000, 0x7FFF, 1)
+    assert reads[0].energy_pj == pytest.approx(0.101)
+    assert reads[0].counts() == [1, 14, 0, 0, 1, 0]
+    column["word3"] = 1.5
+    with pytest.raises(SystemExit):
+        model_bench.energy_reads(column)
+    del column["word3"]
+    with pytest.raises(KeyError):
+        model_bench.energy_reads(column)
+
+
+def test_bench_lists_shifts_for_the_path_deck():
+    text = (CASES / "model_cells.spice").read_text()
+    decoder = model_bench.transistors(model_bench.renamed_copy(model_bench.subcircuit(text, "issra_read_decoder"), "copy"))
+    shifts = [model_bench.Shift("clock", "XMCK1P", "xdec.xmck1p", decoder["XMCK1P"]),
+              model_bench.Shift("decoder", "XMPCN_3", "xdec.xmpcn_3", decoder["XMPCN_3"], ("rise",))]
+    lines = model_bench.shifts_include(shifts).splitlines()
+    assert lines[0] == "set shift_runs = ( 0 1 )"
+    assert lines[1] == "set shift_count = 2"
+    assert lines[2] == "set shift_targets = ( @n.xdec.xmck1p.nsg13_lv_pmos[delvto] @n.xdec.xmpcn_3.nsg13_lv_nmos[delvto] )"
+    assert lines[3] == "set shift_run = ( 0 1 )"
+    assert lines[4] == f"set shift_volts = ( {2.2e-3 / (0.3 * 0.13) ** 0.5:.5f} {3.9e-3 / (0.4 * 0.13) ** 0.5:.5f} )"

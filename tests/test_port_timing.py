@@ -36,25 +36,50 @@ def test_setup_takes_the_new_address_and_hold_the_old_one():
     assert timing.COLUMN_BITS[0] != timing.COLUMN_BITS[15]
 
 
+def column_zero(expected):
+    return [expected[(row, 0)] for row in range(16)]
+
+
 def test_write_address_cases_write_exactly_one_row():
     setup = timing.expected_write(timing.Case("write", "aa", "setup", 15, 0))
     hold = timing.expected_write(timing.Case("write", "aa", "hold", 15, 0))
-    assert setup == [1] + [0] * 15
-    assert hold == [0] * 15 + [1]
+    assert column_zero(setup) == [1] + [0] * 15
+    assert column_zero(hold) == [0] * 15 + [1]
+    assert setup[(0, 1)] == 0 and setup[(15, 1)] == 1
 
 
 def test_write_enable_dropped_before_the_edge_writes_nothing():
-    assert timing.expected_write(timing.Case("write", "wea", "setup", 1, 0)) == [0] * 16
-    assert timing.expected_write(timing.Case("write", "wea", "hold", 1, 0)) == [0] * 15 + [1]
+    assert column_zero(timing.expected_write(timing.Case("write", "wea", "setup", 1, 0))) == [0] * 16
+    assert column_zero(timing.expected_write(timing.Case("write", "wea", "hold", 1, 0))) == [0] * 15 + [1]
 
 
 def test_data_cases_start_every_cell_at_the_other_bit():
     for kind in ("setup", "hold"):
         for before, after in ((0, 1), (1, 0)):
             case = timing.Case("write", "da", kind, before, after)
-            wanted = timing.expected_write(case)[15]
-            assert timing.write_start(case) == 1 - wanted
-            assert timing.expected_write(case)[:15] == [1 - wanted] * 15
+            expected = timing.expected_write(case)
+            for column in range(timing.COLUMNS):
+                wanted = expected[(15, column)]
+                assert timing.write_start(case, column) == 1 - wanted
+                assert expected[(0, column)] == 1 - wanted
+            assert column_zero(expected)[:15] == [1 - expected[(15, 0)]] * 15
+
+
+def test_neighbouring_columns_write_opposite_data():
+    case = timing.Case("write", "da", "setup", 0, 1)
+    expected = timing.expected_write(case)
+    assert [expected[(15, column)] for column in range(4)] == [1, 0, 1, 0]
+    hold = timing.expected_write(timing.Case("write", "da", "hold", 0, 1))
+    assert [hold[(15, column)] for column in range(4)] == [0, 1, 0, 1]
+
+
+def test_write_deck_draws_two_whole_rows_and_one_cell_of_the_rest():
+    cells = timing.write_cells()
+    assert len(cells) == 2 * 16 + 14
+    deck = timing.write_deck(timing.Case("write", "da", "hold", 0, 1), 6.5, "fs")
+    assert "mos_fs" in deck and ".temp 85" in deck
+    assert deck.count("issra_write_driver\n") + deck.count("issra_write_driver\r") >= 16
+    assert "xc15_15 wbl15 wblb15 wwl15" in deck and "xc7_1 " not in deck
 
 
 def test_input_edge_lands_at_the_change_time():

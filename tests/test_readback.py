@@ -44,18 +44,19 @@ def test_access_picks_the_slowest_bit_in_both_orders(tmp_path):
         delays[slow_bit] = 2.5e-9
         path, reads = two_reads(tmp_path, delays)
         times = readback.access_times(readback.load_waves(path), reads, SUPPLY)
-        worst = max(times, key=lambda item: item[2])
-        assert not any(late for *_, late in times)
-        assert worst[0] == slow_bit
-        assert worst[2] == pytest.approx(2.5e-9, abs=5e-11)
+        worst = max(times, key=lambda access: access.seconds)
+        assert not any(access.late for access in times)
+        assert worst.bit == slow_bit
+        assert worst.seconds == pytest.approx(2.5e-9, abs=5e-11)
 
 
 def test_access_tells_rising_from_falling(tmp_path):
     print("access time: rising and falling reads")
     path, reads = two_reads(tmp_path, [1e-9] * readback.BITS, words=(0x0000, 0xFFFF, 0x0000))
     times = readback.access_times(readback.load_waves(path), reads, SUPPLY)
-    assert {rising for _, rising, _, _ in times} == {True, False}
+    assert {access.rising for access in times} == {True, False}
     assert len(times) == 32
+    assert {access.pair for access in times} == {"together"}
 
 
 def test_a_read_that_never_lands_takes_the_whole_window(tmp_path):
@@ -64,9 +65,24 @@ def test_a_read_that_never_lands_takes_the_whole_window(tmp_path):
     delays[7] = 1.0
     path, reads = two_reads(tmp_path, delays)
     times = readback.access_times(readback.load_waves(path), reads, SUPPLY)
-    late = [item for item in times if item[3]]
-    assert [item[0] for item in late] == [7]
-    assert late[0][2] == pytest.approx(reads[1]["sample"] - reads[1]["clkb_rise"], abs=5e-11)
+    late = [access for access in times if access.late]
+    assert [access.bit for access in late] == [7]
+    assert late[0].seconds == pytest.approx(reads[1]["sample"] - reads[1]["clkb_rise"], abs=5e-11)
+
+
+def test_paired_bitlines_apart_and_together(tmp_path):
+    print("access time: 0x5555 after 0xAAAA moves every pair apart; the start word times the first read")
+    delays = [1e-9] * readback.BITS
+    delays[4] = 2e-9
+    path, reads = two_reads(tmp_path, delays, words=(0xAAAA, 0x5555, 0xFFFF))
+    times = readback.access_times(readback.load_waves(path), reads[1:], SUPPLY, start=0xAAAA)
+    apart = [access for access in times if access.pair == "apart"]
+    still = [access for access in times if access.pair == "still"]
+    assert len(apart) == 16 and len(still) == 8
+    assert max(apart, key=lambda access: access.seconds).bit == 4
+    assert readback.pair_motion(0x0000, 0x0003, 0) == "together"
+    assert readback.pair_motion(0x0001, 0x0002, 1) == "apart"
+    assert readback.pair_motion(0x0000, 0x0004, 2) == "still"
 
 
 def test_read_check_counts_every_wrong_bit(tmp_path):

@@ -57,12 +57,14 @@ def test_read_energy_search_is_bounded():
         stimulus.read_energy_program(7, 12, 12, 1)
 
 
-def test_input_changes_in_the_low_phase():
-    print("timing: inputs change 10 ns after the falling clock edge")
+def test_inputs_launch_just_after_the_rising_edge():
+    print("timing: the next value leaves 0.5 ns after the rising edge of the cycle before it")
     levels = stimulus.input_levels([0, 1, 0], stimulus.clka_rise)
     changes = [time for time, _ in levels[1:]][::2]
-    assert changes[0] == pytest.approx(stimulus.clka_rise(0) + stimulus.HIGH + 10e-9)
+    assert changes[0] == pytest.approx(stimulus.clka_rise(0) + 0.5e-9)
+    assert changes[1] == pytest.approx(stimulus.clka_rise(1) + 0.5e-9)
     assert levels[2] == (pytest.approx(changes[0] + stimulus.EDGE), 1)
+    assert stimulus.clka_rise(1) < changes[1] < stimulus.clka_rise(1) + stimulus.HIGH
 
 
 def test_programs_selected_by_pattern_share_time_points():

@@ -5,7 +5,7 @@ from issra import model, workload
 
 
 def parameters():
-    read = model.ReadEnergy(fixed_dynamic_pj=0.1, rise_pj=0.05, fall_pj=0.01, address_low_pj=0.0,
+    read = model.ReadEnergy(fixed_dynamic_pj=0.1, rise_pj=0.05, fall_pj=0.01, pair_pj=0.0, address_low_pj=0.0,
                             address_high_pj=0.0, leakage_uw=0.0)
     write = model.WriteEnergy(fixed_dynamic_pj=0.2, bus_pj=0.0, flip_pj=0.0, address_pj=0.0, leakage_uw=0.0)
     rising = [model.Part("path", 1.5)]

@@ -109,17 +109,42 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 520 900 0 0 {name=MD2P l=0.13u w=0.15u ng=1 m=1 m
 T {minimum, the rising side needs no delay} 480 960 0 0 0.15 0.15 {}
 C {lab_pin.sym} 540 870 0 0 {name=l65 lab=VDDP}
 C {lab_pin.sym} 500 900 0 0 {name=l66 lab=CLKX}
-C {lab_pin.sym} 540 930 0 0 {name=l67 lab=CLKDLY}
+C {lab_pin.sym} 540 930 0 0 {name=l67 lab=CLKS}
 C {lab_pin.sym} 540 900 0 0 {name=l68 lab=VDDP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MD2N l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {L 8 um: opens the latch about 0.9 ns after WWL is below 0.3 V, at slow and at fast} 480 1160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 540 1070 0 0 {name=l69 lab=CLKDLY}
+C {lab_pin.sym} 540 1070 0 0 {name=l69 lab=CLKS}
 C {lab_pin.sym} 500 1100 0 0 {name=l70 lab=CLKX}
 C {lab_pin.sym} 540 1130 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 540 1100 0 0 {name=l72 lab=VSS}
+T {squares the slow edge of MD2N, so that the latch reopens on one sharp edge} 640 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 900 0 0 {name=MD3P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum} 640 960 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 870 0 0 {name=l201 lab=VDDP}
+C {lab_pin.sym} 660 900 0 0 {name=l202 lab=CLKS}
+C {lab_pin.sym} 700 930 0 0 {name=l203 lab=CLKT}
+C {lab_pin.sym} 700 900 0 0 {name=l204 lab=VDDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1100 0 0 {name=MD3N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum} 640 1160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 1070 0 0 {name=l205 lab=CLKT}
+C {lab_pin.sym} 660 1100 0 0 {name=l206 lab=CLKS}
+C {lab_pin.sym} 700 1130 0 0 {name=l207 lab=VSS}
+C {lab_pin.sym} 700 1100 0 0 {name=l208 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MD4P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum} 760 960 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 870 0 0 {name=l209 lab=VDDP}
+C {lab_pin.sym} 780 900 0 0 {name=l210 lab=CLKT}
+C {lab_pin.sym} 820 930 0 0 {name=l211 lab=CLKDLY}
+C {lab_pin.sym} 820 900 0 0 {name=l212 lab=VDDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 0 {name=MD4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum} 760 1160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 1070 0 0 {name=l213 lab=CLKDLY}
+C {lab_pin.sym} 780 1100 0 0 {name=l214 lab=CLKT}
+C {lab_pin.sym} 820 1130 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 820 1100 0 0 {name=l216 lab=VSS}
 T {OPEN = NOR(CLKA, CLKDLY), so the latch stays shut until every WWL has fallen} 900 840 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 900 0 0 {name=MNP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum, a slow opening edge is harmless} 900 960 0 0 0.15 0.15 {}
+T {minimum} 900 960 0 0 0.15 0.15 {}
 C {lab_pin.sym} 960 870 0 0 {name=l73 lab=VDDP}
 C {lab_pin.sym} 920 900 0 0 {name=l74 lab=CLKA}
 C {lab_pin.sym} 960 930 0 0 {name=l75 lab=NP}

@@ -1,0 +1,527 @@
+Simulation tolerance
+====================
+
+The benches run at the ``[spice]`` options of the sign-off configuration, ``reltol=1e-4
+method=gear klu``, which signoff writes into the header of every deck that it assembles. The
+whole-macro decks take ``.tran 0.5n {tstop} 0 5n``, so idle stretches are crossed in steps of
+up to 5 ns. Every figure below comes from the schematic periphery with the extracted array, from
+``signoff sim signoff/issra.toml BENCH --corner CORNER [--at pattern=N] [--samples N] -j 1`` or
+from a copy of the deck that such a run assembled, run by ngspice with the same header. CPU
+seconds are ngspice's own analysis time (``rusage``), taken with up to three runs sharing the
+machine with other work.
+
+Setting a deck's own tolerance
+------------------------------
+
+A deck can set its own tolerance with a ``.options`` line. ngspice applies the option lines in
+the order in which they appear, and the deck's lines follow the header, so the deck's value takes
+effect. You can check this with the ``option`` command in the control section of a copy of the
+run deck. In copies with the header at ``reltol=1e-4`` and ``.options reltol=1e-3`` or
+``reltol=3e-4`` ahead of the ``.tran`` line, ngspice reported ``reltol (current) = 0.001`` and
+``0.0003``. A small RC deck with the two lines the other way round took the later value as well.
+Note that ``echo $reltol`` prints the header's value, so it cannot serve as the check.
+
+Clock drive and integration method
+----------------------------------
+
+Every stop met on the whole macro reads "timestep too small" and names ``xbclka.net1``, the
+inner node of the bench's CLKA buffer. The step falls by factors of 8 down to 6.25e-21 s, which
+is ngspice's cut after a failed Newton iteration, so these are convergence failures and not
+truncation error limits. ngspice names the first node in its matrix order that fails the
+convergence test.
+
+The first 6 ns of cell_mismatch sample 1 at sf stop the same way at reltol 1e-3, 1.52 ns into
+the run while the periphery settles from its ``.ic`` values, so that short run was used to sort
+the candidates. With a 1e12 ohm resistor placed on CLKA ahead of the buffer, so that CLKA is
+numbered first, the same stop named ``clka``, and a 2 fF capacitor added on ``xbclka.net1`` left
+the stop within 3 ps of its time. The buffer's inner node is therefore only the first failing
+node of a net whose trouble is the CLKA pin. CLKA sits within millivolts of ground when it
+stops, where the test allows 1 uV plus reltol times the node voltage, and each write kicks it
+back through the 16 latch clocks and the write decoder.
+
+.. list-table:: cell_mismatch, sf, sample 1, first 6 ns
+   :header-rows: 1
+
+   * - Setting
+     - Result
+     - Newton iterations
+     - Time points
+     - CPU s
+   * - Gear, reltol 1e-4
+     - ran through
+     - 413
+     - 97
+     - 10
+   * - Gear, reltol 3e-4
+     - ran through
+     - 303
+     - 68
+     - 6
+   * - Gear, reltol 1e-3
+     - stopped at 1.525 ns
+     - 1,366
+     - 46
+     - 27
+   * - Gear, reltol 1e-3, transient iteration limit 100
+     - stopped at 1.525 ns
+     - 1,366
+     - 46
+     - 29
+   * - Gear, reltol 1e-3, voltage-based truncation (``newtrunc``)
+     - stopped at 1.525 ns
+     - 1,366
+     - 46
+     - 25
+   * - trapezoidal, reltol 1e-3
+     - stopped at 1.764 ns
+     - 1,344
+     - 41
+     - 26
+   * - Gear of order 1, reltol 1e-3
+     - ran through
+     - 485
+     - 112
+     - 11
+   * - Gear, reltol 1e-3, ``trtol=1``
+     - ran through
+     - 365
+     - 87
+     - 8
+   * - Gear, reltol 1e-3, CLKA behind an sg13g2_buf_4
+     - stopped at 1.403 ns
+     - 1,350
+     - 45
+     - 26
+   * - Gear, reltol 1e-3, no mismatch on the CLKA buffer
+     - ran through
+     - 228
+     - 50
+     - 5
+   * - Gear, reltol 1e-3, no mismatch at all
+     - ran through
+     - 202
+     - 48
+     - 5
+
+The CLKA buffer's own mismatch draw is ordinary (threshold shifts of 5.4 and 1.5 mV on the PMOS
+and 11.6 and -6.8 mV on the NMOS, lengths within 2.5% of drawn). Which setting runs through
+changes with any change of the step sequence or of the draws.
+
+The whole runs decide. With the sg13g2_buf_1 on CLKA, reltol 1e-4 and the 5 ns maximum step,
+every pattern run at fast stopped, programs 1 and 2 at 46.32 ns, 1.2 ns after the first falling
+CLKA edge, where the latches reopen and VDDP dips by about 120 mV, and program 3 at 246.3 ns. A
+copy of pattern 1 with the 0.5 ns maximum step ran through, from a state that matched the
+stopped run to five digits on every probed node at 46.3 ns, and so did pattern 2, but pattern 3 with the
+0.5 ns maximum step stopped at 246.3 ns as before, 1.2 ns after a falling CLKA edge. A copy of
+pattern 1 with trapezoidal integration stopped at 46.32 ns as well. The last signed-off benches
+differ from these runs in the maximum step and in the inputs, which then changed 10 ns after the
+falling clock edge, so the fast stops come with the inputs launched 0.5 ns after the rising
+edge.
+
+An sg13g2_buf_4 on CLKA gives pin edges of 59 ps falling and 76 ps rising (90% to 10% and back,
+fast), against 190 ps and 248 ps behind the buf_1, and holds the kick of the write after the
+stop to -1.0 to +1.3 mV, against -3.1 to +4.9 mV. With it the fast pattern 1 run read every
+bit, but pattern 1 at fs, which reads every bit behind the buf_1, stopped at 446.8 ns, and
+traffic at typ stopped at 1,246 ns, 1.7 and 1.2 ns after a falling CLKA edge.
+
+.. list-table:: patterns and traffic, Gear unless stated, 5 ns maximum step
+   :header-rows: 1
+
+   * - Bench, corner, program, CLKA drive, setting
+     - Result
+     - Newton iterations
+     - Time points
+     - CPU s
+   * - patterns, typ, 1, buf_1, reltol 1e-4
+     - 256 of 256 bits
+     - 30,074
+     - 7,572
+     - 718
+   * - patterns, typ, 1, buf_1, reltol 3e-4
+     - stopped at 246.5 ns
+     - 7,112
+     - 1,421
+     - 172
+   * - patterns, typ, 1, buf_1, reltol 1e-3
+     - stopped at 96.57 ns
+     - 2,725
+     - 339
+     - 66
+   * - patterns, typ, 1, buf_1, trapezoidal, reltol 1e-3
+     - stopped at 21.53 ns
+     - 1,642
+     - 80
+     - 42
+   * - patterns, typ, 1, buf_4, reltol 1e-4
+     - 256 of 256 bits
+     - 30,705
+     - 7,834
+     - 819
+   * - patterns, typ, 1, buf_4, reltol 3e-4
+     - stopped at 446.2 ns
+     - 12,503
+     - 2,727
+     - 278
+   * - patterns, typ, 1, buf_4, reltol 1e-3
+     - stopped at 46.47 ns
+     - 798
+     - 180
+     - 21
+   * - patterns, fast, 1, buf_1, reltol 1e-4
+     - stopped at 46.32 ns
+     - 2,683
+     - 384
+     - 67
+   * - patterns, fast, 2, buf_1, reltol 1e-4
+     - stopped at 46.32 ns
+     - 2,682
+     - 384
+     - 56
+   * - patterns, fast, 3, buf_1, reltol 1e-4
+     - stopped at 246.3 ns
+     - 9,137
+     - 2,036
+     - 203
+   * - patterns, fast, 1, buf_1, trapezoidal, reltol 1e-4, first 60 ns
+     - stopped at 46.32 ns
+     - 2,346
+     - 289
+     - 54
+   * - patterns, fast, 1, buf_1, reltol 1e-4, 0.5 ns maximum step, first 60 ns
+     - ran through
+     - 2,159
+     - 567
+     - 53
+   * - patterns, fast, 1, buf_1, reltol 1e-4, 0.5 ns maximum step
+     - 256 of 256 bits
+     - 31,707
+     - 8,545
+     - 734
+   * - patterns, fast, 2, buf_1, reltol 1e-4, 0.5 ns maximum step
+     - 256 of 256 bits
+     - 31,697
+     - 8,545
+     - 773
+   * - patterns, fast, 3, buf_1, reltol 1e-4, 0.5 ns maximum step
+     - stopped at 246.3 ns
+     - 9,835
+     - 2,324
+     - 238
+   * - patterns, fast, 1, buf_4, reltol 1e-4
+     - 256 of 256 bits
+     - 30,849
+     - 7,944
+     - 816
+   * - patterns, fs, 1, buf_1, reltol 1e-4
+     - 256 of 256 bits
+     - 29,780
+     - 7,520
+     - 702
+   * - patterns, typ, 2, buf_1, reltol 1e-4
+     - 256 of 256 bits
+     - 30,105
+     - 7,578
+     - 754
+   * - patterns, typ, 3, buf_1, reltol 1e-4
+     - 256 of 256 bits
+     - 28,742
+     - 7,257
+     - 709
+   * - patterns, sf, 1, buf_1, reltol 1e-4
+     - 256 of 256 bits
+     - 29,870
+     - 7,556
+     - 749
+   * - patterns, sf, 2, buf_1, reltol 1e-4
+     - 256 of 256 bits
+     - 29,942
+     - 7,572
+     - 739
+   * - patterns, sf, 1, buf_4, reltol 1e-4
+     - 256 of 256 bits
+     - 30,395
+     - 7,711
+     - 843
+   * - patterns, slow, 1, buf_4, reltol 1e-4
+     - 256 of 256 bits
+     - 32,359
+     - 8,227
+     - 728
+   * - patterns, slow, 2, buf_1, reltol 1e-4
+     - 256 of 256 bits
+     - 31,005
+     - 7,824
+     - 708
+   * - patterns, fs, 1, buf_4, reltol 1e-4
+     - stopped at 446.8 ns
+     - 16,973
+     - 3,989
+     - 385
+   * - patterns, fast, 3, buf_4, reltol 1e-4
+     - stopped at 446.2 ns
+     - 16,584
+     - 3,964
+     - 393
+   * - traffic, typ, buf_1, reltol 1e-4
+     - stopped at 1,196 ns
+     - 43,369
+     - 10,569
+     - 996
+   * - traffic, typ, buf_4, reltol 1e-4
+     - stopped at 1,246 ns
+     - 45,989
+     - 11,372
+     - 1,029
+
+The stronger buffer therefore moves the stops and does not remove them, so every pin, CLKA
+included, keeps its sg13g2_buf_1, the drive of the signed-off benches, with its slower and
+therefore more pessimistic clock edge against the inputs launched 0.5 ns after it. The benches
+keep Gear integration of order 2. Trapezoidal integration stopped in every whole run that was
+tried with it, at typ 75 ns before Gear did, and Gear of order 1 at 1e-3 took more Newton
+iterations and time points than order 2 at 1e-4.
+
+The stops at reltol 1e-4 came with the inputs launched at the rising edge, and they sit where
+the write drivers' latches reopen. Their cause was in the circuit: the latch reopened on the
+slow edge of the 8 um delay device, with its input and its keeper fighting
+(``doc/failures/write-latch-slow-reopening-edge.md``). With two inverters after that device the
+fast pattern runs went through with the sg13g2_buf_1 on CLKA, the 5 ns maximum step and Gear at
+reltol 1e-4 (``signoff sim signoff/issra.toml patterns --corner fast -j 3``).
+
+.. list-table:: patterns, fast, after the write driver change
+   :header-rows: 1
+
+   * - Program
+     - Result
+     - Newton iterations
+     - Time points
+     - CPU s
+   * - 1
+     - 256 of 256 bits
+     - 29,552
+     - 7,498
+     - 767
+   * - 2
+     - 256 of 256 bits
+     - 29,531
+     - 7,494
+     - 765
+   * - 3
+     - 256 of 256 bits
+     - 28,656
+     - 7,300
+     - 745
+
+The tables above that end in a stop were made before that change, and the looser settings were
+not run again after it.
+
+Looser tolerance by bench
+-------------------------
+
+A bench may run at a looser tolerance only where every figure that it prints and that the
+documents quote agrees with its reltol 1e-4 run to the digits quoted, at every corner and sample
+that it runs in CI.
+
+patterns
+   Stays at reltol 1e-4. At typ, pattern 1 stopped at 3e-4 and at 1e-3, with either CLKA
+   drive, so no looser setting can be shown at every corner. Note that at 1e-4 every fast run
+   stops with the 5 ns maximum step, and pattern 3 also with the 0.5 ns step, so the patterns
+   row is not measured at fast.
+
+cell_mismatch
+   Stays at reltol 1e-4. The sf samples stop at 1e-3, as the first table shows.
+
+traffic
+   Stays at reltol 1e-4. It writes through the same event that stops the pattern runs, so no
+   looser run was made. Note that at 1e-4 it stops as well, at 1,196 ns behind the buf_1, so
+   the traffic and power rows are not measured.
+
+read_energy
+   Stays at reltol 1e-4. CLKA stays low throughout, and the run went through at 3e-4 and at
+   1e-3, but at both the energies differ in the quoted digits.
+
+wake
+   Stays at reltol 1e-4. The run went through at 1e-3, but the wake time moved across its
+   quoted last digit.
+
+sleep, read_access
+   Stay at reltol 1e-4. No looser run was made.
+
+.. list-table:: read_energy, typ, CLKA behind buf_4 and held low
+   :header-rows: 1
+
+   * - Setting
+     - Bits
+     - Same word, pJ
+     - Random words, pJ
+     - Per rising bitline, pJ
+     - Ratio, %
+     - Newton iterations
+     - Time points
+     - CPU s
+   * - reltol 1e-4
+     - 384 of 384
+     - 0.141525
+     - 0.453048
+     - 0.0830729
+     - 31.2384
+     - 20,899
+     - 5,702
+     - 597
+   * - reltol 3e-4
+     - 384 of 384
+     - 0.140907
+     - 0.451423
+     - 0.0828043
+     - 31.2139
+     - 14,623
+     - 3,974
+     - 340
+   * - reltol 1e-3
+     - 384 of 384
+     - 0.141196
+     - 0.448705
+     - 0.0820025
+     - 31.4673
+     - 9,808
+     - 2,595
+     - 316
+
+.. list-table:: wake, slow, CLKA behind buf_4 and parked high
+   :header-rows: 1
+
+   * - Setting
+     - Wake, ns
+     - Rail error, mV
+     - WEA latch peak, mV
+     - First read, bits
+     - Bits after wake
+     - Newton iterations
+     - Time points
+     - CPU s
+   * - reltol 1e-4
+     - 150.343
+     - 0.26474
+     - 15.133
+     - 16 of 16
+     - 256 of 256
+     - 20,430
+     - 5,323
+     - 1,126
+   * - reltol 1e-3
+     - 150.361
+     - 0.26452
+     - 14.391
+     - 16 of 16
+     - 256 of 256
+     - 10,188
+     - 2,327
+     - 503
+
+.. list-table:: cell_mismatch at reltol 1e-4
+   :header-rows: 1
+
+   * - Corner, sample, CLKA drive
+     - Bits
+     - Access, ns
+     - Newton iterations
+     - Time points
+     - CPU s
+   * - sf, 1, buf_1
+     - 32 of 32
+     - 2.1804
+     - 6,870
+     - 1,727
+     - 150
+   * - sf, 2, buf_1
+     - 32 of 32
+     - 2.21027
+     - 6,970
+     - 1,737
+     - 168
+   * - sf, 1, buf_4
+     - 32 of 32
+     - 2.1804
+     - 6,940
+     - 1,757
+     - 149
+   * - sf, 2, buf_4
+     - 32 of 32
+     - 2.21027
+     - 6,897
+     - 1,757
+     - 142
+   * - fs, 1, buf_4
+     - 32 of 32
+     - 2.21152
+     - 6,851
+     - 1,730
+     - 159
+   * - fs, 2, buf_4
+     - 32 of 32
+     - 2.22458
+     - 6,965
+     - 1,776
+     - 155
+
+Cost in CI
+----------
+
+No bench has yet shown agreement at a looser tolerance, so the savings are the 5 ns maximum
+step alone. The projection below takes each bench's Newton iterations at reltol 1e-4 from the
+runs above and 25 ms an iteration, the cost on a loaded machine. A pattern run takes 29,000 to
+32,000 iterations, a mismatch sample about 6,900 and the read_energy run 20,900. The traffic
+figure assumes a whole run of 1,635 ns at the rate of the stopped run. The wake deck keeps the
+Sparse solver, so its figure is its measured time (20,430 iterations in 1,126 s). The sleep,
+read_access and model figures were not measured again.
+
+.. list-table:: CPU minutes of ngspice analysis
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Last clean-clone sign-off
+     - Projected
+   * - patterns
+     - 15
+     - 231
+     - 190
+   * - cell_mismatch
+     - 40
+     - 135
+     - 115
+   * - traffic
+     - 1
+     - 30
+     - 25
+   * - wake
+     - 1
+     - 20
+     - 19
+   * - sleep
+     - 1
+     - 19
+     - 19
+   * - read_energy
+     - 1
+     - 13
+     - 9
+   * - read_access
+     - 2
+     - 4
+     - 4
+   * - model
+     - 1
+     - 3.5
+     - 3.5
+   * - hold_snm
+     - 300
+     - 75
+     - 50
+   * - total
+     -
+     - 530
+     - 435
+
+The hold_snm projection is measured at fs, where a sample takes 10 s. Of that, 7 s go to the 28
+Newton iterations of the sleeping array's operating point, 96% of them to loading the devices,
+and 0.2 s to the butterfly sweep. It was not measured at slow and fast.

@@ -1,0 +1,191 @@
+# Read access stretch against the array layout
+
+The read bitline (RBL) of each column is a Metal2 wire that runs the full 60.8 um height of the
+array over 16 cells. It is never precharged, so its swing after the read word lines change is
+the largest part of the read access time. Each RBL also couples to the wires beside it. A
+neighbour that stays still adds its coupling to the load once. A neighbour that moves the other
+way adds it twice, and one that moves the same way takes it away. The read access bench therefore
+reads the critical word (row 15) twice over, once as 0x5555 after 0xAAAA (each bit moves
+against its neighbours, "apart") and once as 0xFFFF after 0x0000 ("together"), and reports the
+worse. The specification's stretch row asks for at most 3 ns at slow, 1.08 V, at 0 and 85 C.
+
+In the first drawn array the odd columns were mirrored, so the RBLs of columns 2k and 2k+1 ran
+0.92 um apart (0.72 um edge to edge) along the whole column. The three attempts below change
+the layout to take that pair coupling out of the read. None of them is drawn: the mirrored
+array stays, and the stretch row stays missed at 3.206 ns (see Result).
+
+## How the figures were made
+
+Every access time below comes from the read access bench with the schematic periphery and the
+extracted array:
+
+    signoff sim signoff/issra.toml read_access --corner slow --at temp=0,85 -j 2 --out RUN
+
+Each ngspice run of it that ran to its end took 223 to 273 s of analysis time. The drawn checks
+of both cells come from `signoff run signoff/issra_bitcell.toml --only drc,lvs,pex` and the same
+command on `signoff/issra_array.toml`. The capacitances are the sums of the capacitors that
+Magic's extraction writes on each RBL in `build/signoff/issra_array/netlists/issra_array.spice`,
+for an inner column (column 4). They hold wire capacitance only, because the junctions of the 32
+devices on each RBL come with the transistor models.
+
+## Starting point: mirrored columns
+
+| Item | Value |
+|---|---|
+| Bitcell pitch | 4.83 x 3.80 um |
+| Array bounding box | 78.40 x 60.86 um, 4771.4 um2 |
+| RBL wire capacitance | 15.16 fF |
+| Coupling to the paired RBL | 4.73 fF |
+| Read access, apart, 0 / 85 C | 3.206 / 2.877 ns |
+| Read access, together, 0 / 85 C | 2.669 / 2.420 ns |
+
+The apart case misses the stretch at 0 C by 206 ps. The two cases differ by 537 ps at 0 C for
+the 9.5 fF that the pair coupling adds (twice 4.73 fF), about 57 ps per fF.
+
+## Attempt 1: a VSS shield between the paired RBLs
+
+A Metal2 wire 0.20 um wide was drawn in the array on the shared edge of every mirrored pair,
+0.26 um from each RBL, and tied by Via1 to the VSS rails between rows. The bitcell was not
+changed, and the bounding boxes stayed the same. The first draw also placed vias on the half
+rails at the array's top and bottom edges, which failed M2.c1 (Metal2 endcap over Via1). Those
+vias were dropped, and both cells then passed DRC and LVS.
+
+| Item | Value |
+|---|---|
+| RBL wire capacitance | 22.04 fF |
+| Coupling to the paired RBL | 1.10 fF |
+| Coupling to VSS | 11.90 fF (1.09 fF before) |
+| Read access, apart, 0 / 85 C | 3.242 / 2.878 ns |
+| Read access, together, 0 / 85 C | 3.204 / 2.817 ns |
+
+The shield is slower in both cases. At 0.26 um the shield takes 10.8 fF more than the VSS wires
+took before, while the pair coupling that it removes was worth 7.3 fF in the apart case. A
+shield only gains where it can sit well away from both RBLs, which needs a wider cell.
+
+## Attempt 2: columns not mirrored
+
+Every column was placed in the same orientation, so each RBL runs 0.56 um (edge to edge) from
+the write bitline (WBL) of the next column, which stays still during a read. No RBL has another
+RBL within the pitch. Only the array script changed. The bounding boxes stayed the same, both
+cells passed DRC and LVS, and the planted layout fault that leaves out the RBL's via still
+fails LVS.
+
+| Item | Value |
+|---|---|
+| RBL wire capacitance | 15.98 fF (13.49 fF on column 15, at the array's edge) |
+| Coupling to another RBL | 0.00 fF |
+| Coupling to the next column's WBL | 5.04 fF |
+| Read access, apart, 0 / 85 C | 2.892 / 2.600 ns |
+| Read access, together, 0 / 85 C | 2.969 / 2.649 ns |
+
+The stretch is met by 31 ps at 0 C and 351 ps at 85 C. The together case is now the slower
+one. Its word lines arrive at the same time as in the apart case, but its RBLs reach half supply
+69 ps later (see the path split below). That difference was not taken apart further. It does not
+come from coupling between RBLs, of which there is none.
+
+## Attempt 3: RBL on Metal4, columns not mirrored
+
+The RBL was lifted from the cell's Metal1 strap to Metal4 through an M2 pad (0.25 x 0.635 um),
+an M3 pad (0.30 x 0.55 um) between the RWL and RWLB tracks, and stacked Via2 and Via3. The
+Metal4 wire is 0.20 um wide, and the array labels RBL on Metal4. The columns were not mirrored,
+as in attempt 2. The via that joins the strap to the RBL stayed where it was, and the planted
+layout fault that leaves it out still fails LVS. The bounding boxes stayed the same, and both
+cells passed DRC and LVS.
+
+| Item | Value |
+|---|---|
+| RBL wire capacitance | 13.25 fF |
+| Coupling to another RBL | 0.73 fF to each neighbour |
+| Coupling to the next column's WBL | 1.44 fF |
+| Read access, apart, 85 C | 2.591 ns |
+| Read access, together, 85 C | 2.521 ns |
+
+At 0 C the bench stopped at 72.6 ns with "timestep too small" on `xbclka.net1`, 2.5 ns after a
+rising CLKA edge, during a write. This is the numerical stop described in the failure note
+'Whole-macro runs stop with "timestep too small"', section What remained. The same deck with
+other nodes saved stopped at the same time point. A bench that stops fails its row, and the
+binding read access row would then be unmeasured, so this layout was not taken. At 85 C it is 58
+ps faster than attempt 2.
+
+## Result
+
+| Layout | Apart, 0 C | Together, 0 C | Apart, 85 C | Together, 85 C | Area |
+|---|---|---|---|---|---|
+| Mirrored columns | 3.206 ns | 2.669 ns | 2.877 ns | 2.420 ns | 4771.4 um2 |
+| 1: VSS shield | 3.242 ns | 3.204 ns | 2.878 ns | 2.817 ns | 4771.4 um2 |
+| 2: not mirrored | 2.892 ns | 2.969 ns | 2.600 ns | 2.649 ns | 4771.4 um2 |
+| 3: Metal4 RBL, not mirrored | stopped | stopped | 2.591 ns | 2.521 ns | 4771.4 um2 |
+
+Attempt 2 meets the stretch on the read access bench at both temperatures at no cost in area,
+and it was tried on the whole macro, with the schematic periphery and the extracted array:
+
+| Bench | Corner | Result |
+|---|---|---|
+| patterns, programs 1 to 3 | typ | 256 of 256 bits each, margin 600 mV |
+| traffic | typ | 512 of 512 bits, margin 600 mV, 27.5 uW |
+| array_read (extracted array alone) | slow | 0.870 ns on column 15, at most 1.1 ns |
+
+These come from `signoff sim signoff/issra.toml patterns --corner typ -j 1`, the same command
+for `traffic`, and `signoff sim signoff/issra_array.toml array_read --corner slow -j 1`. The
+planted fault that swaps the width and length of the read buffer's keeper is still caught. With
+it applied, the read access bench at slow, 0 C (`--at temp=0 -j 1`) read 48 of 80 bits and
+missed the 6 ns row.
+
+## Cost of unmirroring
+
+In this bitcell the n-well is a stripe across the whole cell, the well and substrate taps lie in
+rows along the top and bottom edges, and no contact or well crosses a column edge. Mirroring the
+columns therefore shared nothing, and unmirroring costs no area. At the column edge the read
+strip's diffusion, 0.31 um inside the right edge, now faces the core NMOS strip, 0.15 um inside
+the left edge, with 0.46 um between them (0.30 um and 0.62 um in the mirrored array).
+
+What is given up is electrical. Each RBL now couples 5.04 fF to the next column's WBL, against
+1.23 fF to its own column's WBLB before. A write on port A swings that WBL during a read on
+port B and kicks the RBL by at most 0.34 V at 1.08 V, a figure from wire capacitance alone and
+smaller with the device and buffer load. The traffic bench runs both ports with CLKB a
+quarter period behind CLKA and read every bit on this layout, but no bench lines a write up
+with a read bitline's transition, so the kick during a read was not simulated.
+
+## Why attempt 2 is not drawn
+
+Attempt 2 moves the coupling from the paired RBL to the next column's WBL (5.04 fF, more than
+the 4.73 fF of the pair), and that WBL belongs to the write port, whose clock is independent of
+CLKB. The write drivers move WBL about 1.5 ns after CLKA falls whenever the data changes, and a
+user may place that edge anywhere in the read. A WBL that falls while the RBL beside it rises
+then adds its coupling twice, as the paired RBL did, so the worst legal read on attempt 2 is
+estimated at about the 3.2 ns of the mirrored apart case, and the 2.969 ns above holds only while
+port A is idle. Between reads the same edge kicks an RBL that only the keeper holds, estimated at
+up to 0.34 V from wire capacitance, and no bench covers either case yet. On the mirrored array
+the pair moves only on reads of the same row, with the read's own timing, which the read access
+bench now measures. The mirrored array therefore stays drawn, and `read_access_stretch` stands in
+`signoff/pending` with its best figure of 3.206 ns at slow, 0 C. A layout that keeps both the
+paired RBL and the WBL away from each RBL needs a wider cell or the Metal4 route of attempt 3,
+whose 0 C run must first run through.
+
+## Where the remaining time is
+
+The split below comes from attempt 2 at slow, 0 C, where no pair coupling is left, so it shows
+what the circuit itself takes. It was taken from a copy of that run's 0 C
+deck with the read path's inner nodes added to its `.save` and `wrdata` lines, run with
+`ngspice -b run.sp` (269 s of analysis time). The times run from CLKB at 50% to each node at
+50%, on the worst read, 0xFFFF after 0x0000, where every RBL rises.
+
+| Node | Time from CLKB | Stage |
+|---|---|---|
+| RWL15 rises | 0.898 ns | clock and decode |
+| RWLB15 falls | 1.250 ns | clock and decode, RWLB driver |
+| RBL0 rises | 2.339 ns | cell and RBL |
+| QB0 rises | 2.969 ns | read buffer |
+
+A rising RBL is pulled up mainly through the PMOS half of the transmission gate, which turns
+on with RWLB, 0.35 ns after RWL. Clock and decode thus hold 1.25 ns (42%), the cell and RBL
+1.09 ns (37%) and the read buffer 0.63 ns (21%). On the falling read (0x0000 after 0xFFFF)
+RBL0 falls at 1.678 ns and QB0 at 2.274 ns, so the falling edge has 0.7 ns in hand.
+
+Column 15, at the array's edge, has no bitline on its right and is now the lightest column, so
+the inner columns set the access time (QB14 at 2.969 ns against QB15 at 2.840 ns on the same
+read). A bench that times column 15 alone as the critical column no longer sees the worst one.
+
+The largest part is clock and decode up to RWLB, so further margin at 0 C would come first from
+the RWLB path of the read decoder and then from the RBL load. Attempt 3 gives about 60 ps more
+at 85 C, but it has not run through at 0 C.
