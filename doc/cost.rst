@@ -272,3 +272,94 @@ the other awake benches 1 to 3 minutes more each. Those decks now hold the delay
 gate of each write driver; how much of the difference they explain and how much the different
 mix of runs sharing the cores does was not measured apart. The run is 15 minutes longer than the
 best one, and ``ci_cost`` in ``signoff/pending`` gives both figures.
+
+Worse data case and inputs at the clock edge
+--------------------------------------------
+
+Every whole-macro deck now takes a 5 ns maximum step, the read access bench reads seven cycles
+with the write port running instead of three, and the model bench runs its read path on the
+whole extracted array, so that it takes about 7 CPU minutes at typ instead of 3.5, twice in CI
+(typ and the planted RWL driver fault). No bench runs at a looser tolerance
+(``doc/tolerance.rst``). The runs made outside CI for this change are below, in ngspice CPU
+minutes read from their ``rusage`` lines or from ``time``, with up to eight runs sharing the
+eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - CPU minutes
+   * - Tolerance, clock drive and integration study (about 70 runs, ``doc/tolerance.rst``)
+     - 306
+   * - Pattern runs at fast, sf and fs and the traffic run at typ, before and after the write
+       driver change
+     - 165
+   * - Three array layouts, with read access at slow, patterns and traffic at typ
+       (``doc/attempts/read-access-stretch.md``)
+     - 99
+   * - Port timing search at slow, fast, sf and fs (``make datasheet-runs``)
+     - 103
+   * - Model bench at typ, slow and fast, under its fault, and the read path deck at one
+       crossing
+     - 45
+   * - Read access at slow, 0 and 85 C
+     - 8
+
+A clean-clone ``bash .ci/run`` of commit dcee0d1, with an empty home folder, took 4,168 s (69.5
+minutes) on 8 cores and passed: ``SIGNOFF PASS`` for ``signoff/issra.toml``,
+``signoff/issra_array.toml`` and ``signoff/issra_bitcell.toml``. It used 27,199 s of user and
+151 s of system time, 456 CPU minutes in all. The specification check of ``signoff/issra.toml``
+took 3,534 s of it and its three planted faults 450 s. The ngspice analysis time of each bench,
+summed from the run logs of that run, is below beside the run of 901e0ae. The hold SNM figure is
+the sum of the samples' own durations, read from their files, because that bench prints no
+analysis time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes, 901e0ae
+     - Minutes, dcee0d1
+   * - patterns
+     - 15
+     - 231
+     - 188
+   * - cell_mismatch
+     - 40
+     - 135
+     - 110
+   * - traffic
+     - 1
+     - 30
+     - 24
+   * - wake
+     - 1
+     - 20
+     - 16
+   * - sleep
+     - 5
+     - 19
+     - 13
+   * - read_energy
+     - 1
+     - 13
+     - 8.5
+   * - read_access
+     - 2
+     - 4
+     - 8.0
+   * - model (ngspice CPU, as the bench prints it)
+     - 1
+     - 3.5
+     - 7.8
+   * - hold_snm
+     - 300
+     - about 75
+     - about 47
+
+The pattern runs take 28,600 to 31,000 Newton iterations each with the 5 ns maximum step. How
+much of the saving against 901e0ae comes from the step and how much from fewer runs sharing the
+cores at once was not measured apart. The whole run stays above the 400 CPU minutes that this
+change aimed to reach at least, and far above the 240 that a 2-core machine needs within CI's
+120 minutes, so ``ci_cost`` stays in ``signoff/pending``.

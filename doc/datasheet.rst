@@ -10,14 +10,18 @@ sleeps with its periphery off and its array on a diode clamp, and a sequencer on
 in and out of sleep.
 
 Every figure below names the run that made it and says whether it comes from the model, the
-schematic or the extracted layout. Runs made by ``make datasheet-runs`` and
-``make model-corners`` are named by their make target. Their benches simulate the extracted
-bitcell array with the periphery as schematic (leaf cells netlisted from xschem, with estimated
-wire loads). "CI" means the clean-clone ``bash .ci/run`` of commit 901e0ae recorded in
-``doc/cost.rst``, made after the write driver was changed
-(``doc/failures/write-data-race-at-falling-clka.md``). Its figures are quoted only where noted.
-The read access and hold SNM figures quoted from it are the same, to the digits given, as in the
-run of commit 8182da0 before that change.
+schematic or the extracted layout. Its benches simulate the extracted bitcell array with the
+periphery as schematic (leaf cells netlisted from xschem, with estimated wire loads). "CI" means
+the clean-clone ``bash .ci/run`` of commit dcee0d1 recorded in ``doc/cost.rst``, in which every
+input is launched 0.5 ns after its rising clock edge. The port timing search
+(``make datasheet-runs``) was run for that commit, before its last change to the write driver
+(see Timing). The model bench figures at slow and fast come
+from ``signoff sim signoff/issra.toml model --corner CORNER`` on the same circuit before the
+write driver's delay gained its two output inverters, which the read path does not contain, so
+their write energies leave those inverters out (at typ they add 0.04 pJ).
+The power figures at slow and fast and the retention figures come from ``make datasheet-runs``
+on commit 901e0ae, whose benches changed their inputs 10 ns after the falling clock edge, and
+were not made again.
 
 Pins
 ----
@@ -212,7 +216,10 @@ edge passed and one at the edge failed. The pass criterion is checked 4 ns after
 clock edge as well, so an input that moves during the high phase is shown not to disturb the
 word when the latches reopen. Every hold time is below the 0.5 ns after the edge at which the
 benches launch their inputs. Add margin for the clock and input wiring outside the macro, which
-these runs do not see. The four searches took 103 CPU minutes on this machine.
+these runs do not see. The four searches took 103 CPU minutes on this machine. They were run
+before the write driver's delay gained its two output inverters, which move only the reopening
+of the data latch after the falling edge, not its closing at the rising edge that these times
+measure.
 
 .. list-table:: Read access, CLKB 50% to QB 50%, worse data edge
    :header-rows: 1
@@ -223,27 +230,32 @@ these runs do not see. The four searches took 103 CPU minutes on this machine.
      - Model mean
      - Model mean + 4 sigma
    * - typ, 1.20 V, 27 C
-     - 1.42 ns
-     - 1.44 ns
-     - 1.54 ns
+     - 1.67 ns
+     - 1.76 ns
+     - 1.88 ns
    * - slow, 1.08 V, 0 C
-     - 2.69 ns (2.67 ns in CI, whole core)
-     - 2.72 ns
-     - 3.06 ns
+     - 3.23 ns (3.21 ns whole core)
+     - 3.36 ns
+     - 3.69 ns
    * - slow, 1.08 V, 85 C
-     - 2.41 ns (CI, whole core)
+     - 2.88 ns (whole core)
      -
      -
    * - fast, 1.32 V, 85 C
-     - 0.87 ns
-     - 0.88 ns
-     - 0.92 ns
+     - 0.98 ns
+     - 1.07 ns
+     - 1.13 ns
 
-The transistor figures come from the critical column (row 15 into column 15) on the extracted
-array with the schematic decoder, read buffers and sleep block, simulated by the model bench
-(``make model-corners``), and at slow also from the read_access bench of CI, which runs the whole
-core. The model figures come from the same model bench runs. The specification bounds read
-access at 6 ns at slow, with a stretch aim of 3 ns.
+Every figure is the worse data case, in which the bitline beside the one that rises falls. The
+transistor figures come from the critical column (row 15 into column 15, beside column 14) on
+the extracted array with the schematic decoder, read buffers and sleep block, simulated by the
+model bench, and at slow also from the read_access bench, which runs the whole core. The model
+figures come from the same model bench runs (``signoff sim signoff/issra.toml model --corner
+CORNER``). With every bitline moving the same way the model gives 1.44 ns at typ and 2.73 ns at
+slow, and the whole core reads in 2.67 ns at slow, 0 C and 2.42 ns at 85 C. The specification
+bounds read access at 6 ns at slow, and its stretch aim of 3 ns is missed by 0.21 ns at 0 C on
+the worse case. Three layouts were tried to win it back, and none is drawn
+(``doc/attempts/read-access-stretch.md``).
 
 Collision window
 ~~~~~~~~~~~~~~~~
@@ -324,13 +336,13 @@ Wake-up takes three edges after SLEEP falls (sampling, HEADER_ON, SETTLE).
      - state table, ``sequencer_bench``
    * - SLEEP 50% to READY 50%, SLEEP released just after a CLKB edge
      - 150.3 ns at slow, 1.08 V, 0 C
-     - wake bench of ``make datasheet-runs``
+     - wake bench of CI
    * - first read after wake-up
      - 16 of 16 bits
-     - wake bench of ``make datasheet-runs``
+     - wake bench of CI
    * - words held through sleep
      - 256 of 256 bits
-     - wake bench of ``make datasheet-runs``
+     - wake bench of CI
 
 The wake bench starts from the sleeping operating point, with the rails at the clamp's
 retention voltage and the periphery discharged, so the figure includes the charging of VDDP
@@ -339,9 +351,10 @@ and VDDA through the headers. The specification bounds wake-up at 300 ns.
 Electrical characteristics
 --------------------------
 
-Figures marked "model" come from the model bench of ``make model-corners``, whose parameters are
-simulated on the extracted array with the schematic periphery at that corner. Figures marked
-"transistors" come from whole-macro runs of ``make datasheet-runs`` on the same views.
+Figures marked "model" come from the model bench, whose parameters are simulated on the
+extracted array with the schematic periphery at that corner, at typ in CI. Figures marked
+"transistors" come from whole-macro runs on the same views, at typ in CI and at slow and fast
+from ``make datasheet-runs`` on commit 901e0ae.
 
 .. list-table::
    :header-rows: 1
@@ -354,42 +367,47 @@ simulated on the extracted array with the schematic periphery at that corner. Fi
      - fast, 1.32 V, 85 C
    * - Power, both ports at 20 MHz, random data and addresses, sequencer included (transistors)
      - uW
-     - 27.9
+     - 28.7
      - 21.4
      - 40.6
    * - Read energy, same word at the same address (transistors)
      - pJ
-     - 0.141
+     - 0.142
      -
      -
    * - Read energy, random words at random addresses (transistors)
      - pJ
-     - 0.449
+     - 0.453
      -
      -
    * - Read energy, same word over random words (transistors; limit 35% at typ)
      - %
-     - 31.5
+     - 31.2
      -
      -
    * - Read energy, same word (model)
      - pJ
-     - 0.143
-     - 0.113
-     - 0.249
+     - 0.140
+     - 0.110
+     - 0.247
    * - Read energy, random words (model, the read_energy sequence)
      - pJ
-     - 0.427
-     - 0.348
-     - 0.603
+     - 0.445
+     - 0.365
+     - 0.624
    * - Read energy per rising bitline, per falling bitline (model)
      - pJ
-     - 0.056, 0.010
-     - 0.047, 0.008
-     - 0.069, 0.014
+     - 0.048, 0.018
+     - 0.040, 0.015
+     - 0.059, 0.022
+   * - Read energy per charge of a bitline pair's coupling (model)
+     - pJ
+     - 0.0077
+     - 0.0066
+     - 0.0093
    * - Write energy, same word at the same address (model)
      - pJ
-     - 0.56
+     - 0.60
      - 0.39
      - 0.89
    * - Retention current, asleep, sequencer excluded (transistors; limit 2 uA at fast)
@@ -414,7 +432,7 @@ simulated on the extracted array with the schematic periphery at that corner. Fi
      - 12.62
 
 The fast corner's read energy is higher mostly because of leakage, which the model books into
-every 50 ns cycle (1.41 uW on the read port at 85 C). At fs, 1.08 V, 85 C, where the retention
+every 50 ns cycle (1.46 uW on the read port at 85 C). At fs, 1.08 V, 85 C, where the retention
 voltage is lowest, the hold SNM mean is 322.4 mV and its sigma 11.68 mV (CI), so the mean minus
 4 sigma is 275.6 mV against the specification's 50 mV.
 
@@ -425,19 +443,23 @@ The read bitlines are never precharged, so a read draws charge from the supply o
 bitlines that rise from the word read before, besides a fixed part for the clock, the latches,
 the predecoder and the word line. The model writes the energy of a read as
 
-  E(t) = E_fixed + 16 t (E_rise + E_fall) / 2
+  E(t) = E_fixed + 16 t (E_rise + E_fall) / 2 + 8 t E_pair
 
 for a share t of the 16 bits that change, at a repeated address, half of the changes being rises.
-A changed address adds 0.006 pJ for each of AB0 and AB1 and 0.037 pJ for each of AB2 and AB3 at
-typ, which also swap a predecode line. The plot shows the model lines at the three corners and,
+The last term is the coupling between the paired bitlines of columns 2k and 2k+1, which the
+supply charges twice when the pair moves apart, once when one line leaves the other and not at
+all when they move together, so once per pair and change on random data. The model bench fits
+E_fixed, E_rise, E_fall, E_pair and the address terms to 14 reads of mixed data in its own run,
+and the fit meets every one of them within 2.1%. A changed address adds 0.007 pJ for each of AB0
+and AB1 and 0.024 pJ for each of AB2 and AB3 at typ, which also swap a predecode line. The plot shows the model lines at the three corners and,
 at typ, the read_energy bench's own sequence of 12 repeated and 12 random reads (7.5 bits change
-in a random read on average) on transistors and in the model. The model's random read is 5%
-below the transistors' at typ, and its ratio 33.5% against 31.5%.
+in a random read on average) on transistors and in the model. The model's random read is 1.7%
+below the transistors' at typ (0.445 against 0.453 pJ), and its ratio 31.4% against 31.2%.
 
-A packet replayed through the model (``python3 -m issra.workload build/model/typ/spec/model/typ/model.json``,
-a 32-word preamble of 0xAAAA and 1,968 random words, each written to the next address and read
-back) costs 0.160 pJ per preamble read and 0.427 pJ per payload read, 0.423 pJ per read and
-0.895 pJ per write on average, 2.64 nJ in all, at typ. The replay of 2,000 words takes about
+A packet replayed through the model (``python3 -m issra.workload MODEL.json`` on the model of the
+CI run at typ, a 32-word preamble of 0xAAAA and 1,968 random words, each written to the next
+address and read back) costs 0.155 pJ per preamble read and 0.451 pJ per payload read, 0.447 pJ
+per read and 0.934 pJ per write on average, 2.76 nJ in all, at typ. The replay of 2,000 words takes about
 0.02 s of CPU.
 
 .. image:: images/read_energy_toggle.png
@@ -451,10 +473,12 @@ read word line, read bitline through the cell's read inverter and transmission g
 buffer into QB), each simulated on the loads of the extracted array. Its spread comes from each
 device's threshold sigma (3.9 mV um for NMOS and 2.2 mV um for PMOS over the square root of the
 gate area) times the part's sensitivity to that threshold, simulated by shifting it, with the
-devices taken as independent. The model agrees with the extracted critical column within 1.3%
-at every corner run (limit 15% at typ). At slow the sigma of the rising edge is 86 ps, and its
-largest parts are the bitline (52 ps, mostly the cell's transmission gate) and the read buffer
-(46 ps, mostly its input NMOS), so the mean plus 4 sigma reaches 3.06 ns.
+devices taken as independent. The bitline part is scaled by (C_RBL + m C_pair) / C_RBL, where
+C_pair is the 4.73 fF between the paired bitlines in the extracted array and m is 2 when the
+pair moves apart, 1 beside a still line and 0 when they move together. The model, on the pairs
+moving apart, agrees with the extracted critical column within 5.2% at typ (CI), 3.9% at slow
+and 8.7% at fast (limit 15% at typ). At slow the sigma of the rising edge is 82 ps, so the mean
+plus 4 sigma reaches 3.69 ns.
 
 .. image:: images/read_access_distribution.png
    :alt: read access time distribution at typical, slow and fast

@@ -243,7 +243,9 @@ are not built yet.
      - Each write driver carries its own 8 um delay device, which raised the fixed write
        energy from 0.089 to 0.557 pJ.
      - moderate
-     - One timer in the write decoder, built with the byte-write enables.
+     - One timer in the write decoder, built with the byte-write enables. The two inverters
+       that now sharpen each driver's delay (W1) raise the fixed write energy to 0.60 pJ at typ
+       (model bench of CI).
      - Not built yet: ``write_timer_shared`` in ``signoff/pending``.
    * - M3
      - The model's read energy came from reads in which every bitline moves together, so a

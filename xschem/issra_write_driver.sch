@@ -92,7 +92,7 @@ C {lab_pin.sym} 1800 270 0 0 {name=l53 lab=WBLB}
 C {lab_pin.sym} 1760 300 0 0 {name=l54 lab=WBL}
 C {lab_pin.sym} 1800 330 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1800 300 0 0 {name=l56 lab=VSS}
-T {delayed copy of CLKA, so the latch reopens 1.3 to 1.8 ns after CLKA falls} 40 840 0 0 0.3 0.3 {}
+T {delayed copy of CLKA, so the latch reopens only after every WWL is below 0.3 V} 40 840 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 900 0 0 {name=MD1P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {minimum, so CLKA sees only small gates} 60 960 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 870 0 0 {name=l57 lab=VDDP}

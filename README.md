@@ -24,38 +24,44 @@ ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from 
 
 ## Results
 
-The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um, so the sign-off reports these rows as met on the schematic. Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/run` of commit 901e0ae (reltol 1e-4, Gear, KLU for the awake benches and Sparse for the sleeping ones), which took 73.4 minutes on 8 cores and ended `SIGNOFF PASS` for all three configurations (`doc/cost.rst`). The datasheet (`doc/datasheet.rst`) gives the figures per corner, the port timing and the model's curves.
+The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um, so the sign-off reports these rows as met on the schematic. Every whole-macro bench launches each port's inputs 0.5 ns after that port's rising clock edge, and the read access bench reads the critical word both with paired read bitlines moving apart (0x5555 after 0xAAAA, the worse case) and together. Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/run` of commit dcee0d1 (reltol 1e-4, Gear, KLU for the awake benches and Sparse for the sleeping ones), which took 69.5 minutes on 8 cores and ended `SIGNOFF PASS` for all three configurations (`doc/cost.rst`). The datasheet (`doc/datasheet.rst`) gives the figures per corner, the port timing and the model's curves.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
 | patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in all 15 runs | every corner | met |
 | random traffic on both ports at 20 MHz | 512 bits | 512 of 512 | typ | met |
-| power, both ports at 20 MHz, with the sequencer | 150 uW | 27.9 uW | typ | met |
-| read access, CLKB 50% to QB 50%, worst bit and edge | 6 ns (stretch 3 ns) | 2.67 ns at 0 C, 2.41 ns at 85 C | slow | met, stretch met |
-| read energy, same word over random words | 35% | 31.5% (fixed 0.141 pJ, random 0.449 pJ, 0.082 pJ a rising bitline) | typ | met |
+| power, both ports at 20 MHz, with the sequencer | 150 uW | 28.7 uW | typ | met |
+| read access, CLKB 50% to QB 50%, worst bit, edge and data case | 6 ns (stretch 3 ns) | 3.21 ns at 0 C, 2.88 ns at 85 C with the pairs apart (2.67 and 2.42 ns together) | slow | met, stretch missed |
+| read energy, same word over random words | 35% | 31.2% (fixed 0.142 pJ, random 0.453 pJ, 0.083 pJ a rising bitline) | typ | met |
 | retention current, sequencer excluded, pins held high | 2 uA (stretch 0.7 uA) | 0.643 uA | fast | met, stretch met |
 | clamp start-up, every bit held after 200 ms asleep | 256 bits | 256 at every corner | every corner | met |
 | rails at the end of the clamp start-up (project row) | 10 mV | 0.0012 mV at worst (typ) | every corner | met |
 | wake-up, SLEEP 50% to READY 50% | 300 ns | 150.3 ns | slow | met |
 | first read after wake, and every word after wake | 16 bits, 256 bits | 16 of 16, 256 of 256 | slow | met |
-| rails at sleep release (project row) | 10 mV | 0.26 mV | slow | met |
+| rails at sleep release (project row) | 10 mV | 0.27 mV | slow | met |
 | hold SNM at the retention voltage, mean of 100 samples | 50 mV | 398.9 mV (slow), 392.2 mV (fast), 322.4 mV (fs, project row) | slow, fast, fs | met |
 | hold SNM mean minus 4 sigma (goal) | 50 mV | 369.2 mV (slow), 341.8 mV (fast), 275.6 mV (fs) | slow, fast, fs | met |
 | cell mismatch, critical word written and read both ways, 20 samples at each skew | 32 bits | 32 of 32 in all 40 samples | sf, fs | met |
-| model read access against the extracted critical column | 15% | 1.30% (model 1.437 ns, extracted critical column 1.419 ns); slow 1.15%, fast 1.22% (`make model-corners`) | typ | met |
-| model read access, mean plus 4 sigma (project row) | 3 ns | 1.535 ns | typ | met |
+| model read access against the extracted critical column, pairs apart | 15% | 5.19% (model 1.758 ns, extracted critical column 1.672 ns) | typ | met |
+| model read access, mean plus 4 sigma (project row) | 3 ns | 1.884 ns | typ | met |
 | sequencer self-checking bench, 10,000 random cycles with directed cases | 0 failures | 0 failures in 10,000 cycles | | met |
 | sequencer reset test, RTL and synthesised netlist with the kit's cell models | 0 unknown outputs | 0 in 24 cases | | met |
 | sequencer in the stock OpenROAD flow: routing violations | 0 | 0 | | met |
 | sequencer setup and hold slack with a 5% derate, routed, with the flow's extraction | 0 ns | setup 38.90 ns (slow), 39.53 ns (fast); hold 0.368 ns (slow), 0.154 ns (fast) | slow, fast Liberty | met |
 | bitcell read bitline swing, drawn bitcell alone (project row) | 0.9 ns | 0.811 ns, extracted (`signoff/issra_bitcell.toml`) | slow | met |
-| critical column read delay, drawn array alone (project row) | 1.1 ns | 0.766 ns, extracted (`signoff/issra_array.toml`) | slow | met |
+| critical column read delay, drawn array alone, bitlines moving together (project row) | 1.1 ns | 0.766 ns, extracted (`signoff/issra_array.toml`) | slow | met |
 | bitcell area | reported | 18.50 um2 (4.83 x 3.80 um pitch), drawn | | reported |
-| planted circuit faults: keeper width and length swapped; RWL driver PMOS ten times too long | caught | read access 48.8 ns against 6 ns; model mean plus 4 sigma 3.90 ns against 3 ns | slow; typ | caught |
+| planted circuit faults: keeper width and length swapped; RWL driver PMOS ten times too long | caught | read access 48.8 ns against 6 ns; model mean plus 4 sigma 4.61 ns against 3 ns | slow; typ | caught |
 | planted layout fault: missing RBL via | caught | LVS mismatch of the bitcell: port RBL lacks its two read-device contacts | | caught |
 | planted logic fault: SETTLE leaving for READY with SLEEP high | caught | 5,325 bench failures against 0 | | caught |
 
-The model rows are judged on the model bench, which simulates its parts and the extracted critical column in the same run. The sequencer rows come from Icarus (RTL and Yosys netlist with the kit's Verilog models) and from the stock OpenROAD flow. The bitcell and array rows come from their own configurations, which the same CI run signed off. The block decks also run at every crossing of the specification's ranges that CI does not run (`make crossings`, on the extracted array where a deck uses the array). All 80 runs passed, and `doc/crossings.rst` holds their figures; the 16 write path runs were made again after the write driver's latch was changed (`doc/failures/write-data-race-at-falling-clka.md`). What is still open is in `signoff/pending`: CI misses its 30-minute aim after three recorded attempts (`doc/attempts/ci-cost.md`), with its best run at 58.3 minutes.
+The model rows are judged on the model bench, which simulates its parts from the decks under `benches/model/` and the read path deck `benches/blocks/read_path.sp`, with the extracted critical column, in the same run. It carries the coupling between paired read bitlines as a term of its own and fits its read energy to 14 reads of mixed data (0.048 pJ a rising bitline, 0.018 pJ a falling one, 0.0077 pJ a pair charge at typ). The sequencer rows come from Icarus (RTL and Yosys netlist with the kit's Verilog models) and from the stock OpenROAD flow. The bitcell and array rows come from their own configurations, which the same CI run signed off. The port setup and hold times were searched at slow, fast, sf and fs with the write deck driving two whole rows (`make datasheet-runs`); every hold time is at most 0.25 ns, inside the 0.5 ns after the edge at which the benches launch their inputs.
+
+What is still open is in `signoff/pending`, and CI prints it:
+- The stretch read access row is missed by 0.21 ns at slow, 0 C on the worse data case. Of three layouts tried, a shield was slower and unmirrored columns put each read bitline beside a write bitline that moves at the write port's own time (`doc/attempts/read-access-stretch.md`).
+- CI misses its 30-minute aim, and this run used 456 CPU minutes in all (user and system time of `bash .ci/run`, 375 of them in the ngspice analysis of the benches that print it, the model bench included), above the 400 that a lighter sign-off must reach and the 240 that a 2-core machine needs. No bench agreed with reltol 1e-4 at a looser tolerance (`doc/tolerance.rst`, `doc/attempts/ci-cost.md`).
+- The drawn array's own row still reads with every bitline moving together, and the crossing table's read path and write path rows predate this change.
+- The byte-write enables, the specification's later work, with their shared write timer and block deck, are not built.
 
 ## Building and checking
 
@@ -71,7 +77,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Magic, KLayout, 
 | `make sequencer-bench` | the sequencer's self-checking Icarus bench and its reset test |
 | `make sequencer-flow` | the sequencer through the stock OpenROAD flow, with its routing violations and slacks |
 | `make model-corners` | the model bench at typ, slow and fast, into `build/model/` |
-| `make datasheet-runs` | the whole-macro runs and the port setup and hold search that the datasheet quotes |
+| `make datasheet-runs` | the whole-macro runs and the port setup and hold search at slow, fast, sf and fs that the datasheet quotes |
 | `make datasheet-plots` | the datasheet's plots in `doc/images/` from those runs, and a packet replayed through the model |
 | `signoff sim signoff/issra.toml BENCH --corner typ` | one bench at one corner while you work |
 
@@ -92,8 +98,8 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Magic, KLayout, 
 | `layout/` | Magic Tcl scripts of the bitcell and the array, their shared drawing procedures, and the picture generator |
 | `rtl/`, `synth/` | sleep sequencer in SystemVerilog and its Yosys script |
 | `flow/` | the sequencer's configuration, constraints and run script for the stock OpenROAD flow |
-| `benches/` | ngspice testbenches of the specification rows; `benches/blocks/` holds one deck per block, `benches/drawn/` the decks of the drawn cells, `benches/sequencer/` the Icarus benches |
+| `benches/` | ngspice testbenches of the specification rows; `benches/blocks/` holds one deck per block, `benches/model/` the model bench's decks, `benches/drawn/` the decks of the drawn cells, `benches/sequencer/` the Icarus benches |
 | `issra/` | stimulus generator, measurements, the model and its bench, workload replay, port timing search, datasheet plots, crossing table, netlist writer for the sequencer |
 | `tests/` | Python tests; `tests/cases/` holds the bench definitions, `tests/faults/` the planted faults |
 | `signoff/` | configurations, locked limits and the pending list |
-| `doc/` | datasheet, design review, design failures, cost records, crossing table, plots and layout pictures |
+| `doc/` | datasheet, design review, design failures, recorded attempts, cost and tolerance records, crossing table, plots and layout pictures |

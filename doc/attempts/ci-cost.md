@@ -31,6 +31,17 @@ first CLKA edge under Gear, and one of the two rerun with trapezoidal integratio
 (`doc/failures/traffic-timestep-too-small.md`). A bench that stops fails its row, so the looser
 tolerance was not taken.
 
+## Attempt 4: a 5 ns maximum step, and a tolerance per bench
+
+Every whole-macro deck now takes `.tran 0.5n {tstop} 0 5n`, so idle stretches are crossed in
+steps of up to 5 ns. A pattern run then takes 28,600 to 31,000 Newton iterations, against about
+32,000 before. A looser tolerance was tried bench by bench, each against its reltol 1e-4 run
+(`doc/tolerance.rst`). The pattern runs stopped at 3e-4 and at 1e-3 at typ, the sf mismatch
+samples at 1e-3, and read_energy and wake ran through but moved a quoted digit, so every bench
+stays at 1e-4. A stronger bench buffer on CLKA moved the stops without removing them, and
+trapezoidal integration stopped in every whole run tried. The projected ngspice analysis time of
+the sign-off is about 435 CPU minutes, above the 240 that a 2-core machine needs and above 400.
+
 ## Result
 
 The aim needs either half the device evaluations per iteration or a tolerance at which the
