@@ -363,3 +363,9 @@ much of the saving against 901e0ae comes from the step and how much from fewer r
 cores at once was not measured apart. The whole run stays above the 400 CPU minutes that this
 change aimed to reach at least, and far above the 240 that a 2-core machine needs within CI's
 120 minutes, so ``ci_cost`` stays in ``signoff/pending``.
+
+The read port's pin buffers and wires, written once in each of the two read path decks, were
+moved into ``benches/blocks/read_pins.inc``. The read path deck at typ
+(``make block-read_path CORNER=typ``, about 6 CPU minutes) and the model bench at typ (about 8)
+were run again on the change and gave the same figures to every printed digit (1.672 ns,
+5.18992%, 1.88412 ns).

@@ -11,6 +11,7 @@ from issra import model, spice, stimulus
 
 DECKS = Path("benches/model")
 READ_PATH_DECK = Path("benches/blocks/read_path.sp")
+READ_PINS = Path("benches/blocks/read_pins.inc")
 BENCH_PERIOD_NS = stimulus.PERIOD * 1e9
 MINIMUM_WIDTH_UM = 0.15
 
@@ -198,6 +199,7 @@ def write_setup(folder, header, cells, copies=()):
     """The includes that every deck of the bench reads from its run folder."""
     (folder / "corner.inc").write_text(f'.include "{header}"\n')
     (folder / "cells.inc").write_text(f'.include "{cells}"\n.include "{stdcells()}"\n')
+    (folder / "pins.inc").write_text(f'.include "{READ_PINS.resolve()}"\n')
     (folder / "copies.inc").write_text("\n".join(copies) + "\n")
 
 

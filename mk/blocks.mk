@@ -65,6 +65,7 @@ printf '%s\n' '* $(2), $(3) V, $(4) C' '.lib cornerMOSlv.lib mos_$(2)' '.param v
 printf '%s\n' '.include $(abspath $(5))' > $(1)/array.inc
 printf '%s\n' '.include sg13g2_stdcell.spice' $(foreach cell,$(READ_PATH_CELLS),'.include $(abspath $(BUILD)/xschem/$(cell).spice)') \
   '.include $(abspath $(5))' > $(1)/cells.inc
+printf '%s\n' '.include $(abspath benches/blocks/read_pins.inc)' > $(1)/pins.inc
 endef
 
 # run a block in its folder and end its log with the exit status: $(call run_block,BLOCK,FOLDER,VDD)

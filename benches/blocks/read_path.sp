@@ -32,25 +32,9 @@ vab3 ab3_in 0 pwl( 0 0 135n 0 135.1n {vdd} 215n {vdd} 215.1n 0 255n 0 255.1n {vd
 vreb reb_in 0 pwl( 0 {vdd} 335n {vdd} 335.1n 0 355n 0 355.1n {vdd})
 viso iso_in 0 pwl( 0 0 315n 0 315.1n {vdd} 335n {vdd} 335.1n 0)
 vready ready_in 0 {vdd}
-xbclkb clkb clkb_in vbench 0 sg13g2_buf_1
-xbab0 ab0 ab0_in vbench 0 sg13g2_buf_1
-xbab1 ab1 ab1_in vbench 0 sg13g2_buf_1
-xbab2 ab2 ab2_in vbench 0 sg13g2_buf_1
-xbab3 ab3 ab3_in vbench 0 sg13g2_buf_1
-xbreb reb reb_in vbench 0 sg13g2_buf_1
-xbready ready ready_in vbench 0 sg13g2_buf_1
-xbiso iso iso_in vbench 0 sg13g2_buf_1
 
-* core wires on the decoder inputs, and the sequencer's clock gate, idle while awake
-cclkb clkb 0 16f
-creb reb 0 3f
-ciso iso 0 40f
-cready ready 0 28f
-cab0 ab0 0 3f
-cab1 ab1 0 3f
-cab2 ab2 0 3f
-cab3 ab3 0 3f
-xgate gclk clkb 0 vdd 0 sg13g2_lgcp_1
+* pin buffers and wires, which pins.inc brings from benches/blocks/read_pins.inc
+.include pins.inc
 
 * place the read decoder
 xdec clkb reb ab0 ab1 ab2 ab3 iso ready

@@ -24,25 +24,9 @@ vab3 ab3_in 0 {vdd}
 vreb reb_in 0 {vdd}
 vready ready_in 0 {vdd}
 viso iso_in 0 0
-xbclkb clkb clkb_in vbench 0 sg13g2_buf_1
-xbab0 ab0 ab0_in vbench 0 sg13g2_buf_1
-xbab1 ab1 ab1_in vbench 0 sg13g2_buf_1
-xbab2 ab2 ab2_in vbench 0 sg13g2_buf_1
-xbab3 ab3 ab3_in vbench 0 sg13g2_buf_1
-xbreb reb reb_in vbench 0 sg13g2_buf_1
-xbready ready ready_in vbench 0 sg13g2_buf_1
-xbiso iso iso_in vbench 0 sg13g2_buf_1
 
-* core wires on the decoder inputs, and the sequencer's clock gate, idle while awake
-cclkb clkb 0 16f
-creb reb 0 3f
-ciso iso 0 40f
-cready ready 0 28f
-cab0 ab0 0 3f
-cab1 ab1 0 3f
-cab2 ab2 0 3f
-cab3 ab3 0 3f
-xgate gclk clkb 0 vdd 0 sg13g2_lgcp_1
+* pin buffers and wires, which pins.inc brings from benches/blocks/read_pins.inc
+.include pins.inc
 
 * the decoder's copy, whose devices the shifts can name
 xdec clkb reb ab0 ab1 ab2 ab3 iso ready
