@@ -22,7 +22,7 @@ vrst_n rst_n_drive 0 {vdd}
 xbsleep sleep sleep_drive vbench 0 sg13g2_buf_1
 xbrst_n rst_n rst_n_drive vbench 0 sg13g2_buf_1
 
-xdut clka wea aa0 aa1 aa2 aa3
+xdut clka wea0 wea1 aa0 aa1 aa2 aa3
 + da0 da1 da2 da3 da4 da5 da6 da7 da8 da9 da10 da11 da12 da13 da14 da15
 + clkb reb ab0 ab1 ab2 ab3
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15

@@ -29,9 +29,12 @@ vbench vbench 0 {vdd}
 vclka clka_drive 0 0
 xbclka clka_buffer clka_drive vbench 0 sg13g2_buf_1
 vsense_clka clka_buffer clka 0
-vwea wea_drive 0 0
-xbwea wea_buffer wea_drive vbench 0 sg13g2_buf_1
-vsense_wea wea_buffer wea 0
+vwea0 wea0_drive 0 0
+xbwea0 wea0_buffer wea0_drive vbench 0 sg13g2_buf_1
+vsense_wea0 wea0_buffer wea0 0
+vwea1 wea1_drive 0 0
+xbwea1 wea1_buffer wea1_drive vbench 0 sg13g2_buf_1
+vsense_wea1 wea1_buffer wea1 0
 vclkb clkb_drive 0 0
 xbclkb clkb_buffer clkb_drive vbench 0 sg13g2_buf_1
 vsense_clkb clkb_buffer clkb 0
@@ -156,7 +159,7 @@ cqb14 qb14 0 10f
 xlqb15 qbnext15 qb15 vbench 0 sg13g2_inv_1
 cqb15 qb15 0 10f
 
-xdut clka wea aa0 aa1 aa2 aa3
+xdut clka wea0 wea1 aa0 aa1 aa2 aa3
 + da0 da1 da2 da3 da4 da5 da6 da7 da8 da9 da10 da11 da12 da13 da14 da15
 + clkb reb ab0 ab1 ab2 ab3
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15

@@ -2,7 +2,8 @@
 
 * inputs through kit buffers on the bench supply
 xbclka clka clka_drive vbench 0 sg13g2_buf_1
-xbwea wea wea_drive vbench 0 sg13g2_buf_1
+xbwea0 wea0 wea0_drive vbench 0 sg13g2_buf_1
+xbwea1 wea1 wea1_drive vbench 0 sg13g2_buf_1
 xbaa0 aa0 aa0_drive vbench 0 sg13g2_buf_1
 xbaa1 aa1 aa1_drive vbench 0 sg13g2_buf_1
 xbaa2 aa2 aa2_drive vbench 0 sg13g2_buf_1

@@ -1,8 +1,8 @@
 Simulation cost
 ===============
 
-The whole macro holds 3,686 MOS devices on the schematic: 2,560 in the array, 200 in the write
-decoder, 224 in the write drivers, 282 in the read decoder, 160 in the read buffers, 11 in the
+The whole macro holds 3,903 MOS devices on the schematic: 2,560 in the array, 353 in the write
+decoder, 288 in the write drivers, 282 in the read decoder, 160 in the read buffers, 11 in the
 sleep block and 249 in the 25 kit cells of the sequencer. ngspice evaluates every PSP device at
 every Newton iteration, idle or not, so the cost of a run follows its iterations.
 

@@ -36,9 +36,10 @@ Pins
    * - CLKA
      - input
      - write clock; inputs of port A are latched at its rising edge
-   * - WEA
+   * - WEA[1:0]
      - input
-     - write enable, high to write
+     - byte write enables, high to write. WEA0 writes DA[7:0] and WEA1 writes DA[15:8], so both
+       high write the whole word and both low write nothing
    * - AA[3:0]
      - input
      - write address
@@ -76,17 +77,19 @@ Block diagram
 
 ::
 
-    CLKA WEA AA[3:0] DA[15:0]                     CLKB REB AB[3:0]        SLEEP RST_N
-       |    |     |       |                          |    |     |            |
-   +---v----v-----v--+ +--v---------------+  +-------v----v-----v---+  +-----v------+
-   | write decoder   | | write drivers x16|  | read decoder         |  | sequencer  |
-   | latches, WWL    | | latch, WBL, WBLB |  | latches, RWL, RWLB   |  | kit cells  |
-   +-------+---------+ +--------+---------+  +----------+-----------+  +--+--+--+---+
-           | WWL[15:0]          | WBL, WBLB[15:0]       | RWL, RWLB[15:0]  |  |  |
-         +-v--------------------v-----------------------v---+   ISO -----+  |  +--> READY
-         |  bitcell array, 16 x 16 10T single-ended cells   |               |
-         +------------------------+-------------------------+    PERIPH_OFF, ARRAY_OFF
-                                  | RBL[15:0]                               |
+      CLKA WEA[1:0] AA[3:0] DA[15:0]                CLKB REB AB[3:0]        SLEEP RST_N
+         |    |     |       |                          |    |     |            |
+     +---v----v-----v--+ +--v---------------+  +-------v----v-----v---+  +-----v------+
+     | write decoder   | | write drivers x16|  | read decoder         |  | sequencer  |
+     | latches, WWL    | | latch, WBL, WBLB |  | latches, RWL, RWLB   |  | kit cells  |
+     | shared timer  WT+-> reopens on WT    |  |                      |  |            |
+     +-------+---------+ +--------+---------+  +----------+-----------+  +--+--+--+---+
+             | WWL[15:0]_0, _1    | WBL, WBLB[15:0]       | RWL, RWLB[15:0]  |  |  |
+           +-v--------------------v-----------------------v---+   ISO -----+  |  +--> READY
+           |  bitcell array, 16 x 16 10T single-ended cells   |               |
+           |  DA[7:0] on WWL_0, DA[15:8] on WWL_1             |               |
+           +------------------------+-------------------------+    PERIPH_OFF, ARRAY_OFF
+                                    | RBL[15:0]                               |
                        +----------v-----------+               +-------------v------------+
                        | read buffers x16     |---> QB[15:0]  | sleep block              |
                        | inverter, keeper,    |               | VDD -> VDDP header,      |
@@ -97,9 +100,14 @@ Block diagram
 Operation
 ---------
 
-Each port latches its address, data and enable while its clock is low and closes the latches at
-the rising edge. During the high phase of CLKA the selected write word line is high and the write
-drivers hold the bitline pair at the data, so the whole word is written. During the high phase
+Each port latches its address, data and enables while its clock is low and closes the latches at
+the rising edge. Each row carries two write word lines, WWL_0 over the cells of DA[7:0] and WWL_1
+over those of DA[15:8], and the write decoder raises only the lines of the enabled bytes. During
+the high phase of CLKA the selected lines are high and the write drivers hold every bitline pair
+at the data, so the enabled bytes are written. A masked byte's cells see no word line, so the
+data on its DA pins does not reach them. The data latches close at the rising edge and reopen
+on one timer shared by the 16 drivers, a copy of the far byte's word line in the write decoder,
+once every write word line is below 0.3 V. During the high phase
 of CLKB the selected read word line is high, the selected cells drive the read bitlines, and QB
 follows. When the read word line falls, the keeper in each read buffer holds its bitline, so QB
 stays valid until a later read changes it. Reads and writes are ignored while READY is low.
@@ -133,7 +141,9 @@ were found by bisection to 0.125 ns on the schematic periphery (``make datasheet
 once) through a kit buffer with 100 ps edges, and with the pin wires of the core. The read deck
 drives one column of cells with the rest of each row lumped at 25 fF. The write deck drives the
 two rows that its cases write with all 16 cells and 16 write drivers, neighbouring columns
-taking opposite data, and one cell of every other row with the rest of the row lumped.
+taking opposite data, each row with its near and far write word line on the wire that the drawn
+array extracts (12.1 and 19.2 fF, with 4.4 fF between them), and one cell of every other row
+with the rest of the row lumped.
 
 Every bench of the sign-off changes each port's inputs 0.5 ns after that port's rising clock
 edge, as a controller's flip-flops launch them. The next word then sits on the pins through the
@@ -178,21 +188,33 @@ every corner.
      - ns
      - 0.250
      - 0.125
-     - 0.125
-     - 0.125
+     - 0.250
+     - 0.250
    * - AA hold after CLKA rising
      - ns
      - 0.125
      - 0.125
      - 0.125
      - 0.125
-   * - WEA setup to CLKA rising
+   * - WEA0 setup to CLKA rising
      - ns
      - 0.125
      - 0.125
      - 0.125
      - 0.125
-   * - WEA hold after CLKA rising
+   * - WEA0 hold after CLKA rising
+     - ns
+     - 0.250
+     - 0.125
+     - 0.125
+     - 0.250
+   * - WEA1 setup to CLKA rising
+     - ns
+     - 0.125
+     - 0.125
+     - 0.125
+     - 0.125
+   * - WEA1 hold after CLKA rising
      - ns
      - 0.250
      - 0.125
@@ -206,7 +228,7 @@ every corner.
      - 0.000
    * - DA hold after CLKA rising
      - ns
-     - 0.250
+     - 0.125
      - 0.125
      - 0.125
      - 0.125
@@ -216,10 +238,14 @@ edge passed and one at the edge failed. The pass criterion is checked 4 ns after
 clock edge as well, so an input that moves during the high phase is shown not to disturb the
 word when the latches reopen. Every hold time is below the 0.5 ns after the edge at which the
 benches launch their inputs. Add margin for the clock and input wiring outside the macro, which
-these runs do not see. The four searches took 103 CPU minutes on this machine. They were run
-before the write driver's delay gained its two output inverters, which move only the reopening
-of the data latch after the falling edge, not its closing at the rising edge that these times
-measure.
+these runs do not see. The four searches took 136 CPU minutes on this machine.
+
+WEA0 and WEA1 were each moved alone with the other enable high. A case passes when the byte of
+the enable that is taken is written and the byte of the one that is not keeps its old data,
+while the other byte is written in every case. Part of these searches ran before the timer's
+detector moved from VDDP to VDD (``doc/failures/timer-detector-floating-in-sleep.md``), which
+changes when the latches reopen after the falling edge and not their closing at the rising edge
+that these times measure.
 
 .. list-table:: Read access, CLKB 50% to QB 50%, worse data edge
    :header-rows: 1
@@ -522,7 +548,13 @@ Area
        for its timing and routing rows
 
 The bitcell area is the bitcell configuration's area row, and the array size is the bounding box
-of its GDS.
+of its GDS. The far byte's write word line runs on a second Metal3 track between the near
+byte's line and RWL, inside the cell height, so the byte-write enables left the bitcell and the
+array the same size (bounding boxes of the GDS before and after the change). Each near-byte
+line extracts at 12.1 fF and each far-byte line at 19.2 fF, 4.4 fF of which is to the near line
+of its row and 6.2 fF to its RWL. The periphery grew by 16 word-line drivers, a second enable
+latch, four high predecode lines and the shared timer (353 devices in the write decoder against
+200), while each write driver lost the 8 devices of its own delay (18 against 26).
 
 .. image:: images/issra_bitcell.png
    :alt: the drawn 10T bitcell
@@ -530,7 +562,7 @@ of its GDS.
 Operating rules
 ---------------
 
-- Keep port A idle (WEA low) from one CLKA cycle before SLEEP rises until READY is high again.
+- Keep port A idle (WEA[1:0] low) from one CLKA cycle before SLEEP rises until READY is high again.
   ISO is not synchronous to CLKA, so a write in that window can be cut.
 - Raise SLEEP only as a level synchronous to CLKB, and keep CLKB running until the sequencer
   reaches ARRAY_CLAMP (three edges) and again from the release of SLEEP until READY is high.

@@ -214,8 +214,8 @@ Review of the signed-off macro
 
 The macro with every row met was read again as a whole (leaf netlists, layout scripts, decks,
 model bench, datasheet and pending list, with a clean-clone CI run and single-bench reruns), and
-the byte-write stage of the plan was reviewed with it. M2 and W2 to W4 belong to that stage and
-are not built yet.
+the byte-write stage of the plan was reviewed with it. M2 and W2 to W4 belong to that stage, which
+is now built.
 
 .. list-table::
    :header-rows: 1
@@ -243,10 +243,14 @@ are not built yet.
      - Each write driver carries its own 8 um delay device, which raised the fixed write
        energy from 0.089 to 0.557 pJ.
      - moderate
-     - One timer in the write decoder, built with the byte-write enables. The two inverters
-       that now sharpen each driver's delay (W1) raise the fixed write energy to 0.60 pJ at typ
-       (model bench of CI).
-     - Not built yet: ``write_timer_shared`` in ``signoff/pending``.
+     - One timer in the write decoder holds all 16 data latches shut until a copy of the far
+       byte's word-line driver, with half its pull-down, has fallen into a copy of the far
+       byte's load, and each driver's delay device and its two inverters are gone. The fixed
+       write energy at typ went from 0.60 to 0.210 pJ (model bench), and the latches reopen
+       0.26 to 0.53 ns after the last word line is below 0.3 V (write decoder bench, lumped
+       lines) and 0.24 to 0.65 ns with two whole rows (port timing write deck).
+     - ``write_timer_margin`` row (``write_decoder`` bench, slow, fast, sf, fs); patterns 1 and 2,
+       which race the timer at every corner; the model bench's write terms.
    * - M3
      - The model's read energy came from reads in which every bitline moves together, so a
        falling bitline was booked at 0.010 pJ against 0.018 pJ from a fit to single reads.
@@ -276,28 +280,35 @@ are not built yet.
        the latches that reopen at that edge against the word line.
      - serious
      - Every input changes 0.5 ns after its rising clock edge in every whole-macro bench. At
-       fast this stopped the pattern runs where the write latches reopen, and the write
-       driver's delay now ends in two inverters so that the latch reopens on a sharp edge
-       (``doc/failures/write-latch-slow-reopening-edge.md``). The port timing search's write
-       deck drives two whole rows and 16 drivers with the pin wires, at slow, fast, sf and fs.
+       fast this stopped the pattern runs where the write latches reopen, until the latch
+       reopened on a sharp edge (``doc/failures/write-latch-slow-reopening-edge.md``). The
+       shared timer (M2) now gives that edge. It copies the far byte's driver and load, and the
+       port timing search's write deck drives two whole rows, each with its near and far word
+       line, and 16 drivers with the pin wires, at slow, fast, sf and fs.
      - ``patterns``, ``traffic``, ``read_energy``, ``cell_mismatch``, ``read_access`` and
        ``wake`` rows; ``tests/test_stimulus.py``; the port timing tables of the datasheet
        (``make datasheet-runs``).
    * - W2
      - The byte-write pattern as first planned leaves most masked cells untested.
      - moderate
-     - Every word starts at the complement of its address-in-data word, and a project row
-       holds program 4.
-     - Not built yet: ``byte_write_enables`` in ``signoff/pending``.
+     - Every word starts at the complement of its address-in-data word, so every enabled cell
+       flips and every masked cell faces bitlines driven against it, and a project row holds
+       program 4 at sf and fast. The slip of one near-byte driver fed from the far byte's
+       predecode line is planted and caught by the write decoder bench.
+     - ``patterns_byte_write`` row (patterns program 4, sf and fast); ``write_byte_select`` row
+       and the planted fault ``tests/faults/wwl_driver_wrong_byte.patch``;
+       ``tests/test_stimulus.py``.
    * - W3
      - The wake bench cannot start an enable latch high, so a missing ISO clear on a second
        enable latch would pass.
      - moderate
-     - A write decoder block deck starts awake with both enable latches at 1 and pulses ISO.
-     - Not built yet: ``enable_latch_iso_deck`` in ``signoff/pending``.
+     - The write decoder bench starts awake with CLKA high and both enable latches at 1,
+       pulses ISO, and fails if any WE or write word line is above 0.3 V after ISO falls.
+     - ``write_enable_iso_clear`` row (``write_decoder`` bench, slow, fast, sf, fs).
    * - W4
      - The byte-write stage is not paid for, and a second bank on transistors would overrun CI.
      - moderate
-     - Program 4 runs at sf and fast only, and the second bank is planned as two signed-off
-       macros behind a synthesised wrapper.
-     - Not built yet: ``byte_write_enables`` in ``signoff/pending``.
+     - Program 4 runs at sf and fast only, and the write decoder bench costs about 1.6 CPU
+       minutes a corner. The second bank is planned as two signed-off macros behind a
+       synthesised wrapper and is not built.
+     - ``doc/cost.rst``; ``ci_cost`` in ``signoff/pending``.

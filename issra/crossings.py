@@ -27,7 +27,7 @@ CRITERIA = {
                  "RBL14 and RBL15 moving apart, RWL and QB stay below 10% and RWLB above 90% of VDD while ISO is "
                  "high, and the keeper holds RBL within 10% of its rail against 15 opposite cells.",
     "write_path": "All 272 stored bits are right, no write word line rises above 0.1 V while ISO is high, the "
-                  "cleared WEA latch stays below 0.1 V, and every write time is measured.",
+                  "two cleared write enable latches stay below 0.1 V, and every write time is measured.",
     "bitcell": "Every cell of the sleeping array holds its data at the retention voltage, and the nominal "
                "cell's hold SNM at that voltage is at least 50 mV.",
     "sleep": "Every cell holds at the sleeping point and after 200 ms of clamp start-up from the awake state, "

@@ -23,7 +23,7 @@ def sleeping_array_deck(header, cells, root, supply, estimate, bits):
         "voff off 0 {vdd}",
         "xsleep off off vdd vddp vdda 0 issra_sleep",
         "xa " + " ".join(f"wbl{c}" for c in spice.COLUMNS) + " " + " ".join(f"wblb{c}" for c in spice.COLUMNS)
-        + " " + " ".join(f"rbl{c}" for c in spice.COLUMNS) + f" {word_lines} {word_lines} "
+        + " " + " ".join(f"rbl{c}" for c in spice.COLUMNS) + f" {word_lines} {word_lines} {word_lines} "
         + " ".join(f"rwlb{row}" for row in spice.ROWS) + " vdda 0 issra_array",
     ]
 

@@ -15,6 +15,10 @@ CELLS = BITS * WORDS
 LOW_ADDRESS_BITS = (0, 1)
 HIGH_ADDRESS_BITS = (2, 3)
 
+# byte lanes of the write port: bit 0 of a mask is WEA0 (DA[7:0]), bit 1 WEA1 (DA[15:8])
+BYTE_LANES = (0x00FF, 0xFF00)
+WHOLE_WORD = 0b11
+
 # threshold mismatch of sg13_lv devices, mV um
 PELGROM_MV_UM = {"nmos": 3.9, "pmos": 2.2}
 
@@ -366,14 +370,35 @@ def fit_read_energy(reads, leakage_uw, window_ns):
     return energy, fitted
 
 
+def lane_bits(mask):
+    """The columns that a byte mask enables, as a 16-bit word."""
+    _require(isinstance(mask, int) and not isinstance(mask, bool) and 0 <= mask <= WHOLE_WORD,
+             f"{mask!r} is not a byte mask from 0 to 3")
+    return sum(lanes for byte, lanes in enumerate(BYTE_LANES) if (mask >> byte) & 1)
+
+
+def written_word(stored, word, mask=WHOLE_WORD):
+    """What a row holds after a write: the enabled bytes from the word, the masked ones as they were."""
+    lanes = lane_bits(mask)
+    return (stored & ~lanes & 0xFFFF) | (word & lanes)
+
+
 @dataclass
 class WriteEnergy:
     """Write-port energy parameters from block simulations at one corner.
 
-    Every write pays fixed_dynamic_pj. The write drivers follow DA, so each data bit that
-    differs from the last word on the bus swings WBL and WBLB (bus_pj), each cell whose
-    stored bit is overturned adds flip_pj, and each toggled address bit address_pj. The
-    leakage is the write port's own, since the cells' is in the read model.
+    Every CLKA cycle pays fixed_dynamic_pj, whatever the mask: clock, latches and the shared
+    write timer. Each enabled byte raises its own word line into its 8 cells, near_byte_pj for
+    DA[7:0] and far_byte_pj for DA[15:8], whose line also crosses the near byte. A byte written
+    alone also charges the coupling between its row's two write word lines (lone_byte_pj),
+    which two lines rising together leave uncharged. A byte enable that turns on from the last
+    write adds enable_on_pj, and one that turns off enable_off_pj, which is larger because the
+    byte's selected high predecode line then rises. The write
+    drivers follow DA whatever the mask, so each data bit that differs from the last word on
+    the bus swings WBL and WBLB (bus_pj). Each overturned cell of an enabled byte adds flip_pj,
+    and each toggled address bit address_pj. The leakage is the write port's own, since the
+    cells' is in the read model. A set without byte terms books the word lines in
+    fixed_dynamic_pj, as for a port that always writes whole words.
     """
 
     fixed_dynamic_pj: float
@@ -381,19 +406,91 @@ class WriteEnergy:
     flip_pj: float
     address_pj: float
     leakage_uw: float
+    near_byte_pj: float = 0.0
+    far_byte_pj: float = 0.0
+    lone_byte_pj: float = 0.0
+    enable_on_pj: float = 0.0
+    enable_off_pj: float = 0.0
 
     def __post_init__(self):
-        for name in ("fixed_dynamic_pj", "bus_pj", "flip_pj", "address_pj", "leakage_uw"):
+        for name in ("fixed_dynamic_pj", "bus_pj", "flip_pj", "address_pj", "leakage_uw", "near_byte_pj",
+                     "far_byte_pj", "lone_byte_pj", "enable_on_pj", "enable_off_pj"):
             setattr(self, name, _finite(name, getattr(self, name)))
         _require(self.fixed_dynamic_pj > 0, "a write costs no energy")
 
-    def word_pj(self, bus_before, word, stored, period_ns, address_before=0, address_after=0):
-        """E_write = E_fixed + P_leak * T + n_bus E_bus + n_flip E_flip + n_address E_address"""
-        bus_toggles = bin((bus_before ^ word) & 0xFFFF).count("1")
-        flips = bin((stored ^ word) & 0xFFFF).count("1")
-        moved = bin((address_before ^ address_after) & 0xF).count("1")
-        return (self.fixed_dynamic_pj + self.leakage_uw * period_ns * 1e-3 + bus_toggles * self.bus_pj
-                + flips * self.flip_pj + moved * self.address_pj)
+    def word_pj(self, bus_before, word, stored, period_ns, address_before=0, address_after=0, mask=WHOLE_WORD,
+                mask_before=None):
+        """E_write = E_fixed + P_leak T + sum over the terms of n_term E_term, with the counts of write_counts
+
+        Without mask_before the enables are taken as unchanged from the last write.
+        """
+        counts = write_counts(bus_before, word, stored, address_before, address_after, mask, mask_before)
+        return (self.leakage_uw * period_ns * 1e-3
+                + sum(count * value for count, value in zip(counts, self.terms())))
+
+    def terms(self):
+        return [self.fixed_dynamic_pj, self.near_byte_pj, self.far_byte_pj, self.lone_byte_pj, self.bus_pj,
+                self.flip_pj, self.address_pj, self.enable_on_pj, self.enable_off_pj]
+
+
+WRITE_TERMS = ["fixed", "near_byte", "far_byte", "lone_byte", "bus", "flip", "address", "enable_on", "enable_off"]
+
+
+def write_counts(bus_before, word, stored, address_before=0, address_after=0, mask=WHOLE_WORD, mask_before=None):
+    """[1, n_near, n_far, n_lone, n_bus, n_flip, n_address, n_on, n_off] of one write, the columns of the write fit
+
+    n_near and n_far are the mask's bits, n_lone is 1 when exactly one byte is written, n_flip
+    counts the overturned cells of the enabled bytes only, and n_on and n_off the byte enables
+    that turn on and off from mask_before.
+    """
+    lanes = lane_bits(mask)
+    if mask_before is None:
+        mask_before = mask
+    lane_bits(mask_before)
+    return [1, mask & 1, (mask >> 1) & 1, int(mask in (0b01, 0b10)), bin((bus_before ^ word) & 0xFFFF).count("1"),
+            bin((stored ^ word) & lanes).count("1"), bin((address_before ^ address_after) & 0xF).count("1"),
+            bin(mask & ~mask_before).count("1"), bin(mask_before & ~mask).count("1")]
+
+
+@dataclass
+class EnergyWrite:
+    """One simulated write: the bus and the row before it, the word, both addresses, both masks and its energy."""
+
+    bus_before: int
+    word: int
+    stored: int
+    address_before: int
+    address_after: int
+    mask_before: int
+    mask: int
+    energy_pj: float
+
+    def counts(self):
+        return write_counts(self.bus_before, self.word, self.stored, self.address_before, self.address_after,
+                            self.mask, self.mask_before)
+
+
+def fit_write_energy(writes, leakage_uw, window_ns):
+    """Write energy parameters fitted by least squares to writes of mixed masks, data and addresses.
+
+    Each write's energy, taken over window_ns, is E_fixed plus every term of write_counts times
+    its energy, and the leakage over the window comes out of E_fixed. Returns the parameters
+    and each write's model energy.
+    """
+    _require(len(writes) >= len(WRITE_TERMS), f"{len(writes)} writes cannot fit {len(WRITE_TERMS)} energy terms")
+    rows = [write.counts() for write in writes]
+    energies = [_finite("energy_pj", write.energy_pj) for write in writes]
+    for name, column in zip(WRITE_TERMS[1:], list(zip(*rows))[1:]):
+        _require(len(set(column)) > 1, f"the writes hold one {name} count only, so it cannot be fitted")
+    solution, _, rank, _ = numpy.linalg.lstsq(numpy.array(rows, float), numpy.array(energies), rcond=None)
+    _require(rank == len(WRITE_TERMS), f"the writes fix only {rank} of the {len(WRITE_TERMS)} energy terms")
+    fixed, near, far, lone, bus, flip, address, enable_on, enable_off = (float(value) for value in solution)
+    leakage_uw = _finite("leakage_uw", leakage_uw)
+    energy = WriteEnergy(fixed_dynamic_pj=fixed - leakage_uw * window_ns * 1e-3, near_byte_pj=near, far_byte_pj=far,
+                         lone_byte_pj=lone, bus_pj=bus, flip_pj=flip, address_pj=address, leakage_uw=leakage_uw,
+                         enable_on_pj=enable_on, enable_off_pj=enable_off)
+    fitted = [sum(count * value for count, value in zip(row, solution)) for row in rows]
+    return energy, fitted
 
 
 def bench_sequence_energy(read, reads, first_bitlines, period_ns):
@@ -455,32 +552,38 @@ def word_access_ns(before, after, rising_ns, falling_ns):
 
 
 def replay(words, read, period_ns, write=None, timing=(0.0, 0.0), start_address=0, addresses=None,
-           bitlines=0, array=None):
+           bitlines=0, array=None, masks=None):
     """Replay a packet word by word through the macro.
 
-    Port A writes word k to address (start + k) mod 16 and port B reads it back from there,
-    unless addresses lists the read addresses. Each read costs E_read of its bitline and
-    address changes, and each write E_write of its bus and cell changes (nothing without
-    write parameters). timing gives the access of a rising and a falling bit (ns).
+    Port A writes word k to address (start + k) mod 16 with byte mask k (both bytes unless
+    masks lists them), and port B reads the row back from there, unless addresses lists the
+    read addresses. A masked byte keeps what the row held. Each read costs E_read of its
+    bitline and address changes, and each write E_write of its bytes, enable, bus and cell
+    changes (nothing without write parameters), the first write's enables counting as
+    unchanged. timing gives the access of a rising and a falling bit (ns).
     """
     count = len(words)
     if addresses is None:
         addresses = [(start_address + index) % WORDS for index in range(count)]
     _require(len(addresses) == count, "there is not one address for every word")
+    if masks is None:
+        masks = [WHOLE_WORD] * count
+    _require(len(masks) == count, "there is not one byte mask for every word")
     memory = list(array) if array is not None else [0] * WORDS
     _require(len(memory) == WORDS, "the array does not hold 16 words")
     read_pj, write_pj, access_ns = [], [], []
-    bus, last_address = 0, addresses[0] if addresses else 0
-    for word, address in zip(words, addresses):
+    bus, last_address, last_mask = 0, addresses[0] if addresses else 0, masks[0] if masks else WHOLE_WORD
+    for word, address, mask in zip(words, addresses, masks):
+        stored = memory[address]
+        memory[address] = written_word(stored, word, mask)
         if write is None:
             write_pj.append(0.0)
         else:
-            write_pj.append(write.word_pj(bus, word, memory[address], period_ns, last_address, address))
+            write_pj.append(write.word_pj(bus, word, stored, period_ns, last_address, address, mask, last_mask))
             bus = word
-        memory[address] = word
-        read_pj.append(read.word_pj(bitlines, word, period_ns, last_address, address))
-        access_ns.append(word_access_ns(bitlines, word, *timing))
-        bitlines, last_address = word, address
+        read_pj.append(read.word_pj(bitlines, memory[address], period_ns, last_address, address))
+        access_ns.append(word_access_ns(bitlines, memory[address], *timing))
+        bitlines, last_address, last_mask = memory[address], address, mask
     return Replay(read_pj, write_pj, access_ns)
 
 

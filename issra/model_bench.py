@@ -229,8 +229,9 @@ def shifts_include(shifts):
 
 # loads of the array, from the extracted netlist
 
-LOAD_LINES = ["vdda", "rbl", "rwl", "rwlb", "wbl", "wblb", "wwl"]
-LOAD_NAMES = [f"c_{prefix}{line}_ff" for prefix in ("", "cell_") for line in LOAD_LINES]
+CELL_LINES = ["vdda", "rbl", "rwl", "rwlb", "wbl", "wblb", "wwl"]
+LOAD_LINES = CELL_LINES[:-1] + ["wwl_near", "wwl_far", "wwl_pair"]
+LOAD_NAMES = [f"c_{line}_ff" for line in LOAD_LINES] + [f"c_cell_{line}_ff" for line in CELL_LINES]
 
 
 def lumped_loads(values, columns=16):
@@ -240,14 +241,20 @@ def lumped_loads(values, columns=16):
     in WRITE_START, so their share of each line is taken out of the array's: a bitline carries
     the array less those cells, and a word line with a real cell the array's line less one
     cell. The path deck's VDDA gets one column's share of the array rail, less its own cells.
+    Each byte's write word line is measured with the other one held, so the coupling between
+    them (wwl_pair) is taken out of both and placed between the two lines. The write deck's
+    real cells are in the far byte.
     """
     loads = {line: values[f"c_{line}_ff"] for line in LOAD_LINES}
     loads["rbl_shared"] = values["c_rbl_ff"] - len(ROW_BITS) * values["c_cell_rbl_ff"]
     loads["vdda_shared"] = values["c_vdda_ff"] / columns - len(ROW_BITS) * values["c_cell_vdda_ff"]
     for line in ("wbl", "wblb"):
         loads[f"{line}_shared"] = values[f"c_{line}_ff"] - len(WRITE_START) * values[f"c_cell_{line}_ff"]
-    for line in ("rwl", "rwlb", "wwl"):
+    for line in ("rwl", "rwlb"):
         loads[f"{line}_shared"] = values[f"c_{line}_ff"] - values[f"c_cell_{line}_ff"]
+    for byte in ("near", "far"):
+        loads[f"wwl_{byte}_ground"] = values[f"c_wwl_{byte}_ff"] - values["c_wwl_pair_ff"]
+    loads["wwl_far_shared"] = loads["wwl_far_ground"] - values["c_cell_wwl_ff"]
     bad = [name for name, value in loads.items() if not value > 0]
     if bad:
         raise SystemExit(f"the derived loads {', '.join(bad)} are not positive: {loads}")
@@ -344,29 +351,51 @@ def energy_reads(column):
     return reads
 
 
-def write_energy(values, supply):
-    """Write energy parameters from the write deck's cycles.
+def deck_writes(values, supply):
+    """The charged writes of the write deck as the model sees them, each with its supply charge as energy.
 
-    With F fixed, B a bus toggle, X a cell flip and A an address bit: cycles 1 and 3 cost F,
-    2 and 5 F+X+A, 4 F+B+X+A and 6 F+A. The address bit is AA0, and the model charges every
-    address bit at that rate. Leakage of the decoder and the 16 drivers goes back in per
-    cycle, while the cells' leakage is already in the read model.
+    Column 15 is the deck's only real column, so each row is a word of bit 15 alone, and every
+    other column holds 0 with DA at 0. Each written row's cell must hold what the mask leaves in it.
     """
-    wrong = [write for write, (_, bit) in enumerate(WRITES) if abs(values[f"stored{write}"] - supply * bit) > supply / 4]
+    rows = {row: bit << COLUMN for row, bit in WRITE_START.items()}
+    address, bus, mask_before = WRITES[0][0], WRITES[0][1] << COLUMN, WRITES[0][2]
+    writes, wrong = [], []
+    for index, (row, bit, mask) in enumerate(WRITES):
+        word = bit << COLUMN
+        if index:
+            writes.append(model.EnergyWrite(bus, word, rows[row], address, row, mask_before, mask,
+                                            -values[f"charge{index}"] * supply * 1e12))
+        rows[row] = model.written_word(rows[row], word, mask)
+        if abs(values[f"stored{index}"] - supply * (rows[row] >> COLUMN)) > supply / 4:
+            wrong.append(index)
+        bus, address, mask_before = word, row, mask
     if wrong:
         raise SystemExit(f"the write deck did not store writes {wrong}")
-    energy = {write: -values[f"charge{write}"] * supply * 1e12 for write in range(1, len(WRITES))}
-    fixed = (energy[1] + energy[3]) / 2
-    address = energy[6] - fixed
-    flip = (energy[2] + energy[5]) / 2 - fixed - address
+    return writes
+
+
+def write_energy(values, supply):
+    """Write energy parameters fitted to the write deck's writes.
+
+    Writes 1 to 6 take whole words and move a cell, the bus and AA0 in turn. Writes 7 to 12
+    take no byte, the near byte and the far byte twice each, the first of each pair turning
+    enables on or off. Writes 13 to 15 take one byte or both while the bus, the far cell or an
+    enable moves, so the fit is left with some freedom to show how well the terms add. The
+    model charges every address bit at the rate of AA0. The cells' leakage is already in the
+    read model, so it comes out of every write, while that of the decoder and the 16 drivers
+    goes back in per cycle. Returns the parameters, the writes and each write's fitted energy.
+    """
+    writes = deck_writes(values, supply)
     leak = {block: sum(values[f"leak_{block}_{rail}"] for rail in rails) * supply * 1e6 for block, rails in WRITE_METERS.items()}
-    return model.WriteEnergy(fixed_dynamic_pj=fixed - sum(leak.values()) * WINDOW_NS * 1e-3,
-                             bus_pj=energy[4] - fixed - flip - address, flip_pj=flip, address_pj=address,
-                             leakage_uw=leak["decoder"] + leak["drivers"])
+    for write in writes:
+        write.energy_pj -= leak["cells"] * WINDOW_NS * 1e-3
+    energy, fitted = model.fit_write_energy(writes, leak["decoder"] + leak["drivers"], WINDOW_NS)
+    return energy, writes, fitted
 
 
-# writes of the write deck as (row, bit), and its ammeters by block
-WRITES = [(15, 1), (15, 1), (14, 1), (14, 1), (15, 0), (14, 0), (15, 0)]
+# writes of the write deck as (row, bit of column 15, byte mask), and its ammeters by block
+WRITES = [(15, 1, 3), (15, 1, 3), (14, 1, 3), (14, 1, 3), (15, 0, 3), (14, 0, 3), (15, 0, 3), (15, 0, 0),
+          (15, 0, 0), (15, 0, 1), (15, 0, 1), (15, 0, 2), (15, 0, 2), (15, 1, 1), (14, 1, 2), (14, 1, 3)]
 WRITE_METERS = {"decoder": ("vddp", "vdd"), "drivers": ("vddp",), "cells": ("vdda",)}
 WRITE_NAMES = ([f"charge{write}" for write in range(1, len(WRITES))] + [f"stored{write}" for write in range(len(WRITES))]
                + [f"leak_{block}_{rail}" for block, rails in WRITE_METERS.items() for rail in rails])
@@ -421,8 +450,8 @@ def main():
     # time the read path on those loads, shifting one device at a time
     path = spice.printed(run_deck(DECKS / "path.sp", "path", folder), path_names(shifts))
 
-    # simulate the write path on its loads
-    writes = spice.printed(run_deck(DECKS / "write.sp", "write", folder), WRITE_NAMES)
+    # simulate the write path on its loads, whole words and single bytes
+    write_values = spice.printed(run_deck(DECKS / "write.sp", "write", folder), WRITE_NAMES)
 
     # read the extracted array with mixed transitions, and time its critical column with the pair apart
     output = run_deck(READ_PATH_DECK, "column", folder)
@@ -433,10 +462,10 @@ def main():
     # assemble the model
     try:
         energy, fitted = model.fit_read_energy(energy_reads(column), column["leakage_uw"], WINDOW_NS)
+        write, writes, write_fitted = write_energy(write_values, supply)
         parameters = model.Parameters(os.environ.get("SIGNOFF_CORNER", ""),
                                       read_parts(path, shifts, "rise", values["c_rbl_ff"], pair_ff),
-                                      read_parts(path, shifts, "fall", values["c_rbl_ff"], pair_ff), energy,
-                                      write_energy(writes, supply))
+                                      read_parts(path, shifts, "fall", values["c_rbl_ff"], pair_ff), energy, write)
         rising, falling, worst = parameters.access()
         together = parameters.access(model.PAIR_SHARES["together"])
         sequence = bench_sequence(parameters.read)
@@ -445,7 +474,8 @@ def main():
     model.save_parameters(folder / "model.json", parameters)
     reads = energy_reads(column)
     fit_error = max(abs(value - read.energy_pj) / read.energy_pj for value, read in zip(fitted, reads)) * 100
-    write = parameters.write
+    write_fit_error = max(abs(value - item.energy_pj) / item.energy_pj
+                          for value, item in zip(write_fitted, writes)) * 100
     transistor_rise = sum(column[f"{part}_rise"] for part in PARTS) * 1e9
     transistor_fall = sum(column[f"{part}_fall"] for part in PARTS) * 1e9
     model_ns, transistor_ns = max(rising.mean_ns, falling.mean_ns), max(transistor_rise, transistor_fall)
@@ -454,6 +484,10 @@ def main():
     for read, value in zip(reads, fitted):
         print(f"read {read.address_before:2d} to {read.address_after:2d}, {read.before:04X} to {read.after:04X}: "
               f"{read.energy_pj:.4f} pJ simulated, {value:.4f} pJ fitted", flush=True)
+    for item, value in zip(writes, write_fitted):
+        print(f"write {item.address_before:2d} to {item.address_after:2d}, mask {item.mask_before} to {item.mask}, "
+              f"bus {item.bus_before:04X} to {item.word:04X} over {item.stored:04X}: "
+              f"{item.energy_pj:.4f} pJ simulated, {value:.4f} pJ fitted", flush=True)
 
     figures = {
         **{f"load_{line}_ff": values[f"c_{line}_ff"] for line in LOAD_LINES},
@@ -476,8 +510,14 @@ def main():
         "energy_toggle_full_pj": energy.toggle_pj(1.0, BENCH_PERIOD_NS),
         "energy_fixed_pj": sequence["fixed_pj"], "energy_random_pj": sequence["random_pj"],
         "energy_ratio_pct": sequence["ratio_pct"],
-        "write_fixed_dynamic_pj": write.fixed_dynamic_pj, "write_bus_pj": write.bus_pj, "write_flip_pj": write.flip_pj,
+        "write_fixed_dynamic_pj": write.fixed_dynamic_pj, "write_near_byte_pj": write.near_byte_pj,
+        "write_far_byte_pj": write.far_byte_pj, "write_near_line_cv2_pj": values["c_wwl_near_ff"] * supply ** 2 * 1e-3,
+        "write_far_line_cv2_pj": values["c_wwl_far_ff"] * supply ** 2 * 1e-3, "write_lone_byte_pj": write.lone_byte_pj,
+        "write_line_pair_cv2_pj": values["c_wwl_pair_ff"] * supply ** 2 * 1e-3,
+        "write_enable_on_pj": write.enable_on_pj, "write_enable_off_pj": write.enable_off_pj,
+        "write_bus_pj": write.bus_pj, "write_flip_pj": write.flip_pj,
         "write_address_pj": write.address_pj, "write_leakage_uw": write.leakage_uw,
+        "write_fit_error_pct": write_fit_error,
         "newton_iterations": iterations(folder, ["loads", "path", "write", "column"]),
     }
     for name, value in figures.items():

@@ -25,11 +25,15 @@ STOP_NS = EDGE_NS + HIGH_NS + 4.0
 WINDOW_NS = 4.0
 STEPS = 6
 
-# lumped loads where a row has one cell: 15 cells' gates on each word line (two 0.20 um access
-# gates or one 0.30 um pass gate, about 0.6 fF) and 77 um of wire at 0.2 fF/um
+# lumped read word lines where a row has one cell: 15 cells' gates (one 0.30 um pass gate, about
+# 0.6 fF) and 77 um of wire at 0.2 fF/um
 ROW_LOAD_FF = 25.0
-# 77 um of Metal3 word line at 0.2 fF/um, beside a row of real cells
-ROW_WIRE_FF = 15.4
+# write word lines as the drawn array extracts them: the near byte's 38 um of Metal3 at 0.32 fF/um
+# and the far byte's 77 um at 0.25 fF/um. The far line passes over the near one, and 4.4 fF of each
+# line's total is that coupling. The far line's 6.2 fF to RWL goes to ground, because RWL is idle.
+NEAR_WIRE_FF = 12.1
+FAR_WIRE_FF = 19.2
+LINE_COUPLING_FF = 4.4
 # 61 um of bitline wire at 0.2 fF/um
 COLUMN_WIRE_FF = 12.0
 # pin wires as the core carries them, at 0.2 fF/um: the CLKA spine along the 16 write drivers and
@@ -44,6 +48,10 @@ MISSING_DRAINS_FF = 2.8
 # the write deck draws the two rows that its cases write in full, and one cell of every other row
 COLUMNS = 16
 FULL_ROWS = (0, 15)
+
+# byte b is columns 8b to 8b + 7, on word line WWLr_b, and WEAb enables it
+BYTE_COLUMNS = 8
+ENABLES = ("wea0", "wea1")
 
 # column data of the one column of cells: rows 0 and 15 differ
 COLUMN_BITS = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1]
@@ -78,7 +86,8 @@ def cases():
             found.append(Case("write", "aa", kind, before, after))
         for before, after in ((0, 1), (1, 0)):
             found.append(Case("read", "reb", kind, before, after))
-            found.append(Case("write", "wea", kind, before, after))
+            for enable in ENABLES:
+                found.append(Case("write", enable, kind, before, after))
             found.append(Case("write", "da", kind, before, after))
     return found
 
@@ -124,8 +133,9 @@ def address_bits(word):
     return [(word >> bit) & 1 for bit in range(4)]
 
 
-def stimulus(case, change_ns, vdd, address_pins, enable_pin, data_pin=None):
-    """Sources and kit buffers of one port's inputs for one case."""
+def stimulus(case, change_ns, vdd, address_pins, enable_pins):
+    """Sources and kit buffers of one port's address and enables for one case. An enable that the
+    case does not move stays high."""
     word = None if case.signal in ("ab", "aa") else 15
     lines = []
     for bit, pin in enumerate(address_pins):
@@ -134,13 +144,10 @@ def stimulus(case, change_ns, vdd, address_pins, enable_pin, data_pin=None):
         else:
             start = end = address_bits(word)[bit]
         lines.append(f"v{pin} {pin}_in 0 {pwl(start, end, change_ns, vdd)}")
-    enable = (case.before, case.after) if case.signal in ("reb", "wea") else (1, 1)
-    lines.append(f"v{enable_pin} {enable_pin}_in 0 {pwl(*enable, change_ns, vdd)}")
-    pins = list(address_pins) + [enable_pin]
-    if data_pin:
-        data = (case.before, case.after) if case.signal == "da" else (1, 1)
-        lines.append(f"v{data_pin} {data_pin}_in 0 {pwl(*data, change_ns, vdd)}")
-        pins.append(data_pin)
+    for pin in enable_pins:
+        enable = (case.before, case.after) if case.signal == pin else (1, 1)
+        lines.append(f"v{pin} {pin}_in 0 {pwl(*enable, change_ns, vdd)}")
+    pins = list(address_pins) + list(enable_pins)
     lines += [f"xb{pin} {pin} {pin}_in vbench 0 sg13g2_buf_1" for pin in pins]
     lines += [f"c{pin} {pin} 0 {PIN_WIRE_FF}f" for pin in pins]
     return lines
@@ -148,7 +155,7 @@ def stimulus(case, change_ns, vdd, address_pins, enable_pin, data_pin=None):
 
 def read_deck(case, change_ns, corner):
     lines, vdd = port_header(corner, "read", "clkb", ["issra_read_decoder", "issra_read_buffer"])
-    lines += stimulus(case, change_ns, vdd, [f"ab{bit}" for bit in range(4)], "reb")
+    lines += stimulus(case, change_ns, vdd, [f"ab{bit}" for bit in range(4)], ["reb"])
     rwl = " ".join(f"rwl{row}" for row in range(16))
     rwlb = " ".join(f"rwlb{row}" for row in range(16))
     lines.append(f"xdec clkb reb ab0 ab1 ab2 ab3 iso ready {rwl} {rwlb} vdd vdd 0 issra_read_decoder")
@@ -186,13 +193,18 @@ def write_cells():
             if row in FULL_ROWS or column == 0]
 
 
+def word_line(row, column):
+    return f"wwl{row}_{column // BYTE_COLUMNS}"
+
+
 def write_deck(case, change_ns, corner):
     lines, vdd = port_header(corner, "write", "clka", ["issra_write_decoder", "issra_write_driver"])
-    wwl = " ".join(f"wwl{row}" for row in range(16))
-    lines.append(f"xdec clka wea aa0 aa1 aa2 aa3 iso ready {wwl} vdd vdd 0 issra_write_decoder")
+    near = " ".join(f"wwl{row}_0" for row in range(16))
+    far = " ".join(f"wwl{row}_1" for row in range(16))
+    lines.append(f"xdec clka wea0 wea1 aa0 aa1 aa2 aa3 iso ready {near} {far} wt vdd vdd 0 issra_write_decoder")
 
     # address and enable sources, then one data source a column
-    lines += stimulus(case, change_ns, vdd, [f"aa{bit}" for bit in range(4)], "wea")
+    lines += stimulus(case, change_ns, vdd, [f"aa{bit}" for bit in range(4)], ENABLES)
     for column in range(COLUMNS):
         even = case.signal == "da" and column % 2 == 0
         odd = case.signal == "da" and column % 2 == 1
@@ -205,22 +217,32 @@ def write_deck(case, change_ns, corner):
         lines.append(f"vda{column} da{column}_in 0 {pwl(*levels_, change_ns, vdd)}")
         lines.append(f"xbda{column} da{column} da{column}_in vbench 0 sg13g2_buf_1")
         lines.append(f"cda{column} da{column} 0 {DATA_WIRE_FF}f")
-        lines.append(f"xdrv{column} clka da{column} wbl{column} wblb{column} vdd 0 issra_write_driver")
+        lines.append(f"xdrv{column} clka wt da{column} wbl{column} wblb{column} vdd 0 issra_write_driver")
         lines.append(f"cwbl{column} wbl{column} 0 {COLUMN_WIRE_FF + (MISSING_DRAINS_FF if column else 0)}f")
         lines.append(f"cwblb{column} wblb{column} 0 {COLUMN_WIRE_FF + (MISSING_DRAINS_FF if column else 0)}f")
 
-    # draw the written rows whole, and lump the rest of every other row
+    # draw the written rows whole, and one cell of every other row
     for row, column in write_cells():
-        lines.append(f"xc{row}_{column} wbl{column} wblb{column} wwl{row} 0 vdd 0 vdd 0 issra_bitcell")
+        lines.append(f"xc{row}_{column} wbl{column} wblb{column} {word_line(row, column)} 0 vdd 0 vdd 0 issra_bitcell")
+
+    # load both word lines of every row with their wires, and with real access gates for the cells
+    # left out, as the timer's copy of the far line in the decoder is loaded
+    drawn = set(write_cells())
     for row in range(16):
-        load = ROW_WIRE_FF if row in FULL_ROWS else ROW_LOAD_FF
-        lines.append(f"cwwl{row} wwl{row} 0 {load}f")
+        for byte, wire in enumerate((NEAR_WIRE_FF, FAR_WIRE_FF)):
+            line = f"wwl{row}_{byte}"
+            missing = sum((row, column) not in drawn for column in range(byte * BYTE_COLUMNS, (byte + 1) * BYTE_COLUMNS))
+            lines.append(f"cw{row}_{byte} {line} 0 {wire - LINE_COUPLING_FF:.1f}f")
+            if missing:
+                lines.append(f"xg{row}_{byte} 0 {line} 0 0 sg13_lv_nmos w=0.20u l=0.13u m={2 * missing}")
+        lines.append(f"cwc{row} wwl{row}_0 wwl{row}_1 {LINE_COUPLING_FF}f")
 
     # start every cell at the opposite of the data to be written
     for row, column in write_cells():
         start = write_start(case, column)
         lines.append(f".ic v(xc{row}_{column}.q)={start * vdd} v(xc{row}_{column}.qb)={(1 - start) * vdd}")
-    lines += [f".tran 0.02n {STOP_NS}n 0 0.5n", ".control", "run"]
+    lines += [f".tran 0.02n {STOP_NS}n 0 0.5n", ".control", "run",
+              f"meas tran reopen when v(wt)={vdd / 2} fall=1 td={EDGE_NS + HIGH_NS}n"]
     lines += [f"meas tran q{row}_{column}_end find v(xc{row}_{column}.q) at={STOP_NS - 0.1}n"
               for row, column in write_cells()]
     lines += [".endc", ".end", ""]
@@ -247,20 +269,23 @@ def initial_bitline(case):
     return COLUMN_BITS[0]
 
 
-def written_rows(case):
+def written_bytes(case):
+    """(row, byte) of every byte that the cycle writes. The enable that a case does not move stays
+    high, so its byte is written beside the masked one."""
     taken = case.after if case.kind == "setup" else case.before
     if case.signal == "aa":
-        return {taken}
-    if case.signal == "wea":
-        return {15} if taken else set()
-    return {15}
+        return {(taken, 0), (taken, 1)}
+    if case.signal in ENABLES:
+        own = ENABLES.index(case.signal)
+        return {(15, byte) for byte in range(2) if taken or byte != own}
+    return {(15, 0), (15, 1)}
 
 
 def expected_write(case):
     """The stored bit of every drawn cell after the cycle, by (row, column)."""
-    rows = written_rows(case)
-    return {(row, column): column_data(case, column) if row in rows else write_start(case, column)
-            for row, column in write_cells()}
+    written = written_bytes(case)
+    return {(row, column): column_data(case, column) if (row, column // BYTE_COLUMNS) in written
+            else write_start(case, column) for row, column in write_cells()}
 
 
 def measured(output, names):
@@ -310,7 +335,11 @@ def simulate(case, change_ns, corner, folder):
         return got == [expected_read(case)] * 2
     wanted = expected_write(case)
     names = [f"q{row}_{column}_end" for row, column in wanted]
-    values = measured(output, names)
+    values = measured(output, names + ["reopen"])
+
+    # judge the word only once the data latches have reopened on the next word
+    if values["reopen"] > (STOP_NS - 1.0) * 1e-9:
+        raise TimingError(f"the data latches reopened only at {values['reopen'] * 1e9:.2f} ns in {deck.name}")
     return levels([values[name] for name in names], vdd) == list(wanted.values())
 
 

@@ -16,9 +16,12 @@ SAMPLE_BEFORE_EDGE = 1e-9
 STOP_AFTER_SAMPLE = 3.5e-9
 WORDS = 16
 BITS = 16
+BYTES = BITS // 8
+BOTH_BYTES = 0b11
 
 DATA_PINS = [f"DA{bit}" for bit in range(BITS)]
-WRITE_PINS = ["CLKA", "WEA", "AA0", "AA1", "AA2", "AA3"] + DATA_PINS
+ENABLE_PINS = [f"WEA{byte}" for byte in range(BYTES)]
+WRITE_PINS = ["CLKA"] + ENABLE_PINS + ["AA0", "AA1", "AA2", "AA3"] + DATA_PINS
 READ_PINS = ["CLKB", "REB", "AB0", "AB1", "AB2", "AB3"]
 
 
@@ -67,6 +70,25 @@ def bit(word, index):
     return (word >> index) & 1
 
 
+def write_fields(write):
+    """Address, word and byte mask of a write; a write given without a mask writes both bytes.
+
+    Bit b of the mask is WEA<b>, which enables DA[8b+7:8b]. A mask of 0 presents the address and
+    data with both enables low.
+    """
+    address, word, *mask = write
+    mask = mask[0] if mask else BOTH_BYTES
+    if not 0 <= mask <= BOTH_BYTES:
+        raise ValueError(f"byte mask {mask} of the write to word {address} is not 0 to {BOTH_BYTES}")
+    return address, word, mask
+
+
+def merge_bytes(old, new, mask):
+    """The word after writing new over old, taking from new only the bytes that the mask enables."""
+    enabled = sum(0xFF << (8 * byte) for byte in range(BYTES) if bit(mask, byte))
+    return (old & ~enabled | new & enabled) & 0xFFFF
+
+
 # port schedules
 
 def clock_levels(rise, cycles, running, parked):
@@ -105,13 +127,16 @@ def port_levels(program):
     reads = [cycle.read for cycle in cycles] + [None]
 
     # hold the last address and data while a port idles
-    addresses, data, last_address, last_data = [], [], 0, 0
+    addresses, data, masks, last_address, last_data = [], [], [], 0, 0
     for write in writes:
+        mask = 0
         if write:
-            last_address, last_data = write
+            last_address, last_data, mask = write_fields(write)
         addresses.append(last_address)
         data.append(last_data)
-    levels["WEA"] = input_levels([int(bool(write)) for write in writes], clka_rise)
+        masks.append(mask)
+    for byte, pin in enumerate(ENABLE_PINS):
+        levels[pin] = input_levels([bit(mask, byte) for mask in masks], clka_rise)
     for index in range(4):
         levels[f"AA{index}"] = input_levels([bit(address, index) for address in addresses], clka_rise)
     for index in range(BITS):
@@ -131,7 +156,7 @@ def port_levels(program):
 
 
 def expected_reads(program):
-    """Each read with the word it must return: writes of earlier cycles are visible."""
+    """Each read with the word it must return: the enabled bytes of earlier writes are visible."""
     memory, reads = list(program.array), []
     ignored = program.extra.get("first_read")
     for number, cycle in enumerate(program.cycles):
@@ -141,8 +166,8 @@ def expected_reads(program):
             reads.append({"cycle": number, "address": cycle.read, "word": memory[cycle.read],
                           "clkb_rise": clkb_rise(number), "sample": sample_time(number)})
         if cycle.write:
-            address, word = cycle.write
-            memory[address] = word
+            address, word, mask = write_fields(cycle.write)
+            memory[address] = merge_bytes(memory[address], word, mask)
     return reads
 
 
@@ -194,32 +219,61 @@ def checkerboard(address):
     return 0xAAAA if address % 2 == 0 else 0x5555
 
 
+def address_in_data(address):
+    return address * 0x1111
+
+
+def alternate_bytes(address):
+    """Byte 0 alone (WEA = 01) at even addresses, byte 1 alone (WEA = 10) at odd ones."""
+    return 0b01 if address % 2 == 0 else 0b10
+
+
 PATTERNS = {
     1: checkerboard,
     2: lambda address: checkerboard(address) ^ 0xFFFF,
-    3: lambda address: address * 0x1111,
+    3: address_in_data,
+    4: address_in_data,
 }
+PATTERN_MASKS = {4: alternate_bytes}
 
 
 def pattern_program(number):
-    """Port A writes every word, port B reads it back one cycle later."""
+    """Port A writes every word, port B reads it back one cycle later.
+
+    Every word starts as the complement of its data, so every enabled cell flips and every
+    masked cell sees its bitlines driven against it. The read bitlines start at the complement
+    of the first word read.
+    """
     data = PATTERNS[number]
-    cycles = [Cycle(write=(address, data(address)), read=address - 1 if address else None) for address in range(WORDS)]
+    mask = PATTERN_MASKS.get(number, lambda address: BOTH_BYTES)
+    cycles = [Cycle(write=(address, data(address), mask(address)), read=address - 1 if address else None)
+              for address in range(WORDS)]
     cycles.append(Cycle(read=WORDS - 1))
     start = [data(address) ^ 0xFFFF for address in range(WORDS)]
-    return Program(cycles, start, bitlines=data(0) ^ 0xFFFF)
+    first = merge_bytes(start[0], data(0), mask(0))
+    return Program(cycles, start, bitlines=first ^ 0xFFFF)
 
 
 def traffic_program(seed, count):
-    """Random writes and reads every cycle, never the same word in one cycle."""
+    """Random writes and reads every cycle, never the same word in one cycle.
+
+    The generator draws the 16 start words, then for each cycle the write address, the read
+    address and the written word, then the starting read bitlines, and last a byte mask for each
+    cycle from 0 to 3. Drawing the masks last keeps the addresses and data of the whole-word
+    traffic of the same seed. A cycle with mask 0 presents its address and data with both
+    enables low and writes nothing.
+    """
     generator = random.Random(seed)
     start = [generator.getrandbits(BITS) for _ in range(WORDS)]
-    cycles = []
+    accesses = []
     for _ in range(count):
         write = generator.randrange(WORDS)
         read = generator.choice([address for address in range(WORDS) if address != write])
-        cycles.append(Cycle(write=(write, generator.getrandbits(BITS)), read=read))
-    return Program(cycles, start, bitlines=generator.getrandbits(BITS))
+        accesses.append((write, generator.getrandbits(BITS), read))
+    bitlines = generator.getrandbits(BITS)
+    masks = [generator.randrange(BOTH_BYTES + 1) for _ in range(count)]
+    cycles = [Cycle(write=(write, word, mask), read=read) for (write, word, read), mask in zip(accesses, masks)]
+    return Program(cycles, start, bitlines=bitlines)
 
 
 def rising_bits(before, after):

@@ -32,8 +32,9 @@ def figures(folder, expected, supply, prefix):
         errors.append(abs(at_release - resting))
     results["rail_error_mv"] = max(errors) * 1e3
 
-    # write enable latch, which powers up with CLKA parked high and must stay cleared
-    results["wea_latch_max_mv"] = float(column(waves, f"v({prefix}.xwdec.we)")[time >= release].max()) * 1e3
+    # write enable latches, which power up with CLKA parked high and must stay cleared
+    latches = [column(waves, f"v({prefix}.xwdec.we{byte})")[time >= release].max() for byte in (0, 1)]
+    results["wea_latch_max_mv"] = float(max(latches)) * 1e3
 
     # first read and every held word
     first, _ = check_reads(waves, reads[:1], supply)

@@ -15,16 +15,28 @@ def payload_words(count, seed):
     return [generator.randrange(0x10000) for _ in range(count)]
 
 
-def summary(parameters, words, preamble_words):
+def word_masks(pattern, count):
+    """A byte mask for each of count words, the pattern repeated from the first word."""
+    if not pattern:
+        raise model.ModelError("the byte mask pattern is empty")
+    for mask in pattern:
+        model.lane_bits(mask)
+    return [pattern[index % len(pattern)] for index in range(count)]
+
+
+def summary(parameters, words, preamble_words, masks=None):
     """Replay one packet and return its figures, per word and in total."""
+    count = len(words)
+    if masks is None:
+        masks = [model.WHOLE_WORD] * count
     rising, falling, _ = parameters.access()
     result = model.replay(words, parameters.read, PERIOD_NS, write=parameters.write,
-                          timing=(rising.mean_ns, falling.mean_ns))
-    count = len(words)
+                          timing=(rising.mean_ns, falling.mean_ns), masks=masks)
     preamble = result.read_pj[1:preamble_words]
     payload = result.read_pj[preamble_words:]
     return {
         "words": count,
+        "bytes_written_per_word": sum(bin(mask).count("1") for mask in masks) / count,
         "read_pj_per_word": sum(result.read_pj) / count,
         "write_pj_per_word": sum(result.write_pj) / count,
         "preamble_read_pj_per_word": sum(preamble) / len(preamble) if preamble else float("nan"),
@@ -41,6 +53,9 @@ def main(arguments=None):
     parser.add_argument("--preamble-words", type=int, default=32)
     parser.add_argument("--payload-words", type=int, default=1968)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--masks", type=mask_pattern, default=[model.WHOLE_WORD],
+                        help="byte masks of successive writes, comma-separated and repeated over the packet "
+                             "(bit 0 writes DA[7:0], bit 1 DA[15:8]; default 3, whole words)")
     options = parser.parse_args(arguments)
 
     try:
@@ -48,9 +63,11 @@ def main(arguments=None):
         words = model.packet(options.preamble_word, options.preamble_words,
                              payload_words(options.payload_words, options.seed))
         _require_words(words)
-        print(f"replaying {len(words)} words at {parameters.corner}", flush=True)
+        masks = word_masks(options.masks, len(words))
+        print(f"replaying {len(words)} words at {parameters.corner}, byte masks "
+              f"{','.join(str(mask) for mask in options.masks)}", flush=True)
         start = time.process_time()
-        figures = summary(parameters, words, options.preamble_words)
+        figures = summary(parameters, words, options.preamble_words, masks)
         used = time.process_time() - start
     except model.ModelError as error:
         print(f"error: {error}", file=sys.stderr)
@@ -59,6 +76,13 @@ def main(arguments=None):
         print(f"{name} = {value:.6g}")
     print(f"replay took {used:.3f} s of CPU", flush=True)
     return 0
+
+
+def mask_pattern(text):
+    try:
+        return [int(mask, 0) for mask in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of byte masks") from None
 
 
 def _require_words(words):

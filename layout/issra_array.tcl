@@ -9,9 +9,15 @@ set columns 16
 set width 4.83
 set height 3.80
 set bitlines {WBL 0.30 WBLB 2.84 RBL 4.37}
-set wordlines {WWL 0.55 RWL 1.70 RWLB 2.97}
+set wwl 0.55
+set wwl_end 0.15
 set rail 0.25
 set vdda_rail 0.54
+
+# put the far byte's WWL midway between WWL and RWL, 0.375 um from each
+set far_track 1.125
+set byte_columns 8
+set wordlines [list WWL%d_0 $wwl WWL%d_1 $far_track RWL%d 1.70 RWLB%d 2.97]
 
 source [file join [file dirname [info script]] draw.tcl]
 
@@ -58,6 +64,23 @@ for {set row 1} {$row < $rows} {incr row 2} {
     rect m1 $array_width [expr {$y - $vdda_rail}] [expr {$right + 0.26}] [expr {$y + $vdda_rail}]
 }
 
+# route each row's two write word lines
+# The near byte's WWL is cut between columns 7 and 8. The far byte's WWL passes over the near
+# byte on a track of its own and jogs onto its cells at the start of column 8, 0.30 um clear
+# of column 7's segment.
+set near_end [expr {$byte_columns * $width - $wwl_end}]
+set far_start [expr {$byte_columns * $width + $wwl_end}]
+set jog_right [expr {$far_start + 0.20}]
+for {set row 0} {$row < $rows} {incr row} {
+    set flipped [expr {$row % 2}]
+    set y [expr {$row * $height + [place_track $wwl $height $flipped]}]
+    set far_y [expr {$row * $height + [place_track $far_track $height $flipped]}]
+    rect m3 0 [expr {$y - 0.10}] $near_end [expr {$y + 0.10}]
+    rect m3 $far_start [expr {$y - 0.10}] [expr {$array_width - $wwl_end}] [expr {$y + 0.10}]
+    rect m3 0 [expr {$far_y - 0.10}] $jog_right [expr {$far_y + 0.10}]
+    rect m3 $far_start [expr {min($y, $far_y) - 0.10}] $jog_right [expr {max($y, $far_y) + 0.10}]
+}
+
 # label the bitlines at the bottom edge, next to row 0
 set index 1
 foreach {name offset} $bitlines {
@@ -69,12 +92,12 @@ foreach {name offset} $bitlines {
     }
 }
 
-# label the word lines at the left edge
-foreach {name offset} $wordlines {
+# label the word lines at the left edge, both bytes' WWL before RWL
+foreach {pattern offset} $wordlines {
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $height + [place_track $offset $height [expr {$row % 2}]]}]
         rect m3 0 [expr {$y - 0.10}] 0.20 [expr {$y + 0.10}]
-        label_port $name$row m3 0 [expr {$y - 0.10}] 0.20 [expr {$y + 0.10}] $index input signal
+        label_port [format $pattern $row] m3 0 [expr {$y - 0.10}] 0.20 [expr {$y + 0.10}] $index input signal
         incr index
     }
 }

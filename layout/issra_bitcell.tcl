@@ -156,15 +156,20 @@ rect m2 [expr {$x - 0.60}] 2.87 [expr {$x + 0.145}] 3.07
 foreach x [list $c0 $c4 $r2] {
     rect m2 [expr {$x - 0.10}] 0 [expr {$x + 0.10}] $height
 }
-rect m3 0 0.45 $width 0.65
 rect m3 0 1.60 $width 1.80
 rect m3 0 2.87 $width 3.07
+
+# stop WWL short of both sides
+# The array joins WWL within each byte and cuts it between the bytes, so the track ends
+# 0.15 um inside the cell and abutting cells leave 0.30 um, clear of the 0.21 um Metal3 space.
+set wwl_end 0.15
+rect m3 $wwl_end 0.45 [expr {$width - $wwl_end}] 0.65
 
 # label the ports in the schematic's order
 set top [expr {$height - 0.30}]
 label_port WBL  m2 [expr {$c0 - 0.10}] $top [expr {$c0 + 0.10}] [expr {$top + 0.20}] 1 bidirectional signal
 label_port WBLB m2 [expr {$c4 - 0.10}] $top [expr {$c4 + 0.10}] [expr {$top + 0.20}] 2 bidirectional signal
-label_port WWL  m3 0.10 0.45 0.30 0.65 3 input signal
+label_port WWL  m3 0.20 0.45 0.40 0.65 3 input signal
 label_port RWL  m3 0.10 1.60 0.30 1.80 4 input signal
 label_port RWLB m3 0.10 2.87 0.30 3.07 5 input signal
 label_port RBL  m2 [expr {$r2 - 0.10}] $top [expr {$r2 + 0.10}] [expr {$top + 0.20}] 6 output signal

@@ -20,6 +20,12 @@ def write_energy():
     return model.WriteEnergy(fixed_dynamic_pj=0.09, bus_pj=0.03, flip_pj=0.01, address_pj=0.006, leakage_uw=0.0)
 
 
+def byte_write_energy(leakage_uw=0.0):
+    return model.WriteEnergy(fixed_dynamic_pj=0.09, bus_pj=0.03, flip_pj=0.01, address_pj=0.006, leakage_uw=leakage_uw,
+                             near_byte_pj=0.02, far_byte_pj=0.035, lone_byte_pj=0.005, enable_on_pj=0.004,
+                             enable_off_pj=0.025)
+
+
 def two_parts():
     """1.0 ns on a 0.15 x 0.13 um NMOS at 0.5 ns/V, 0.5 ns on a 0.3 x 0.13 um PMOS at -1 ns/V."""
     first = model.Part("decoder", 1.0, [model.Device("n", "nmos", 0.15, 0.13, 0.5)])
@@ -188,6 +194,90 @@ def test_write_energy_counts_bus_and_flips():
     assert write.word_pj(0x000F, 0x000F, 0x00FF, 50, 1, 2) == pytest.approx(0.09 + 4 * 0.01 + 2 * 0.006)
 
 
+def test_byte_lanes_and_merged_words():
+    print("bit 0 of a mask writes DA[7:0], bit 1 DA[15:8], and a masked byte keeps the row's old bits")
+    assert [model.lane_bits(mask) for mask in range(4)] == [0x0000, 0x00FF, 0xFF00, 0xFFFF]
+    assert model.written_word(0x1234, 0xABCD, 0b00) == 0x1234
+    assert model.written_word(0x1234, 0xABCD, 0b01) == 0x12CD
+    assert model.written_word(0x1234, 0xABCD, 0b10) == 0xAB34
+    assert model.written_word(0x1234, 0xABCD) == 0xABCD
+    for mask in (4, -1, 1.0, True):
+        with pytest.raises(model.ModelError):
+            model.lane_bits(mask)
+
+
+def test_masked_write_costs_fixed_leakage_and_bus_only():
+    print("mask 0 raises no word line and flips no cell, yet the drivers still follow DA")
+    write = byte_write_energy(leakage_uw=2.0)
+    fixed = 0.09 + 2.0 * 50e-3
+    assert write.word_pj(0x0000, 0xFFFF, 0x0000, 50, mask=0) == pytest.approx(fixed + 16 * 0.03)
+    assert write.word_pj(0x1234, 0x1234, 0xFFFF, 50, mask=0) == pytest.approx(fixed)
+    assert write.word_pj(0x0000, 0x0000, 0x0000, 50, 3, 12, mask=0) == pytest.approx(fixed + 4 * 0.006)
+
+
+def test_byte_write_pays_its_own_line_and_flips():
+    print("each enabled byte adds its word line, a lone byte the coupling of its row's lines, and only its cells flip")
+    write = byte_write_energy()
+    lone = 0.005
+    assert write.word_pj(0x00AB, 0x12AB, 0x00AB, 50, mask=0b01) == pytest.approx(0.09 + 0.02 + lone + 2 * 0.03)
+    assert write.word_pj(0x12AB, 0x12AB, 0x00AB, 50, mask=0b10) == pytest.approx(0.09 + 0.035 + lone + 2 * 0.01)
+    assert write.word_pj(0x0000, 0x00FF, 0x0000, 50, mask=0b10) == pytest.approx(0.09 + 0.035 + lone + 8 * 0.03)
+    assert write.word_pj(0x0000, 0x00FF, 0x0000, 50, mask=0b01) == pytest.approx(0.09 + 0.02 + lone + 8 * 0.04)
+    assert write.word_pj(0x0000, 0xFFFF, 0x0000, 50) == pytest.approx(0.09 + 0.055 + 16 * 0.04)
+    assert model.write_counts(0x0000, 0xF00F, 0x0000, 1, 2, 0b01) == [1, 1, 0, 1, 8, 4, 2, 0, 0]
+
+
+def test_enables_that_change_cost_their_own_terms():
+    print("an enable turning on adds enable_on, one turning off enable_off, and held enables nothing")
+    write = byte_write_energy()
+    assert write.word_pj(0, 0, 0, 50, mask=0, mask_before=3) == pytest.approx(0.09 + 2 * 0.025)
+    assert write.word_pj(0, 0, 0, 50, mask=1, mask_before=0) == pytest.approx(0.09 + 0.02 + 0.005 + 0.004)
+    assert write.word_pj(0, 0, 0, 50, mask=2, mask_before=1) == pytest.approx(0.09 + 0.035 + 0.005 + 0.004 + 0.025)
+    assert write.word_pj(0, 0, 0, 50, mask=3, mask_before=3) == pytest.approx(0.09 + 0.055)
+    assert model.write_counts(0, 0, 0, mask=2, mask_before=3) == [1, 0, 1, 1, 0, 0, 0, 0, 1]
+    with pytest.raises(model.ModelError):
+        model.write_counts(0, 0, 0, mask=2, mask_before=7)
+
+
+def test_whole_word_write_without_byte_terms_is_unchanged():
+    write = write_energy()
+    assert write.near_byte_pj == write.far_byte_pj == 0.0
+    for mask in range(4):
+        assert write.word_pj(0x0000, 0x0000, 0x0000, 50, mask=mask) == pytest.approx(0.09)
+
+
+def fit_writes(energy, window_ns=20.0):
+    """Writes of the write deck's kind, on column 15 of rows 15 and 14, each costing what the parameters say."""
+    rows, bus, address, mask_before, writes = {15: 0x8000, 14: 0x0000}, 0x8000, 15, 3, []
+    for row, bit, mask in model_bench.WRITES[1:]:
+        word = bit << 15
+        write = model.EnergyWrite(bus, word, rows[row], address, row, mask_before, mask, 0.0)
+        write.energy_pj = energy.word_pj(bus, word, rows[row], window_ns, address, row, mask, mask_before)
+        writes.append(write)
+        rows[row], bus, address, mask_before = model.written_word(rows[row], word, mask), word, row, mask
+    return writes
+
+
+def test_write_fit_recovers_known_parameters():
+    print("a fit to writes made from known parameters gives them back, near and far bytes and enables apart")
+    known = byte_write_energy(leakage_uw=1.5)
+    fitted, values = model.fit_write_energy(fit_writes(known), 1.5, 20.0)
+    for name in ("fixed_dynamic_pj", "near_byte_pj", "far_byte_pj", "lone_byte_pj", "bus_pj", "flip_pj", "address_pj",
+                 "enable_on_pj", "enable_off_pj"):
+        assert getattr(fitted, name) == pytest.approx(getattr(known, name), abs=1e-9)
+    assert values == pytest.approx([write.energy_pj for write in fit_writes(known)])
+    masked = fit_writes(known)[12]
+    assert (masked.mask_before, masked.mask, masked.counts()) == (2, 1, [1, 1, 0, 1, 1, 0, 0, 1, 1])
+
+
+def test_write_fit_refuses_whole_words_only():
+    writes = [write for write in fit_writes(byte_write_energy()) if write.mask == 3] * 2
+    with pytest.raises(model.ModelError, match="near_byte"):
+        model.fit_write_energy(writes, 0.0, 20.0)
+    with pytest.raises(model.ModelError):
+        model.fit_write_energy(fit_writes(byte_write_energy())[:7], 0.0, 20.0)
+
+
 def test_bench_sequence_books_address_changes_one_read_early():
     energy = read_energy(leakage_uw=0.0)
     reads = [(3, 0x0000)] * 3 + [(0, 0xFFFF), (3, 0x0000)]
@@ -267,6 +357,21 @@ def test_replay_writes_and_timing():
     assert result.total_pj == pytest.approx(sum(result.read_pj) + sum(result.write_pj))
 
 
+def test_replay_merges_masked_bytes():
+    print("a byte-0 write over a word that differs in byte 1 only flips nothing, and the read sees the old byte 1")
+    write = byte_write_energy()
+    result = model.replay([0x12AB, 0x34AB, 0x5678], read_energy(leakage_uw=0.0), 50, write=write,
+                          addresses=[0, 0, 0], masks=[3, 1, 2], array=[0x12AB] + [0] * 15, bitlines=0x12AB)
+    assert result.write_pj[0] == pytest.approx(0.09 + 0.055 + 7 * 0.03)
+    assert result.write_pj[1] == pytest.approx(0.09 + 0.02 + 0.005 + 3 * 0.03 + 0.025)
+    assert result.write_pj[2] == pytest.approx(0.09 + 0.035 + 0.005 + 8 * 0.03 + 2 * 0.01 + 0.004 + 0.025)
+    assert result.read_pj[:2] == pytest.approx([0.1, 0.1])
+    assert result.access_ns[:2] == [0.0, 0.0]
+    assert result.read_pj[2] == pytest.approx(read_energy(leakage_uw=0.0).word_pj(0x12AB, 0x56AB, 50))
+    with pytest.raises(model.ModelError):
+        model.replay([0x1234, 0x5678], read_energy(), 50, masks=[3])
+
+
 def test_long_packet_replays_quickly():
     print("2,000 words must replay in well under a second")
     payload = [(index * 40503) & 0xFFFF for index in range(1936)]
@@ -296,6 +401,10 @@ def test_parameters_round_trip(tmp_path):
     loaded = model.load_parameters(tmp_path / "paired.json")
     assert loaded.access()[2].mean_ns == pytest.approx(1.3)
     assert loaded.access(0)[2].mean_ns == pytest.approx(1.0)
+    bytes_apart = model.Parameters("typ", two_parts(), two_parts(), read_energy(), byte_write_energy())
+    model.save_parameters(tmp_path / "bytes.json", bytes_apart)
+    loaded = model.load_parameters(tmp_path / "bytes.json")
+    assert (loaded.write.near_byte_pj, loaded.write.far_byte_pj) == (0.02, 0.035)
 
 
 def test_missing_or_garbled_parameters_fail(tmp_path):
@@ -386,3 +495,55 @@ def test_bench_lists_shifts_for_the_path_deck():
     assert lines[2] == "set shift_targets = ( @n.xdec.xmck1p.nsg13_lv_pmos[delvto] @n.xdec.xmpcn_3.nsg13_lv_nmos[delvto] )"
     assert lines[3] == "set shift_run = ( 0 1 )"
     assert lines[4] == f"set shift_volts = ( {2.2e-3 / (0.3 * 0.13) ** 0.5:.5f} {3.9e-3 / (0.4 * 0.13) ** 0.5:.5f} )"
+
+
+def write_deck_values(energy, supply=1.2, cells_uw=0.5):
+    """What the write deck would print if its writes cost what the parameters say."""
+    values = {"leak_decoder_vddp": energy.leakage_uw / 2 / supply * 1e-6, "leak_decoder_vdd": 0.0,
+              "leak_drivers_vddp": energy.leakage_uw / 2 / supply * 1e-6, "leak_cells_vdda": cells_uw / supply * 1e-6}
+    rows = {15: 0x8000, 14: 0x0000}
+    address, bus, mask_before = 15, 0x8000, 3
+    for index, (row, bit, mask) in enumerate(model_bench.WRITES):
+        word = bit << 15
+        if index:
+            booked = energy.word_pj(bus, word, rows[row], model_bench.WINDOW_NS, address, row, mask, mask_before)
+            booked += cells_uw * model_bench.WINDOW_NS * 1e-3
+            values[f"charge{index}"] = -booked / (supply * 1e12)
+        rows[row] = model.written_word(rows[row], word, mask)
+        values[f"stored{index}"] = supply * (rows[row] >> 15)
+        address, bus, mask_before = row, word, mask
+    return values
+
+
+def test_bench_fits_the_write_deck():
+    print("the write deck's charges give back the byte, enable, bus, flip and address terms, less the cells' leakage")
+    known = byte_write_energy(leakage_uw=3.0)
+    values = write_deck_values(known)
+    assert sorted(values) == sorted(model_bench.WRITE_NAMES)
+    energy, writes, fitted = model_bench.write_energy(values, 1.2)
+    for name in ("fixed_dynamic_pj", "near_byte_pj", "far_byte_pj", "lone_byte_pj", "bus_pj", "flip_pj", "address_pj",
+                 "enable_on_pj", "enable_off_pj", "leakage_uw"):
+        assert getattr(energy, name) == pytest.approx(getattr(known, name), abs=1e-9)
+    assert fitted == pytest.approx([write.energy_pj for write in writes])
+    masks = [write.mask for write in writes]
+    assert masks.count(0) == 2 and masks.count(1) == 3 and masks.count(2) == 3
+
+    # the far cell of row 15 must keep its zero while DA15 toggles with the far byte masked
+    assert values["stored13"] == 0.0
+    values["stored13"] = 1.2
+    with pytest.raises(SystemExit, match=r"\[13\]"):
+        model_bench.write_energy(values, 1.2)
+
+
+def test_bench_lumps_both_write_word_lines():
+    print("the coupling of a row's two write word lines comes out of both, and the far line carries the real cells")
+    values = {f"c_{line}_ff": 10.0 for line in model_bench.LOAD_LINES}
+    values.update({f"c_cell_{line}_ff": 1.0 for line in model_bench.CELL_LINES})
+    values.update({"c_vdda_ff": 1000.0, "c_wwl_near_ff": 13.0, "c_wwl_far_ff": 21.0, "c_wwl_pair_ff": 2.0})
+    loads = model_bench.lumped_loads(values)
+    assert (loads["wwl_near_ground"], loads["wwl_far_ground"], loads["wwl_far_shared"]) == (11.0, 19.0, 18.0)
+    assert loads["wwl_pair"] == 2.0
+    assert ".param c_wwl_far_shared=18.0000f" in model_bench.loads_include(loads)
+    values["c_wwl_pair_ff"] = 13.5
+    with pytest.raises(SystemExit, match="wwl_near_ground"):
+        model_bench.lumped_loads(values)

@@ -40,17 +40,40 @@ def column_zero(expected):
     return [expected[(row, 0)] for row in range(16)]
 
 
+def byte_of_row(expected, row, byte):
+    return [expected[(row, column)] for column in range(8 * byte, 8 * byte + 8)]
+
+
 def test_write_address_cases_write_exactly_one_row():
     setup = timing.expected_write(timing.Case("write", "aa", "setup", 15, 0))
     hold = timing.expected_write(timing.Case("write", "aa", "hold", 15, 0))
     assert column_zero(setup) == [1] + [0] * 15
     assert column_zero(hold) == [0] * 15 + [1]
     assert setup[(0, 1)] == 0 and setup[(15, 1)] == 1
+    assert byte_of_row(setup, 0, 1) == [1, 0] * 4 and byte_of_row(setup, 15, 1) == [0, 1] * 4
 
 
-def test_write_enable_dropped_before_the_edge_writes_nothing():
-    assert column_zero(timing.expected_write(timing.Case("write", "wea", "setup", 1, 0))) == [0] * 16
-    assert column_zero(timing.expected_write(timing.Case("write", "wea", "hold", 1, 0))) == [0] * 15 + [1]
+def test_enable_dropped_before_the_edge_leaves_its_byte_old():
+    for byte, enable in enumerate(timing.ENABLES):
+        expected = timing.expected_write(timing.Case("write", enable, "setup", 1, 0))
+        assert column_zero(expected)[:15] == [0] * 15
+        assert byte_of_row(expected, 15, byte) == [0, 1] * 4
+        assert byte_of_row(expected, 15, 1 - byte) == [1, 0] * 4
+        assert byte_of_row(expected, 0, 0) == byte_of_row(expected, 0, 1) == [0, 1] * 4
+
+
+def test_enable_taken_writes_its_byte_beside_the_other():
+    for enable in timing.ENABLES:
+        for case in (timing.Case("write", enable, "setup", 0, 1), timing.Case("write", enable, "hold", 1, 0)):
+            expected = timing.expected_write(case)
+            assert byte_of_row(expected, 15, 0) == byte_of_row(expected, 15, 1) == [1, 0] * 4
+            assert column_zero(expected)[:15] == [0] * 15
+
+
+def test_each_enable_masks_only_its_own_byte():
+    assert timing.written_bytes(timing.Case("write", "wea0", "hold", 0, 1)) == {(15, 1)}
+    assert timing.written_bytes(timing.Case("write", "wea1", "hold", 0, 1)) == {(15, 0)}
+    assert timing.written_bytes(timing.Case("write", "da", "setup", 0, 1)) == {(15, 0), (15, 1)}
 
 
 def test_data_cases_start_every_cell_at_the_other_bit():
@@ -79,7 +102,42 @@ def test_write_deck_draws_two_whole_rows_and_one_cell_of_the_rest():
     deck = timing.write_deck(timing.Case("write", "da", "hold", 0, 1), 6.5, "fs")
     assert "mos_fs" in deck and ".temp 85" in deck
     assert deck.count("issra_write_driver\n") + deck.count("issra_write_driver\r") >= 16
-    assert "xc15_15 wbl15 wblb15 wwl15" in deck and "xc7_1 " not in deck
+    assert "xc15_15 wbl15 wblb15 wwl15_1 " in deck and "xc7_1 " not in deck
+
+
+def test_write_deck_puts_each_byte_of_a_full_row_on_its_own_line():
+    deck = timing.write_deck(timing.Case("write", "wea1", "setup", 0, 1), 5.0, "fast")
+    for row in timing.FULL_ROWS:
+        for column in range(timing.COLUMNS):
+            assert f"xc{row}_{column} wbl{column} wblb{column} wwl{row}_{column // 8} " in deck
+        assert f"cwc{row} wwl{row}_0 wwl{row}_1 4.4f" in deck
+        assert f"xg{row}_" not in deck
+    assert "cw15_0 wwl15_0 0 7.7f" in deck and "cw15_1 wwl15_1 0 14.8f" in deck
+
+
+def test_write_deck_lumps_the_missing_cells_of_both_lines():
+    deck = timing.write_deck(timing.Case("write", "aa", "setup", 0, 15), 5.0, "slow")
+    assert "xc7_0 wbl0 wblb0 wwl7_0 " in deck
+    assert "xg7_0 0 wwl7_0 0 0 sg13_lv_nmos w=0.20u l=0.13u m=14" in deck
+    assert "xg7_1 0 wwl7_1 0 0 sg13_lv_nmos w=0.20u l=0.13u m=16" in deck
+
+
+def test_write_deck_wires_the_shared_timer_to_every_driver():
+    deck = timing.write_deck(timing.Case("write", "wea0", "hold", 1, 0), 6.5, "sf")
+    decoder = next(line for line in deck.splitlines() if line.startswith("xdec "))
+    pins = decoder.split()[1:-1]
+    assert pins[:9] == ["clka", "wea0", "wea1", "aa0", "aa1", "aa2", "aa3", "iso", "ready"]
+    assert pins[9:41] == [f"wwl{row}_0" for row in range(16)] + [f"wwl{row}_1" for row in range(16)]
+    assert pins[41:] == ["wt", "vdd", "vdd", "0"]
+    for column in range(timing.COLUMNS):
+        assert f"xdrv{column} clka wt da{column} wbl{column} wblb{column} vdd 0 issra_write_driver" in deck
+    assert "meas tran reopen when v(wt)=" in deck
+
+
+def test_enable_that_does_not_move_stays_high():
+    deck = timing.write_deck(timing.Case("write", "wea0", "setup", 0, 1), 5.0, "fs")
+    assert "vwea1 wea1_in 0 pwl(0 1.08)" in deck
+    assert "vwea0 wea0_in 0 pwl(0 0.0 5.0000n 0.0 5.1000n 1.08)" in deck
 
 
 def test_input_edge_lands_at_the_change_time():
@@ -99,8 +157,8 @@ def test_garbled_measure_fails():
 
 def test_every_signal_has_both_kinds_and_both_directions():
     names = {case.name for case in timing.cases()}
-    assert len(names) == 20
-    for signal in ("ab", "reb", "aa", "wea", "da"):
+    assert len(names) == 24
+    for signal in ("ab", "reb", "aa", "wea0", "wea1", "da"):
         for kind in ("setup", "hold"):
             assert sum(f"_{signal}_{kind}_" in name for name in names) == 2
 

@@ -94,6 +94,17 @@ def test_read_check_counts_every_wrong_bit(tmp_path):
     assert readback.check_reads(waves, reads, SUPPLY)[0] == 30
 
 
+def test_read_check_of_byte_masked_writes(tmp_path):
+    print("read check: pattern 4 read back right, then as if both bytes had been written")
+    expected = [read["word"] for read in stimulus.expected_reads(stimulus.pattern_program(4))]
+    path, reads = two_reads(tmp_path, [1e-9] * readback.BITS, words=tuple(expected))
+    waves = readback.load_waves(path)
+    assert readback.check_reads(waves, reads, SUPPLY)[0] == 256
+    for address, read in enumerate(reads):
+        read["word"] = stimulus.PATTERNS[4](address)
+    assert readback.check_reads(waves, reads, SUPPLY)[0] == 128
+
+
 def test_energy_of_a_known_current(tmp_path):
     print("energy: 1 uA for 50 ns at 1.2 V is 60 fJ")
     path, _ = two_reads(tmp_path, [1e-9] * readback.BITS)

@@ -19,10 +19,10 @@ def control_lists(text):
 
 
 def test_probe_counts_and_order():
-    print("probes: 31 rail and pin probes, 512 storage nodes, each saved once")
+    print("probes: 32 rail and pin probes, 512 storage nodes, each saved once")
     text = sleep_probes.probe_cards()
     lists = control_lists(text)
-    assert len(lists["rails"]) == 3 + 28
+    assert len(lists["rails"]) == 3 + 29
     assert len(lists["cells"]) == 512
     assert lists["cells"][:3] == ["v(xdut.xarray.xr0_xc0_q)", "v(xdut.xarray.xr0_xc0_qb)", "v(xdut.xarray.xr0_xc1_q)"]
     assert lists["cells"][-1] == "v(xdut.xarray.xr15_xc15_qb)"

@@ -88,7 +88,8 @@ def wake_run(folder, release, ready, vddp_at_release, we_bump=0.04):
              "v(ready)": np.where(time < ready, 0.0, supply),
              "v(xdut.xcore.vdda)": np.full_like(time, 0.9),
              "v(xdut.xcore.vddp)": np.where(time < release / 2, 0.5, vddp_at_release),
-             "v(xdut.xcore.xwdec.we)": np.where(time < release, 0.3, 0.0) + np.where(abs(time - 2e-7) < 1e-9, we_bump, 0.0),
+             "v(xdut.xcore.xwdec.we0)": np.where(time < release, 0.3, 0.0),
+             "v(xdut.xcore.xwdec.we1)": np.where(time < release, 0.3, 0.0) + np.where(abs(time - 2e-7) < 1e-9, we_bump, 0.0),
              "v(clkb)": np.zeros_like(time), "i(vdd)": np.zeros_like(time)}
     for index in range(16):
         waves[f"v(qb{index})"] = np.full_like(time, supply * stimulus.bit(0xA5A5, index))
@@ -110,11 +111,11 @@ def test_wake_figures(tmp_path):
 
 
 def test_wake_latch_without_probe_fails(tmp_path):
-    print("wake: no write enable latch in the waves")
+    print("wake: the far byte's write enable latch missing from the waves")
     case = wake_run(tmp_path, 33.05e-9, 183.05e-9, 0.5)
     path = tmp_path / "waves.txt"
     lines = [line.split() for line in path.read_text().splitlines()]
-    missing = lines[0].index("v(xdut.xcore.xwdec.we)")
+    missing = lines[0].index("v(xdut.xcore.xwdec.we1)")
     path.write_text("\n".join(" ".join(word for index, word in enumerate(line) if index != missing) for line in lines) + "\n")
     with pytest.raises(ValueError):
         wakecheck.figures(tmp_path, case, 1.08, "xdut.xcore")

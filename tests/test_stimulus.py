@@ -1,5 +1,6 @@
 # Bench stimulus
 import json
+import random
 
 import pytest
 
@@ -16,6 +17,62 @@ def test_patterns_write_every_word_and_read_it_back():
         assert all(start ^ read["word"] == 0xFFFF for start, read in zip(program.array, reads))
 
 
+def test_byte_masked_pattern_keeps_the_masked_byte():
+    print("pattern 4: byte 0 written at even addresses, byte 1 at odd ones, the other byte read back old")
+    program = stimulus.pattern_program(4)
+    reads = stimulus.expected_reads(program)
+    assert [read["address"] for read in reads] == list(range(16))
+    assert reads[2]["word"] == 0xDD22 and reads[3]["word"] == 0x33CC
+    for address, read in enumerate(reads):
+        new = 0x00FF if address % 2 == 0 else 0xFF00
+        assert read["word"] & new == address * 0x1111 & new
+        assert read["word"] & ~new & 0xFFFF == program.array[address] & ~new & 0xFFFF
+    for cycle in program.cycles[:16]:
+        address, word, mask = cycle.write
+        assert mask == (1 if address % 2 == 0 else 2)
+        assert word ^ program.array[address] == 0xFFFF
+    assert program.bitlines == reads[0]["word"] ^ 0xFFFF
+
+
+def test_masked_writes_change_only_their_bytes():
+    print("masks: 01 writes DA[7:0], 10 writes DA[15:8], 11 both, 00 nothing, none given both")
+    Cycle = stimulus.Cycle
+    cycles = [Cycle(write=(5, 0x1234, 1)), Cycle(read=5), Cycle(write=(5, 0xABCD, 2)), Cycle(read=5),
+              Cycle(write=(5, 0x0F0F, 0)), Cycle(read=5), Cycle(write=(5, 0x5678, 3)), Cycle(read=5),
+              Cycle(write=(5, 0x9999)), Cycle(read=5)]
+    program = stimulus.Program(cycles, [0xFFFF] * 16, bitlines=0)
+    words = [read["word"] for read in stimulus.expected_reads(program)]
+    assert words == [0xFF34, 0xAB34, 0xAB34, 0x5678, 0x9999]
+    with pytest.raises(ValueError):
+        stimulus.expected_reads(stimulus.Program([Cycle(write=(5, 0x1234, 4))], [0] * 16, bitlines=0))
+
+
+def test_write_enables_follow_the_mask():
+    print("pins: WEA0 and WEA1 follow each write's mask and fall in idle cycles, address and data hold")
+    Cycle = stimulus.Cycle
+    cycles = [Cycle(write=(5, 0x1234, 1)), Cycle(read=5), Cycle(write=(6, 0xABCD, 2)), Cycle(read=6),
+              Cycle(write=(7, 0x0F0F, 0)), Cycle(write=(8, 0x5678))]
+    levels = stimulus.port_levels(stimulus.Program(cycles, [0] * 16, bitlines=0))
+    assert "WEA" not in levels
+
+    def by_cycle(pin):
+        return [level for _, level in levels[pin][::2]]
+
+    assert by_cycle("WEA0") == [1, 0, 0, 0, 0, 1, 0]
+    assert by_cycle("WEA1") == [0, 0, 1, 0, 0, 1, 0]
+    assert by_cycle("AA1") == [0, 0, 1, 1, 1, 0, 0]
+    assert by_cycle("DA12") == [1, 1, 0, 0, 0, 1, 1]
+    assert [time for time, _ in levels["WEA0"]] == [time for time, _ in levels["DA0"]]
+
+
+def test_whole_word_patterns_raise_both_enables():
+    print("pins: patterns 1 to 3 raise WEA0 and WEA1 together on all 16 writes")
+    for number in (1, 2, 3):
+        levels = stimulus.port_levels(stimulus.pattern_program(number))
+        for pin in ("WEA0", "WEA1"):
+            assert [level for _, level in levels[pin][::2]] == [1] * 16 + [0, 0]
+
+
 def test_checkerboard_and_its_inverse():
     print("patterns: checkerboard alternates, inverse is its complement, address-in-data repeats the address")
     assert stimulus.PATTERNS[1](0) == 0xAAAA and stimulus.PATTERNS[1](1) == 0x5555
@@ -24,14 +81,37 @@ def test_checkerboard_and_its_inverse():
 
 
 def test_traffic_never_reads_the_word_it_writes():
-    print("traffic: 32 cycles, no same-word access in one cycle, reads see earlier writes")
+    print("traffic: 32 cycles, no same-word access in one cycle, reads see the enabled bytes of earlier writes")
     program = stimulus.traffic_program(20261223, 32)
     assert all(cycle.write[0] != cycle.read for cycle in program.cycles)
     reads = stimulus.expected_reads(program)
     memory = list(program.array)
     for number, cycle in enumerate(program.cycles):
         assert reads[number]["word"] == memory[cycle.read]
-        memory[cycle.write[0]] = cycle.write[1]
+        address, word, mask = cycle.write
+        enabled = (0x00FF if mask & 1 else 0) | (0xFF00 if mask & 2 else 0)
+        memory[address] = memory[address] & ~enabled & 0xFFFF | word & enabled
+
+
+def test_traffic_draws_every_mask():
+    print("traffic: the 32 writes hold all four byte masks")
+    program = stimulus.traffic_program(20261223, 32)
+    masks = [cycle.write[2] for cycle in program.cycles]
+    counts = {mask: masks.count(mask) for mask in range(4)}
+    print(f"traffic: cycles by mask {counts}")
+    assert all(counts[mask] > 0 for mask in range(4)) and sum(counts.values()) == 32
+
+
+def test_traffic_keeps_the_whole_word_addresses_and_data():
+    print("traffic: the masks are drawn last, so addresses, data and start state match the whole-word draw")
+    program = stimulus.traffic_program(20261223, 32)
+    generator = random.Random(20261223)
+    assert program.array == [generator.getrandbits(16) for _ in range(16)]
+    for cycle in program.cycles:
+        write = generator.randrange(16)
+        read = generator.choice([address for address in range(16) if address != write])
+        assert (cycle.write[0], cycle.read, cycle.write[1]) == (write, read, generator.getrandbits(16))
+    assert program.bitlines == generator.getrandbits(16)
 
 
 def test_a_collision_is_refused():
@@ -111,3 +191,20 @@ def test_written_stimulus_sets_the_stop_time(tmp_path):
     stimulus.write_bench(case, tmp_path)
     text = (tmp_path / "patterns.sp").read_text()
     assert ".param tstop=885.0000n" in text
+
+
+def test_four_patterns_share_one_deck(tmp_path):
+    print("stimulus: patterns 1 to 4 in one file, with WEA0 and WEA1 picked by pattern")
+    case = tmp_path / "patterns.toml"
+    case.write_text('kind = "patterns"\npatterns = [1, 2, 3, 4]\n')
+    stimulus.write_bench(case, tmp_path)
+    lines = (tmp_path / "patterns.sp").read_text().splitlines()
+    sources = {line.split()[0]: line for line in lines if line.startswith("v")}
+    assert "vwea" not in sources
+    assert sources["vwea0"].startswith("vwea0 wea0_drive 0 pwl(0.0000n {vdd} ")
+    assert sources["vwea1"].startswith("vwea1 wea1_drive 0 pwl(0.0000n {vdd*((pattern==1)+(pattern==2)+(pattern==3))} ")
+    expected = json.loads((tmp_path / "patterns.json").read_text())
+    assert sorted(expected["programs"]) == ["1", "2", "3", "4"]
+    reads = expected["programs"]["4"]["reads"]
+    assert len(reads) == 16 and reads[2]["word"] == 0xDD22
+    assert [read["word"] for read in expected["programs"]["3"]["reads"]] == [address * 0x1111 for address in range(16)]

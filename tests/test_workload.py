@@ -4,10 +4,11 @@ import pytest
 from issra import model, workload
 
 
-def parameters():
+def parameters(near_byte_pj=0.0, far_byte_pj=0.0):
     read = model.ReadEnergy(fixed_dynamic_pj=0.1, rise_pj=0.05, fall_pj=0.01, pair_pj=0.0, address_low_pj=0.0,
                             address_high_pj=0.0, leakage_uw=0.0)
-    write = model.WriteEnergy(fixed_dynamic_pj=0.2, bus_pj=0.0, flip_pj=0.0, address_pj=0.0, leakage_uw=0.0)
+    write = model.WriteEnergy(fixed_dynamic_pj=0.2, bus_pj=0.0, flip_pj=0.0, address_pj=0.0, leakage_uw=0.0,
+                              near_byte_pj=near_byte_pj, far_byte_pj=far_byte_pj)
     rising = [model.Part("path", 1.5)]
     falling = [model.Part("path", 1.2)]
     return model.Parameters("typ", rising, falling, read, write)
@@ -44,3 +45,42 @@ def test_garbled_parameter_file_fails(tmp_path, capsys):
     garbled.write_text('{"corner": "typ", "access": {}}')
     assert workload.main([str(garbled)]) == 1
     assert "not a model parameter set" in capsys.readouterr().err
+
+
+def test_masks_set_the_write_energy_and_the_read_word():
+    print("mask 0 writes nothing and costs the fixed write energy, so the row and its reads stay still")
+    words = model.packet(0xFFFF, 4, [])
+    figures = workload.summary(parameters(0.03, 0.05), words, 4, [0] * 4)
+    assert figures["write_pj_per_word"] == pytest.approx(0.2)
+    assert figures["bytes_written_per_word"] == 0
+    assert figures["read_pj_per_word"] == pytest.approx(0.1)
+    assert figures["slowest_access_ns"] == 0.0
+
+    # bytes alternate near and far, each word's write pays its own byte's line
+    figures = workload.summary(parameters(0.03, 0.05), words, 4, workload.word_masks([1, 2], 4))
+    assert figures["write_pj_per_word"] == pytest.approx(0.2 + (0.03 + 0.05) / 2)
+    assert figures["bytes_written_per_word"] == 1
+    figures = workload.summary(parameters(0.03, 0.05), words, 4)
+    assert figures["write_pj_per_word"] == pytest.approx(0.2 + 0.08)
+
+
+def test_mask_pattern_repeats_over_the_packet():
+    assert workload.word_masks([1, 2, 3], 7) == [1, 2, 3, 1, 2, 3, 1]
+    assert workload.mask_pattern("0x1,2,3") == [1, 2, 3]
+    with pytest.raises(model.ModelError):
+        workload.word_masks([4], 3)
+    with pytest.raises(model.ModelError):
+        workload.word_masks([], 3)
+
+
+def test_command_takes_masks(tmp_path, capsys):
+    path = tmp_path / "model.json"
+    model.save_parameters(path, parameters(0.03, 0.05))
+    assert workload.main([str(path), "--payload-words", "8", "--preamble-words", "2", "--masks", "1,2"]) == 0
+    output = capsys.readouterr().out
+    assert "byte masks 1,2" in output
+    assert "bytes_written_per_word = 1" in output
+    assert workload.main([str(path), "--masks", "5"]) == 1
+    assert "not a byte mask" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        workload.main([str(path), "--masks", "near"])

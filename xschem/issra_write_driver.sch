@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {issra_write_driver} 40 -80 0 0 0.5 0.5 {}
-T {latch clock, closes at once at the rising CLKA edge and opens late after the falling one} 40 40 0 0 0.3 0.3 {}
+T {latch clock, closes at once at the rising CLKA edge and opens on the shared timer after the falling one} 40 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MCKP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {minimum, two latch gates load it} 60 160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 70 0 0 {name=l1 lab=VDDP}
@@ -92,57 +92,7 @@ C {lab_pin.sym} 1800 270 0 0 {name=l53 lab=WBLB}
 C {lab_pin.sym} 1760 300 0 0 {name=l54 lab=WBL}
 C {lab_pin.sym} 1800 330 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1800 300 0 0 {name=l56 lab=VSS}
-T {delayed copy of CLKA, so the latch reopens only after every WWL is below 0.3 V} 40 840 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 900 0 0 {name=MD1P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum, so CLKA sees only small gates} 60 960 0 0 0.15 0.15 {}
-C {lab_pin.sym} 120 870 0 0 {name=l57 lab=VDDP}
-C {lab_pin.sym} 80 900 0 0 {name=l58 lab=CLKA}
-C {lab_pin.sym} 120 930 0 0 {name=l59 lab=CLKX}
-C {lab_pin.sym} 120 900 0 0 {name=l60 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1100 0 0 {name=MD1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum} 60 1160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 120 1070 0 0 {name=l61 lab=CLKX}
-C {lab_pin.sym} 80 1100 0 0 {name=l62 lab=CLKA}
-C {lab_pin.sym} 120 1130 0 0 {name=l63 lab=VSS}
-C {lab_pin.sym} 120 1100 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 900 0 0 {name=MD2P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum, the rising side needs no delay} 480 960 0 0 0.15 0.15 {}
-C {lab_pin.sym} 540 870 0 0 {name=l65 lab=VDDP}
-C {lab_pin.sym} 500 900 0 0 {name=l66 lab=CLKX}
-C {lab_pin.sym} 540 930 0 0 {name=l67 lab=CLKS}
-C {lab_pin.sym} 540 900 0 0 {name=l68 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MD2N l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {L 8 um: opens the latch about 0.9 ns after WWL is below 0.3 V, at slow and at fast} 480 1160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 540 1070 0 0 {name=l69 lab=CLKS}
-C {lab_pin.sym} 500 1100 0 0 {name=l70 lab=CLKX}
-C {lab_pin.sym} 540 1130 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 540 1100 0 0 {name=l72 lab=VSS}
-T {squares the slow edge of MD2N, so that the latch reopens on one sharp edge} 640 800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 900 0 0 {name=MD3P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum} 640 960 0 0 0.15 0.15 {}
-C {lab_pin.sym} 700 870 0 0 {name=l201 lab=VDDP}
-C {lab_pin.sym} 660 900 0 0 {name=l202 lab=CLKS}
-C {lab_pin.sym} 700 930 0 0 {name=l203 lab=CLKT}
-C {lab_pin.sym} 700 900 0 0 {name=l204 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 1100 0 0 {name=MD3N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum} 640 1160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 700 1070 0 0 {name=l205 lab=CLKT}
-C {lab_pin.sym} 660 1100 0 0 {name=l206 lab=CLKS}
-C {lab_pin.sym} 700 1130 0 0 {name=l207 lab=VSS}
-C {lab_pin.sym} 700 1100 0 0 {name=l208 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MD4P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum} 760 960 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 870 0 0 {name=l209 lab=VDDP}
-C {lab_pin.sym} 780 900 0 0 {name=l210 lab=CLKT}
-C {lab_pin.sym} 820 930 0 0 {name=l211 lab=CLKDLY}
-C {lab_pin.sym} 820 900 0 0 {name=l212 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 0 {name=MD4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum} 760 1160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 1070 0 0 {name=l213 lab=CLKDLY}
-C {lab_pin.sym} 780 1100 0 0 {name=l214 lab=CLKT}
-C {lab_pin.sym} 820 1130 0 0 {name=l215 lab=VSS}
-C {lab_pin.sym} 820 1100 0 0 {name=l216 lab=VSS}
-T {OPEN = NOR(CLKA, CLKDLY), so the latch stays shut until every WWL has fallen} 900 840 0 0 0.3 0.3 {}
+T {OPEN = NOR(CLKA, WT), so the latch stays shut until the write decoder's timer sees every WWL fallen} 900 840 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 900 0 0 {name=MNP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {minimum} 900 960 0 0 0.15 0.15 {}
 C {lab_pin.sym} 960 870 0 0 {name=l73 lab=VDDP}
@@ -152,7 +102,7 @@ C {lab_pin.sym} 960 900 0 0 {name=l76 lab=VDDP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 1100 0 0 {name=MNP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {minimum} 900 1160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 960 1070 0 0 {name=l77 lab=NP}
-C {lab_pin.sym} 920 1100 0 0 {name=l78 lab=CLKDLY}
+C {lab_pin.sym} 920 1100 0 0 {name=l78 lab=WT}
 C {lab_pin.sym} 960 1130 0 0 {name=l79 lab=OPEN}
 C {lab_pin.sym} 960 1100 0 0 {name=l80 lab=VDDP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 900 0 0 {name=MNN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -164,12 +114,13 @@ C {lab_pin.sym} 1380 900 0 0 {name=l84 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1100 0 0 {name=MNN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {minimum} 1320 1160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1380 1070 0 0 {name=l85 lab=OPEN}
-C {lab_pin.sym} 1340 1100 0 0 {name=l86 lab=CLKDLY}
+C {lab_pin.sym} 1340 1100 0 0 {name=l86 lab=WT}
 C {lab_pin.sym} 1380 1130 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1380 1100 0 0 {name=l88 lab=VSS}
 C {ipin.sym} 2200 60 0 0 {name=p1 lab=CLKA}
-C {ipin.sym} 2200 90 0 0 {name=p2 lab=DA}
-C {opin.sym} 2200 120 0 0 {name=p3 lab=WBL}
-C {opin.sym} 2200 150 0 0 {name=p4 lab=WBLB}
-C {iopin.sym} 2200 180 0 0 {name=p5 lab=VDDP}
-C {iopin.sym} 2200 210 0 0 {name=p6 lab=VSS}
+C {ipin.sym} 2200 90 0 0 {name=p2 lab=WT}
+C {ipin.sym} 2200 120 0 0 {name=p3 lab=DA}
+C {opin.sym} 2200 150 0 0 {name=p4 lab=WBL}
+C {opin.sym} 2200 180 0 0 {name=p5 lab=WBLB}
+C {iopin.sym} 2200 210 0 0 {name=p6 lab=VDDP}
+C {iopin.sym} 2200 240 0 0 {name=p7 lab=VSS}

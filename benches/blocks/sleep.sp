@@ -35,6 +35,7 @@ xarr
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + rwlb_on rwlb_on rwlb_on rwlb_on rwlb_on rwlb_on rwlb_on rwlb_on rwlb_on rwlb_on rwlb_on rwlb_on rwlb_on rwlb_on rwlb_on rwlb_on
 + vdda 0 issra_array
 

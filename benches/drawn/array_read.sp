@@ -6,27 +6,43 @@ ISSRA array read delay, critical column
 vdda vdda 0 {vdd}
 vbench vbench 0 {vdd}
 
-* write port: every row at 1 ns, row 15 again at 12 and 23 ns, data 0, 1, 0
+* write port: both bytes of every row at 1 ns, row 15 again at 12 and 23 ns, data 0, 1, 0
 vwwl_all wwl_all_drive 0 pwl(0 0 1n 0 1.1n {vdd} 4n {vdd} 4.1n 0)
 vwwl15 wwl15_drive 0 pulse(0 {vdd} 1n 100p 100p 3n 11n)
 vwbl wbl_drive 0 pwl(0 0 11n 0 11.1n {vdd} 22n {vdd} 22.1n 0)
 vwblb wblb_drive 0 pwl(0 {vdd} 11n {vdd} 11.1n 0 22n 0 22.1n {vdd})
-xbwwl0 wwl0 wwl_all_drive vbench 0 sg13g2_buf_1
-xbwwl1 wwl1 wwl_all_drive vbench 0 sg13g2_buf_1
-xbwwl2 wwl2 wwl_all_drive vbench 0 sg13g2_buf_1
-xbwwl3 wwl3 wwl_all_drive vbench 0 sg13g2_buf_1
-xbwwl4 wwl4 wwl_all_drive vbench 0 sg13g2_buf_1
-xbwwl5 wwl5 wwl_all_drive vbench 0 sg13g2_buf_1
-xbwwl6 wwl6 wwl_all_drive vbench 0 sg13g2_buf_1
-xbwwl7 wwl7 wwl_all_drive vbench 0 sg13g2_buf_1
-xbwwl8 wwl8 wwl_all_drive vbench 0 sg13g2_buf_1
-xbwwl9 wwl9 wwl_all_drive vbench 0 sg13g2_buf_1
-xbwwl10 wwl10 wwl_all_drive vbench 0 sg13g2_buf_1
-xbwwl11 wwl11 wwl_all_drive vbench 0 sg13g2_buf_1
-xbwwl12 wwl12 wwl_all_drive vbench 0 sg13g2_buf_1
-xbwwl13 wwl13 wwl_all_drive vbench 0 sg13g2_buf_1
-xbwwl14 wwl14 wwl_all_drive vbench 0 sg13g2_buf_1
-xbwwl15 wwl15 wwl15_drive vbench 0 sg13g2_buf_1
+xbwwl0_0 wwl0_0 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl0_1 wwl0_1 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl1_0 wwl1_0 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl1_1 wwl1_1 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl2_0 wwl2_0 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl2_1 wwl2_1 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl3_0 wwl3_0 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl3_1 wwl3_1 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl4_0 wwl4_0 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl4_1 wwl4_1 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl5_0 wwl5_0 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl5_1 wwl5_1 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl6_0 wwl6_0 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl6_1 wwl6_1 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl7_0 wwl7_0 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl7_1 wwl7_1 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl8_0 wwl8_0 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl8_1 wwl8_1 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl9_0 wwl9_0 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl9_1 wwl9_1 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl10_0 wwl10_0 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl10_1 wwl10_1 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl11_0 wwl11_0 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl11_1 wwl11_1 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl12_0 wwl12_0 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl12_1 wwl12_1 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl13_0 wwl13_0 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl13_1 wwl13_1 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl14_0 wwl14_0 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl14_1 wwl14_1 wwl_all_drive vbench 0 sg13g2_buf_1
+xbwwl15_0 wwl15_0 wwl15_drive vbench 0 sg13g2_buf_1
+xbwwl15_1 wwl15_1 wwl15_drive vbench 0 sg13g2_buf_1
 xbwbl0 wbl0 wbl_drive vbench 0 sg13g2_buf_1
 xbwblb0 wblb0 wblb_drive vbench 0 sg13g2_buf_1
 xbwbl1 wbl1 wbl_drive vbench 0 sg13g2_buf_1
@@ -101,7 +117,8 @@ xbrwlb15 rwlb15 rwlb15_drive vbench 0 sg13g2_buf_1
 xdut wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ wwl0_0 wwl1_0 wwl2_0 wwl3_0 wwl4_0 wwl5_0 wwl6_0 wwl7_0 wwl8_0 wwl9_0 wwl10_0 wwl11_0 wwl12_0 wwl13_0 wwl14_0 wwl15_0
++ wwl0_1 wwl1_1 wwl2_1 wwl3_1 wwl4_1 wwl5_1 wwl6_1 wwl7_1 wwl8_1 wwl9_1 wwl10_1 wwl11_1 wwl12_1 wwl13_1 wwl14_1 wwl15_1
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
 + vdda 0 issra_array

@@ -6,9 +6,12 @@ model loads
 
 * Each line of row 15 and column 15 moves once, as a read or a write moves it, and so does the
 * same pin of one lone bitcell. Every RBL rises together, so the coupling between bitlines
-* draws nothing. WBL15 and WBLB15 swap while the other columns hold a one, and WWL15 rises
-* onto row 15, which holds ones, so no cell flips. VDDA dips by a tenth first, while every
-* access device is off, so that no bitline feeds current into it.
+* draws nothing. WBL15 and WBLB15 swap while the other columns hold a one, and the near byte's
+* word line WWL15_0 rises onto row 15, which holds ones, so no cell flips. VDDA dips by a tenth
+* first, while every access device is off, so that no bitline feeds current into it.
+* The far byte's WWL15_1 rises last, with WWL15_0 held high. The charge that the WWL15_0
+* source takes back during that step is the coupling between the two lines, since the far
+* line runs over the near byte beside it.
 vhigh high 0 {vdd}
 vvdda15 vdda15 0 pwl( 0 {vdd} 0.5n {vdd} 1n {0.9*vdd} 2n {0.9*vdd} 2.5n {vdd})
 vrbl15 rbl15 0 pwl( 0 0 3n 0 3.5n {vdd})
@@ -16,12 +19,14 @@ vrwl15 rwl15 0 pwl( 0 0 4.5n 0 5n {vdd})
 vrwlb15 rwlb15 0 pwl( 0 {vdd} 4.5n {vdd} 5n 0)
 vwbl15 wbl15 0 pwl( 0 0 6n 0 6.5n {vdd})
 vwblb15 wblb15 0 pwl( 0 {vdd} 6n {vdd} 6.5n 0)
-vwwl15 wwl15 0 pwl( 0 0 7.5n 0 8n {vdd})
+vwwl15_0 wwl15_0 0 pwl( 0 0 7.5n 0 8n {vdd})
+vwwl15_1 wwl15_1 0 pwl( 0 0 9n 0 9.5n {vdd})
 vrbl_rest rbl_rest 0 pwl( 0 0 3n 0 3.5n {vdd})
 xarr high high high high high high high high high high high high high high high wbl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wblb15
 + rbl_rest rbl_rest rbl_rest rbl_rest rbl_rest rbl_rest rbl_rest rbl_rest rbl_rest rbl_rest rbl_rest rbl_rest rbl_rest rbl_rest rbl_rest rbl15
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl15_0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl15_1
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15
 + high high high high high high high high high high high high high high high rwlb15
 + vdda15 0 issra_array
@@ -166,7 +171,7 @@ xcell cell_wbl cell_wblb cell_wwl cell_rwl cell_rwlb cell_rbl cell_vdda 0 issra_
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
 
 .control
-tran 0.1n 9n
+tran 0.1n 10.5n
 rusage totiter
 * charge into each line over its step, as a capacitance
 meas tran q_vdda integ i(vvdda15) from=0.2n to=1.7n
@@ -205,9 +210,15 @@ print c_wblb_ff
 meas tran q_cell_wblb integ i(vcell_wblb) from=5.7n to=7.2n
 let c_cell_wblb_ff = abs(q_cell_wblb) / (1 * supply) * 1e15
 print c_cell_wblb_ff
-meas tran q_wwl integ i(vwwl15) from=7.2n to=8.7n
-let c_wwl_ff = abs(q_wwl) / (1 * supply) * 1e15
-print c_wwl_ff
+meas tran q_wwl_near integ i(vwwl15_0) from=7.2n to=8.7n
+let c_wwl_near_ff = abs(q_wwl_near) / (1 * supply) * 1e15
+print c_wwl_near_ff
+meas tran q_wwl_far integ i(vwwl15_1) from=8.7n to=10.2n
+let c_wwl_far_ff = abs(q_wwl_far) / (1 * supply) * 1e15
+print c_wwl_far_ff
+meas tran q_wwl_pair integ i(vwwl15_0) from=8.7n to=10.2n
+let c_wwl_pair_ff = abs(q_wwl_pair) / (1 * supply) * 1e15
+print c_wwl_pair_ff
 meas tran q_cell_wwl integ i(vcell_wwl) from=7.2n to=8.7n
 let c_cell_wwl_ff = abs(q_cell_wwl) / (1 * supply) * 1e15
 print c_cell_wwl_ff

@@ -1,4 +1,4 @@
-# checkerboard, inverse and address-in-data, each word starting as its complement
+# checkerboard, inverse, address-in-data, and address-in-data written one byte a word, each word starting as its complement
 kind = "patterns"
-patterns = [1, 2, 3]
+patterns = [1, 2, 3, 4]
 prefix = "xdut.xcore"

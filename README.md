@@ -1,17 +1,19 @@
 # ISSRA
 
-ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from sg13_lv MOS for 1.08 to 1.32 V and 0 to 85 C. It is the packet buffer of a low-power radio: port A writes received words while port B reads them out, each on its own 20 MHz clock. The read port uses a 10T single-ended cell, a 6T core with its own read inverter and transmission gate, which drives a read bitline that is never precharged. A bitline therefore moves only when the bit read differs from the last one on it, so read energy falls when successive words repeat their bits. Between packets the macro sleeps with its data held on a diode clamp.
+ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from sg13_lv MOS for 1.08 to 1.32 V and 0 to 85 C. It is the packet buffer of a low-power radio: port A writes received words while port B reads them out, each on its own 20 MHz clock. The read port uses a 10T single-ended cell, a 6T core with its own read inverter and transmission gate, which drives a read bitline that is never precharged. A bitline therefore moves only when the bit read differs from the last one on it, so read energy falls when successive words repeat their bits. Port A writes either byte of a word alone (WEA0 for DA[7:0], WEA1 for DA[15:8]), because each row carries one write word line per byte, and one timer in the write decoder reopens the data latches of all 16 write drivers. Between packets the macro sleeps with its data held on a diode clamp.
 
 ```
-  CLKA WEA AA[3:0] DA[15:0]                     CLKB REB AB[3:0]        SLEEP RST_N
+  CLKA WEA[1:0] AA[3:0] DA[15:0]                CLKB REB AB[3:0]        SLEEP RST_N
      |    |     |       |                          |    |     |            |
  +---v----v-----v--+ +--v---------------+  +-------v----v-----v---+  +-----v------+
  | write decoder   | | write drivers x16|  | read decoder         |  | sequencer  |
  | latches, WWL    | | latch, WBL, WBLB |  | latches, RWL, RWLB   |  | kit cells  |
+ | shared timer  WT+-> reopens on WT    |  |                      |  |            |
  +-------+---------+ +--------+---------+  +----------+-----------+  +--+--+--+---+
-         | WWL[15:0]          | WBL, WBLB[15:0]       | RWL, RWLB[15:0]  |  |  |
+         | WWL[15:0]_0, _1    | WBL, WBLB[15:0]       | RWL, RWLB[15:0]  |  |  |
        +-v--------------------v-----------------------v---+   ISO -----+  |  +--> READY
        |  bitcell array, 16 x 16 10T single-ended cells   |               |
+       |  DA[7:0] on WWL_0, DA[15:8] on WWL_1             |               |
        +------------------------+-------------------------+    PERIPH_OFF, ARRAY_OFF
                                 | RBL[15:0]                               |
                      +----------v-----------+               +-------------v------------+
@@ -24,13 +26,14 @@ ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from 
 
 ## Results
 
-The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um, so the sign-off reports these rows as met on the schematic. Every whole-macro bench launches each port's inputs 0.5 ns after that port's rising clock edge, and the read access bench reads the critical word both with paired read bitlines moving apart (0x5555 after 0xAAAA, the worse case) and together. Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/run` of commit dcee0d1 (reltol 1e-4, Gear, KLU for the awake benches and Sparse for the sleeping ones), which took 69.5 minutes on 8 cores and ended `SIGNOFF PASS` for all three configurations (`doc/cost.rst`). The datasheet (`doc/datasheet.rst`) gives the figures per corner, the port timing and the model's curves.
+The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um, so the sign-off reports these rows as met on the schematic. Every whole-macro bench launches each port's inputs 0.5 ns after that port's rising clock edge, and the read access bench reads the critical word both with paired read bitlines moving apart (0x5555 after 0xAAAA, the worse case) and together. The rows that the byte-write enables added or moved (byte writes, power, the write decoder rows, the model rows, the drawn array row and the planted decoder fault) come from `signoff sim` runs of that change, one bench at one corner, and the other rows from the clean-clone `bash .ci/run` of commit dcee0d1 (reltol 1e-4, Gear, KLU for the awake benches and Sparse for the sleeping ones), which took 69.5 minutes on 8 cores and ended `SIGNOFF PASS` for all three configurations (`doc/cost.rst`). The datasheet (`doc/datasheet.rst`) gives the figures per corner, the port timing and the model's curves.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
 | patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in all 15 runs | every corner | met |
+| byte writes, pattern program 4: WEA = 01 at even and 10 at odd addresses over the complement (project row) | 256 bits | 256 of 256 | sf, fast | met |
 | random traffic on both ports at 20 MHz | 512 bits | 512 of 512 | typ | met |
-| power, both ports at 20 MHz, with the sequencer | 150 uW | 28.7 uW | typ | met |
+| power, both ports at 20 MHz, with the sequencer, writes drawn from all four WEA values | 150 uW | 20.3 uW | typ | met |
 | read access, CLKB 50% to QB 50%, worst bit, edge and data case | 6 ns (stretch 3 ns) | 3.21 ns at 0 C, 2.88 ns at 85 C with the pairs apart (2.67 and 2.42 ns together) | slow | met, stretch missed |
 | read energy, same word over random words | 35% | 31.2% (fixed 0.142 pJ, random 0.453 pJ, 0.083 pJ a rising bitline) | typ | met |
 | retention current, sequencer excluded, pins held high | 2 uA (stretch 0.7 uA) | 0.643 uA | fast | met, stretch met |
@@ -42,16 +45,19 @@ The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses
 | hold SNM at the retention voltage, mean of 100 samples | 50 mV | 398.9 mV (slow), 392.2 mV (fast), 322.4 mV (fs, project row) | slow, fast, fs | met |
 | hold SNM mean minus 4 sigma (goal) | 50 mV | 369.2 mV (slow), 341.8 mV (fast), 275.6 mV (fs) | slow, fast, fs | met |
 | cell mismatch, critical word written and read both ways, 20 samples at each skew | 32 bits | 32 of 32 in all 40 samples | sf, fs | met |
-| model read access against the extracted critical column, pairs apart | 15% | 5.19% (model 1.758 ns, extracted critical column 1.672 ns) | typ | met |
-| model read access, mean plus 4 sigma (project row) | 3 ns | 1.884 ns | typ | met |
+| model read access against the extracted critical column, pairs apart | 15% | 5.49% (model 1.796 ns, extracted critical column 1.703 ns) | typ | met |
+| model read access, mean plus 4 sigma (project row) | 3 ns | 1.939 ns | typ | met |
+| write decoder: highest WE or write word line after ISO, started with both enable latches at 1 (project row) | 300 mV | below 0.03 mV | slow, fast, sf, fs | met |
+| write decoder: word lines out of their cycle or low in it, over 32 byte writes, one write of nothing and one whole word (project row) | 0 | 0 | slow, fast, sf, fs | met |
+| shared write timer: latches reopen after the last word line is below 0.3 V (project row) | 0 ns | 0.263 ns at worst | fast | met |
 | sequencer self-checking bench, 10,000 random cycles with directed cases | 0 failures | 0 failures in 10,000 cycles | | met |
 | sequencer reset test, RTL and synthesised netlist with the kit's cell models | 0 unknown outputs | 0 in 24 cases | | met |
 | sequencer in the stock OpenROAD flow: routing violations | 0 | 0 | | met |
 | sequencer setup and hold slack with a 5% derate, routed, with the flow's extraction | 0 ns | setup 38.90 ns (slow), 39.53 ns (fast); hold 0.368 ns (slow), 0.154 ns (fast) | slow, fast Liberty | met |
 | bitcell read bitline swing, drawn bitcell alone (project row) | 0.9 ns | 0.811 ns, extracted (`signoff/issra_bitcell.toml`) | slow | met |
-| critical column read delay, drawn array alone, bitlines moving together (project row) | 1.1 ns | 0.766 ns, extracted (`signoff/issra_array.toml`) | slow | met |
+| critical column read delay, drawn array alone, bitlines moving together (project row) | 1.1 ns | 0.768 ns, extracted (`signoff/issra_array.toml`) | slow | met |
 | bitcell area | reported | 18.50 um2 (4.83 x 3.80 um pitch), drawn | | reported |
-| planted circuit faults: keeper width and length swapped; RWL driver PMOS ten times too long | caught | read access 48.8 ns against 6 ns; model mean plus 4 sigma 4.61 ns against 3 ns | slow; typ | caught |
+| planted circuit faults: keeper width and length swapped; RWL driver PMOS ten times too long; row 5's near-byte driver on the far byte's predecode line | caught | read access 48.8 ns against 6 ns; model mean plus 4 sigma 4.61 ns against 3 ns; 2 wrong word lines against 0 | slow; typ; every corner of the row | caught |
 | planted layout fault: missing RBL via | caught | LVS mismatch of the bitcell: port RBL lacks its two read-device contacts | | caught |
 | planted logic fault: SETTLE leaving for READY with SLEEP high | caught | 5,325 bench failures against 0 | | caught |
 
@@ -61,7 +67,6 @@ What is still open is in `signoff/pending`, and CI prints it:
 - The stretch read access row is missed by 0.21 ns at slow, 0 C on the worse data case. Of three layouts tried, a shield was slower and unmirrored columns put each read bitline beside a write bitline that moves at the write port's own time (`doc/attempts/read-access-stretch.md`).
 - CI misses its 30-minute aim, and this run used 456 CPU minutes in all (user and system time of `bash .ci/run`, 375 of them in the ngspice analysis of the benches that print it, the model bench included), above the 400 that a lighter sign-off must reach and the 240 that a 2-core machine needs. No bench agreed with reltol 1e-4 at a looser tolerance (`doc/tolerance.rst`, `doc/attempts/ci-cost.md`).
 - The drawn array's own row still reads with every bitline moving together, and the crossing table's read path and write path rows predate this change.
-- The byte-write enables, the specification's later work, with their shared write timer and block deck, are not built.
 
 ## Building and checking
 
