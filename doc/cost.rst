@@ -369,3 +369,83 @@ moved into ``benches/blocks/read_pins.inc``. The read path deck at typ
 (``make block-read_path CORNER=typ``, about 6 CPU minutes) and the model bench at typ (about 8)
 were run again on the change and gave the same figures to every printed digit (1.672 ns,
 5.18992%, 1.88412 ns).
+
+Byte-write enables
+------------------
+
+The byte-write change adds two kinds of runs to CI. Pattern program 4 runs at sf and fast, and
+took 761 s and 773 s of ngspice analysis with ``signoff sim`` (about 26 CPU minutes for both).
+The write decoder bench runs at slow, fast, sf and fs and takes 93 to 111 s a corner, about 7
+CPU minutes in all, and its planted fault runs it again at the same corners. Its 34 cycles are
+10 ns long, half the bench period of the whole macro, because the decoder alone settles well
+inside them.
+
+The new decoder made the sleep bench dearer. Its awake start at sf took 790 s of transient
+analysis against about 140 s at the other corners (``doc/failures/timer-detector-floating-in-sleep.md``
+gives the solver runs that led to the present detector), and the bench's time-out was raised to
+60 minutes for it.
+
+The shared timer removed 8 devices from each write driver and added 153 to the write decoder,
+so the macro holds 25 devices more than before. No saving elsewhere was found to pay for the
+new runs in this change, so ``ci_cost`` stays in ``signoff/pending`` with the total of the run
+below.
+
+The clean-clone ``bash .ci/run`` of commit db28abb, with a copy of the locked limits beside the
+clone, took 75.1 minutes on 8 cores and 501 CPU minutes (29,920 s user and 145 s system time),
+and ended ``SIGNOFF PASS`` for all three configurations. The specification check took 3,837 s of
+it and its four planted faults 471 s. The ngspice analysis time of each bench, summed from the
+run logs of that run, is below beside the run of dcee0d1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes, dcee0d1
+     - Minutes, db28abb
+   * - patterns, programs 1 to 3
+     - 15
+     - 188
+     - 191
+   * - patterns, program 4
+     - 2
+     -
+     - 25
+   * - cell_mismatch
+     - 40
+     - 110
+     - 104
+   * - traffic
+     - 1
+     - 24
+     - 24
+   * - sleep
+     - 5
+     - 13
+     - 21
+   * - wake
+     - 1
+     - 16
+     - 17
+   * - read_energy
+     - 1
+     - 8.5
+     - 8.6
+   * - read_access
+     - 2
+     - 8.0
+     - 8.3
+   * - write_decoder
+     - 4
+     -
+     - 6.3
+
+The run is 45 CPU minutes dearer than that of dcee0d1, about what the two program 4 runs, the
+write decoder bench with its fault and the sf sleep start add.
+
+The work on this change ran about 640 CPU minutes outside CI: the port timing search at slow,
+fast, sf and fs (136), its write path deck at typ and fs and the timer probes (18), the model
+bench's write deck and its solver study (63), the drawn array's sign-off (9), the first whole-
+macro runs of the byte-write macro (patterns, traffic, sleep at five corners, wake, model and
+the write decoder bench, about 250), and the cut-apart sleep decks that located the detector's
+solver trouble (about 160).

@@ -12,13 +12,12 @@ in and out of sleep.
 Every figure below names the run that made it and says whether it comes from the model, the
 schematic or the extracted layout. Its benches simulate the extracted bitcell array with the
 periphery as schematic (leaf cells netlisted from xschem, with estimated wire loads). "CI" means
-the clean-clone ``bash .ci/run`` of commit dcee0d1 recorded in ``doc/cost.rst``, in which every
-input is launched 0.5 ns after its rising clock edge. The port timing search
-(``make datasheet-runs``) was run for that commit, before its last change to the write driver
-(see Timing). The model bench figures at slow and fast come
-from ``signoff sim signoff/issra.toml model --corner CORNER`` on the same circuit before the
-write driver's delay gained its two output inverters, which the read path does not contain, so
-their write energies leave those inverters out (at typ they add 0.04 pJ).
+the clean-clone ``bash .ci/run`` recorded in ``doc/cost.rst``, in which every input is launched
+0.5 ns after its rising clock edge. The port timing search (``make datasheet-runs``) was run on
+the byte-write decoder (see Timing). The model bench figures at slow and fast come from
+``signoff sim signoff/issra.toml model --corner CORNER`` on the array before its far-byte word
+lines were drawn, which added 2.7 fF to each RWL (27.0 against 24.3 fF), and were not made
+again. At typ that load made the model 0.04 ns and the extracted column 0.03 ns slower.
 The power figures at slow and fast and the retention figures come from ``make datasheet-runs``
 on commit 901e0ae, whose benches changed their inputs 10 ns after the falling clock edge, and
 were not made again.
@@ -256,15 +255,15 @@ that these times measure.
      - Model mean
      - Model mean + 4 sigma
    * - typ, 1.20 V, 27 C
-     - 1.67 ns
-     - 1.76 ns
-     - 1.88 ns
+     - 1.70 ns
+     - 1.80 ns
+     - 1.94 ns
    * - slow, 1.08 V, 0 C
-     - 3.23 ns (3.21 ns whole core)
+     - 3.27 ns whole core (3.23 ns column, before the far-byte lines)
      - 3.36 ns
      - 3.69 ns
    * - slow, 1.08 V, 85 C
-     - 2.88 ns (whole core)
+     - 2.93 ns (whole core)
      -
      -
    * - fast, 1.32 V, 85 C
@@ -278,9 +277,9 @@ the extracted array with the schematic decoder, read buffers and sleep block, si
 model bench, and at slow also from the read_access bench, which runs the whole core. The model
 figures come from the same model bench runs (``signoff sim signoff/issra.toml model --corner
 CORNER``). With every bitline moving the same way the model gives 1.44 ns at typ and 2.73 ns at
-slow, and the whole core reads in 2.67 ns at slow, 0 C and 2.42 ns at 85 C. The specification
-bounds read access at 6 ns at slow, and its stretch aim of 3 ns is missed by 0.21 ns at 0 C on
-the worse case. Three layouts were tried to win it back, and none is drawn
+slow, and the whole core reads in 2.74 ns at slow, 0 C and 2.48 ns at 85 C. The specification
+bounds read access at 6 ns at slow, and its stretch aim of 3 ns is missed by 0.27 ns at 0 C on
+the worse case, 0.06 ns of it from the far-byte word line beside RWL. Three layouts were tried to win it back, and none is drawn
 (``doc/attempts/read-access-stretch.md``).
 
 Collision window
@@ -391,9 +390,9 @@ from ``make datasheet-runs`` on commit 901e0ae.
      - typ, 1.20 V, 27 C
      - slow, 1.08 V, 0 C
      - fast, 1.32 V, 85 C
-   * - Power, both ports at 20 MHz, random data and addresses, sequencer included (transistors)
+   * - Power, both ports at 20 MHz, random data, addresses and byte enables, sequencer included (transistors)
      - uW
-     - 28.7
+     - 20.3
      - 21.4
      - 40.6
    * - Read energy, same word at the same address (transistors)
@@ -431,11 +430,21 @@ from ``make datasheet-runs`` on commit 901e0ae.
      - 0.0077
      - 0.0066
      - 0.0093
-   * - Write energy, same word at the same address (model)
+   * - Write energy of every CLKA cycle: clock, latches and the shared timer, with no byte enabled (model)
      - pJ
-     - 0.60
-     - 0.39
-     - 0.89
+     - 0.208
+     -
+     -
+   * - Write energy per enabled byte, DA[7:0] and DA[15:8] (model)
+     - pJ
+     - 0.019, 0.029
+     -
+     -
+   * - Write energy, whole word, same word at the same address (model)
+     - pJ
+     - 0.257
+     -
+     -
    * - Retention current, asleep, sequencer excluded (transistors; limit 2 uA at fast)
      - uA
      - 0.0072
@@ -456,6 +465,19 @@ from ``make datasheet-runs`` on commit 901e0ae.
      -
      - 7.42
      - 12.62
+
+Before the shared timer, each write driver timed its own latch with an 8 um delay device, and
+the model bench gave 0.60 pJ of fixed write energy at typ and the traffic bench 28.7 uW (CI of
+commit dcee0d1). With the timer the fixed energy is 0.208 pJ, and the traffic bench gives
+20.3 uW (both CI). The traffic bench now also draws each write's enables from all four values, so 10 of
+its 32 writes write nothing and 15 write one byte, and its power figure moves with both changes.
+The power at slow and fast predates both.
+
+A byte written alone costs 0.005 pJ more than its share of a whole-word write, the charge of the
+4.4 fF between the two word lines of its row, and each enable that turns on or off between
+cycles adds 0.009 or 0.025 pJ. The model bench at slow and fast was not run on the byte-write
+decoder, so those columns give no write energy. The workload replay (``python3 -m
+issra.workload``, ``--masks``) books a byte mask for every word.
 
 The fast corner's read energy is higher mostly because of leakage, which the model books into
 every 50 ns cycle (1.46 uW on the read port at 85 C). At fs, 1.08 V, 85 C, where the retention

@@ -246,9 +246,9 @@ is now built.
      - One timer in the write decoder holds all 16 data latches shut until a copy of the far
        byte's word-line driver, with half its pull-down, has fallen into a copy of the far
        byte's load, and each driver's delay device and its two inverters are gone. The fixed
-       write energy at typ went from 0.60 to 0.210 pJ (model bench), and the latches reopen
-       0.26 to 0.53 ns after the last word line is below 0.3 V (write decoder bench, lumped
-       lines) and 0.24 to 0.65 ns with two whole rows (port timing write deck).
+       write energy at typ went from 0.60 to 0.208 pJ (model bench of CI), and the latches reopen
+       0.29 to 0.78 ns after the last word line is below 0.3 V (write decoder bench, lumped
+       lines) and 0.24 to 0.65 ns with two whole rows (port timing write deck, first detector).
      - ``write_timer_margin`` row (``write_decoder`` bench, slow, fast, sf, fs); patterns 1 and 2,
        which race the timer at every corner; the model bench's write terms.
    * - M3

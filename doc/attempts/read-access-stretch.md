@@ -189,3 +189,15 @@ read). A bench that times column 15 alone as the critical column no longer sees 
 The largest part is clock and decode up to RWLB, so further margin at 0 C would come first from
 the RWLB path of the read decoder and then from the RBL load. Attempt 3 gives about 60 ps more
 at 85 C, but it has not run through at 0 C.
+
+## After the byte-write enables
+
+The far byte's write word line now runs on its own Metal3 track between the near byte's line
+and RWL, 0.375 um from each, over columns 0 to 7. That track adds 6.2 fF of coupling to each
+RWL (27.0 fF against 24.3 fF in all, model bench loads at typ), and the whole core reads in
+3.270 ns at slow, 0 C and 2.933 ns at 85 C with the pairs apart, against 3.206 and 2.877 ns
+before (read_access bench, clean-clone CI). A scratch copy of the array with the far track
+between RWL and RWLB was extracted but not drawn clean or simulated. It needs a Metal4 bridge
+and two vias per row at column 8, and it gives WWL15_1 5.5 fF to RWL15 and 3.8 fF to RWLB15,
+which move in opposite directions, with 1.7 fF left between WWL15_0 and RWL15. It is not an
+attempt on this row yet, because no bench has run it.
