@@ -187,6 +187,12 @@ let half = supply / 2
 set n0 = "_0"
 set n1 = "_1"
 
+* check that both enable latches start at 1, because a cleared start would pass the ISO check
+let we_start = 0
+meas tran we_start min v(xdec.we0) from=0 to=1.5n
+let we_start1 = 0
+meas tran we_start1 min v(xdec.we1) from=0 to=1.5n
+
 * measure what is left high after ISO falls, with CLKA still parked high
 let iso_peak = 0
 meas tran peak max v(xdec.we0) from=9n to=20n
@@ -200,6 +206,10 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let iso_peak = max(iso_peak, peak)
 end
 let iso_mv = iso_peak * 1e3
+if (we_start lt hi) or (we_start1 lt hi)
+  echo "before ISO: enable latches at $&we_start and $&we_start1 V, not at 1, so the ISO check has not run"
+  let iso_mv = 1e3
+end
 echo "after ISO: highest WE or WWL $&iso_mv mV"
 
 * check that each cycle raises exactly its own lines

@@ -449,3 +449,7 @@ bench's write deck and its solver study (63), the drawn array's sign-off (9), th
 macro runs of the byte-write macro (patterns, traffic, sleep at five corners, wake, model and
 the write decoder bench, about 250), and the cut-apart sleep decks that located the detector's
 solver trouble (about 160).
+
+The write decoder bench now also checks that both enable latches start at 1 before ISO, so that a
+start that failed to take cannot pass the ISO row. One run at fs (about 1.6 CPU minutes) gave the
+same figures as before and both latches at 1.08 V before ISO.
