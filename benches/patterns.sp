@@ -1,6 +1,7 @@
 ISSRA patterns testbench
 * the run starts from .ic values (uic), so the first 20 ns settle the periphery before any clock edge
-* port A writes checkerboard (1), inverse (2) or address-in-data (3); port B reads every word back
+* port A writes checkerboard (1), inverse (2), address-in-data (3) or its bytes alone (4); port B reads every word back
+* both clocks in phase, so both ports switch their word lines and clock spines at once
 
 .include ../spice/issra_top.sp
 .include ../spice/issra_core.sp
@@ -29,6 +30,8 @@ xdut clka wea0 wea1 aa0 aa1 aa2 aa3
 + sleep ready rst_n vdd 0 issra_top
 
 .save v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) v(clkb) i(vdd)
+* widen the truncation error bound only; reltol and the Newton test stay at the header's
+.options trtol=20
 .tran 0.5n {tstop} 0 5n uic
 
 .control

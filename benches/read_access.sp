@@ -1,5 +1,5 @@
 ISSRA read access testbench
-* whole array with the read path; paired bitlines moving apart, then together
+* whole array with the read path; paired bitlines moving apart, then together, then apart with the write bitlines moving
 
 .include ../spice/issra_core.sp
 .include ../spice/issra_array.sp
@@ -26,7 +26,7 @@ xdut clka wea0 wea1 aa0 aa1 aa2 aa3
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15
 + iso periph_off array_off ready vdd 0 issra_core
 
-.save v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) v(clkb) i(vdd)
+.save v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) v(clkb) i(vdd) v(xdut.rbl14) v(xdut.wblb14)
 .tran 0.2n {tstop} 0 5n uic
 
 .control
@@ -34,6 +34,6 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage totiter traniter tranpoints time
-wrdata waves.txt v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) v(clkb) i(vdd)
+wrdata waves.txt v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) v(clkb) i(vdd) v(xdut.rbl14) v(xdut.wblb14)
 .endc
 .end

@@ -39,6 +39,7 @@ def column(waves, name):
     return waves[name.lower()]
 
 
+
 def level_at(time, values, when):
     if not time[0] <= when <= time[-1]:
         raise ValueError(f"{when * 1e9:.3f} ns lies outside the run")
@@ -71,13 +72,14 @@ def check_reads(waves, reads, supply):
 
 @dataclass
 class Access:
-    """Clock-to-output time of one bit that changed, and how its paired bitline moved."""
+    """Clock-to-output time of one bit that changed, how its paired bitline moved, and its read's case."""
 
     bit: int
     rising: bool
     seconds: float
     late: bool
     pair: str
+    case: str = None
 
 
 def pair_motion(before, after, index):
@@ -110,13 +112,38 @@ def access_times(waves, reads, supply, bits=range(BITS), start=None):
                     output = crossing(time, column(waves, f"v(qb{index})"), supply / 2, edge, +1 if after else -1)
                     late = output is None or output > read["sample"]
                     found.append(Access(index, bool(after), (read["sample"] if late else output) - edge, late,
-                                        pair_motion(previous, read["word"], index)))
+                                        pair_motion(previous, read["word"], index), read.get("case")))
         previous = read["word"]
     return found
 
 
 def worst_ns(times, keep=lambda access: True):
     return max((access.seconds for access in times if keep(access)), default=float("nan")) * 1e9
+
+
+def write_edge_timing(waves, reads, supply, bit=14):
+    """Where the write bitline edge fell in each write_edge read: WBLB and RBL of one column at 50%, from CLKB.
+
+    Both edges must fall inside the read, or the case did not test what it names.
+    """
+    name = f"v(xdut.wblb{bit})"
+    edge_reads = [read for read in reads if read.get("case") == "write_edge"]
+    if not edge_reads:
+        return {}
+    time, clock = column(waves, "time"), column(waves, "v(clkb)")
+    figures = {}
+    for read in edge_reads:
+        edge = crossing(time, clock, supply / 2, read["clkb_rise"] - 1e-9, +1)
+        if edge is None:
+            raise ValueError(f"no CLKB edge near {read['clkb_rise'] * 1e9:.1f} ns")
+        wblb = crossing(time, column(waves, name), supply / 2, edge, -1)
+        rbl = crossing(time, column(waves, f"v(xdut.rbl{bit})"), supply / 2, edge, +1)
+        if wblb is None or rbl is None or wblb > read["sample"] or rbl > read["sample"]:
+            raise ValueError(f"no WBLB{bit} fall and RBL{bit} rise inside the read at "
+                             f"{read['clkb_rise'] * 1e9:.1f} ns")
+        figures["write_edge_wblb_ns"] = (wblb - edge) * 1e9
+        figures["write_edge_rbl_ns"] = (rbl - edge) * 1e9
+    return figures
 
 
 def energy(waves, supply, start, stop):
@@ -170,9 +197,13 @@ def report(expected, folder, key, supply):
         figures["access_rise_ns"] = worst_ns(times, lambda access: access.rising)
         figures["access_fall_ns"] = worst_ns(times, lambda access: not access.rising)
         for motion in ("apart", "together"):
-            if any(access.pair == motion for access in times):
-                figures[f"access_{motion}_ns"] = worst_ns(times, lambda access: access.pair == motion)
+            if any(access.pair == motion and access.case is None for access in times):
+                figures[f"access_{motion}_ns"] = worst_ns(
+                    times, lambda access: access.pair == motion and access.case is None)
+        for case in sorted({access.case for access in times if access.case}):
+            figures[f"access_{case}_ns"] = worst_ns(times, lambda access: access.case == case)
         figures["late_bits"] = sum(access.late for access in times)
+        figures.update(write_edge_timing(waves, reads, supply))
 
     # supply power over the cycles
     if kind == "traffic":

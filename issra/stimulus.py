@@ -42,23 +42,46 @@ class Program:
     clka_parked: int = 0
     sleep_release: int = None
     extra: dict = field(default_factory=dict)
+    clkb_delay: float = None
+    clkb_later: dict = field(default_factory=dict)
+
+    def clkb_delay_at(self, cycle):
+        """CLKB's delay behind CLKA in a cycle: the program's own, moved later from the cycles in clkb_later."""
+        delay = CLKB_DELAY if self.clkb_delay is None else self.clkb_delay
+        for first, later in sorted(self.clkb_later.items()):
+            if cycle >= first:
+                if later < delay:
+                    raise ValueError(f"CLKB moves {(delay - later) * 1e9:.1f} ns earlier at cycle {first}, "
+                                     "which shortens a cycle")
+                delay = later
+        return delay
+
+    def clkb_rise(self, cycle):
+        return clkb_rise(cycle, self.clkb_delay_at(cycle))
+
+    def sample_time(self, cycle):
+        return self.clkb_rise(cycle + 1) - SAMPLE_BEFORE_EDGE
+
+    def stop_time(self):
+        """End of the run: just past the sampling time of a read in the last cycle."""
+        return self.sample_time(len(self.cycles) - 1) + STOP_AFTER_SAMPLE
 
 
 def clka_rise(cycle):
     return START + cycle * PERIOD
 
 
-def clkb_rise(cycle):
-    return START + cycle * PERIOD + CLKB_DELAY
+def clkb_rise(cycle, delay=None):
+    return START + cycle * PERIOD + (CLKB_DELAY if delay is None else delay)
 
 
-def sample_time(cycle):
-    return clkb_rise(cycle + 1) - SAMPLE_BEFORE_EDGE
+def sample_time(cycle, delay=None):
+    return clkb_rise(cycle + 1, delay) - SAMPLE_BEFORE_EDGE
 
 
-def stop_time(cycles):
+def stop_time(cycles, delay=None):
     """End of the run: just past the sampling time of a read in the last cycle."""
-    return sample_time(cycles - 1) + STOP_AFTER_SAMPLE
+    return sample_time(cycles - 1, delay) + STOP_AFTER_SAMPLE
 
 
 def cell_node(prefix, row, column, node):
@@ -121,7 +144,7 @@ def port_levels(program):
     cycles = program.cycles
     levels = {
         "CLKA": clock_levels(clka_rise, len(cycles), program.clka_running, program.clka_parked),
-        "CLKB": clock_levels(clkb_rise, len(cycles), True, 0),
+        "CLKB": clock_levels(program.clkb_rise, len(cycles), True, 0),
     }
     writes = [cycle.write for cycle in cycles] + [None]
     reads = [cycle.read for cycle in cycles] + [None]
@@ -146,25 +169,32 @@ def port_levels(program):
     for read in reads:
         last_read = last_read if read is None else read
         read_addresses.append(last_read)
-    levels["REB"] = input_levels([int(read is not None) for read in reads], clkb_rise)
+    levels["REB"] = input_levels([int(read is not None) for read in reads], program.clkb_rise)
     if program.sleep_release is not None:
-        release = clkb_rise(program.sleep_release) + LAUNCH_AFTER_RISE
+        release = program.clkb_rise(program.sleep_release) + LAUNCH_AFTER_RISE
         levels["SLEEP"] = [(0.0, 1), (release, 1), (release + EDGE, 0)]
     for index in range(4):
-        levels[f"AB{index}"] = input_levels([bit(address, index) for address in read_addresses], clkb_rise)
+        levels[f"AB{index}"] = input_levels([bit(address, index) for address in read_addresses], program.clkb_rise)
     return levels
 
 
 def expected_reads(program):
-    """Each read with the word it must return: the enabled bytes of earlier writes are visible."""
+    """Each read with the word it must return: the enabled bytes of earlier writes are visible.
+
+    A read that a program marks as a case of its own (in extra["cases"], by cycle) carries that name.
+    """
     memory, reads = list(program.array), []
     ignored = program.extra.get("first_read")
+    cases = program.extra.get("cases", {})
     for number, cycle in enumerate(program.cycles):
         if cycle.read is not None and number != (ignored or 0) - 1:
             if cycle.write and cycle.write[0] == cycle.read:
                 raise ValueError(f"cycle {number} reads the word that it writes")
-            reads.append({"cycle": number, "address": cycle.read, "word": memory[cycle.read],
-                          "clkb_rise": clkb_rise(number), "sample": sample_time(number)})
+            read = {"cycle": number, "address": cycle.read, "word": memory[cycle.read],
+                    "clkb_rise": program.clkb_rise(number), "sample": program.sample_time(number)}
+            if number in cases:
+                read["case"] = cases[number]
+            reads.append(read)
         if cycle.write:
             address, word, mask = write_fields(cycle.write)
             memory[address] = merge_bytes(memory[address], word, mask)
@@ -306,30 +336,54 @@ def read_energy_program(seed, repeats, randoms, tries):
     return program
 
 
-def write_read_program(address, word):
-    """Write a word and its complement into one address, reading each back, with every bit changing."""
-    cycles = [Cycle(write=(address, word)), Cycle(read=address),
-              Cycle(write=(address, word ^ 0xFFFF)), Cycle(read=address)]
+def write_read_program(address, other, spare, word):
+    """Write the critical word both ways and a second row between, reading each back with every bit changing.
+
+    The second row is written in the cycle after the critical word with the complement, so the
+    data pins change while the critical row's word line is still falling, and a write timer that
+    reopens the data latches early writes the complement into the critical row. All three rows
+    hang on one high predecode line. The spare row, which holds the word from the start, sets
+    every read bitline against the last read.
+    """
+    inverse = word ^ 0xFFFF
     start = [0] * WORDS
-    start[address] = word ^ 0xFFFF
-    return Program(cycles, start, bitlines=word ^ 0xFFFF)
+    start[address], start[other], start[spare] = inverse, word, word
+    cycles = [Cycle(write=(address, word)),
+              Cycle(write=(other, inverse), read=address),
+              Cycle(write=(address, inverse), read=other),
+              Cycle(read=spare),
+              Cycle(read=address)]
+    return Program(cycles, start, bitlines=inverse)
 
 
-def read_access_program(address, other):
-    """Read every bit of the critical word both ways, with paired bitlines moving apart and together.
+def read_access_program(address, other, spare, write_edge_delay):
+    """Read every bit of the critical word both ways in three cases: paired bitlines apart, together,
+    and apart again with the write bitlines moving inside the read.
 
     Odd columns are mirrored, so the read bitlines of columns 2k and 2k+1 run side by side. The
     word is first read as 0x5555 and 0xAAAA, where each bitline moves against its pair, then as
     0xFFFF and 0x0000, where every bitline moves with it. Port A rewrites the word between its
     reads, and a read of the other word sets the bitlines for the second case.
+
+    For the third case CLKB is moved to write_edge_delay behind CLKA, which stretches one CLKB
+    cycle. The write bitlines follow DA when the data latches reopen after CLKA falls, so with
+    that delay they move inside the read. Port A writes the other word with the last word read
+    and then with the word being read, so each write bitline makes the same transition as the
+    read bitline of its column, and moves against it on the complementary line beside it.
     """
     apart, together = 0x5555, 0xFFFF
     start = [0] * WORDS
-    start[address], start[other] = apart, together ^ 0xFFFF
+    start[address], start[other], start[spare] = apart, together ^ 0xFFFF, apart ^ 0xFFFF
     cycles = [Cycle(read=address), Cycle(write=(address, apart ^ 0xFFFF)), Cycle(read=address),
               Cycle(write=(address, together), read=other), Cycle(read=address),
-              Cycle(write=(address, together ^ 0xFFFF)), Cycle(read=address)]
-    return Program(cycles, start, bitlines=apart ^ 0xFFFF)
+              Cycle(write=(address, together ^ 0xFFFF)), Cycle(read=address),
+              Cycle(write=(address, apart), read=spare),
+              Cycle(write=(other, apart ^ 0xFFFF), read=address),
+              Cycle(write=(other, apart))]
+    program = Program(cycles, start, bitlines=apart ^ 0xFFFF)
+    program.clkb_later = {7: write_edge_delay}
+    program.extra = {"cases": {8: "write_edge"}, "write_edge_delay_ns": write_edge_delay * 1e9}
+    return program
 
 
 def held_program(seed):
@@ -373,8 +427,9 @@ BUILDERS = {
     "patterns": lambda case: {number: pattern_program(number) for number in case["patterns"]},
     "traffic": lambda case: {0: traffic_program(case["seed"], case["cycles"])},
     "read_energy": lambda case: {0: read_energy_program(case["seed"], case["repeats"], case["randoms"], case["tries"])},
-    "write_read": lambda case: {0: write_read_program(case["address"], case["word"])},
-    "read_access": lambda case: {0: read_access_program(case["address"], case["other"])},
+    "write_read": lambda case: {0: write_read_program(case["address"], case["other"], case["spare"], case["word"])},
+    "read_access": lambda case: {0: read_access_program(case["address"], case["other"], case["spare"],
+                                                        case["write_edge_delay_ns"] * 1e-9)},
     "sleep": lambda case: {0: held_program(case["seed"])},
     "wake": lambda case: {0: wake_program(case["seed"], case["release"], case["first_read"])},
 }
@@ -387,6 +442,9 @@ def write_bench(case_file, out_folder):
     if kind not in BUILDERS:
         raise ValueError(f"{case_file}: unknown kind {kind!r}")
     programs = BUILDERS[kind](case)
+    if "clkb_delay_ns" in case:
+        for program in programs.values():
+            program.clkb_delay = case["clkb_delay_ns"] * 1e-9
     lengths = {len(program.cycles) for program in programs.values()}
     if len(lengths) != 1:
         raise ValueError(f"{case_file}: the programs differ in length")
@@ -396,7 +454,10 @@ def write_bench(case_file, out_folder):
     cycles = lengths.pop()
     lines += [f".param cycles={cycles}"]
     if kind != "sleep":
-        lines += [f".param tstop={stop_time(cycles) * 1e9:.4f}n"]
+        stops = {round(program.stop_time() * 1e13) for program in programs.values()}
+        if len(stops) != 1:
+            raise ValueError(f"{case_file}: the programs end at different times")
+        lines += [f".param tstop={stops.pop() * 1e-4:.4f}n"]
     prefix = case.get("prefix", "xdut")
     if kind == "sleep":
         lines += low_node_cards(programs[0], prefix)

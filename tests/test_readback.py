@@ -145,3 +145,48 @@ def test_report_needs_its_program(tmp_path):
     expected = {"case": {"kind": "patterns"}, "programs": {"1": {"reads": []}}}
     with pytest.raises(ValueError):
         readback.report(expected, tmp_path, 5, SUPPLY)
+
+
+def write_edge_waves(tmp_path, wblb_delay, rbl_delay):
+    """Two reads, the second a write_edge read, with WBLB14 falling and RBL14 rising after its CLKB edge."""
+    path, reads = two_reads(tmp_path, [1e-9] * readback.BITS, words=(0xAAAA, 0x5555))
+    reads[1]["case"] = "write_edge"
+    waves = readback.load_waves(path)
+    time, edge = waves["time"], reads[1]["clkb_rise"]
+    waves["v(xdut.wblb14)"] = np.where(time >= edge + wblb_delay, 0.0, SUPPLY)
+    waves["v(xdut.rbl14)"] = np.where(time >= edge + rbl_delay, SUPPLY, 0.0)
+    return waves, reads
+
+
+def test_write_edge_timing_in_both_orders(tmp_path):
+    print("write edge: WBLB14 before RBL14, then after it, both inside the read")
+    for wblb_delay, rbl_delay in ((1.2e-9, 2.0e-9), (2.4e-9, 1.6e-9)):
+        waves, reads = write_edge_waves(tmp_path, wblb_delay, rbl_delay)
+        figures = readback.write_edge_timing(waves, reads, SUPPLY)
+        assert figures["write_edge_wblb_ns"] == pytest.approx(wblb_delay * 1e9, abs=0.01)
+        assert figures["write_edge_rbl_ns"] == pytest.approx(rbl_delay * 1e9, abs=0.01)
+
+
+def test_write_edge_outside_the_read_fails(tmp_path):
+    print("write edge: a WBLB edge after the sampling time, and a missing WBLB wave")
+    waves, reads = write_edge_waves(tmp_path, 60e-9, 2e-9)
+    with pytest.raises(ValueError):
+        readback.write_edge_timing(waves, reads, SUPPLY)
+    waves, reads = write_edge_waves(tmp_path, 1e-9, 2e-9)
+    del waves["v(xdut.wblb14)"]
+    with pytest.raises(ValueError):
+        readback.write_edge_timing(waves, reads, SUPPLY)
+    reads[1].pop("case")
+    assert readback.write_edge_timing(waves, reads, SUPPLY) == {}
+
+
+def test_write_edge_reads_are_their_own_case(tmp_path):
+    print("access: a write_edge read is timed apart from the apart and together cases")
+    delays = [1e-9] * readback.BITS
+    delays[6] = 2.2e-9
+    path, reads = two_reads(tmp_path, delays, words=(0xAAAA, 0x5555, 0xAAAA))
+    reads[2]["case"] = "write_edge"
+    times = readback.access_times(readback.load_waves(path), reads, SUPPLY)
+    edge = [access for access in times if access.case == "write_edge"]
+    assert len(edge) == 16 and {access.pair for access in edge} == {"apart"}
+    assert readback.worst_ns(times, lambda access: access.case == "write_edge") == pytest.approx(2.2, abs=0.01)

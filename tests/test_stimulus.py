@@ -178,10 +178,72 @@ def test_wake_ignores_the_read_before_ready(tmp_path):
 def test_stop_time_follows_the_last_read(tmp_path, monkeypatch):
     print("stimulus: the run stops 3.5 ns after the last read is sampled, whatever the clock offset")
     assert stimulus.stop_time(17) == pytest.approx(885e-9)
+    assert stimulus.stop_time(17, 0.0) == pytest.approx(872.5e-9)
     monkeypatch.setattr(stimulus, "CLKB_DELAY", 30e-9)
     assert stimulus.stop_time(17) == pytest.approx(902.5e-9)
-    last = stimulus.expected_reads(stimulus.pattern_program(1))[-1]
-    assert stimulus.stop_time(17) > last["sample"]
+    program = stimulus.pattern_program(1)
+    last = stimulus.expected_reads(program)[-1]
+    assert program.stop_time() == pytest.approx(902.5e-9) and program.stop_time() > last["sample"]
+
+
+def test_clocks_in_phase(tmp_path):
+    print("stimulus: clkb_delay_ns = 0 puts CLKB on CLKA, reads sampled 1 ns before the next edge")
+    case = tmp_path / "patterns.toml"
+    case.write_text('kind = "patterns"\npatterns = [1]\nclkb_delay_ns = 0\n')
+    stimulus.write_bench(case, tmp_path)
+    lines = (tmp_path / "patterns.sp").read_text().splitlines()
+    sources = {line.split()[0]: line for line in lines if line.startswith("v")}
+    assert sources["vclka"].split("pwl(")[1] == sources["vclkb"].split("pwl(")[1]
+    assert ".param tstop=872.5000n" in lines
+    reads = json.loads((tmp_path / "patterns.json").read_text())["programs"]["1"]["reads"]
+    assert reads[0]["clkb_rise"] == pytest.approx(stimulus.clka_rise(1))
+    assert reads[0]["sample"] == pytest.approx(stimulus.clka_rise(2) - 1e-9)
+
+
+def test_clkb_moved_later_stretches_one_cycle():
+    print("stimulus: CLKB moved from 12.5 to 24.5 ns behind CLKA at cycle 2 stretches that cycle, never shortens one")
+    program = stimulus.Program([stimulus.Cycle(read=0)] * 4, [0] * 16, bitlines=0)
+    program.clkb_later = {2: 24.5e-9}
+    rises = [program.clkb_rise(cycle) for cycle in range(5)]
+    assert [later - earlier for earlier, later in zip(rises, rises[1:])] == pytest.approx([50e-9, 62e-9, 50e-9, 50e-9])
+    assert program.sample_time(1) == pytest.approx(rises[2] - 1e-9)
+    program.clkb_later = {2: 5e-9}
+    with pytest.raises(ValueError):
+        program.clkb_rise(3)
+
+
+def test_mismatch_program_races_the_write_timer():
+    print("mismatch: critical word both ways, a second row with the complement right after it, four reads that flip every bit")
+    program = stimulus.write_read_program(15, 14, 13, 0x5A5A)
+    writes = [cycle.write for cycle in program.cycles if cycle.write]
+    assert writes == [(15, 0x5A5A), (14, 0xA5A5), (15, 0xA5A5)]
+    assert all(address >> 2 == 3 for address, _ in writes)
+    reads = stimulus.expected_reads(program)
+    assert [(read["address"], read["word"]) for read in reads] == [(15, 0x5A5A), (14, 0xA5A5), (13, 0x5A5A), (15, 0xA5A5)]
+    words = [program.bitlines] + [read["word"] for read in reads]
+    assert all(before ^ after == 0xFFFF for before, after in zip(words, words[1:]))
+    assert program.array[15] ^ 0x5A5A == 0xFFFF and program.array[14] ^ 0xA5A5 == 0xFFFF
+    assert program.cycles[1].read == 15 and program.cycles[1].write[1] ^ program.cycles[0].write[1] == 0xFFFF
+
+
+def test_read_access_cases():
+    print("read access: apart, together, then apart again with CLKB moved so that the write bitlines move inside the read")
+    program = stimulus.read_access_program(15, 0, 1, 24.5e-9)
+    reads = stimulus.expected_reads(program)
+    critical = [read for read in reads if read["address"] == 15]
+    assert [read["word"] for read in critical] == [0x5555, 0xAAAA, 0xFFFF, 0x0000, 0x5555]
+    edge = [read for read in reads if read.get("case") == "write_edge"]
+    assert len(edge) == 1 and edge[0]["address"] == 15 and edge[0]["cycle"] == 8
+    assert edge[0]["clkb_rise"] - stimulus.clka_rise(8) == pytest.approx(24.5e-9)
+    before = reads[reads.index(edge[0]) - 1]["word"]
+    assert before ^ edge[0]["word"] == 0xFFFF and before & 0x5555 == 0
+    # DA holds the last word read through the read's cycle and the word being read from the next one
+    levels = stimulus.port_levels(program)
+    data = [sum(level << bit for bit, level in enumerate(
+        [levels[f"DA{bit}"][2 * cycle][1] for bit in range(16)])) for cycle in range(len(program.cycles) + 1)]
+    assert data[8] == before and data[9] == edge[0]["word"]
+    assert all(reads[index]["clkb_rise"] - stimulus.clka_rise(reads[index]["cycle"]) == pytest.approx(12.5e-9)
+               for index in range(5))
 
 
 def test_written_stimulus_sets_the_stop_time(tmp_path):
