@@ -7,46 +7,40 @@ import numpy as np
 from issra import spice
 from issra.snm import lobes
 
+DECKS = Path(__file__).resolve().parent.parent / "benches/hold_snm"
 DATA_SEED = 1
 POINTS = 241
 
 
-def sleeping_array_deck(header, cells, root, supply, estimate, bits):
-    word_lines = " ".join(f"wl{row}" for row in spice.ROWS)
-    lines = [
-        "sleeping array",
-        f'.include "{header}"',
-        f'.include "{cells}"',
-        f'.include "{root}/spice/issra_array.sp"',
-        ".option itl1=1000 gminsteps=0",
-        f"vdd vdd 0 {supply}",
-        "voff off 0 {vdd}",
-        "xsleep off off vdd vddp vdda 0 issra_sleep",
-        "xa " + " ".join(f"wbl{c}" for c in spice.COLUMNS) + " " + " ".join(f"wblb{c}" for c in spice.COLUMNS)
-        + " " + " ".join(f"rbl{c}" for c in spice.COLUMNS) + f" {word_lines} {word_lines} {word_lines} "
-        + " ".join(f"rwlb{row}" for row in spice.ROWS) + " vdda 0 issra_array",
-    ]
+def link(folder, name, target):
+    """Point an include of the run folder at a file, unless it is that file already."""
+    include = Path(folder) / name
+    if Path(target).resolve() != include.resolve():
+        include.write_text(f'.include "{target}"\n')
 
-    # hold word lines low and read gates high, as the always-on drivers do
-    lines += [f"vwl{row} wl{row} 0 0" for row in spice.ROWS]
-    lines += [f"vrwlb{row} rwlb{row} 0 {{vdd}}" for row in spice.ROWS]
 
-    # start every cell at its bit and the rail at the estimate
-    lines += [f".nodeset v(vdda)={estimate:.4f}"] + spice.imposed("xa", bits, estimate)
-    nodes = [f"v({node})" for row in spice.ROWS for column in spice.COLUMNS
-             for node in spice.storage_nodes("xa", row, column)]
-    lines += [".control", "op", "print v(vdda)"]
-    lines += [f"print {node}" for node in nodes]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines), ["v(vdda)"] + nodes
+def storage_names():
+    return [f"v({node})" for row in spice.ROWS for column in spice.COLUMNS
+            for node in spice.storage_nodes("xa", row, column)]
+
+
+def imposed_include(estimate, bits):
+    """Nodesets of the sleeping array deck: VDDA at the estimate and every cell at its bit."""
+    return "\n".join([f".nodeset v(vdda)={estimate:.4f}"] + spice.imposed("xa", bits, estimate)) + "\n"
 
 
 def retention_voltage(header, cells, root, supply, folder):
     """VDDA of the sleeping array, found with every cell imposed and checked to have held."""
+    link(folder, "corner.inc", header)
+    link(folder, "cells.inc", cells)
+    link(folder, "array.inc", Path(root) / "spice/issra_array.sp")
     bits = spice.array_data(DATA_SEED)
+    names = ["v(vdda)"] + storage_names()
+
+    # try estimates until every cell holds its imposed bit
     for drop in (0.2, 0.3, 0.12, 0.45):
-        text, names = sleeping_array_deck(header, cells, root, supply, supply - drop, bits)
-        values = spice.printed(spice.run(text, "sleeping_array", folder), names)
+        (Path(folder) / "imposed.inc").write_text(imposed_include(supply - drop, bits))
+        values = spice.printed(spice.run_file(DECKS / "sleeping_array.sp", "sleeping_array", folder), names)
         rail = values["v(vdda)"]
         held = spice.held_bits(values, "xa", bits, rail)
         print(f"estimate {supply - drop:.3f} V: VDDA {rail:.4f} V, {held} of 256 cells at their data", flush=True)
@@ -56,29 +50,14 @@ def retention_voltage(header, cells, root, supply, folder):
 
 
 def butterfly_deck(header, cells, rail):
-    step = rail / (POINTS - 1)
-    return "\n".join([
-        "one cell butterfly",
-        f'.include "{header}"',
-        f'.include "{cells}"',
-        f"vdda vdda 0 {rail:.5f}",
-        "vrwlb rwlb 0 {vdd}",
-        "x1 0 0 0 0 rwlb rbl vdda 0 issra_bitcell",
-        "vq forceq 0 0",
-        "rq forceq x1.q 1m",
-        "vqb forceqb 0 0",
-        "rqb forceqb x1.qb 1e15",
-        ".control",
-        f"dc vq 0 {rail:.5f} {step:.6f}",
-        "wrdata forward.txt v(x1.qb)",
-        "alter rq resistance=1e15",
-        "alter rqb resistance=1m",
-        f"dc vqb 0 {rail:.5f} {step:.6f}",
-        "wrdata backward.txt v(x1.q)",
-        ".endc",
-        ".end",
-        "",
-    ])
+    """The butterfly deck, with its corner, cells and rail written beside the cells' include."""
+    folder = Path(cells).parent
+    link(folder, "corner.inc", header)
+    link(folder, "cells.inc", cells)
+
+    # the sweep steps are rounded as the curves were first recorded
+    (folder / "rail.inc").write_text(f".param rail={rail:.5f} step={rail / (POINTS - 1):.6f}\n")
+    return (DECKS / "butterfly.sp").read_text()
 
 
 def read_curve(path):

@@ -34,6 +34,11 @@ def run(deck_text, name, folder):
     return output
 
 
+def run_file(deck, name, folder):
+    """Run a copy of a deck of the project in the run folder, where its generated includes are."""
+    return run(Path(deck).read_text(), name, folder)
+
+
 def printed(output, names):
     """Values of 'name = number' lines, by lower-case name; a missing one is fatal."""
     found = {}
