@@ -28,12 +28,10 @@ STEPS = 6
 # lumped read word lines where a row has one cell: 15 cells' gates (one 0.30 um pass gate, about
 # 0.6 fF) and 77 um of wire at 0.2 fF/um
 ROW_LOAD_FF = 25.0
-# write word lines as the drawn array extracts them: the near byte's 38 um of Metal3 at 0.32 fF/um
-# and the far byte's 77 um at 0.25 fF/um. The far line passes over the near one, and 4.4 fF of each
-# line's total is that coupling. The far line's 6.2 fF to RWL goes to ground, because RWL is idle.
-NEAR_WIRE_FF = 12.1
-FAR_WIRE_FF = 19.2
-LINE_COUPLING_FF = 4.4
+# write word lines as the drawn array extracts them, summed by make build: the coupling between the
+# two lines of a row, where the far line passes over the near one, is placed between them and the
+# rest of each line goes to ground, the far line's coupling to RWL too, because RWL is idle
+WORD_LINE_LOADS = ROOT / "build/extracted/wwl_loads.inc"
 # 61 um of bitline wire at 0.2 fF/um
 COLUMN_WIRE_FF = 12.0
 # pin wires as the core carries them, at 0.2 fF/um: the CLKA spine along the 16 write drivers and
@@ -199,6 +197,7 @@ def word_line(row, column):
 
 def write_deck(case, change_ns, corner):
     lines, vdd = port_header(corner, "write", "clka", ["issra_write_decoder", "issra_write_driver"])
+    lines.append(f'.include "{WORD_LINE_LOADS}"')
     near = " ".join(f"wwl{row}_0" for row in range(16))
     far = " ".join(f"wwl{row}_1" for row in range(16))
     lines.append(f"xdec clka wea0 wea1 aa0 aa1 aa2 aa3 iso ready {near} {far} wt vdd vdd 0 issra_write_decoder")
@@ -229,13 +228,13 @@ def write_deck(case, change_ns, corner):
     # left out, as the timer's copy of the far line in the decoder is loaded
     drawn = set(write_cells())
     for row in range(16):
-        for byte, wire in enumerate((NEAR_WIRE_FF, FAR_WIRE_FF)):
+        for byte in range(2):
             line = f"wwl{row}_{byte}"
             missing = sum((row, column) not in drawn for column in range(byte * BYTE_COLUMNS, (byte + 1) * BYTE_COLUMNS))
-            lines.append(f"cw{row}_{byte} {line} 0 {wire - LINE_COUPLING_FF:.1f}f")
+            lines.append(f"cw{row}_{byte} {line} 0 {{c_{line}-c_wwl{row}_pair}}")
             if missing:
                 lines.append(f"xg{row}_{byte} 0 {line} 0 0 sg13_lv_nmos w=0.20u l=0.13u m={2 * missing}")
-        lines.append(f"cwc{row} wwl{row}_0 wwl{row}_1 {LINE_COUPLING_FF}f")
+        lines.append(f"cwc{row} wwl{row}_0 wwl{row}_1 {{c_wwl{row}_pair}}")
 
     # start every cell at the opposite of the data to be written
     for row, column in write_cells():
@@ -380,6 +379,8 @@ def main():
                  "issra_write_driver"):
         if not (ROOT / f"build/xschem/{cell}.spice").is_file():
             raise SystemExit(f"build/xschem/{cell}.spice is missing: run make netlists")
+    if not WORD_LINE_LOADS.is_file():
+        raise SystemExit(f"{WORD_LINE_LOADS.relative_to(ROOT)} is missing: run make build")
     if not (ROOT / "build/ngspice/.spiceinit").is_file():
         raise SystemExit("build/ngspice/.spiceinit is missing: run make build/ngspice/.spiceinit")
 

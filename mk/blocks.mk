@@ -28,8 +28,10 @@ endif
 ifneq ($(origin TEMP),command line)
 TEMP = $(TEMP_$(CORNER))
 endif
-# the read and write paths run on the extracted array, which carries the drawn wires
+# the read and write paths run on the extracted array, which carries the drawn wires, and the
+# write decoder on the write word line loads summed from it
 ARRAY_NETLIST ?= $(BUILD)/extracted/issra_array.spice
+WWL_LOADS := $(BUILD)/extracted/wwl_loads.inc
 
 # crossings that CI does not run
 CROSS_DIR := $(BUILD)/crossings
@@ -74,7 +76,7 @@ run_ngspice = cd $(2) && { $(RUN_ENV) ngspice -b $(abspath benches/blocks/$(1).s
 run_python = { $(RUN_ENV) PYTHONPATH=$(CURDIR) $(PYTHON) benches/blocks/$(1).py $(2) --vdd $(3) 2>&1; echo "exit status $$?"; } > $(2)/run.log
 
 # run one block deck at a corner: make block-NAME CORNER=fast VDD=1.08 TEMP=0
-block-%: netlists $(NGSPICE_INIT) $(ARRAY_NETLIST)
+block-%: netlists $(NGSPICE_INIT) $(ARRAY_NETLIST) $(WWL_LOADS)
 	$(if $(PROCESS_$(CORNER)),,$(error unknown corner $(CORNER), use one of typ slow fast sf fs))
 	@$(call setup_run,$(BUILD)/blocks/$*,$(PROCESS_$(CORNER)),$(VDD),$(TEMP),$(ARRAY_NETLIST))
 	@echo "running $* at $(PROCESS_$(CORNER)), $(VDD) V, $(TEMP) C in $(BUILD)/blocks/$*"
@@ -94,7 +96,7 @@ crossings: $(CROSS_LOGS)
 # a run that fails still leaves its log, so that the other runs and the table go on
 # SEQ_RUN comes from mk/sequencer.mk, which is read after this file
 .SECONDEXPANSION:
-$(CROSS_DIR)/%/run.log: FORCE netlists sequencer $(NGSPICE_INIT) $(ARRAY_NETLIST) $$(SEQ_RUN)/clamp_nodeset.inc $$(SEQ_RUN)/sequencer_clamp.sp
+$(CROSS_DIR)/%/run.log: FORCE netlists sequencer $(NGSPICE_INIT) $(ARRAY_NETLIST) $(WWL_LOADS) $$(SEQ_RUN)/clamp_nodeset.inc $$(SEQ_RUN)/sequencer_clamp.sp
 	@rm -rf $(@D)
 	@$(call setup_run,$(@D),$(call cross_field,2,$*),$(call cross_field,3,$*),$(call cross_field,4,$*),$(call cross_array,$*))
 	$(if $(filter sequencer,$(call cross_deck,$*)),@cp $(SEQ_RUN)/clamp_nodeset.inc $(SEQ_RUN)/sequencer_clamp.sp $(@D)/)
@@ -108,3 +110,9 @@ FORCE:
 $(BUILD)/extracted/issra_array.spice: $(BUILD)/layout/issra_array.gds $(BUILD)/layout/issra_array.spice
 	signoff extract signoff/issra_array.toml issra_array
 	@test -s $@
+
+# write word line loads of the extracted array, the one source for the write decoder bench and
+# the port timing search, with the shared timer's copy load held to the far lines
+build: $(WWL_LOADS)
+$(WWL_LOADS): $(ARRAY_NETLIST) $(BUILD)/xschem/issra_write_decoder.spice issra/array_loads.py
+	$(PYTHON) -m issra.array_loads $(ARRAY_NETLIST) --timer $(BUILD)/xschem/issra_write_decoder.spice --out $@

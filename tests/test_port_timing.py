@@ -110,9 +110,10 @@ def test_write_deck_puts_each_byte_of_a_full_row_on_its_own_line():
     for row in timing.FULL_ROWS:
         for column in range(timing.COLUMNS):
             assert f"xc{row}_{column} wbl{column} wblb{column} wwl{row}_{column // 8} " in deck
-        assert f"cwc{row} wwl{row}_0 wwl{row}_1 4.4f" in deck
+        assert f"cwc{row} wwl{row}_0 wwl{row}_1 {{c_wwl{row}_pair}}" in deck
         assert f"xg{row}_" not in deck
-    assert "cw15_0 wwl15_0 0 7.7f" in deck and "cw15_1 wwl15_1 0 14.8f" in deck
+    assert "cw15_0 wwl15_0 0 {c_wwl15_0-c_wwl15_pair}" in deck and "cw15_1 wwl15_1 0 {c_wwl15_1-c_wwl15_pair}" in deck
+    assert f'.include "{timing.WORD_LINE_LOADS}"' in deck
 
 
 def test_write_deck_lumps_the_missing_cells_of_both_lines():
