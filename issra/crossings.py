@@ -14,13 +14,15 @@ CORNERS = {"tt": "typ", "ss": "slow", "ff": "fast", "sf": "sf", "fs": "fs"}
 FIGURES = {
     "read_path": ("access_ns", "bits_wrong", "keeper_high_mv", "keeper_low_mv", "isolated_mv", "same_fj", "change16_fj"),
     "write_path": ("write_ns", "bits_wrong", "wwl_on_ns", "wwl_off_ns", "isolated_mv", "supply_ua"),
+    "write_decoder": ("iso_mv", "wrong_lines", "timer_margin_ns"),
     "bitcell": ("vret_mv", "lobe_low_mv", "lobe_high_mv", "snm_mv"),
     "sleep": ("vdda_sleep_mv", "vdda_end_mv", "rail_error_mv", "settle_ms", "cells_held", "supply_na"),
     "sequencer": ("wake_ns", "wake_clamp_ns", "sleep_ns", "gated_clock_mv", "failures"),
 }
 
-# the read and write paths run on the extracted array, the other blocks on schematics
-VIEWS = {"read_path": "extracted array", "write_path": "extracted array"}
+# the read and write paths run on the extracted array, the write decoder on its extracted word
+# line loads, and the other blocks on schematics
+VIEWS = {"read_path": "extracted array", "write_path": "extracted array", "write_decoder": "schematic, extracted word line loads"}
 
 CRITERIA = {
     "read_path": "All 576 QB bits of the 36 checks are right, both access measures on column 15 succeed with "
@@ -28,6 +30,10 @@ CRITERIA = {
                  "high, and the keeper holds RBL within 10% of its rail against 15 opposite cells.",
     "write_path": "All 272 stored bits are right, no write word line rises above 0.1 V while ISO is high, the "
                   "two cleared write enable latches stay below 0.1 V, and every write time is measured.",
+    "write_decoder": "Both enable latches start at 1 and no WE or write word line is above 300 mV after ISO "
+                     "falls, each of the 32 byte writes, the write of nothing and the whole-word write raises "
+                     "exactly its own lines, and the data latches reopen after the last raised word line is "
+                     "below 0.3 V.",
     "bitcell": "Every cell of the sleeping array holds its data at the retention voltage, and the nominal "
                "cell's hold SNM at that voltage is at least 50 mV.",
     "sleep": "Every cell holds at the sleeping point and after 200 ms of clamp start-up from the awake state, "

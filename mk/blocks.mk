@@ -1,5 +1,5 @@
 # Block decks at one corner and at the crossings
-BLOCKS := read_path write_path bitcell sleep sequencer
+BLOCKS := read_path write_path write_decoder bitcell sleep sequencer
 NGSPICE_INIT := $(BUILD)/ngspice/.spiceinit
 RUN_ENV := SPICE_USERINIT_DIR=$(abspath $(BUILD)/ngspice) PDK=ihp-sg13g2
 

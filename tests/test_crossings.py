@@ -116,3 +116,25 @@ def test_table_lists_every_run_and_its_failure(tmp_path):
     assert "access_ns = 1.079" in page
     assert "``sequencer-fs-1.08-0``: no log" in page
     assert page.index("``read_path-ff-1.08-0``") < page.index("``sequencer-fs-1.08-0``")
+
+
+WRITE_DECODER_LOG = """Circuit: write decoder at a corner
+after ISO: highest WE or WWL 0.026269 mV
+byte selection: 0 wrong lines or cycles
+timer: latches reopen 0.2839 ns after the last word line is below 0.3 V
+figure iso_mv = 0.026269
+figure wrong_lines = 0
+figure timer_margin_ns = 0.2839
+write_decoder: PASS
+exit status 0
+"""
+
+
+def test_write_decoder_log_passes_and_its_failure_fails():
+    print("a write decoder log at fast, then one whose timer margin is negative")
+    figures, problems = parse_log(WRITE_DECODER_LOG, "write_decoder")
+    assert problems == []
+    assert figures == {"iso_mv": pytest.approx(0.026269), "wrong_lines": 0, "timer_margin_ns": pytest.approx(0.2839)}
+    late = WRITE_DECODER_LOG.replace("= 0.2839", "= -0.05").replace("write_decoder: PASS", "write_decoder: FAIL")
+    assert "the deck reports FAIL" in parse_log(late, "write_decoder")[1]
+    assert parse_name("write_decoder-fs-1.08-85") == ("write_decoder", "fs", 1.08, 85.0)

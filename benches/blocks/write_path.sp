@@ -15,57 +15,63 @@ vdda vdd vdda 0
 vbench vbench 0 {vdd}
 
 * inputs, each through a kit buffer on the bench supply
+* CLKA is parked high while ISO falls at 20 ns, as a wake-up leaves it, then rises at 75 ns and every
+* 50 ns after. Every other input changes 0.5 ns after a rising edge, so each cycle's word is on the
+* pins through the high phase and the falling edge before its own. The eight cycles write, by
+* (row, WEA1 WEA0, data): (5, 11, A5C3), (3, 11, FFFF) with READY low, (6, 11, 0000) with ISO high,
+* (10, 01, 3C5A), (15, 10, 0FF0), (0, 11, 9669), (5, 11, 5A3C) and (12, 00, FFFF).
 vclka clka_in 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 75n 0 75.1n {vdd} 100n {vdd} 100.1n 0 125n 0 125.1n {vdd} 150n {vdd} 150.1n 0 175n 0 175.1n {vdd} 200n {vdd} 200.1n 0 225n 0 225.1n {vdd} 250n {vdd} 250.1n 0 275n 0 275.1n {vdd} 300n {vdd} 300.1n 0 325n 0 325.1n {vdd} 350n {vdd} 350.1n 0 375n 0 375.1n {vdd} 400n {vdd} 400.1n 0 425n 0 425.1n {vdd} 450n {vdd} 450.1n 0)
 xbclka clka clka_in vbench 0 sg13g2_buf_1
-vwea wea_in 0 pwl(0 {vdd} 410n {vdd} 410.1n 0)
-xbwea0 wea0 wea_in vbench 0 sg13g2_buf_1
-xbwea1 wea1 wea_in vbench 0 sg13g2_buf_1
-vready ready_in 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 210n 0 210.1n {vdd})
+vwea0 wea0_in 0 pwl(0 {vdd} 225.5n {vdd} 225.6n 0 275.5n 0 275.6n {vdd} 375.5n {vdd} 375.6n 0)
+xbwea0 wea0 wea0_in vbench 0 sg13g2_buf_1
+vwea1 wea1_in 0 pwl(0 {vdd} 175.5n {vdd} 175.6n 0 225.5n 0 225.6n {vdd} 375.5n {vdd} 375.6n 0)
+xbwea1 wea1 wea1_in vbench 0 sg13g2_buf_1
+vready ready_in 0 pwl(0 {vdd} 75.5n {vdd} 75.6n 0 125.5n 0 125.6n {vdd})
 xbready ready ready_in vbench 0 sg13g2_buf_1
-viso iso_in 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 260n 0 260.1n {vdd} 310n {vdd} 310.1n 0)
+viso iso_in 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 125.5n 0 125.6n {vdd} 175.5n {vdd} 175.6n 0)
 xbiso iso iso_in vbench 0 sg13g2_buf_1
-vaa0 aa0_in 0 pwl(0 0 60n 0 60.1n {vdd} 110n {vdd} 110.1n 0 160n 0 160.1n {vdd} 260n {vdd} 260.1n 0 360n 0 360.1n {vdd} 410n {vdd} 410.1n 0)
+vaa0 aa0_in 0 pwl(0 {vdd} 125.5n {vdd} 125.6n 0 225.5n 0 225.6n {vdd} 275.5n {vdd} 275.6n 0 325.5n 0 325.6n {vdd} 375.5n {vdd} 375.6n 0)
 xbaa0 aa0 aa0_in vbench 0 sg13g2_buf_1
-vaa1 aa1_in 0 pwl(0 0 110n 0 110.1n {vdd} 310n {vdd} 310.1n 0)
+vaa1 aa1_in 0 pwl(0 0 75.5n 0 75.6n {vdd} 275.5n {vdd} 275.6n 0)
 xbaa1 aa1 aa1_in vbench 0 sg13g2_buf_1
-vaa2 aa2_in 0 pwl(0 0 60n 0 60.1n {vdd} 110n {vdd} 110.1n 0 210n 0 210.1n {vdd} 310n {vdd} 310.1n 0 360n 0 360.1n {vdd})
+vaa2 aa2_in 0 pwl(0 {vdd} 75.5n {vdd} 75.6n 0 125.5n 0 125.6n {vdd} 175.5n {vdd} 175.6n 0 225.5n 0 225.6n {vdd} 275.5n {vdd} 275.6n 0 325.5n 0 325.6n {vdd})
 xbaa2 aa2 aa2_in vbench 0 sg13g2_buf_1
-vaa3 aa3_in 0 pwl(0 0 110n 0 110.1n {vdd} 160n {vdd} 160.1n 0 210n 0 210.1n {vdd} 260n {vdd} 260.1n 0 410n 0 410.1n {vdd})
+vaa3 aa3_in 0 pwl(0 0 175.5n 0 175.6n {vdd} 275.5n {vdd} 275.6n 0 375.5n 0 375.6n {vdd})
 xbaa3 aa3 aa3_in vbench 0 sg13g2_buf_1
-vda0 da0_in 0 pwl(0 0 60n 0 60.1n {vdd} 110n {vdd} 110.1n 0 160n 0 160.1n {vdd} 210n {vdd} 210.1n 0 310n 0 310.1n {vdd} 360n {vdd} 360.1n 0 410n 0 410.1n {vdd})
+vda0 da0_in 0 pwl(0 {vdd} 125.5n {vdd} 125.6n 0 275.5n 0 275.6n {vdd} 325.5n {vdd} 325.6n 0 375.5n 0 375.6n {vdd})
 xbda0 da0 da0_in vbench 0 sg13g2_buf_1
-vda1 da1_in 0 pwl(0 0 60n 0 60.1n {vdd} 210n {vdd} 210.1n 0 410n 0 410.1n {vdd})
+vda1 da1_in 0 pwl(0 {vdd} 125.5n {vdd} 125.6n 0 175.5n 0 175.6n {vdd} 225.5n {vdd} 225.6n 0 375.5n 0 375.6n {vdd})
 xbda1 da1 da1_in vbench 0 sg13g2_buf_1
-vda2 da2_in 0 pwl(0 0 160n 0 160.1n {vdd} 210n {vdd} 210.1n 0 360n 0 360.1n {vdd})
+vda2 da2_in 0 pwl(0 0 75.5n 0 75.6n {vdd} 125.5n {vdd} 125.6n 0 325.5n 0 325.6n {vdd})
 xbda2 da2 da2_in vbench 0 sg13g2_buf_1
-vda3 da3_in 0 pwl(0 0 110n 0 110.1n {vdd} 210n {vdd} 210.1n 0 310n 0 310.1n {vdd})
+vda3 da3_in 0 pwl(0 0 75.5n 0 75.6n {vdd} 125.5n {vdd} 125.6n 0 175.5n 0 175.6n {vdd} 225.5n {vdd} 225.6n 0 275.5n 0 275.6n {vdd})
 xbda3 da3 da3_in vbench 0 sg13g2_buf_1
-vda4 da4_in 0 pwl(0 0 110n 0 110.1n {vdd} 260n {vdd} 260.1n 0 360n 0 360.1n {vdd})
+vda4 da4_in 0 pwl(0 0 75.5n 0 75.6n {vdd} 125.5n {vdd} 125.6n 0 175.5n 0 175.6n {vdd} 275.5n {vdd} 275.6n 0 325.5n 0 325.6n {vdd})
 xbda4 da4 da4_in vbench 0 sg13g2_buf_1
-vda5 da5_in 0 pwl(0 0 160n 0 160.1n {vdd} 260n {vdd} 260.1n 0 310n 0 310.1n {vdd})
+vda5 da5_in 0 pwl(0 0 75.5n 0 75.6n {vdd} 125.5n {vdd} 125.6n 0 225.5n 0 225.6n {vdd})
 xbda5 da5 da5_in vbench 0 sg13g2_buf_1
-vda6 da6_in 0 pwl(0 0 60n 0 60.1n {vdd} 260n {vdd} 260.1n 0 310n 0 310.1n {vdd} 360n {vdd} 360.1n 0 410n 0 410.1n {vdd})
+vda6 da6_in 0 pwl(0 {vdd} 125.5n {vdd} 125.6n 0 175.5n 0 175.6n {vdd} 325.5n {vdd} 325.6n 0 375.5n 0 375.6n {vdd})
 xbda6 da6 da6_in vbench 0 sg13g2_buf_1
-vda7 da7_in 0 pwl(0 0 60n 0 60.1n {vdd} 110n {vdd} 110.1n 0 160n 0 160.1n {vdd} 260n {vdd} 260.1n 0 410n 0 410.1n {vdd})
+vda7 da7_in 0 pwl(0 {vdd} 125.5n {vdd} 125.6n 0 225.5n 0 225.6n {vdd} 275.5n {vdd} 275.6n 0 375.5n 0 375.6n {vdd})
 xbda7 da7 da7_in vbench 0 sg13g2_buf_1
-vda8 da8_in 0 pwl(0 0 60n 0 60.1n {vdd} 110n {vdd} 110.1n 0 160n 0 160.1n {vdd} 260n {vdd} 260.1n 0 410n 0 410.1n {vdd})
+vda8 da8_in 0 pwl(0 {vdd} 125.5n {vdd} 125.6n 0 225.5n 0 225.6n {vdd} 275.5n {vdd} 275.6n 0 375.5n 0 375.6n {vdd})
 xbda8 da8 da8_in vbench 0 sg13g2_buf_1
-vda9 da9_in 0 pwl(0 0 160n 0 160.1n {vdd} 260n {vdd} 260.1n 0 310n 0 310.1n {vdd})
+vda9 da9_in 0 pwl(0 0 75.5n 0 75.6n {vdd} 125.5n {vdd} 125.6n 0 225.5n 0 225.6n {vdd})
 xbda9 da9 da9_in vbench 0 sg13g2_buf_1
-vda10 da10_in 0 pwl(0 0 60n 0 60.1n {vdd} 260n {vdd} 260.1n 0 310n 0 310.1n {vdd} 360n {vdd} 360.1n 0 410n 0 410.1n {vdd})
+vda10 da10_in 0 pwl(0 {vdd} 125.5n {vdd} 125.6n 0 175.5n 0 175.6n {vdd} 325.5n {vdd} 325.6n 0 375.5n 0 375.6n {vdd})
 xbda10 da10 da10_in vbench 0 sg13g2_buf_1
-vda11 da11_in 0 pwl(0 0 110n 0 110.1n {vdd} 260n {vdd} 260.1n 0 360n 0 360.1n {vdd})
+vda11 da11_in 0 pwl(0 0 75.5n 0 75.6n {vdd} 125.5n {vdd} 125.6n 0 175.5n 0 175.6n {vdd} 275.5n {vdd} 275.6n 0 325.5n 0 325.6n {vdd})
 xbda11 da11 da11_in vbench 0 sg13g2_buf_1
-vda12 da12_in 0 pwl(0 0 110n 0 110.1n {vdd} 210n {vdd} 210.1n 0 310n 0 310.1n {vdd})
+vda12 da12_in 0 pwl(0 0 75.5n 0 75.6n {vdd} 125.5n {vdd} 125.6n 0 175.5n 0 175.6n {vdd} 225.5n {vdd} 225.6n 0 275.5n 0 275.6n {vdd})
 xbda12 da12 da12_in vbench 0 sg13g2_buf_1
-vda13 da13_in 0 pwl(0 0 60n 0 60.1n {vdd} 210n {vdd} 210.1n 0 410n 0 410.1n {vdd})
+vda13 da13_in 0 pwl(0 {vdd} 125.5n {vdd} 125.6n 0 175.5n 0 175.6n {vdd} 225.5n {vdd} 225.6n 0 375.5n 0 375.6n {vdd})
 xbda13 da13 da13_in vbench 0 sg13g2_buf_1
-vda14 da14_in 0 pwl(0 0 160n 0 160.1n {vdd} 210n {vdd} 210.1n 0 360n 0 360.1n {vdd})
+vda14 da14_in 0 pwl(0 0 75.5n 0 75.6n {vdd} 125.5n {vdd} 125.6n 0 325.5n 0 325.6n {vdd})
 xbda14 da14 da14_in vbench 0 sg13g2_buf_1
-vda15 da15_in 0 pwl(0 0 60n 0 60.1n {vdd} 110n {vdd} 110.1n 0 160n 0 160.1n {vdd} 210n {vdd} 210.1n 0 310n 0 310.1n {vdd} 360n {vdd} 360.1n 0 410n 0 410.1n {vdd})
+vda15 da15_in 0 pwl(0 {vdd} 125.5n {vdd} 125.6n 0 275.5n 0 275.6n {vdd} 325.5n {vdd} 325.6n 0 375.5n 0 375.6n {vdd})
 xbda15 da15 da15_in vbench 0 sg13g2_buf_1
 
-* write decoder, both bytes enabled together
+* write decoder
 xdec clka wea0 wea1 aa0 aa1 aa2 aa3 iso ready
 + wwl0_0 wwl1_0 wwl2_0 wwl3_0 wwl4_0 wwl5_0 wwl6_0 wwl7_0 wwl8_0 wwl9_0 wwl10_0 wwl11_0 wwl12_0 wwl13_0 wwl14_0 wwl15_0
 + wwl0_1 wwl1_1 wwl2_1 wwl3_1 wwl4_1 wwl5_1 wwl6_1 wwl7_1 wwl8_1 wwl9_1 wwl10_1 wwl11_1 wwl12_1 wwl13_1 wwl14_1 wwl15_1
@@ -149,7 +155,8 @@ set q = "_q"
 set near = "_0"
 set far = "_1"
 
-* no word line while ISO is high, and both cleared latches stay 0 after ISO falls with CLKA parked high
+* no word line while ISO is high, parked or through cycle 3, and both cleared latches stay 0 after ISO
+* falls with CLKA high
 let wwl_parked = 0
 let wwl_iso = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -157,9 +164,9 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let wwl_parked = max(wwl_parked, wwl_peak)
   meas tran wwl_peak max v(wwl$r$far) from=0 to=50n
   let wwl_parked = max(wwl_parked, wwl_peak)
-  meas tran wwl_peak max v(wwl$r$near) from=260n to=310n
+  meas tran wwl_peak max v(wwl$r$near) from=126n to=200n
   let wwl_iso = max(wwl_iso, wwl_peak)
-  meas tran wwl_peak max v(wwl$r$far) from=260n to=310n
+  meas tran wwl_peak max v(wwl$r$far) from=126n to=200n
   let wwl_iso = max(wwl_iso, wwl_peak)
 end
 let we0_after_iso = -1
@@ -167,28 +174,29 @@ let we1_after_iso = -1
 meas tran we0_after_iso find v(xdec.we0) at=45n
 meas tran we1_after_iso find v(xdec.we1) at=45n
 let we_after_iso = max(abs(we0_after_iso), abs(we1_after_iso))
-echo "isolated: highest WWL $&wwl_parked V parked, $&wwl_iso V in cycle 5, WE latches $&we0_after_iso and $&we1_after_iso V after ISO"
+echo "isolated: highest WWL $&wwl_parked V parked, $&wwl_iso V in cycles 2 and 3, WE latches $&we0_after_iso and $&we1_after_iso V after ISO"
 if (wwl_parked gt 0.1) or (wwl_iso gt 0.1) or (we_after_iso gt 0.1)
   let fails = fails + 1
 end
 
-* measure write time, CLKA rising to the storage node at 50%, one rising and one falling bit per write
+* measure write time, CLKA rising to the storage node at 50%, one rising and one falling bit per write,
+* in the near byte alone in cycle 4 and the far byte alone in cycle 5
 let tw_1_rise = -1
 let tw_1_fall = -1
-let tw_2_rise = -1
-let tw_2_fall = -1
 let tw_4_rise = -1
 let tw_4_fall = -1
+let tw_5_rise = -1
+let tw_5_fall = -1
 let tw_6_rise = -1
 let tw_6_fall = -1
 let tw_7_rise = -1
 let tw_7_fall = -1
 meas tran tw_1_rise trig v(clka) val=$&half rise=1 td=70n targ v(xarr.xr5_xc1_q) val=$&half rise=1 td=70n
 meas tran tw_1_fall trig v(clka) val=$&half rise=1 td=70n targ v(xarr.xr5_xc2_q) val=$&half fall=1 td=70n
-meas tran tw_2_rise trig v(clka) val=$&half rise=1 td=120n targ v(xarr.xr10_xc4_q) val=$&half rise=1 td=120n
-meas tran tw_2_fall trig v(clka) val=$&half rise=1 td=120n targ v(xarr.xr10_xc5_q) val=$&half fall=1 td=120n
-meas tran tw_4_rise trig v(clka) val=$&half rise=1 td=220n targ v(xarr.xr15_xc5_q) val=$&half rise=1 td=220n
-meas tran tw_4_fall trig v(clka) val=$&half rise=1 td=220n targ v(xarr.xr15_xc0_q) val=$&half fall=1 td=220n
+meas tran tw_4_rise trig v(clka) val=$&half rise=1 td=220n targ v(xarr.xr10_xc4_q) val=$&half rise=1 td=220n
+meas tran tw_4_fall trig v(clka) val=$&half rise=1 td=220n targ v(xarr.xr10_xc5_q) val=$&half fall=1 td=220n
+meas tran tw_5_rise trig v(clka) val=$&half rise=1 td=270n targ v(xarr.xr15_xc9_q) val=$&half rise=1 td=270n
+meas tran tw_5_fall trig v(clka) val=$&half rise=1 td=270n targ v(xarr.xr15_xc12_q) val=$&half fall=1 td=270n
 meas tran tw_6_rise trig v(clka) val=$&half rise=1 td=320n targ v(xarr.xr0_xc0_q) val=$&half rise=1 td=320n
 meas tran tw_6_fall trig v(clka) val=$&half rise=1 td=320n targ v(xarr.xr0_xc1_q) val=$&half fall=1 td=320n
 meas tran tw_7_rise trig v(clka) val=$&half rise=1 td=370n targ v(xarr.xr5_xc2_q) val=$&half rise=1 td=370n
@@ -196,10 +204,10 @@ meas tran tw_7_fall trig v(clka) val=$&half rise=1 td=370n targ v(xarr.xr5_xc0_q
 let tw_all = vector(10)
 let tw_all[0] = tw_1_rise
 let tw_all[1] = tw_1_fall
-let tw_all[2] = tw_2_rise
-let tw_all[3] = tw_2_fall
-let tw_all[4] = tw_4_rise
-let tw_all[5] = tw_4_fall
+let tw_all[2] = tw_4_rise
+let tw_all[3] = tw_4_fall
+let tw_all[4] = tw_5_rise
+let tw_all[5] = tw_5_fall
 let tw_all[6] = tw_6_rise
 let tw_all[7] = tw_6_fall
 let tw_all[8] = tw_7_rise
@@ -227,7 +235,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let bits_wrong = bits_wrong + 1
   end
 end
-compose expect values 38505 21845 43690 21845 43690 23100 43690 21845 43690 21845 15450 21845 43690 21845 43690 4080
+compose expect values 38505 21845 43690 21845 43690 23100 43690 21845 43690 21845 43610 21845 43690 21845 43690 3925
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let w = expect[$r]
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
