@@ -41,10 +41,14 @@ EDGES = ("rise", "fall")
 
 
 def decoder_devices(row):
-    """The predecoder NAND3 and inverter of the row's group, its NAND2 and RWL and RWLB drivers."""
+    """The predecoder NAND3 and inverter of the row's group, its NAND2 and RWL driver, and its RWLB NAND2.
+
+    The RWLB NAND2 sits beside the row's NAND2 on the predecode lines, so a shift on it moves
+    RBL without moving RWL. Every shift is timed on the whole access, so its part is only a label.
+    """
     group = row % 4
     return [f"XMPCN_{group}", f"XMPAN_{group}", f"XMPBN_{group}", f"XMPIP_{group}",
-            f"XMRAN_{row}", f"XMRBN_{row}", f"XMWAP_{row}", f"XMWIP_{row}", f"XMBN_{row}"]
+            f"XMRAN_{row}", f"XMRBN_{row}", f"XMWAP_{row}", f"XMWIP_{row}", f"XMBAN_{row}", f"XMBBN_{row}"]
 
 
 # netlist

@@ -195,26 +195,26 @@ C {lab_pin.sym} 4720 330 0 0 {name=l121 lab=VDDP}
 C {lab_pin.sym} 4680 360 0 0 {name=l122 lab=AL0,ALB0,AL0,ALB0}
 C {lab_pin.sym} 4720 390 0 0 {name=l123 lab=PN3,PN2,PN1,PN0}
 C {lab_pin.sym} 4720 360 0 0 {name=l124 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 360 0 0 {name=MPCN[3:0] l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clock next to the output, internal nodes stay low} 5060 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 360 0 0 {name=MPCN[3:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock next to the output, internal nodes stay low; 0.6 um to lower PN under the wider MPIP} 5060 420 0 0 0.15 0.15 {}
 C {lab_pin.sym} 5120 330 0 0 {name=l125 lab=PN3,PN2,PN1,PN0}
 C {lab_pin.sym} 5080 360 0 0 {name=l126 lab=CK}
 C {lab_pin.sym} 5120 390 0 0 {name=l127 lab=PS3,PS2,PS1,PS0}
 C {lab_pin.sym} 5120 360 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 620 0 0 {name=MPAN[3:0] l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {three in series} 4660 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 620 0 0 {name=MPAN[3:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MPCN} 4660 680 0 0 0.15 0.15 {}
 C {lab_pin.sym} 4720 590 0 0 {name=l129 lab=PS3,PS2,PS1,PS0}
 C {lab_pin.sym} 4680 620 0 0 {name=l130 lab=AL1,AL1,ALB1,ALB1}
 C {lab_pin.sym} 4720 650 0 0 {name=l131 lab=PT3,PT2,PT1,PT0}
 C {lab_pin.sym} 4720 620 0 0 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 620 0 0 {name=MPBN[3:0] l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {three in series} 5060 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 620 0 0 {name=MPBN[3:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MPCN} 5060 680 0 0 0.15 0.15 {}
 C {lab_pin.sym} 5120 590 0 0 {name=l133 lab=PT3,PT2,PT1,PT0}
 C {lab_pin.sym} 5080 620 0 0 {name=l134 lab=AL0,ALB0,AL0,ALB0}
 C {lab_pin.sym} 5120 650 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 5120 620 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4700 880 0 0 {name=MPIP[3:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives four row NAND gates} 4660 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 880 0 0 {name=MPIP[3:0] l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {raises P under four row NAND and four RWLB gates, 1.4 um to keep RWL on time} 4660 940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 4720 850 0 0 {name=l137 lab=VDDP}
 C {lab_pin.sym} 4680 880 0 0 {name=l138 lab=PN3,PN2,PN1,PN0}
 C {lab_pin.sym} 4720 910 0 0 {name=l139 lab=P3,P2,P1,P0}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 5120 850 0 0 {name=l141 lab=P3,P2,P1,P0}
 C {lab_pin.sym} 5080 880 0 0 {name=l142 lab=PN3,PN2,PN1,PN0}
 C {lab_pin.sym} 5120 910 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 5120 880 0 0 {name=l144 lab=VSS}
-T {predecoder AB3 AB2, gated by the read enable} 5640 -40 0 0 0.3 0.3 {}
+T {predecoder AB3 AB2, gated by the read enable, Q on VDD and cleared by ISO} 5640 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5700 100 0 0 {name=MQEP[3:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {minimum, static while the same word is read} 5660 160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 5720 70 0 0 {name=l145 lab=VDDP}
@@ -262,18 +262,30 @@ C {lab_pin.sym} 6120 590 0 0 {name=l165 lab=QT3,QT2,QT1,QT0}
 C {lab_pin.sym} 6080 620 0 0 {name=l166 lab=AL2,ALB2,AL2,ALB2}
 C {lab_pin.sym} 6120 650 0 0 {name=l167 lab=VSS}
 C {lab_pin.sym} 6120 620 0 0 {name=l168 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5700 880 0 0 {name=MQIP[3:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {as the clocked predecoder} 5660 940 0 0 0.15 0.15 {}
-C {lab_pin.sym} 5720 850 0 0 {name=l169 lab=VDDP}
-C {lab_pin.sym} 5680 880 0 0 {name=l170 lab=QN3,QN2,QN1,QN0}
-C {lab_pin.sym} 5720 910 0 0 {name=l171 lab=Q3,Q2,Q1,Q0}
-C {lab_pin.sym} 5720 880 0 0 {name=l172 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6100 880 0 0 {name=MQIN[3:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {as the clocked predecoder} 6060 940 0 0 0.15 0.15 {}
-C {lab_pin.sym} 6120 850 0 0 {name=l173 lab=Q3,Q2,Q1,Q0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 880 0 0 {name=MQOP[3:0] l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ISO at the top, 0.26 um long to cut its sleep leakage about 6x; on VDD, as the RWLB gates it holds} 5660 940 0 0 0.15 0.15 {}
+C {lab_pin.sym} 5720 850 0 0 {name=l169 lab=VDD}
+C {lab_pin.sym} 5680 880 0 0 {name=l170 lab=ISO}
+C {lab_pin.sym} 5720 910 0 0 {name=l171 lab=QO3,QO2,QO1,QO0}
+C {lab_pin.sym} 5720 880 0 0 {name=l172 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6100 880 0 0 {name=MQIP[3:0] l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {two in series raise Q, 8 RN and RWLB gates and 12 fF of wire, within the low phase} 6060 940 0 0 0.15 0.15 {}
+C {lab_pin.sym} 6120 850 0 0 {name=l173 lab=QO3,QO2,QO1,QO0}
 C {lab_pin.sym} 6080 880 0 0 {name=l174 lab=QN3,QN2,QN1,QN0}
-C {lab_pin.sym} 6120 910 0 0 {name=l175 lab=VSS}
-C {lab_pin.sym} 6120 880 0 0 {name=l176 lab=VSS}
+C {lab_pin.sym} 6120 910 0 0 {name=l175 lab=Q3,Q2,Q1,Q0}
+C {lab_pin.sym} 6120 880 0 0 {name=l176 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 1140 0 0 {name=MQIN[3:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as the clocked predecoder} 5660 1200 0 0 0.15 0.15 {}
+C {lab_pin.sym} 5720 1110 0 0 {name=l217 lab=Q3,Q2,Q1,Q0}
+C {lab_pin.sym} 5680 1140 0 0 {name=l218 lab=QN3,QN2,QN1,QN0}
+C {lab_pin.sym} 5720 1170 0 0 {name=l219 lab=VSS}
+C {lab_pin.sym} 5720 1140 0 0 {name=l220 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6100 1140 0 0 {name=MQON[3:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum, holds Q low while isolated} 6060 1200 0 0 0.15 0.15 {}
+C {lab_pin.sym} 6120 1110 0 0 {name=l221 lab=Q3,Q2,Q1,Q0}
+C {lab_pin.sym} 6080 1140 0 0 {name=l222 lab=ISO}
+C {lab_pin.sym} 6120 1170 0 0 {name=l223 lab=VSS}
+C {lab_pin.sym} 6120 1140 0 0 {name=l224 lab=VSS}
 T {row select on VDDP} 6640 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6700 100 0 0 {name=MRAP[15:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {minimum, rises at the falling clock} 6660 160 0 0 0.15 0.15 {}
@@ -299,7 +311,7 @@ C {lab_pin.sym} 7120 330 0 0 {name=l189 lab=RS15,RS14,RS13,RS12,RS11,RS10,RS9,RS
 C {lab_pin.sym} 7080 360 0 0 {name=l190 lab=Q3,Q3,Q3,Q3,Q2,Q2,Q2,Q2,Q1,Q1,Q1,Q1,Q0,Q0,Q0,Q0}
 C {lab_pin.sym} 7120 390 0 0 {name=l191 lab=VSS}
 C {lab_pin.sym} 7120 360 0 0 {name=l192 lab=VSS}
-T {RWL and RWLB drivers on VDD, forced by ISO} 7640 -40 0 0 0.3 0.3 {}
+T {RWL and RWLB drivers on VDD, forced by ISO; RWLB from the predecode lines, beside RN} 7640 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7700 100 0 0 {name=MWIP[15:0] l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {ISO at a gate; on VDD, so no path into VDDP} 7660 160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 7720 70 0 0 {name=l193 lab=VDD}
@@ -324,18 +336,30 @@ C {lab_pin.sym} 8120 330 0 0 {name=l205 lab=RWL15,RWL14,RWL13,RWL12,RWL11,RWL10,
 C {lab_pin.sym} 8080 360 0 0 {name=l206 lab=ISO}
 C {lab_pin.sym} 8120 390 0 0 {name=l207 lab=VSS}
 C {lab_pin.sym} 8120 360 0 0 {name=l208 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7700 620 0 0 {name=MBP[15:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {RWLB high while RWL is low, also in sleep} 7660 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7700 620 0 0 {name=MBAP[15:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {RWLB rises at the falling clock, long before the next read} 7660 680 0 0 0.15 0.15 {}
 C {lab_pin.sym} 7720 590 0 0 {name=l209 lab=VDD}
-C {lab_pin.sym} 7680 620 0 0 {name=l210 lab=RWL15,RWL14,RWL13,RWL12,RWL11,RWL10,RWL9,RWL8,RWL7,RWL6,RWL5,RWL4,RWL3,RWL2,RWL1,RWL0}
+C {lab_pin.sym} 7680 620 0 0 {name=l210 lab=P3,P2,P1,P0,P3,P2,P1,P0,P3,P2,P1,P0,P3,P2,P1,P0}
 C {lab_pin.sym} 7720 650 0 0 {name=l211 lab=RWLB15,RWLB14,RWLB13,RWLB12,RWLB11,RWLB10,RWLB9,RWLB8,RWLB7,RWLB6,RWLB5,RWLB4,RWLB3,RWLB2,RWLB1,RWLB0}
 C {lab_pin.sym} 7720 620 0 0 {name=l212 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8100 620 0 0 {name=MBN[15:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {RWLB falls for the PMOS pass device, which reads a 1} 8060 680 0 0 0.15 0.15 {}
-C {lab_pin.sym} 8120 590 0 0 {name=l213 lab=RWLB15,RWLB14,RWLB13,RWLB12,RWLB11,RWLB10,RWLB9,RWLB8,RWLB7,RWLB6,RWLB5,RWLB4,RWLB3,RWLB2,RWLB1,RWLB0}
-C {lab_pin.sym} 8080 620 0 0 {name=l214 lab=RWL15,RWL14,RWL13,RWL12,RWL11,RWL10,RWL9,RWL8,RWL7,RWL6,RWL5,RWL4,RWL3,RWL2,RWL1,RWL0}
-C {lab_pin.sym} 8120 650 0 0 {name=l215 lab=VSS}
-C {lab_pin.sym} 8120 620 0 0 {name=l216 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8100 620 0 0 {name=MBBP[15:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum, holds RWLB high while isolated, with Q low} 8060 680 0 0 0.15 0.15 {}
+C {lab_pin.sym} 8120 590 0 0 {name=l213 lab=VDD}
+C {lab_pin.sym} 8080 620 0 0 {name=l214 lab=Q3,Q3,Q3,Q3,Q2,Q2,Q2,Q2,Q1,Q1,Q1,Q1,Q0,Q0,Q0,Q0}
+C {lab_pin.sym} 8120 650 0 0 {name=l215 lab=RWLB15,RWLB14,RWLB13,RWLB12,RWLB11,RWLB10,RWLB9,RWLB8,RWLB7,RWLB6,RWLB5,RWLB4,RWLB3,RWLB2,RWLB1,RWLB0}
+C {lab_pin.sym} 8120 620 0 0 {name=l216 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7700 880 0 0 {name=MBAN[15:0] l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clocked input next to the output, half of MBBN because P switches on every read} 7660 940 0 0 0.15 0.15 {}
+C {lab_pin.sym} 7720 850 0 0 {name=l225 lab=RWLB15,RWLB14,RWLB13,RWLB12,RWLB11,RWLB10,RWLB9,RWLB8,RWLB7,RWLB6,RWLB5,RWLB4,RWLB3,RWLB2,RWLB1,RWLB0}
+C {lab_pin.sym} 7680 880 0 0 {name=l226 lab=P3,P2,P1,P0,P3,P2,P1,P0,P3,P2,P1,P0,P3,P2,P1,P0}
+C {lab_pin.sym} 7720 910 0 0 {name=l227 lab=RBS15,RBS14,RBS13,RBS12,RBS11,RBS10,RBS9,RBS8,RBS7,RBS6,RBS5,RBS4,RBS3,RBS2,RBS1,RBS0}
+C {lab_pin.sym} 7720 880 0 0 {name=l228 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8100 880 0 0 {name=MBBN[15:0] l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two in series lower RWLB and its 16 gates with RN, a stage ahead of RWL} 8060 940 0 0 0.15 0.15 {}
+C {lab_pin.sym} 8120 850 0 0 {name=l229 lab=RBS15,RBS14,RBS13,RBS12,RBS11,RBS10,RBS9,RBS8,RBS7,RBS6,RBS5,RBS4,RBS3,RBS2,RBS1,RBS0}
+C {lab_pin.sym} 8080 880 0 0 {name=l230 lab=Q3,Q3,Q3,Q3,Q2,Q2,Q2,Q2,Q1,Q1,Q1,Q1,Q0,Q0,Q0,Q0}
+C {lab_pin.sym} 8120 910 0 0 {name=l231 lab=VSS}
+C {lab_pin.sym} 8120 880 0 0 {name=l232 lab=VSS}
 C {ipin.sym} 8740 60 0 0 {name=p1 lab=CLKB}
 C {ipin.sym} 8740 90 0 0 {name=p2 lab=REB}
 C {ipin.sym} 8740 120 0 0 {name=p3 lab=AB0}
