@@ -87,21 +87,35 @@ cqb qb 0 12f
 tran 1n 38n uic
 rusage totiter
 
-* time each part of both reads, from one node's 50% crossing to the next
+* time each part of both reads, from one node's 50% crossing to the next. The decoder's part
+* ends at the first of RWL rising and RWLB falling, since either gate of the cell's
+* transmission gate starts the bitline, and RWLB comes from the predecode lines, not from RWL.
 let half = supply / 2
 meas tran clock_rise trig v(clkb) val=$&half rise=1 td=9n targ v(xdec.ck) val=$&half rise=1 td=9n
 print clock_rise
-meas tran decoder_rise trig v(xdec.ck) val=$&half rise=1 td=9n targ v(rwl15) val=$&half rise=1 td=9n
+meas tran rwl_rise trig v(xdec.ck) val=$&half rise=1 td=9n targ v(rwl15) val=$&half rise=1 td=9n
+meas tran rwlb_rise trig v(xdec.ck) val=$&half rise=1 td=9n targ v(rwlb15) val=$&half fall=1 td=9n
+meas tran rbl_rise trig v(xdec.ck) val=$&half rise=1 td=9n targ v(rbl) val=$&half rise=1 td=9n
+let decoder_rise = rwl_rise
+if rwlb_rise lt rwl_rise
+  let decoder_rise = rwlb_rise
+end
+let bitline_rise = rbl_rise - decoder_rise
 print decoder_rise
-meas tran bitline_rise trig v(rwl15) val=$&half rise=1 td=9n targ v(rbl) val=$&half rise=1 td=9n
 print bitline_rise
 meas tran buffer_rise trig v(rbl) val=$&half rise=1 td=9n targ v(qb) val=$&half rise=1 td=9n
 print buffer_rise
 meas tran clock_fall trig v(clkb) val=$&half rise=1 td=29n targ v(xdec.ck) val=$&half rise=1 td=29n
 print clock_fall
-meas tran decoder_fall trig v(xdec.ck) val=$&half rise=1 td=29n targ v(rwl14) val=$&half rise=1 td=29n
+meas tran rwl_fall trig v(xdec.ck) val=$&half rise=1 td=29n targ v(rwl14) val=$&half rise=1 td=29n
+meas tran rwlb_fall trig v(xdec.ck) val=$&half rise=1 td=29n targ v(rwlb14) val=$&half fall=1 td=29n
+meas tran rbl_fall trig v(xdec.ck) val=$&half rise=1 td=29n targ v(rbl) val=$&half fall=1 td=29n
+let decoder_fall = rwl_fall
+if rwlb_fall lt rwl_fall
+  let decoder_fall = rwlb_fall
+end
+let bitline_fall = rbl_fall - decoder_fall
 print decoder_fall
-meas tran bitline_fall trig v(rwl14) val=$&half rise=1 td=29n targ v(rbl) val=$&half fall=1 td=29n
 print bitline_fall
 meas tran buffer_fall trig v(rbl) val=$&half fall=1 td=29n targ v(qb) val=$&half fall=1 td=29n
 print buffer_fall

@@ -201,3 +201,103 @@ between RWL and RWLB was extracted but not drawn clean or simulated. It needs a 
 and two vias per row at column 8, and it gives WWL15_1 5.5 fF to RWL15 and 3.8 fF to RWLB15,
 which move in opposite directions, with 1.7 fF left between WWL15_0 and RWL15. It is not an
 attempt on this row yet, because no bench has run it.
+
+## RWLB from the predecode lines
+
+In the read decoder RWLB was made by an inverter on RWL, so it fell a whole stage after RWL
+rose. RWLB is now a NAND2 of the row's predecode lines P and Q on VDD, placed beside the row's
+NAND2 (RN), so it falls with RN, a stage ahead of RWL. The RWL driver, the bitcell, the array
+and the read buffer are unchanged.
+
+| Device | Gate | Size (W/L, um) | Role |
+|---|---|---|---|
+| MBAN | P | 1.0 / 0.13 | clocked input, next to RWLB |
+| MBBN | Q | 2.0 / 0.13 | static input, twice MBAN so that P carries the smaller gate |
+| MBAP | P | 0.3 / 0.13 | raises RWLB at the falling clock |
+| MBBP | Q | 0.15 / 0.13 | holds RWLB high while Q is low |
+| MQOP, MQIP | ISO, QN | 1.2 / 0.26, 1.2 / 0.13 | Q is now a NOR of QN and ISO on VDD (was an inverter on VDDP) |
+| MQIN, MQON | QN, ISO | 0.3 / 0.13, 0.15 / 0.13 | pull Q low, the ISO device while isolated |
+| MPIP | PN | 1.4 / 0.13 (was 0.6) | P now also drives four RWLB gates |
+| MPCN, MPAN, MPBN | CK, ALB1, ALB0 | 0.6 / 0.13 (was 0.4) | lower PN under the wider MPIP |
+
+While ISO is high, MQON holds every Q line low, so MBBP holds every RWLB high, and both gates
+sit on VDD with their n-wells on VDD. P comes from VDDP and reaches gates only, so no line that
+is held high connects to the collapsed VDDP. Q now comes from VDD and still drives the gates of
+the RN NAND2, which is on VDDP. The RWL driver keeps its ISO devices (MWIP, MWIN).
+
+### Path split before and after
+
+Both columns come from a copy of the slow, 0 C deck that `signoff sim signoff/issra.toml
+read_access --corner slow --at temp=0 -j 1` assembles (schematic periphery, extracted array),
+with the decoder's inner nodes, RWL15, RWLB15 and every RBL added to its `.save` and `wrdata`
+lines. The after column is that deck with the changed decoder netlist, run with `ngspice -b
+run.sp` (255 s of CPU time against 276 s before). The times run from CLKB at 50% to each node
+at 50%. The worst rising read is 0xAAAA after 0x5555 on column 7. Its falling bits (column 6,
+the worst) are in the same read.
+
+| Node | Before | After |
+|---|---|---|
+| CK rises | 0.207 ns | 0.217 ns |
+| P3 rises | 0.480 ns | 0.444 ns |
+| RN15 falls | 0.604 ns | 0.543 ns |
+| RWL15 rises | 0.921 ns | 0.911 ns |
+| RWLB15 falls | 1.293 ns | 0.599 ns |
+| RBL7 rises | 2.650 ns | 2.320 ns |
+| QB7 rises | 3.270 ns | 2.940 ns |
+| RBL6 falls | 1.751 ns | 1.450 ns |
+| QB6 falls | 2.336 ns | 2.033 ns |
+
+On the falling read of the bench (0x0000 after 0xFFFF, column 7), RWLB15 falls at 0.599 ns
+(1.296 ns before), RBL7 at 1.358 ns (1.626 ns) and QB7 at 1.909 ns (2.178 ns).
+
+RWLB now falls 0.31 ns before RWL rises, and the rising read gains 0.33 ns. The gain is smaller
+than the 0.69 ns by which RWLB moved, because the rising bitline still needs the NMOS half of
+the gate as it nears half supply, so the time of RWL still counts. With MPIP at 0.6 um and the
+RWLB NAND2 at 0.7 and 1.4 um, the P line's four new gates held RWL back to 1.039 ns, and the
+first read (0x5555 after 0xAAAA) took 3.107 ns on the same deck stopped at 46 ns. The wider
+MPIP and the predecoder's 0.6 um NMOS bring RWL back to 0.91 ns.
+
+### Corners
+
+RWLB falls before RWL rises at each corner below. These figures come from the same deck
+stopped at 46 ns, after the first read (0x5555 after 0xAAAA), with the MOS corner, supply and
+temperature changed. The resistor and capacitor libraries stay at their slow corner, because
+they carry no device of the read path.
+
+| Corner | RWL15 rises | RWLB15 falls | QB rising, worst |
+|---|---|---|---|
+| ss, 1.08 V, 0 C | 0.912 ns | 0.597 ns | 2.932 ns |
+| sf, 1.08 V, 0 C | 0.664 ns | 0.462 ns | 1.883 ns |
+| fs, 1.08 V, 85 C | 0.739 ns | 0.464 ns | 1.970 ns |
+| ff, 1.32 V, 85 C | 0.384 ns | 0.256 ns | 0.882 ns |
+
+### Result
+
+| Figure | Corner | Before | After |
+|---|---|---|---|
+| read access, pairs apart, 0 C | slow | 3.270 ns | 2.940 ns |
+| read access, pairs apart, 85 C | slow | 2.933 ns | 2.612 ns |
+| read access, together, 0 / 85 C | slow | 2.744 / 2.48 ns | 2.351 / 2.109 ns |
+| read access, falling bits, 0 / 85 C | slow | 2.336 ns / not run | 2.033 / 1.976 ns |
+| retention current | fast | 0.653 uA | 0.650 uA |
+| model read access, mean plus 4 sigma | typ | 1.939 ns | 1.691 ns |
+| model against the extracted critical column | typ | 5.49% | 3.95% (1.576 against 1.516 ns) |
+| model read energy ratio, read_energy sequence | typ | not compared | 33.3% (fixed 0.161 pJ, random 0.484 pJ) |
+
+The after column comes from `signoff sim signoff/issra.toml read_access --corner slow --at
+temp=0,85`, `signoff sim signoff/issra.toml sleep --corner fast` and `signoff sim
+signoff/issra.toml model --corner typ`, on the schematic periphery with the extracted array.
+The before figures at slow, 0 C come from the same read_access command on the unchanged
+decoder, and the others from the clean-clone CI run of db28abb. The stretch row (3 ns) is now met
+at both temperatures, with 60 ps to spare at 0 C. The read_energy bench was not run, so the
+energy row rests on the model. Its fixed energy of 0.161 pJ is above the 0.145 pJ that the
+read_energy bench measured before, because P now swings four more gates and PN a wider MPIP on
+every read, and its ratio of 33.3% is inside the 35% limit.
+
+The planted fault that draws MWIP and MWAP ten times too long now slows RWL alone. RWLB still
+falls on time, so a rising bitline crosses half supply through the PMOS half before RWL does,
+and a falling one waits for RWL. The model bench timed its bitline part from RWL and stopped
+on a negative part (see the failure note 'Model bitline part timed from RWL'). With the part
+timed from the first of the two word lines, the fault gives 4.697 ns against the 3 ns of
+model_access_4sigma_typ (4.81 ns before), from `signoff sim signoff/issra.toml model --corner
+typ` on a scratch copy of the schematic with the patch applied.
