@@ -117,6 +117,8 @@ xbwbl15 wbl15 wbl_odd_drive vbench 0 sg13g2_buf_1
 xbwblb15 wblb15 wblb_odd_drive vbench 0 sg13g2_buf_1
 
 * read rows 14 and 15 in turn, every 5 ns from 7 ns, the other rows held off
+* Two rows read in turn move the RBLs with no write between the reads, so the write bitlines
+* move only where a case moves them.
 vrwl14 rwl14_drive 0 pwl(0 0 7n 0 7.1n {vdd} 10n {vdd} 10.1n 0 17n 0 17.1n {vdd} 20n {vdd} 20.1n 0 32n 0 32.1n {vdd} 35n {vdd} 35.1n 0
 + 42n 0 42.1n {vdd} 45n {vdd} 45.1n 0 52n 0 52.1n {vdd} 55n {vdd} 55.1n 0 62n 0 62.1n {vdd} 65n {vdd} 65.1n 0 72n 0 72.1n {vdd} 75n {vdd} 75.1n 0
 + 82n 0 82.1n {vdd} 85n {vdd} 85.1n 0 92n 0 92.1n {vdd} 95n {vdd} 95.1n 0 102n 0 102.1n {vdd} 105n {vdd} 105.1n 0 112n 0 112.1n {vdd} 115n {vdd} 115.1n 0)
