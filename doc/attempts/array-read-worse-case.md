@@ -48,9 +48,9 @@ Every figure here is from the extracted array, with capacitance only, as signoff
 
     signoff run signoff/issra_array.toml -j 1
 
-The drawn array (branch `wt-array`) was run with that command. The two attempts were simulated
-with the same command on a copy of the configuration whose `layout` key names the GDS that the
-attempt's array script draws into `build/`. On each attempt's branch,
+The mirrored array without a gap was run with that command. The attempts were simulated with
+the same command on a copy of the configuration whose `layout` key names the GDS that the
+attempt's array script draws into `build/`. With each attempt's script,
 `signoff run signoff/issra_array.toml --only drc,lvs,pex` then passed DRC and LVS and gave an
 extracted netlist identical to the simulated one. Each corner took 377 to 435 s of ngspice
 analysis time, about 20 CPU minutes for the three corners of one layout.
@@ -61,11 +61,11 @@ capacitance only.
 
 | Layout | RBL wire | To the paired RBL | To its own WBLB | To the next column's WBL | Array area |
 |---|---|---|---|---|---|
-| Mirrored columns (drawn) | 15.16 fF | 4.73 fF | 1.23 fF | none within the pitch | 4771.4 um2 |
+| Mirrored columns | 15.16 fF | 4.73 fF | 1.23 fF | none within the pitch | 4771.4 um2 |
 | Attempt 1: not mirrored | 15.98 fF (13.48 fF on column 15) | none | 1.23 fF | 5.04 fF | 4771.4 um2 |
-| Attempt 2: 1 um gap in each pair | 13.17 fF | 1.92 fF | 1.23 fF | none within the pitch | 5258.3 um2 |
+| Attempt 2: 1 um gap in each pair (drawn) | 13.17 fF | 1.92 fF | 1.23 fF | none within the pitch | 5258.3 um2 |
 
-## Mirrored columns (drawn)
+## Mirrored columns
 
 | Corner | Together, rise / fall | Apart, rise / fall | WBL moving, rise / fall | `read_ns` |
 |---|---|---|---|---|
@@ -79,8 +79,7 @@ Columns 13 and 15 agree within 1 ps in every read, so the edge column is not lig
 
 ## Attempt 1: columns not mirrored
 
-Branch `wt-array-unmirrored` changes only the array script: no column is turned, and the bitline
-ports follow. The bounding box stays the same, DRC and LVS pass, and the planted bitcell fault
+This attempt changes only the array script: no column is turned, and the bitline ports follow. The bounding box stays the same, DRC and LVS pass, and the planted bitcell fault
 that leaves out the RBL via still fails LVS (`signoff run signoff/issra_bitcell.toml --only faults`).
 
 | Corner | Together, rise / fall | Apart, rise / fall | WBL moving, rise / fall | `read_ns` |
@@ -96,12 +95,15 @@ the RWL source edge (1.506 ns at 0.9 ns, and 0.944 ns at 1.1 ns, after the cross
 has no WBL on its right and reads in at most 1.008 ns at slow in that case.
 
 On this row's figures the unmirrored array is slower than the drawn one by 0.173 ns at slow, and
-it meets 1.1 ns only while the write bitlines stand still. Whether it is taken will be decided
-from a whole-core read with the write bitlines moving inside it.
+it meets 1.1 ns only while the write bitlines stand still. On the whole core it is slower too.
+The read access bench at slow, 0 C, with the read decoder that drives RWLB from the predecode
+lines and the write bitlines moving inside the read (CLKB 25.1 ns behind CLKA), gave 3.283 ns
+unmirrored against 3.034 ns mirrored without a gap (`signoff sim signoff/issra.toml read_access
+--corner slow --at temp=0 -j 1` on a copy with each array script). It was not taken.
 
 ## Attempt 2: a gap between the mirrored columns
 
-Branch `wt-array-pair-gap` keeps the mirrored columns and places the two columns of each pair
+This attempt keeps the mirrored columns and places the two columns of each pair
 1.00 um apart. The array script fills each gap with the cells' VSS and VDDA rails, the n-well and
 the RWL and RWLB tracks, and the write word lines run across it as before. The RBLs of a pair are
 then 1.72 um apart, edge to edge, and the array is 8 um wider (85.28 um of cells instead of
@@ -115,9 +117,15 @@ then 1.72 um apart, edge to edge, and the array is 8 um wider (85.28 um of cells
 
 The pair coupling falls from 4.73 to 1.92 fF, and the apart case at slow from 1.250 to 0.999 ns,
 which meets the row. The own WBLB moving against the read still adds 0.132 ns, so the worst case
-misses by 0.031 ns. The together case is 0.031 ns slower than on the drawn array, because the wire
-that does not face the paired RBL, which counts in every case, grows from 10.43 to 11.25 fF. With
-the row still missed at 10.2% more array area, the gap was not taken.
+misses by 0.031 ns. The together case is 0.031 ns slower than on the mirrored array without the
+gap, because the wire that does not face the paired RBL, which counts in every case, grows from
+10.43 to 11.25 fF.
+
+The gap is drawn. On the whole core it brings the read access stretch within reach: the read
+access bench at slow, 0 C gave 2.693 ns with the write bitlines moving inside the read, against
+3.034 ns without the gap, on the same command as attempt 1. That costs 10.2% of array area,
+which the specification reports and does not bound, and a write timer copy load of 20.5 fF in
+place of 19.2 fF, because each write word line is 8 um longer.
 
 The same script with a 1.50 um gap was drawn into `build/`, passed DRC and LVS, and was run at
 slow alone with `signoff sim` on a copy of the configuration (`array_read --corner slow -j 1`).
@@ -130,9 +138,11 @@ that the row is met.
 
 | Layout | `read_ns`, typ | `read_ns`, slow | `read_ns`, fast | Worst case at slow | Area |
 |---|---|---|---|---|---|
-| Mirrored columns (drawn) | 0.693 ns | 1.378 ns | 0.387 ns | pairs apart, WBLB moving | 4771.4 um2 |
+| Mirrored columns | 0.693 ns | 1.378 ns | 0.387 ns | pairs apart, WBLB moving | 4771.4 um2 |
 | 1: not mirrored | 0.770 ns | 1.551 ns | 0.446 ns | next column's WBL moving | 4771.4 um2 |
-| 2: 1 um gap in each pair | 0.569 ns | 1.131 ns | 0.325 ns | pairs apart, WBLB moving | 5258.3 um2 |
+| 2: 1 um gap in each pair (drawn) | 0.569 ns | 1.131 ns | 0.325 ns | pairs apart, WBLB moving | 5258.3 um2 |
 | 2 with a 1.50 um gap (slow only) | not run | 1.096 ns | not run | pairs apart, WBLB moving | 5501.7 um2 |
 
-The drawn array stays, and its row stays missed at 1.378 ns at slow with the limit unchanged.
+The array with a 1 um gap in each pair is drawn, and the row stays missed at 1.131 ns at slow
+with the limit unchanged. The rest of the delay is the cell's own drive into the RBL and the
+own-column WBLB moving against it, which a wider gap does not remove.
