@@ -312,3 +312,117 @@ is now built.
        minutes a corner. The second bank is planned as two signed-off macros behind a
        synthesised wrapper and is not built.
      - ``doc/cost.rst``; ``ci_cost`` in ``signoff/pending``.
+
+Review of the byte-write macro and of the second bank's plan
+--------------------------------------------------------------
+
+The byte-write macro was read again as a whole, with single-bench runs on scratch copies for the
+savings, and the plan of the second bank (ISSRA-32) was reviewed with it. P1 to P8 belong to the
+single bank and are built. B1 to B5 belong to ISSRA-32, which is not built yet, so they stand in
+``signoff/pending`` under ``second_bank``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The clean-clone sign-off cost about 500 CPU minutes, so a 2-core machine would not finish
+       it within CI's 120 minutes, and a second bank had no room.
+     - serious
+     - The pattern programs and the mismatch samples run with CLKA and CLKB in phase and with
+       ``trtol=20``, at reltol 1e-4. The traffic bench keeps CLKB a quarter period behind CLKA.
+       Every other bench keeps the default ``trtol``, because traffic and read_energy moved a
+       quoted digit at ``trtol=20`` and read_access moved 10 ps.
+     - ``doc/tolerance.rst`` (run-by-run comparison at every corner and sample);
+       ``doc/cost.rst`` (CPU minutes of the clean-clone run, bench by bench); ``ci_cost`` in
+       ``signoff/pending``.
+   * - P2
+     - The drawn array's own row read every bitline moving together. With column 14 rising while
+       its pair fell it took 1.252 ns at slow against 1.1 ns.
+     - serious
+     - The array bench reads every bitline together, the pairs apart, and the pairs apart with
+       the write bitlines moving inside the read, and the row judges the worst. A 1 um gap is
+       drawn inside each mirrored pair. The row is still missed, and its limit is unchanged.
+     - ``array_read_delay`` row of ``signoff/issra_array.toml``;
+       ``doc/attempts/array-read-worse-case.md``; ``issra_array:spec:array_read_delay`` in
+       ``signoff/pending``.
+   * - P3
+     - The rising read waited for RWLB, which an inverter made from RWL 0.35 ns after RWL rose.
+     - moderate
+     - RWLB is a NAND of the row's predecode lines on VDD, beside the row NAND, so it falls a
+       stage ahead of RWL. The path split before and after is in the read access stretch
+       record.
+     - ``read_access`` and ``read_access_fast_stretch`` rows; the planted RWL driver fault still
+       caught by ``model_access_4sigma_typ``.
+   * - P4
+     - No bench moved a write bitline inside a read, so unmirrored columns could be neither taken
+       nor ruled out.
+     - moderate
+     - The read access bench adds a third case: CLKB 25.5 ns behind CLKA, the slowest of the
+       offsets tried at slow, 0 C, and DA moving as the read data, so every write bitline edge
+       lands inside the read against the RBL beside it. The bench prints where the WBLB edge and
+       the RBL crossed half supply. Unmirrored columns read 0.25 ns slower in that case and were
+       not taken.
+     - ``read_access`` rows (``access_write_edge_ns``, ``write_edge_wblb_ns``,
+       ``write_edge_rbl_ns``); ``tests/test_stimulus.py``; ``tests/test_readback.py``.
+   * - P5
+     - The mismatch program kept the written word on DA, so a timer copy that reopened the
+       latches early rewrote the same data and no sample could fail.
+     - moderate
+     - The mismatch program writes row 15 and then row 14 with the complement in the next
+       cycle, both bytes enabled and both rows on one high predecode line, and reads both. A
+       read of row 13 sets the bitlines between, so every read flips every bitline.
+     - ``cell_mismatch`` row and the project row ``cell_mismatch_all_bits`` (64 of 64 bits,
+       20 samples at sf and at fs).
+   * - P6
+     - The write decoder rows named fs as the corner of the smallest timer margin, where the
+       bench gives it at fast.
+     - minor
+     - The reason text names fast, and the write decoder deck runs at the 16 crossings.
+     - ``write_timer_margin`` row; ``doc/crossings.rst``.
+   * - P7
+     - The datasheet's power, retention and port timing figures, the crossing table and the
+       write path crossing deck lagged the circuit, and the loads of the two write word lines
+       were typed in three places.
+     - minor
+     - ``make datasheet-runs`` and ``make crossings`` were run on the present circuit, the
+       write path deck launches its inputs 0.5 ns after the rising edge with single-byte and
+       whole-word writes, and the loads of every write word line come from the extracted array
+       through ``issra/array_loads.py``, which also checks the timer's copy load against them.
+     - ``doc/datasheet.rst``; ``doc/crossings.rst``; ``tests/test_array_loads.py``.
+   * - P8
+     - The hold SNM bench wrote its two decks as Python strings.
+     - minor
+     - The sleeping array and the butterfly are plain decks under ``benches/hold_snm/``, and
+       the Python writes only the imposed nodes and the rail. The figures did not move.
+     - hold SNM rows and goals.
+   * - B1
+     - A bank not accessed still follows the pins.
+     - serious
+     - Planned: the wrapper gates the address and data into each bank.
+     - Not built (``second_bank`` in ``signoff/pending``).
+   * - B2
+     - The two-bank runs as first planned cost 90 to 130 CPU minutes.
+     - serious
+     - Planned: short runs, each costed before its row goes in, within 80 CPU minutes.
+     - Not built (``second_bank``).
+   * - B3
+     - The first program 5 left each bank holding one word.
+     - serious
+     - Planned: four words a bank at low addresses 1, 2, 4 and 8.
+     - Not built (``second_bank``).
+   * - B4
+     - No two-bank run checks data with unaligned clocks.
+     - moderate
+     - Planned: a two-bank traffic run with CLKB a quarter period behind CLKA.
+     - Not built (``second_bank``).
+   * - B5
+     - QB falls when the bank last read goes to sleep.
+     - minor
+     - Planned: the pin table says so.
+     - Not built (``second_bank``).

@@ -288,8 +288,9 @@ The after column comes from `signoff sim signoff/issra.toml read_access --corner
 temp=0,85`, `signoff sim signoff/issra.toml sleep --corner fast` and `signoff sim
 signoff/issra.toml model --corner typ`, on the schematic periphery with the extracted array.
 The before figures at slow, 0 C come from the same read_access command on the unchanged
-decoder, and the others from the clean-clone CI run of db28abb. The stretch row (3 ns) is now met
-at both temperatures, with 60 ps to spare at 0 C. The read_energy bench was not run, so the
+decoder, and the others from the clean-clone CI run of db28abb. On these two data cases the
+stretch row (3 ns) is met at both temperatures, with 60 ps to spare at 0 C. The case with the
+write bitlines moving inside the read (next section) takes that margin away. The read_energy bench was not run, so the
 energy row rests on the model. Its fixed energy of 0.161 pJ is above the 0.145 pJ that the
 read_energy bench measured before, because P now swings four more gates and PN a wider MPIP on
 every read, and its ratio of 33.3% is inside the 35% limit.
@@ -301,3 +302,44 @@ on a negative part (see the failure note 'Model bitline part timed from RWL'). W
 timed from the first of the two word lines, the fault gives 4.697 ns against the 3 ns of
 model_access_4sigma_typ (4.81 ns before), from `signoff sim signoff/issra.toml model --corner
 typ` on a scratch copy of the schematic with the patch applied.
+
+## Write bitlines moving inside the read, and a gap inside each pair
+
+The read access bench now reads the critical word a third way: 0x5555 after 0xAAAA again, with
+CLKB moved later behind CLKA so that the write bitlines move inside the read. They move when the
+data latches reopen after CLKA falls, about 2.7 ns after the falling edge at slow, 0 C, and DA
+makes the same transition as the word read, so each WBLB falls while the RBL of its column
+rises. In the mirrored array the RBL couples 1.23 fF to its own column's WBLB. The offset was
+found by running the bench at slow, 0 C with several offsets (`signoff sim signoff/issra.toml
+read_access --corner slow --at temp=0 -j 1` on copies whose case file sets
+`write_edge_delay_ns`). Times are from CLKB at 50%, schematic periphery with the extracted array
+and the decoder of the section above.
+
+| CLKB behind CLKA | WBLB14 falls | RBL14 rises | Read access, this case |
+|---|---|---|---|
+| 24.80 ns | 2.914 ns | 2.326 ns | 2.991 ns |
+| 24.95 ns | 2.764 ns | 2.316 ns | 3.022 ns |
+| 25.10 ns | 2.617 ns | 2.296 ns | 3.034 ns |
+| 25.40 ns | 2.312 ns | 2.381 ns | 3.011 ns |
+| 25.70 ns | 2.014 ns | 2.401 ns | 3.015 ns |
+| 26.00 ns | 1.711 ns | 2.394 ns | 3.016 ns |
+
+On the array without a gap this case misses the stretch at 0 C by 34 ps, against 2.939 ns with
+the write bitlines still. An edge a little after the RBL's own crossing is the slowest, because
+it pulls the bitline back while the read buffer is still switching.
+
+The same case on the two layouts of "Array read delay on its worst data cases", each with CLKB
+25.10 ns behind CLKA:
+
+| Layout | Apart | Together | Write bitlines moving |
+|---|---|---|---|
+| Mirrored, no gap | 2.939 ns | 2.350 ns | 3.034 ns |
+| Not mirrored | 2.583 ns | 2.689 ns | 3.283 ns |
+| Mirrored, 1 um gap inside each pair | 2.629 ns | 2.412 ns | 2.693 ns |
+
+The unmirrored array is the slowest once the next column's write bitline moves against the read,
+so it was not taken. The 1 um gap takes the pair coupling from 4.73 to 1.92 fF, and it is now
+drawn. Its own offset sweep at slow, 0 C gave 2.693, 2.720, 2.724 and 2.703 ns with CLKB 25.1,
+25.3, 25.5 and 25.7 ns behind CLKA, so the bench places CLKB 25.5 ns behind CLKA. The figures of
+the committed circuit at 0 and 85 C come from the clean-clone CI run in `doc/cost.rst` and the
+README.
