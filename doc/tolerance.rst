@@ -325,26 +325,37 @@ patterns
    Stays at reltol 1e-4. At typ, pattern 1 stopped at 3e-4 and at 1e-3, with either CLKA
    drive, so no looser setting can be shown at every corner. Note that at 1e-4 every fast run
    stops with the 5 ns maximum step, and pattern 3 also with the 0.5 ns step, so the patterns
-   row is not measured at fast.
+   row is not measured at fast. These stops came with CLKB a quarter period behind CLKA. The
+   pattern runs now take both clocks in phase and a wider truncation bound (see Clocks in phase
+   and a wider truncation bound), and every fast run goes through.
 
 cell_mismatch
-   Stays at reltol 1e-4. The sf samples stop at 1e-3, as the first table shows.
+   Stays at reltol 1e-4. The sf samples stop at 1e-3, as the first table shows. The samples now
+   take both clocks in phase and ``trtol=20``, as the pattern runs do.
 
 traffic
-   Stays at reltol 1e-4. It writes through the same event that stops the pattern runs, so no
-   looser run was made. Note that at 1e-4 it stops as well, at 1,196 ns behind the buf_1, so
-   the traffic and power rows are not measured.
+   Stays at reltol 1e-4 and the default ``trtol``. It writes through the same event that stops
+   the pattern runs, so no looser reltol was tried. Note that at 1e-4 it stopped as well, at
+   1,196 ns behind the buf_1, in the runs of this section. With ``trtol=20`` the power moved
+   from 20.28 to 20.21 uW, across its quoted digit.
 
 read_energy
-   Stays at reltol 1e-4. CLKA stays low throughout, and the run went through at 3e-4 and at
-   1e-3, but at both the energies differ in the quoted digits.
+   Stays at reltol 1e-4 and the default ``trtol``. CLKA stays low throughout, and the run went
+   through at 3e-4 and at 1e-3, but at both the energies differ in the quoted digits. With
+   ``trtol=20`` the fixed energy moved from 0.145 to 0.144 pJ.
 
 wake
-   Stays at reltol 1e-4. The run went through at 1e-3, but the wake time moved across its
-   quoted last digit.
+   Stays at reltol 1e-4 and the default ``trtol``. The run went through at 1e-3, but the wake
+   time moved across its quoted last digit. With ``trtol=20`` it read 150.34 ns and every bit,
+   and saved about 30% of the iterations, which is under 5 CPU minutes, so the deck was left
+   as it was.
 
-sleep, read_access
-   Stay at reltol 1e-4. No looser run was made.
+sleep
+   Stays at reltol 1e-4. No looser run was made.
+
+read_access
+   Stays at reltol 1e-4 and the default ``trtol``. ``trtol=20`` moved the access time at slow,
+   0 C from 3.2695 to 3.2796 ns, across a quoted digit.
 
 .. list-table:: read_energy, typ, CLKA behind buf_4 and held low
    :header-rows: 1
@@ -463,11 +474,37 @@ sleep, read_access
      - 1,776
      - 155
 
+Clocks in phase and a wider truncation bound
+--------------------------------------------
+
+A whole-macro run spends its time points in bursts at the clock edges, and with CLKB a quarter
+period behind CLKA it has four bursts a cycle. The pattern programs and the mismatch samples now
+run with CLKA and CLKB in phase, so the two ports share their bursts. That is also their harsher
+case: both ports' word lines, latches and clock spines switch together, and every write
+bitline edge lands while the read bitlines are held by their keepers. The traffic bench keeps
+CLKB a quarter period behind CLKA for unaligned clocks and the collision rule.
+
+``trtol`` scales only the truncation error bound of the time step. The Newton convergence test,
+which stopped the sf samples at reltol 1e-3, stays at reltol 1e-4, so ``trtol=20`` (default 7)
+widens the step between edges without loosening the solution at each point. The pattern and
+mismatch decks set it with their own ``.options`` line, which follows the header.
+
+The tables below compare the two settings run by run on the present circuit: the default
+``trtol`` from ``signoff sim signoff/issra.toml BENCH`` on a scratch copy whose two decks lack
+the ``.options`` line, and ``trtol=20`` from the clean-clone CI run in ``doc/cost.rst``. Both
+runs are in phase, on the schematic periphery with the extracted array. The figures that the
+documents quote are the bits read correctly and, for the patterns, the worst margin of a
+sampled QB from half supply. The mismatch samples also print their access time, which the
+documents do not quote and which moves by up to about 10 ps.
+
+TOLERANCE_TABLES
+
 Cost in CI
 ----------
 
-No bench has yet shown agreement at a looser tolerance, so the savings are the 5 ns maximum
-step alone. The projection below takes each bench's Newton iterations at reltol 1e-4 from the
+This projection was made before the clocks were put in phase and before ``trtol=20``, and
+``doc/cost.rst`` gives the CPU minutes of the present sign-off. At the time no bench had
+shown agreement at a looser tolerance, so the savings were the 5 ns maximum step alone. The projection below takes each bench's Newton iterations at reltol 1e-4 from the
 runs above and 25 ms an iteration, the cost on a loaded machine. A pattern run takes 29,000 to
 32,000 iterations, a mismatch sample about 6,900 and the read_energy run 20,900. The traffic
 figure assumes a whole run of 1,635 ns at the rate of the stopped run. The wake deck keeps the

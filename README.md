@@ -8,12 +8,13 @@ ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from 
  +---v----v-----v--+ +--v---------------+  +-------v----v-----v---+  +-----v------+
  | write decoder   | | write drivers x16|  | read decoder         |  | sequencer  |
  | latches, WWL    | | latch, WBL, WBLB |  | latches, RWL, RWLB   |  | kit cells  |
- | shared timer  WT+-> reopens on WT    |  |                      |  |            |
+ | shared timer  WT+-> reopens on WT    |  | RWLB from predecode  |  |            |
  +-------+---------+ +--------+---------+  +----------+-----------+  +--+--+--+---+
          | WWL[15:0]_0, _1    | WBL, WBLB[15:0]       | RWL, RWLB[15:0]  |  |  |
        +-v--------------------v-----------------------v---+   ISO -----+  |  +--> READY
        |  bitcell array, 16 x 16 10T single-ended cells   |               |
        |  DA[7:0] on WWL_0, DA[15:8] on WWL_1             |               |
+       |  odd columns mirrored, 1 um gap in each pair     |               |
        +------------------------+-------------------------+    PERIPH_OFF, ARRAY_OFF
                                 | RBL[15:0]                               |
                      +----------v-----------+               +-------------v------------+
@@ -74,7 +75,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Magic, KLayout, 
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf cells, draws the bitcell and array, synthesises the sequencer, writes the bench stimulus, then runs the three patterns on the whole macro at typical |
+| `make` | netlists the leaf cells, draws the bitcell and array, extracts the array and writes its write word line loads, synthesises the sequencer, writes the bench stimulus, then runs the pattern programs on the whole macro at typical |
 | `make check` | the test command: Python tests, `signoff run` on every configuration in `signoff/`, and the list of what is still open |
 | `make block-NAME CORNER=fast` | one block deck of `benches/blocks/` at a corner (typ, slow, fast, sf, fs; `VDD=` and `TEMP=` override it), with plain ngspice |
 | `make crossings` | every block deck at the 16 crossings of process, supply and temperature that CI does not run, one job per core, then `doc/crossings.rst` |
@@ -103,8 +104,8 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Magic, KLayout, 
 | `layout/` | Magic Tcl scripts of the bitcell and the array, their shared drawing procedures, and the picture generator |
 | `rtl/`, `synth/` | sleep sequencer in SystemVerilog and its Yosys script |
 | `flow/` | the sequencer's configuration, constraints and run script for the stock OpenROAD flow |
-| `benches/` | ngspice testbenches of the specification rows; `benches/blocks/` holds one deck per block, `benches/model/` the model bench's decks, `benches/drawn/` the decks of the drawn cells, `benches/sequencer/` the Icarus benches |
-| `issra/` | stimulus generator, measurements, the model and its bench, workload replay, port timing search, datasheet plots, crossing table, netlist writer for the sequencer |
+| `benches/` | ngspice testbenches of the specification rows; `benches/blocks/` holds one deck per block, `benches/model/` the model bench's decks, `benches/hold_snm/` the hold SNM decks, `benches/drawn/` the decks of the drawn cells, `benches/sequencer/` the Icarus benches |
+| `issra/` | stimulus generator, measurements, write word line loads of the extracted array, the model and its bench, workload replay, port timing search, datasheet plots, crossing table, netlist writer for the sequencer |
 | `tests/` | Python tests; `tests/cases/` holds the bench definitions, `tests/faults/` the planted faults |
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, recorded attempts, cost and tolerance records, crossing table, plots and layout pictures |
