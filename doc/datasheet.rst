@@ -128,14 +128,14 @@ Timing
 
 The access time is measured from CLKB at 50% to QB at 50%, on a bit that changes, as the worse
 of a rising and a falling output, with QB loaded by one ``sg13g2_inv_1`` and 10 fF. Odd columns
-are mirrored, so the read bitlines of columns 2k and 2k+1 run side by side for the whole column,
-1.72 um apart across a 1 um gap that the array leaves inside each pair. The read access bench
+are mirrored, so the read bitlines of columns 2k and 2k+1 run side by side for the whole column.
+The read access bench
 therefore reads the critical word (row 15) three ways and quotes the slowest: each bitline
 moving against its neighbour (0x5555 after 0xAAAA), every bitline moving together (0xFFFF after
 0x0000), and the first case again with the write bitlines moving inside the read. Port A's
 bitlines follow DA when the data latches reopen, about 2.7 ns after CLKA falls at slow, 0 C, and
 CLKA and CLKB are independent, so a user can place that edge anywhere in a read. The bench
-places CLKB 25.5 ns behind CLKA, the slowest of the offsets it was run with, with DA making the
+places CLKB 25.1 ns behind CLKA, the slowest of the offsets it was run with, with DA making the
 same transition as the word read, so each WBLB falls while the read bitline of its column
 rises. That case is the slowest at both temperatures. RWLB is made from the row's predecode
 lines beside the row NAND, so it falls before RWL rises, and a rising bitline does not wait for
@@ -150,7 +150,7 @@ once) through a kit buffer with 100 ps edges, and with the pin wires of the core
 drives one column of cells with the rest of each row lumped at 25 fF. The write deck drives the
 two rows that its cases write with all 16 cells and 16 write drivers, neighbouring columns
 taking opposite data, each row with its near and far write word line on the wire that the drawn
-array extracts for that row (12.7 to 13.7 fF near and 20.5 to 21.4 fF far, with 4.9 fF between
+array extracts for that row (12.1 to 13.0 fF near and 19.2 to 20.1 fF far, with 4.4 fF between
 them, read from the extracted array by ``issra/array_loads.py``), and one cell of every other
 row with the rest of the row lumped.
 

@@ -346,8 +346,9 @@ single bank and are built. B1 to B5 belong to ISSRA-32, which is not built yet, 
        its pair fell it took 1.252 ns at slow against 1.1 ns.
      - serious
      - The array bench reads every bitline together, the pairs apart, and the pairs apart with
-       the write bitlines moving inside the read, and the row judges the worst. A 1 um gap is
-       drawn inside each mirrored pair. The row is still missed, and its limit is unchanged.
+       the write bitlines moving inside the read, and the row judges the worst. Unmirrored
+       columns and a 1 um gap inside each pair were tried. The row is still missed, and its
+       limit is unchanged.
      - ``array_read_delay`` row of ``signoff/issra_array.toml``;
        ``doc/attempts/array-read-worse-case.md``; ``issra_array:spec:array_read_delay`` in
        ``signoff/pending``.
@@ -363,7 +364,7 @@ single bank and are built. B1 to B5 belong to ISSRA-32, which is not built yet, 
      - No bench moved a write bitline inside a read, so unmirrored columns could be neither taken
        nor ruled out.
      - moderate
-     - The read access bench adds a third case: CLKB 25.5 ns behind CLKA, the slowest of the
+     - The read access bench adds a third case: CLKB 25.1 ns behind CLKA, the slowest of the
        offsets tried at slow, 0 C, and DA moving as the read data, so every write bitline edge
        lands inside the read against the RBL beside it. The bench prints where the WBLB edge and
        the RBL crossed half supply. Unmirrored columns read 0.25 ns slower in that case and were

@@ -14,7 +14,7 @@ ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from 
        +-v--------------------v-----------------------v---+   ISO -----+  |  +--> READY
        |  bitcell array, 16 x 16 10T single-ended cells   |               |
        |  DA[7:0] on WWL_0, DA[15:8] on WWL_1             |               |
-       |  odd columns mirrored, 1 um gap in each pair     |               |
+       |  odd columns mirrored in pairs                   |               |
        +------------------------+-------------------------+    PERIPH_OFF, ARRAY_OFF
                                 | RBL[15:0]                               |
                      +----------v-----------+               +-------------v------------+

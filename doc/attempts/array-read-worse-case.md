@@ -48,7 +48,7 @@ Every figure here is from the extracted array, with capacitance only, as signoff
 
     signoff run signoff/issra_array.toml -j 1
 
-The mirrored array without a gap was run with that command. The attempts were simulated with
+The drawn array was run with that command. The attempts were simulated with
 the same command on a copy of the configuration whose `layout` key names the GDS that the
 attempt's array script draws into `build/`. With each attempt's script,
 `signoff run signoff/issra_array.toml --only drc,lvs,pex` then passed DRC and LVS and gave an
@@ -61,11 +61,11 @@ capacitance only.
 
 | Layout | RBL wire | To the paired RBL | To its own WBLB | To the next column's WBL | Array area |
 |---|---|---|---|---|---|
-| Mirrored columns | 15.16 fF | 4.73 fF | 1.23 fF | none within the pitch | 4771.4 um2 |
+| Mirrored columns (drawn) | 15.16 fF | 4.73 fF | 1.23 fF | none within the pitch | 4771.4 um2 |
 | Attempt 1: not mirrored | 15.98 fF (13.48 fF on column 15) | none | 1.23 fF | 5.04 fF | 4771.4 um2 |
-| Attempt 2: 1 um gap in each pair (drawn) | 13.17 fF | 1.92 fF | 1.23 fF | none within the pitch | 5258.3 um2 |
+| Attempt 2: 1 um gap in each pair | 13.17 fF | 1.92 fF | 1.23 fF | none within the pitch | 5258.3 um2 |
 
-## Mirrored columns
+## Mirrored columns (drawn)
 
 | Corner | Together, rise / fall | Apart, rise / fall | WBL moving, rise / fall | `read_ns` |
 |---|---|---|---|---|
@@ -121,11 +121,14 @@ misses by 0.031 ns. The together case is 0.031 ns slower than on the mirrored ar
 gap, because the wire that does not face the paired RBL, which counts in every case, grows from
 10.43 to 11.25 fF.
 
-The gap is drawn. On the whole core it brings the read access stretch within reach: the read
-access bench at slow, 0 C gave 2.693 ns with the write bitlines moving inside the read, against
-3.034 ns without the gap, on the same command as attempt 1. That costs 10.2% of array area,
-which the specification reports and does not bound, and a write timer copy load of 20.5 fF in
-place of 19.2 fF, because each write word line is 8 um longer.
+On the whole core the gap brings the read access stretch within reach: the read access bench at
+slow, 0 C gave 2.693 ns with the write bitlines moving inside the read, against 3.034 ns without
+the gap, on the same command as attempt 1, and a clean-clone CI run of the gapped array, which
+was stopped before its end, read every pattern at every corner. It costs 10.2% of array area and a write timer copy load of
+20.5 fF in place of 19.2 fF, because each write word line is 8 um longer. It was drawn and then
+taken out again, because the sleep bench's awake start on the gapped array did not finish within
+its 60 minutes at fast and at sf (see the failure note 'Sleep bench stalls on the gapped array'),
+and a bench that cannot run fails its rows.
 
 The same script with a 1.50 um gap was drawn into `build/`, passed DRC and LVS, and was run at
 slow alone with `signoff sim` on a copy of the configuration (`array_read --corner slow -j 1`).
@@ -138,11 +141,11 @@ that the row is met.
 
 | Layout | `read_ns`, typ | `read_ns`, slow | `read_ns`, fast | Worst case at slow | Area |
 |---|---|---|---|---|---|
-| Mirrored columns | 0.693 ns | 1.378 ns | 0.387 ns | pairs apart, WBLB moving | 4771.4 um2 |
+| Mirrored columns (drawn) | 0.693 ns | 1.378 ns | 0.387 ns | pairs apart, WBLB moving | 4771.4 um2 |
 | 1: not mirrored | 0.770 ns | 1.551 ns | 0.446 ns | next column's WBL moving | 4771.4 um2 |
-| 2: 1 um gap in each pair (drawn) | 0.569 ns | 1.131 ns | 0.325 ns | pairs apart, WBLB moving | 5258.3 um2 |
+| 2: 1 um gap in each pair | 0.569 ns | 1.131 ns | 0.325 ns | pairs apart, WBLB moving | 5258.3 um2 |
 | 2 with a 1.50 um gap (slow only) | not run | 1.096 ns | not run | pairs apart, WBLB moving | 5501.7 um2 |
 
-The array with a 1 um gap in each pair is drawn, and the row stays missed at 1.131 ns at slow
-with the limit unchanged. The rest of the delay is the cell's own drive into the RBL and the
-own-column WBLB moving against it, which a wider gap does not remove.
+The mirrored array without a gap stays drawn, and the row stays missed at 1.378 ns at slow with
+the limit unchanged. The gap would take it to 1.131 ns. The rest of the delay is the cell's own
+drive into the RBL and the own-column WBLB moving against it, which a wider gap does not remove.

@@ -338,8 +338,12 @@ The same case on the two layouts of "Array read delay on its worst data cases", 
 | Mirrored, 1 um gap inside each pair | 2.629 ns | 2.412 ns | 2.693 ns |
 
 The unmirrored array is the slowest once the next column's write bitline moves against the read,
-so it was not taken. The 1 um gap takes the pair coupling from 4.73 to 1.92 fF, and it is now
-drawn. Its own offset sweep at slow, 0 C gave 2.693, 2.720, 2.724 and 2.703 ns with CLKB 25.1,
-25.3, 25.5 and 25.7 ns behind CLKA, so the bench places CLKB 25.5 ns behind CLKA. The figures of
-the committed circuit at 0 and 85 C come from the clean-clone CI run in `doc/cost.rst` and the
-README.
+so it was not taken. The 1 um gap takes the pair coupling from 4.73 to 1.92 fF. Its own offset
+sweep at slow, 0 C gave 2.693, 2.720, 2.724 and 2.703 ns with CLKB 25.1, 25.3, 25.5 and 25.7 ns
+behind CLKA, and a clean-clone CI run of the gapped array, which was stopped before its end,
+gave 2.724 ns at 0 C and 2.412 ns at 85 C, which meets the stretch. The gap was then taken out again, because on the gapped array
+the sleep bench's awake start did not finish within its 60 minutes at fast and at sf (failure
+note 'Sleep bench stalls on the gapped array'). The drawn array has no gap, the bench places CLKB
+25.1 ns behind CLKA, and the stretch is missed at 0 C on the case with the write bitlines moving.
+The figures of the committed circuit at 0 and 85 C come from the clean-clone CI run that
+`doc/cost.rst` and the README quote.

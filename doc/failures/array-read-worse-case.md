@@ -15,7 +15,7 @@ The old bench moved every bitline together and left the write bitlines still, so
 
 ## Fix
 The bench now reads every bitline together, the pairs apart and the pairs apart with the write
-bitlines moving, and the row judges the worst. The array now has a 1 um gap inside each
-mirrored pair, which takes the pair coupling from 4.73 to 1.92 fF and the row to 1.131 ns at
-slow. Unmirrored columns read in 1.551 ns on the same bench. Both are recorded in "Array read
-delay on its worst data cases". The row stays missed with its limit unchanged.
+bitlines moving, and the row judges the worst. No layout change is drawn. Unmirrored columns
+read in 1.551 ns at slow on the same bench, and a 1 um gap inside each mirrored pair in
+1.131 ns. Both are recorded in "Array read delay on its worst data cases". The row stays missed
+with its limit unchanged.
