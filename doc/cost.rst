@@ -453,3 +453,49 @@ solver trouble (about 160).
 The write decoder bench now also checks that both enable latches start at 1 before ISO, so that a
 start that failed to take cannot pass the ISO row. One run at fs (about 1.6 CPU minutes) gave the
 same figures as before and both latches at 1.08 V before ISO.
+
+Clocks in phase, a wider truncation bound and a third read access case
+----------------------------------------------------------------------
+
+The pattern programs and the mismatch samples now run with CLKA and CLKB in phase and with
+``trtol=20`` at reltol 1e-4 (``doc/tolerance.rst``). The mismatch program has five cycles in
+place of four, because it writes a second row right after the critical one and reads three rows,
+and the read access bench has ten cycles in place of seven, because it reads the critical word a
+third time with the write bitlines moving inside the read. Its planted keeper fault reruns that
+bench at both temperatures.
+
+These savings were first measured on scratch copies before the read decoder change, with
+``signoff sim`` and up to ten runs sharing the eight cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Newton iterations
+     - CPU s
+   * - pattern 1, typ, quarter-period offset, default ``trtol`` (CI of db28abb)
+     - 30,887
+     - about 760
+   * - pattern 1, typ, in phase, ``trtol=20``
+     - 14,708
+     - 409
+   * - mismatch sample, sf, in phase, five cycles, default ``trtol`` (20 samples)
+     - 5,714 to 5,889
+     - 130 to 159
+   * - mismatch sample, sf and fs, in phase, five cycles, ``trtol=20`` (40 samples)
+     - about 3,950 to 4,120
+     - 86 to 119
+   * - traffic, typ, ``trtol=20``
+     - 42,892
+     - 1,194
+   * - read_energy, typ, ``trtol=20``
+     - 15,536
+     - 429
+   * - wake, slow, ``trtol=20``
+     - 14,001
+     - 1,092
+
+The traffic, read_energy and wake benches moved a quoted digit at ``trtol=20``, or saved too
+little to matter, so they keep the default (``doc/tolerance.rst``).
+
+CI_RUN_SECTION

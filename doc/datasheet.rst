@@ -13,14 +13,13 @@ Every figure below names the run that made it and says whether it comes from the
 schematic or the extracted layout. Its benches simulate the extracted bitcell array with the
 periphery as schematic (leaf cells netlisted from xschem, with estimated wire loads). "CI" means
 the clean-clone ``bash .ci/run`` recorded in ``doc/cost.rst``, in which every input is launched
-0.5 ns after its rising clock edge. The port timing search (``make datasheet-runs``) was run on
-the byte-write decoder (see Timing). The model bench figures at slow and fast come from
-``signoff sim signoff/issra.toml model --corner CORNER`` on the array before its far-byte word
-lines were drawn, which added 2.7 fF to each RWL (27.0 against 24.3 fF), and were not made
-again. At typ that load made the model 0.04 ns and the extracted column 0.03 ns slower.
-The power figures at slow and fast and the retention figures come from ``make datasheet-runs``
-on commit 901e0ae, whose benches changed their inputs 10 ns after the falling clock edge, and
-were not made again.
+0.5 ns after its rising clock edge and the read decoder makes RWLB from the predecode lines.
+Some figures were not made again on that circuit, and each says so where it stands: the port
+timing search and the power at slow and fast (``make datasheet-runs``), the retention current
+against temperature, and the model bench at slow and fast (``make model-corners``). ``make
+datasheet-runs`` was started on the circuit with a gap inside each column pair, which was then
+taken out, and stopped, and neither target was run on the present circuit, so these figures come
+from the earlier runs that they name. They stand in ``signoff/pending`` (``datasheet_runs``).
 
 Pins
 ----

@@ -52,3 +52,26 @@ The write driver's delayed latch clock (`doc/failures/write-data-race-at-falling
 a delay chain and a NOR gate to each of the 16 drivers, and CI now also runs the model bench, the
 sequencer's benches and flow and two more planted faults. The clean-clone run of commit 901e0ae
 took 73.4 minutes on 8 cores (`doc/cost.rst`).
+
+## Attempt 5: clocks in phase and a wider truncation bound
+
+The pattern programs and the mismatch samples now run with CLKA and CLKB in phase and with
+`trtol=20` at reltol 1e-4, which leaves the Newton test alone and widens only the time step
+between edges. Every run and row is kept. Each pattern run took 12,057 to 14,147 Newton
+iterations and 300 to 377 s of CPU in a clean-clone run of the array with a gap inside each
+pair (stopped before its end, see below), with eight runs at a time, against
+28,600 to 31,000 iterations and about 760 s before, a saving of about 100 CPU minutes over the
+15 runs. A mismatch sample took about 4,000 iterations against about 6,900, although it now has
+five cycles. The traffic, read_energy and wake benches were tried at `trtol=20` as well and
+moved a quoted digit or saved too little, so they keep the default (`doc/tolerance.rst`).
+
+The same change added cost elsewhere. The read access bench reads ten cycles in place of seven
+for its case with the write bitlines moving, and its planted keeper fault reruns it at both
+temperatures. The sleep bench's awake start took 784 s at typ on the array with a gap inside
+each pair, which was then taken out (`doc/failures/sleep-bench-stalls-on-gapped-array.md`).
+
+CPU time per Newton iteration depends on how many runs share the machine. The 15 pattern runs
+took 85 CPU minutes in that run, with eight runs at a time, and 152 CPU minutes in the
+run that `doc/cost.rst` quotes, during which four to six more simulations outside CI shared the
+eight cores. That run's total is therefore above what the same sign-off costs alone, and the
+per-bench figures of `doc/cost.rst` give both.
