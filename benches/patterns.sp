@@ -30,8 +30,6 @@ xdut clka wea0 wea1 aa0 aa1 aa2 aa3
 + sleep ready rst_n vdd 0 issra_top
 
 .save v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) v(clkb) i(vdd)
-* widen the truncation error bound only; reltol and the Newton test stay at the header's
-.options trtol=20
 .tran 0.5n {tstop} 0 5n uic
 
 .control

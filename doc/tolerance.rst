@@ -497,7 +497,223 @@ documents quote are the bits read correctly and, for the patterns, the worst mar
 sampled QB from half supply. The mismatch samples also print their access time, which the
 documents do not quote and which moves by up to about 10 ps.
 
-TOLERANCE_TABLES
+cell_mismatch
+   Every one of the 40 samples read 64 of 64 bits at both settings. The access time, which the
+   documents do not quote, moved by at most 16 ps. The 40 samples took 217,983 Newton iterations
+   at the default and 157,693 at ``trtol=20`` (28% fewer). The CPU seconds in the table are not
+   comparable between the columns, because the default runs shared the machine with up to
+   fifteen other simulations. The mismatch decks take ``trtol=20``.
+
+.. list-table:: cell_mismatch, in phase, reltol 1e-4, default ``trtol`` against ``trtol=20``
+   :header-rows: 1
+
+   * - Run
+     - Bits, default / 20
+     - Access, ns, default / 20
+     - Newton iterations, default / 20
+     - CPU s, default / 20
+   * - fs sample 1
+     - 64 / 64
+     - 2.10548 / 2.11815
+     - 5,360 / 3,870
+     - 200 / 85
+   * - fs sample 2
+     - 64 / 64
+     - 2.12482 / 2.14125
+     - 5,363 / 3,809
+     - 215 / 82
+   * - fs sample 3
+     - 64 / 64
+     - 2.07227 / 2.08528
+     - 5,364 / 3,931
+     - 222 / 83
+   * - fs sample 4
+     - 64 / 64
+     - 2.0916 / 2.10084
+     - 5,277 / 3,835
+     - 209 / 83
+   * - fs sample 5
+     - 64 / 64
+     - 2.09843 / 2.11175
+     - 5,334 / 3,875
+     - 616 / 86
+   * - fs sample 6
+     - 64 / 64
+     - 2.12181 / 2.13438
+     - 5,353 / 3,882
+     - 578 / 87
+   * - fs sample 7
+     - 64 / 64
+     - 2.08598 / 2.09868
+     - 5,368 / 3,805
+     - 170 / 94
+   * - fs sample 8
+     - 64 / 64
+     - 2.07752 / 2.09261
+     - 5,341 / 3,757
+     - 164 / 99
+   * - fs sample 9
+     - 64 / 64
+     - 2.08358 / 2.09715
+     - 5,340 / 3,850
+     - 637 / 91
+   * - fs sample 10
+     - 64 / 64
+     - 2.11403 / 2.12657
+     - 5,345 / 3,795
+     - 634 / 98
+   * - fs sample 11
+     - 64 / 64
+     - 2.07444 / 2.08911
+     - 5,313 / 3,830
+     - 126 / 94
+   * - fs sample 12
+     - 64 / 64
+     - 2.04252 / 2.05531
+     - 5,288 / 3,899
+     - 125 / 116
+   * - fs sample 13
+     - 64 / 64
+     - 2.04639 / 2.05713
+     - 5,162 / 3,822
+     - 124 / 111
+   * - fs sample 14
+     - 64 / 64
+     - 2.10712 / 2.11849
+     - 5,227 / 3,898
+     - 131 / 114
+   * - fs sample 15
+     - 64 / 64
+     - 2.11221 / 2.12399
+     - 5,281 / 3,895
+     - 125 / 106
+   * - fs sample 16
+     - 64 / 64
+     - 2.1079 / 2.11834
+     - 5,307 / 3,931
+     - 122 / 119
+   * - fs sample 17
+     - 64 / 64
+     - 2.10923 / 2.1203
+     - 5,291 / 3,900
+     - 170 / 118
+   * - fs sample 18
+     - 64 / 64
+     - 2.12061 / 2.13532
+     - 5,306 / 3,843
+     - 165 / 110
+   * - fs sample 19
+     - 64 / 64
+     - 2.11135 / 2.12101
+     - 5,296 / 3,882
+     - 250 / 120
+   * - fs sample 20
+     - 64 / 64
+     - 2.15714 / 2.16846
+     - 5,308 / 3,923
+     - 263 / 118
+   * - sf sample 1
+     - 64 / 64
+     - 2.00979 / 2.01666
+     - 5,604 / 3,997
+     - 261 / 162
+   * - sf sample 2
+     - 64 / 64
+     - 2.02836 / 2.0342
+     - 5,527 / 3,959
+     - 262 / 153
+   * - sf sample 3
+     - 64 / 64
+     - 1.98011 / 1.98609
+     - 5,544 / 4,023
+     - 252 / 161
+   * - sf sample 4
+     - 64 / 64
+     - 1.99732 / 2.002
+     - 5,696 / 3,992
+     - 244 / 155
+   * - sf sample 5
+     - 64 / 64
+     - 2.00002 / 2.0082
+     - 5,558 / 4,069
+     - 209 / 97
+   * - sf sample 6
+     - 64 / 64
+     - 2.00238 / 2.00904
+     - 5,648 / 4,023
+     - 235 / 94
+   * - sf sample 7
+     - 64 / 64
+     - 2.02368 / 2.03105
+     - 5,605 / 4,086
+     - 202 / 94
+   * - sf sample 8
+     - 64 / 64
+     - 2.00912 / 2.01782
+     - 5,565 / 3,992
+     - 235 / 91
+   * - sf sample 9
+     - 64 / 64
+     - 1.99924 / 2.00726
+     - 5,647 / 4,033
+     - 236 / 82
+   * - sf sample 10
+     - 64 / 64
+     - 2.03148 / 2.03934
+     - 5,559 / 4,059
+     - 230 / 83
+   * - sf sample 11
+     - 64 / 64
+     - 1.97839 / 1.98479
+     - 5,483 / 3,999
+     - 200 / 84
+   * - sf sample 12
+     - 64 / 64
+     - 1.9806 / 1.98532
+     - 5,565 / 4,072
+     - 192 / 85
+   * - sf sample 13
+     - 64 / 64
+     - 1.97748 / 1.9832
+     - 5,573 / 3,989
+     - 203 / 84
+   * - sf sample 14
+     - 64 / 64
+     - 2.02942 / 2.03518
+     - 5,511 / 4,003
+     - 222 / 85
+   * - sf sample 15
+     - 64 / 64
+     - 2.05459 / 2.06236
+     - 5,627 / 4,047
+     - 245 / 87
+   * - sf sample 16
+     - 64 / 64
+     - 2.01815 / 2.02393
+     - 5,564 / 3,999
+     - 220 / 87
+   * - sf sample 17
+     - 64 / 64
+     - 2.02427 / 2.03024
+     - 5,616 / 4,077
+     - 218 / 86
+   * - sf sample 18
+     - 64 / 64
+     - 2.00011 / 2.0074
+     - 5,571 / 3,996
+     - 240 / 84
+   * - sf sample 19
+     - 64 / 64
+     - 2.00139 / 2.00692
+     - 5,577 / 3,975
+     - 235 / 84
+   * - sf sample 20
+     - 64 / 64
+     - 2.10029 / 2.10644
+     - 5,719 / 4,071
+     - 231 / 84
+
+PATTERN_TABLES
 
 Cost in CI
 ----------

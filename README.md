@@ -27,47 +27,51 @@ ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from 
 
 ## Results
 
-The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um, so the sign-off reports these rows as met on the schematic. Every whole-macro bench launches each port's inputs 0.5 ns after that port's rising clock edge, and the read access bench reads the critical word both with paired read bitlines moving apart (0x5555 after 0xAAAA, the worse case) and together. Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/run` of commit db28abb, which adds the byte-write enables (reltol 1e-4, Gear, KLU for the awake benches and Sparse for the sleeping ones). It ran with a copy of the locked limits beside the clone, took 75.1 minutes on 8 cores and 501 CPU minutes, passed the lock check and ended `SIGNOFF PASS` for all three configurations (`doc/cost.rst`). The datasheet (`doc/datasheet.rst`) gives the figures per corner, the port timing and the model's curves.
+The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um, so the sign-off reports these rows as met on the schematic. The read decoder makes RWLB from the row's predecode lines beside the row NAND, so RWLB falls before RWL rises. Every whole-macro bench launches each port's inputs 0.5 ns after that port's rising clock edge. The pattern programs and the mismatch samples run CLKA and CLKB in phase, which is their harsher case because both ports' word lines, latches and clock spines switch at once, and which lets the two ports share their solver bursts; the traffic bench keeps CLKB a quarter period behind CLKA. The read access bench reads the critical word with paired read bitlines moving apart, together, and apart with the write bitlines moving inside the read (CLKB 25.1 ns behind CLKA), and quotes the slowest.
+
+Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/run` of commit a55b89c, run with a copy of the locked limits beside the clone (reltol 1e-4, Gear, KLU for the awake benches and Sparse for the sleeping ones, `trtol=20` for the pattern and mismatch decks). That run passed the lock check, every row below and the planted faults, but its sleep bench at sf did not finish within the 60 minutes it then had, with up to six other simulations sharing the eight cores, so it ended without `SIGNOFF PASS` for `signoff/issra.toml`. The bench now has 90 minutes (commit 4f5de60), and the clean-clone run of that commit is recorded in `doc/cost.rst`. The datasheet (`doc/datasheet.rst`) gives the figures per corner, the port timing and the model's curves, and says which of them predate the present circuit.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
-| patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in all 15 runs | every corner | met |
+| patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in all 15 runs, both clocks in phase | every corner | met |
 | byte writes, pattern program 4: WEA = 01 at even and 10 at odd addresses over the complement (project row) | 256 bits | 256 of 256 | sf, fast | met |
 | random traffic on both ports at 20 MHz | 512 bits | 512 of 512 | typ | met |
-| power, both ports at 20 MHz, with the sequencer, writes drawn from all four WEA values | 150 uW | 20.3 uW | typ | met |
-| read access, CLKB 50% to QB 50%, worst bit, edge and data case | 6 ns (stretch 3 ns) | 3.27 ns at 0 C, 2.93 ns at 85 C with the pairs apart (2.74 and 2.48 ns together) | slow | met, stretch missed |
-| read energy, same word over random words | 35% | 31.7% (fixed 0.145 pJ, random 0.457 pJ, 0.083 pJ a rising bitline) | typ | met |
-| retention current, sequencer excluded, pins held high | 2 uA (stretch 0.7 uA) | 0.653 uA | fast | met, stretch met |
-| clamp start-up, every bit held after 200 ms asleep | 256 bits | 256 at every corner | every corner | met |
-| rails at the end of the clamp start-up (project row) | 10 mV | 0.0084 mV at worst (typ) | every corner | met |
+| power, both ports at 20 MHz, with the sequencer, writes drawn from all four WEA values | 150 uW | 21.0 uW | typ | met |
+| read access, CLKB 50% to QB 50%, worst bit, edge and data case | 6 ns (stretch 3 ns) | 3.034 ns at 0 C and 2.656 ns at 85 C with the write bitlines moving inside the read; 2.939 and 2.611 ns with the pairs apart, 2.350 and 2.109 ns together | slow | met, stretch missed at 0 C |
+| read energy, same word over random words | 35% | 32.9% (fixed 0.162 pJ, random 0.494 pJ, 0.088 pJ a rising bitline) | typ | met |
+| retention current, sequencer excluded, pins held high | 2 uA (stretch 0.7 uA) | 0.650 uA | fast | met, stretch met |
+| clamp start-up, every bit held after 200 ms asleep | 256 bits | 256 at typ, slow, fast and fs; the sf run did not finish (see above) | every corner | met at four corners |
+| rails at the end of the clamp start-up (project row) | 10 mV | 0.0084 mV at worst (typ) | typ, slow, fast, fs | met |
 | wake-up, SLEEP 50% to READY 50% | 300 ns | 150.3 ns | slow | met |
 | first read after wake, and every word after wake | 16 bits, 256 bits | 16 of 16, 256 of 256 | slow | met |
 | rails at sleep release (project row) | 10 mV | 0.27 mV | slow | met |
 | hold SNM at the retention voltage, mean of 100 samples | 50 mV | 398.9 mV (slow), 392.2 mV (fast), 322.4 mV (fs, project row) | slow, fast, fs | met |
 | hold SNM mean minus 4 sigma (goal) | 50 mV | 369.2 mV (slow), 341.8 mV (fast), 275.6 mV (fs) | slow, fast, fs | met |
-| cell mismatch, critical word written and read both ways, 20 samples at each skew | 32 bits | 32 of 32 in all 40 samples | sf, fs | met |
-| model read access against the extracted critical column, pairs apart | 15% | 5.49% (model 1.796 ns, extracted critical column 1.703 ns) | typ | met |
-| model read access, mean plus 4 sigma (project row) | 3 ns | 1.939 ns | typ | met |
+| cell mismatch: critical word written and read both ways, a second row written with the complement in the next cycle, 20 samples at each skew | 32 bits (locked), 64 bits (project row) | 64 of 64 in all 40 samples | sf, fs | met |
+| model read access against the extracted critical column, pairs apart | 15% | 3.95% (model 1.576 ns, extracted critical column 1.516 ns) | typ | met |
+| model read access, mean plus 4 sigma (project row) | 3 ns | 1.691 ns | typ | met |
 | write decoder: highest WE or write word line after ISO, started with both enable latches at 1 (project row) | 300 mV | below 0.03 mV | slow, fast, sf, fs | met |
 | write decoder: word lines out of their cycle or low in it, over 32 byte writes, one write of nothing and one whole word (project row) | 0 | 0 | slow, fast, sf, fs | met |
-| shared write timer: latches reopen after the last word line is below 0.3 V (project row) | 0 ns | 0.290 ns at fast, 0.553 ns at fs, 0.555 ns at sf, 0.784 ns at slow | slow, fast, sf, fs | met |
+| shared write timer: latches reopen after the last word line is below 0.3 V, each row on its extracted loads (project row) | 0 ns | 0.284 ns at fast, 0.545 ns at sf, 0.546 ns at fs, 0.781 ns at slow | slow, fast, sf, fs | met |
 | sequencer self-checking bench, 10,000 random cycles with directed cases | 0 failures | 0 failures in 10,000 cycles | | met |
 | sequencer reset test, RTL and synthesised netlist with the kit's cell models | 0 unknown outputs | 0 in 24 cases | | met |
 | sequencer in the stock OpenROAD flow: routing violations | 0 | 0 | | met |
 | sequencer setup and hold slack with a 5% derate, routed, with the flow's extraction | 0 ns | setup 38.90 ns (slow), 39.53 ns (fast); hold 0.368 ns (slow), 0.154 ns (fast) | slow, fast Liberty | met |
-| bitcell read bitline swing, drawn bitcell alone (project row) | 0.9 ns | 0.811 ns, extracted (`signoff/issra_bitcell.toml`) | slow | met |
-| critical column read delay, drawn array alone, bitlines moving together (project row) | 1.1 ns | 0.768 ns, extracted (`signoff/issra_array.toml`) | slow | met |
+| bitcell read bitline swing, drawn bitcell alone (project row) | 0.9 ns | BITCELL_FIG | slow | met |
+| array read delay, drawn array alone, worst of the pairs apart, together and with the write bitlines moving (project row) | 1.1 ns | 1.378 ns at slow (0.693 ns at typ, 0.387 ns at fast), extracted (`signoff/issra_array.toml`) | typ, slow, fast | missed at slow, pending |
 | bitcell area | reported | 18.50 um2 (4.83 x 3.80 um pitch), drawn | | reported |
-| planted circuit faults: keeper width and length swapped; RWL driver PMOS ten times too long; row 5's near-byte driver on the far byte's predecode line | caught | read access 48.8 ns against 6 ns; model mean plus 4 sigma 4.81 ns against 3 ns; 2 wrong word lines against 0 | slow; typ; every corner of the row | caught |
+| planted circuit faults: keeper width and length swapped; RWL driver PMOS ten times too long; row 5's near-byte driver on the far byte's predecode line | caught | KEEPER_FIG; model mean plus 4 sigma 4.697 ns against 3 ns; WWL_FIG | slow; typ; every corner of the row | caught |
 | planted layout fault: missing RBL via | caught | LVS mismatch of the bitcell: port RBL lacks its two read-device contacts | | caught |
-| planted logic fault: SETTLE leaving for READY with SLEEP high | caught | 5,325 bench failures against 0 | | caught |
+| planted logic fault: SETTLE leaving for READY with SLEEP high | caught | SEQ_FIG | | caught |
 
-The model rows are judged on the model bench, which simulates its parts from the decks under `benches/model/` and the read path deck `benches/blocks/read_path.sp`, with the extracted critical column, in the same run. It carries the coupling between paired read bitlines as a term of its own and fits its read energy to 14 reads of mixed data (0.048 pJ a rising bitline, 0.018 pJ a falling one, 0.0077 pJ a pair charge at typ). The sequencer rows come from Icarus (RTL and Yosys netlist with the kit's Verilog models) and from the stock OpenROAD flow. The bitcell and array rows come from their own configurations, which the same CI run signed off. The port setup and hold times, WEA0 and WEA1 each on their own, were searched at slow, fast, sf and fs with the write deck driving two whole rows, each with both its write word lines (`make datasheet-runs`, `python3 -m issra.port_timing`); every hold time is at most 0.25 ns, inside the 0.5 ns after the edge at which the benches launch their inputs.
+The model rows are judged on the model bench, which simulates its parts from the decks under `benches/model/` and the read path deck `benches/blocks/read_path.sp`, with the extracted critical column, in the same run. It carries the coupling between paired read bitlines as a term of its own and fits its read energy to 14 reads of mixed data (0.049 pJ a rising bitline, 0.018 pJ a falling one, 0.0079 pJ a pair charge at typ). Its decoder part ends at whichever word line comes first, because RWLB now falls before RWL rises. The sequencer rows come from Icarus (RTL and Yosys netlist with the kit's Verilog models) and from the stock OpenROAD flow. The bitcell and array rows come from their own configurations. The 4.697 ns of the RWL driver fault comes from `signoff sim signoff/issra.toml model --corner typ` on a patched copy.
 
 What is still open is in `signoff/pending`, and CI prints it:
-- The stretch read access row is missed by 0.27 ns at slow, 0 C on the worse data case, 0.06 ns more than before the far-byte write word lines were drawn beside RWL. Of three layouts tried, a shield was slower and unmirrored columns put each read bitline beside a write bitline that moves at the write port's own time (`doc/attempts/read-access-stretch.md`).
-- CI misses its 30-minute aim, and this run used 501 CPU minutes in all (user and system time of `bash .ci/run`), 45 more than the run of dcee0d1, above the 400 that a lighter sign-off must reach and the 240 that a 2-core machine needs. The byte-write runs (program 4 at sf and fast, the write decoder bench and its fault) and a dearer sleep start at sf make the difference, and no saving was found to pay for them. No bench agreed with reltol 1e-4 at a looser tolerance (`doc/tolerance.rst`, `doc/attempts/ci-cost.md`).
-- The drawn array's own row still reads with every bitline moving together, and the crossing table's read path and write path rows predate this change.
+- The drawn array's own read row misses its 1.1 ns at slow on its worst case, 1.378 ns, where the pair moves apart and the column's own WBLB moves against the read. Unmirrored columns are slower (1.551 ns), and a 1 um gap inside each pair (1.131 ns) met the stretch read access on the whole core but stalled the sleep bench, so it was taken out (`doc/attempts/array-read-worse-case.md`, `doc/failures/sleep-bench-stalls-on-gapped-array.md`).
+- The stretch read access row is missed at slow, 0 C by 34 ps on the case with the write bitlines moving inside the read. RWLB from the predecode lines took the read with the pairs apart from 3.270 to 2.939 ns (`doc/attempts/read-access-stretch.md`).
+- The sign-off misses its 320 CPU minutes (`doc/cost.rst`, `doc/attempts/ci-cost.md`).
+- The datasheet's port timing, power at slow and fast, retention against temperature and model figures at slow and fast were not made again on the present circuit, the crossing table predates the read decoder change, and the default-`trtol` comparison of the pattern runs is incomplete (`doc/tolerance.rst`).
+- ISSRA-32, the second bank, is not built.
 
 ## Building and checking
 
