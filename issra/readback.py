@@ -124,7 +124,8 @@ def worst_ns(times, keep=lambda access: True):
 def write_edge_timing(waves, reads, supply, bit=14):
     """Where the write bitline edge fell in each write_edge read: WBLB and RBL of one column at 50%, from CLKB.
 
-    Both edges must fall inside the read, or the case did not test what it names.
+    The WBLB edge must fall inside the read, or the case did not test what it names. An RBL that
+    has not crossed by the sampling time gets the whole window, as a late bit does.
     """
     name = f"v(xdut.wblb{bit})"
     edge_reads = [read for read in reads if read.get("case") == "write_edge"]
@@ -137,10 +138,11 @@ def write_edge_timing(waves, reads, supply, bit=14):
         if edge is None:
             raise ValueError(f"no CLKB edge near {read['clkb_rise'] * 1e9:.1f} ns")
         wblb = crossing(time, column(waves, name), supply / 2, edge, -1)
+        if wblb is None or wblb > read["sample"]:
+            raise ValueError(f"no WBLB{bit} fall inside the read at {read['clkb_rise'] * 1e9:.1f} ns")
         rbl = crossing(time, column(waves, f"v(xdut.rbl{bit})"), supply / 2, edge, +1)
-        if wblb is None or rbl is None or wblb > read["sample"] or rbl > read["sample"]:
-            raise ValueError(f"no WBLB{bit} fall and RBL{bit} rise inside the read at "
-                             f"{read['clkb_rise'] * 1e9:.1f} ns")
+        if rbl is None or rbl > read["sample"]:
+            rbl = read["sample"]
         figures["write_edge_wblb_ns"] = (wblb - edge) * 1e9
         figures["write_edge_rbl_ns"] = (rbl - edge) * 1e9
     return figures

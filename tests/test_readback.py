@@ -190,3 +190,11 @@ def test_write_edge_reads_are_their_own_case(tmp_path):
     edge = [access for access in times if access.case == "write_edge"]
     assert len(edge) == 16 and {access.pair for access in edge} == {"apart"}
     assert readback.worst_ns(times, lambda access: access.case == "write_edge") == pytest.approx(2.2, abs=0.01)
+
+
+def test_write_edge_with_a_read_that_never_lands(tmp_path):
+    print("write edge: an RBL that never rises takes the whole window, as a late bit does")
+    waves, reads = write_edge_waves(tmp_path, 1.5e-9, 1.0)
+    figures = readback.write_edge_timing(waves, reads, SUPPLY)
+    assert figures["write_edge_wblb_ns"] == pytest.approx(1.5, abs=0.01)
+    assert figures["write_edge_rbl_ns"] == pytest.approx((reads[1]["sample"] - reads[1]["clkb_rise"]) * 1e9, abs=0.01)
