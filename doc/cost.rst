@@ -498,4 +498,81 @@ These savings were first measured on scratch copies before the read decoder chan
 The traffic, read_energy and wake benches moved a quoted digit at ``trtol=20``, or saved too
 little to matter, so they keep the default (``doc/tolerance.rst``).
 
-CI_RUN_SECTION
+The clean-clone ``bash .ci/run`` of commit a55b89c, with a copy of the locked limits beside the
+clone, took 95.5 minutes on 8 cores and 412 CPU minutes (409.5 minutes of user and 2.5 of system
+time). It did not pass. Pattern 3 at slow stopped on the CLKA net at ``trtol=20``
+(``doc/failures/pattern-stop-at-trtol-20.md``), the sleep bench at sf did not finish within its
+then 60 minutes, and the planted keeper fault made the read access check fail instead of its
+row. Each of these is mended in a later commit, and none of them changes a circuit. During the
+run, four to six simulations outside CI shared the eight cores for most of its first hour, so its
+CPU figures are above those of a run alone: its 15 pattern runs at ``trtol=20`` took 152 CPU
+minutes, against 85 in a clean-clone run of the gapped array whose first hour had the machine to
+itself. The ngspice analysis time of each bench, summed from that run's logs, is below; the hold
+SNM figure is the sum of the samples' own durations, read from their files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes, db28abb
+     - Minutes, a55b89c
+   * - patterns, programs 1 to 3
+     - 15
+     - 191
+     - 152 (``trtol=20``, in phase, shared machine)
+   * - patterns, program 4
+     - 2
+     - 25
+     - 13
+   * - cell_mismatch
+     - 40
+     - 104
+     - 67
+   * - traffic
+     - 1
+     - 24
+     - 39
+   * - sleep
+     - 5
+     - 21
+     - 23 for four corners; sf stopped after 47 CPU minutes
+   * - wake
+     - 1
+     - 17
+     - 41
+   * - read_energy
+     - 1
+     - 8.6
+     - 14
+   * - read_access
+     - 2
+     - 8.3
+     - 19 (ten cycles)
+   * - write_decoder
+     - 4
+     -
+     - 7.1
+   * - hold_snm
+     - 300
+     - about 47
+     - about 70
+   * - faults: keeper (read_access) and write decoder
+     - 6
+     -
+     - 32
+
+The traffic, wake and read_energy runs ran with the same decks as before and still took 1.6 to
+2.4 times their earlier CPU, which measures the sharing of the machine rather than the benches.
+The wake and sleep decks also carry the read decoder's new RWLB gates on VDD, and the sleep
+bench's awake start at sf, which took 13 minutes before, ran 47 CPU minutes without finishing.
+The bench now has 90 minutes.
+
+The pattern decks are back at the default ``trtol`` and stay in phase. On a scratch copy of the
+present circuit (``signoff sim signoff/issra.toml patterns`` at every corner and program, seven
+runs at a time) each took 17,622 to 19,676 Newton iterations and 680 to 720 CPU seconds, against
+28,600 to 31,000 iterations with the quarter-period offset. With every pattern run at that cost
+and the other benches at their cost in the run of db28abb, the sign-off comes to about 430 CPU
+minutes, so ``ci_cost`` stays in ``signoff/pending``. The next savings to find are in the sleep
+and wake decks, whose awake and sleeping transients the new RWLB gates made slower, and in the
+hold SNM samples.

@@ -259,7 +259,7 @@ detector moved from VDDP to VDD (``doc/failures/timer-detector-floating-in-sleep
 changes when the latches reopen after the falling edge and not their closing at the rising edge
 that these times measure.
 
-.. list-table:: Read access, CLKB 50% to QB 50%, worse data edge
+.. list-table:: Read access, CLKB 50% to QB 50%, worst data edge
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -268,32 +268,30 @@ that these times measure.
      - Model mean
      - Model mean + 4 sigma
    * - typ, 1.20 V, 27 C
-     - 1.70 ns
-     - 1.80 ns
-     - 1.94 ns
+     - 1.52 ns (critical column)
+     - 1.58 ns
+     - 1.69 ns
    * - slow, 1.08 V, 0 C
-     - 3.27 ns whole core (3.23 ns column, before the far-byte lines)
-     - 3.36 ns
-     - 3.69 ns
+     - 3.03 ns whole core, write bitlines moving; 2.94 ns pairs apart; 2.35 ns together
+     - not run
+     - not run
    * - slow, 1.08 V, 85 C
-     - 2.93 ns (whole core)
+     - 2.66 ns whole core, write bitlines moving; 2.61 ns pairs apart; 2.11 ns together
      -
      -
    * - fast, 1.32 V, 85 C
-     - 0.98 ns
-     - 1.07 ns
-     - 1.13 ns
+     - not run
+     - not run
+     - not run
 
-Every figure is the worse data case, in which the bitline beside the one that rises falls. The
-transistor figures come from the critical column (row 15 into column 15, beside column 14) on
-the extracted array with the schematic decoder, read buffers and sleep block, simulated by the
-model bench, and at slow also from the read_access bench, which runs the whole core. The model
-figures come from the same model bench runs (``signoff sim signoff/issra.toml model --corner
-CORNER``). With every bitline moving the same way the model gives 1.44 ns at typ and 2.73 ns at
-slow, and the whole core reads in 2.74 ns at slow, 0 C and 2.48 ns at 85 C. The specification
-bounds read access at 6 ns at slow, and its stretch aim of 3 ns is missed by 0.27 ns at 0 C on
-the worse case, 0.06 ns of it from the far-byte word line beside RWL. Three layouts were tried to win it back, and none is drawn
-(``doc/attempts/read-access-stretch.md``).
+The typ figures come from the model bench of CI, which times the critical column (row 15 into
+column 15, beside column 14) on the extracted array with the schematic decoder, read buffers and
+sleep block, with the pairs apart. The slow figures come from the read_access bench of CI, which
+runs the whole core. The model bench was not run at slow and fast on the present read decoder
+(``make model-corners``). The specification bounds read access at 6 ns at slow, and its stretch
+aim of 3 ns is met at 85 C and missed at 0 C by 34 ps on the case with the write bitlines moving
+inside the read. With the write bitlines still it is met at both temperatures. The attempts on
+it are in ``doc/attempts/read-access-stretch.md``.
 
 Collision window
 ~~~~~~~~~~~~~~~~
@@ -403,44 +401,44 @@ from ``make datasheet-runs`` on commit 901e0ae.
      - typ, 1.20 V, 27 C
      - slow, 1.08 V, 0 C
      - fast, 1.32 V, 85 C
-   * - Power, both ports at 20 MHz, random data, addresses and byte enables, sequencer included (transistors)
+   * - Power, both ports at 20 MHz, random data, addresses and byte enables, sequencer included (transistors; slow and fast from 901e0ae)
      - uW
-     - 20.3
+     - 21.0
      - 21.4
      - 40.6
    * - Read energy, same word at the same address (transistors)
      - pJ
-     - 0.142
+     - 0.162
      -
      -
    * - Read energy, random words at random addresses (transistors)
      - pJ
-     - 0.453
+     - 0.494
      -
      -
    * - Read energy, same word over random words (transistors; limit 35% at typ)
      - %
-     - 31.2
+     - 32.9
      -
      -
-   * - Read energy, same word (model)
+   * - Read energy, same word (model; slow and fast before the RWLB change)
      - pJ
-     - 0.140
+     - 0.161
      - 0.110
      - 0.247
-   * - Read energy, random words (model, the read_energy sequence)
+   * - Read energy, random words (model, the read_energy sequence; slow and fast before the RWLB change)
      - pJ
-     - 0.445
+     - 0.484
      - 0.365
      - 0.624
    * - Read energy per rising bitline, per falling bitline (model)
      - pJ
-     - 0.048, 0.018
+     - 0.049, 0.018
      - 0.040, 0.015
      - 0.059, 0.022
    * - Read energy per charge of a bitline pair's coupling (model)
      - pJ
-     - 0.0077
+     - 0.0079
      - 0.0066
      - 0.0093
    * - Write energy of every CLKA cycle: clock, latches and the shared timer, with no byte enabled (model)
@@ -458,11 +456,11 @@ from ``make datasheet-runs`` on commit 901e0ae.
      - 0.257
      -
      -
-   * - Retention current, asleep, sequencer excluded (transistors; limit 2 uA at fast)
+   * - Retention current, asleep, sequencer excluded (transistors, sleep bench of CI; limit 2 uA at fast)
      - uA
-     - 0.0072
-     - 0.00023
-     - 0.643
+     - 0.0073
+     - 0.00022
+     - 0.650
    * - Retention voltage, VDDA asleep (transistors)
      - mV
      - 1030
@@ -482,7 +480,9 @@ from ``make datasheet-runs`` on commit 901e0ae.
 Before the shared timer, each write driver timed its own latch with an 8 um delay device, and
 the model bench gave 0.60 pJ of fixed write energy at typ and the traffic bench 28.7 uW (CI of
 commit dcee0d1). With the timer the fixed energy is 0.208 pJ, and the traffic bench gives
-20.3 uW (both CI). The traffic bench now also draws each write's enables from all four values, so 10 of
+21.0 uW (both CI). Making RWLB from the predecode lines raised the fixed read energy from 0.145
+to 0.162 pJ (read_energy bench of CI), because P and Q now also drive the 16 RWLB gates and P's
+wider driver swings on every read. The traffic bench now also draws each write's enables from all four values, so 10 of
 its 32 writes write nothing and 15 write one byte, and its power figure moves with both changes.
 The power at slow and fast predates both.
 

@@ -334,13 +334,14 @@ single bank and are built. B1 to B5 belong to ISSRA-32, which is not built yet, 
      - The clean-clone sign-off cost about 500 CPU minutes, so a 2-core machine would not finish
        it within CI's 120 minutes, and a second bank had no room.
      - serious
-     - The pattern programs and the mismatch samples run with CLKA and CLKB in phase and with
-       ``trtol=20``, at reltol 1e-4. The traffic bench keeps CLKB a quarter period behind CLKA.
-       Every other bench keeps the default ``trtol``, because traffic and read_energy moved a
-       quoted digit at ``trtol=20`` and read_access moved 10 ps.
-     - ``doc/tolerance.rst`` (run-by-run comparison at every corner and sample);
-       ``doc/cost.rst`` (CPU minutes of the clean-clone run, bench by bench); ``ci_cost`` in
-       ``signoff/pending``.
+     - The pattern programs and the mismatch samples run with CLKA and CLKB in phase, and the
+       mismatch samples with ``trtol=20``, at reltol 1e-4. The traffic bench keeps CLKB a quarter
+       period behind CLKA. The pattern runs keep the default ``trtol``, because pattern 3 at slow
+       stopped at ``trtol=20``, and so do traffic and read_energy, which moved a quoted digit,
+       and read_access, which moved 10 ps. The sign-off still costs about 430 CPU minutes.
+     - ``doc/tolerance.rst`` (run-by-run comparison of the 40 mismatch samples, and the pattern
+       stop); ``doc/cost.rst`` (CPU minutes of the clean-clone run, bench by bench); ``ci_cost``
+       in ``signoff/pending``.
    * - P2
      - The drawn array's own row read every bitline moving together. With column 14 rising while
        its pair fell it took 1.252 ns at slow against 1.1 ns.
@@ -384,18 +385,22 @@ single bank and are built. B1 to B5 belong to ISSRA-32, which is not built yet, 
      - The write decoder rows named fs as the corner of the smallest timer margin, where the
        bench gives it at fast.
      - minor
-     - The reason text names fast, and the write decoder deck runs at the 16 crossings.
-     - ``write_timer_margin`` row; ``doc/crossings.rst``.
+     - The reason text names fast, and the write decoder deck is among the crossing blocks of
+       ``make crossings``, which was not yet run on the present circuit.
+     - ``write_timer_margin`` row; ``crossings_rerun`` in ``signoff/pending``.
    * - P7
      - The datasheet's power, retention and port timing figures, the crossing table and the
        write path crossing deck lagged the circuit, and the loads of the two write word lines
        were typed in three places.
      - minor
-     - ``make datasheet-runs`` and ``make crossings`` were run on the present circuit, the
-       write path deck launches its inputs 0.5 ns after the rising edge with single-byte and
-       whole-word writes, and the loads of every write word line come from the extracted array
-       through ``issra/array_loads.py``, which also checks the timer's copy load against them.
-     - ``doc/datasheet.rst``; ``doc/crossings.rst``; ``tests/test_array_loads.py``.
+     - The write path deck launches its inputs 0.5 ns after the rising edge with single-byte and
+       whole-word writes, the write decoder deck is among the crossing blocks, and the loads of
+       every write word line come from the extracted array through ``issra/array_loads.py``,
+       which also checks the timer's copy load against them. ``make datasheet-runs`` and ``make
+       crossings`` were started on the array with a gap inside each pair, which was taken out,
+       and were not run again on the present circuit.
+     - ``tests/test_array_loads.py``; ``datasheet_runs`` and ``crossings_rerun`` in
+       ``signoff/pending``.
    * - P8
      - The hold SNM bench wrote its two decks as Python strings.
      - minor

@@ -713,7 +713,17 @@ cell_mismatch
      - 5,719 / 4,071
      - 231 / 84
 
-PATTERN_TABLES
+patterns
+   The pattern decks keep the default ``trtol``. At ``trtol=20`` pattern 3 at slow stopped at
+   696.9 ns with "timestep too small" on ``xbclka.net1`` in the clean-clone run of commit
+   a55b89c (``doc/failures/pattern-stop-at-trtol-20.md``), although the other 14 runs of that run
+   and all 15 of a clean-clone run of the array with a gap inside each pair read 256 of 256
+   bits. A setting that stops one run cannot be shown at every corner, so the pattern runs stay
+   at the default, in phase. The table gives the default runs of the present circuit
+   (``signoff sim signoff/issra.toml patterns`` on a scratch copy of commit 990add4, seven runs
+   at a time) beside the ``trtol=20`` runs of the clean-clone run of a55b89c.
+
+PATTERN_TABLE_BODY
 
 Cost in CI
 ----------

@@ -75,3 +75,12 @@ took 85 CPU minutes in that run, with eight runs at a time, and 152 CPU minutes 
 run that `doc/cost.rst` quotes, during which four to six more simulations outside CI shared the
 eight cores. That run's total is therefore above what the same sign-off costs alone, and the
 per-bench figures of `doc/cost.rst` give both.
+
+Pattern 3 at slow then stopped at `trtol=20` in the clean-clone run of commit a55b89c
+(`doc/failures/pattern-stop-at-trtol-20.md`), so the pattern decks went back to the default
+`trtol` and stay in phase, at 17,622 to 19,676 iterations a run. The mismatch samples keep
+`trtol=20`, at which all 40 agreed with the default on every bit (`doc/tolerance.rst`). The
+sleep bench's awake start at sf became several times dearer with the RWLB gates on VDD. The
+sign-off is estimated at about 430 CPU minutes (`doc/cost.rst`), so this attempt reaches neither
+the 320 CPU minutes that the sign-off must fit nor the 240 it aims at, and `ci_cost` stays in
+`signoff/pending`.
