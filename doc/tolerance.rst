@@ -723,7 +723,92 @@ patterns
    (``signoff sim signoff/issra.toml patterns`` on a scratch copy of commit 990add4, seven runs
    at a time) beside the ``trtol=20`` runs of the clean-clone run of a55b89c.
 
-PATTERN_TABLE_BODY
+.. list-table:: patterns, programs 1 to 3, in phase, reltol 1e-4, default ``trtol`` against ``trtol=20``
+   :header-rows: 1
+
+   * - Run
+     - Bits, default / 20
+     - Worst margin, mV, default / 20
+     - Newton iterations, default / 20
+     - CPU s, default / 20
+   * - fast pattern 1
+     - 256 / 256
+     - 659.993 / 659.993
+     - 18,662 / 13,938
+     - 706 / 667
+   * - fast pattern 2
+     - 256 / 256
+     - 659.993 / 659.993
+     - 18,617 / 13,980
+     - 529 / 679
+   * - fast pattern 3
+     - 256 / 256
+     - 659.993 / 659.993
+     - 18,187 / 13,532
+     - 523 / 572
+   * - fs pattern 1
+     - 256 / 256
+     - 539.997 / 539.997
+     - 17,922 / 12,839
+     - 503 / 545
+   * - fs pattern 2
+     - 256 / 256
+     - 539.997 / 539.997
+     - 17,899 / 12,789
+     - 514 / 529
+   * - fs pattern 3
+     - 256 / 256
+     - 539.997 / 539.997
+     - 16,916 / 12,110
+     - 426 / 509
+   * - sf pattern 1
+     - 256 / 256
+     - 540 / 540
+     - 18,790 / 13,599
+     - 533 / 597
+   * - sf pattern 2
+     - 256 / 256
+     - 540 / 540
+     - 18,787 / 13,585
+     - 550 / 621
+   * - sf pattern 3
+     - 256 / 256
+     - 540 / 540
+     - 17,824 / 12,846
+     - 519 / 566
+   * - slow pattern 1
+     - 256 / 256
+     - 540 / 540
+     - 19,643 / 14,172
+     - 719 / 673
+   * - slow pattern 2
+     - 256 / 256
+     - 540 / 540
+     - 19,676 / 14,210
+     - 719 / 685
+   * - slow pattern 3
+     - 256 / stopped
+     - 540 / stopped
+     - 18,394 / 21,678
+     - 689 / 535
+   * - typ pattern 1
+     - 256 / 256
+     - 600 / 600
+     - 18,552 / 13,819
+     - 697 / 658
+   * - typ pattern 2
+     - 256 / 256
+     - 600 / 600
+     - 18,602 / 13,841
+     - 700 / 670
+   * - typ pattern 3
+     - 256 / 256
+     - 600 / 600
+     - 17,622 / 12,984
+     - 680 / 622
+
+The stopped run's iterations are those until the stop. The CPU seconds are not comparable
+between the columns, because both runs shared the machine with other simulations.
 
 Cost in CI
 ----------
