@@ -69,8 +69,8 @@ The model rows are judged on the model bench, which simulates its parts from the
 What is still open is in `signoff/pending`, and CI prints it:
 - The drawn array's own read row misses its 1.1 ns at slow on its worst case, 1.378 ns, where the pair moves apart and the column's own WBLB moves against the read. Unmirrored columns are slower (1.551 ns), and a 1 um gap inside each pair (1.131 ns) met the stretch read access on the whole core but stalled the sleep bench, so it was taken out (`doc/attempts/array-read-worse-case.md`, `doc/failures/sleep-bench-stalls-on-gapped-array.md`).
 - The stretch read access row is missed at slow, 0 C by 34 ps on the case with the write bitlines moving inside the read. RWLB from the predecode lines took the read with the pairs apart from 3.270 to 2.939 ns (`doc/attempts/read-access-stretch.md`).
-- The sign-off misses its 320 CPU minutes (`doc/cost.rst`, `doc/attempts/ci-cost.md`).
-- The datasheet's port timing, power at slow and fast, retention against temperature and model figures at slow and fast were not made again on the present circuit, the crossing table predates the read decoder change, and the default-`trtol` comparison of the pattern runs is incomplete (`doc/tolerance.rst`).
+- The sign-off misses its 320 CPU minutes: about 430 are estimated for the final commit, and the last clean-clone run took 412 with other simulations sharing the machine and without finishing its sleep run at sf (`doc/cost.rst`, `doc/attempts/ci-cost.md`).
+- The datasheet's port timing, power at slow and fast, retention against temperature and model figures at slow and fast were not made again on the present circuit, and the crossing table predates the read decoder change.
 - ISSRA-32, the second bank, is not built.
 
 ## Building and checking
