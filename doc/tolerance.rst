@@ -720,7 +720,8 @@ patterns
    and all 15 of a clean-clone run of the array with a gap inside each pair read 256 of 256
    bits. A setting that stops one run cannot be shown at every corner, so the pattern runs stay
    at the default, in phase. The table gives the default runs of the present circuit
-   (``signoff sim signoff/issra.toml patterns`` on a scratch copy of commit 990add4, seven runs
+   (``signoff sim signoff/issra.toml patterns`` on a scratch copy of commit 4f5de60 whose pattern
+   deck has the default ``trtol``, as 990add4 has, seven runs
    at a time) beside the ``trtol=20`` runs of the clean-clone run of a55b89c.
 
 .. list-table:: patterns, programs 1 to 3, in phase, reltol 1e-4, default ``trtol`` against ``trtol=20``

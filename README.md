@@ -29,11 +29,11 @@ ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from 
 
 The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um, so the sign-off reports these rows as met on the schematic. The read decoder makes RWLB from the row's predecode lines beside the row NAND, so RWLB falls before RWL rises. Every whole-macro bench launches each port's inputs 0.5 ns after that port's rising clock edge. The pattern programs and the mismatch samples run CLKA and CLKB in phase, which is their harsher case because both ports' word lines, latches and clock spines switch at once, and which lets the two ports share their solver bursts; the traffic bench keeps CLKB a quarter period behind CLKA. The read access bench reads the critical word with paired read bitlines moving apart, together, and apart with the write bitlines moving inside the read (CLKB 25.1 ns behind CLKA), and quotes the slowest.
 
-Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/run` of commit a55b89c, run with a copy of the locked limits beside the clone (reltol 1e-4, Gear, KLU for the awake benches and Sparse for the sleeping ones). That run passed the lock check and every row below that it finished, but it did not pass as a whole, and the later commits mend each of its three failures without changing a circuit: pattern 3 at slow stopped on the CLKA net at `trtol=20`, so the pattern decks are back at the default `trtol` (the pattern row below comes from `signoff sim signoff/issra.toml patterns` on a scratch copy of commit 990add4); the sleep bench at sf did not finish within its 60 minutes while other simulations shared the machine, so it now has 90; and the planted keeper fault failed the read access check instead of its row, so a write-edge read that never lands now takes the whole window. No clean-clone run of the final commit finished within this change, and the array and bitcell configurations were not run in it (their rows below come from `signoff run signoff/issra_array.toml` and the bitcell's last signed-off run). The run's cost is in `doc/cost.rst`. The datasheet (`doc/datasheet.rst`) gives the figures per corner, the port timing and the model's curves, and says which of them predate the present circuit.
+Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/run` of commit a55b89c, run with a copy of the locked limits beside the clone (reltol 1e-4, Gear, KLU for the awake benches and Sparse for the sleeping ones). That run passed the lock check and every row below that it finished, but it did not pass as a whole, and the later commits mend each of its three failures without changing a circuit: pattern 3 at slow stopped on the CLKA net at `trtol=20`, so the pattern decks are back at the default `trtol` (the pattern row below comes from `signoff sim signoff/issra.toml patterns` on a scratch copy of commit 4f5de60 whose pattern deck has the default `trtol`, as 990add4 has); the sleep bench at sf did not finish within its 60 minutes while other simulations shared the machine, so it now has 90; and the planted keeper fault failed the read access check instead of its row, so a write-edge read that never lands now takes the whole window. No clean-clone run of the final commit finished within this change, and the array and bitcell configurations were not run in it (their rows below come from `signoff run signoff/issra_array.toml` and the bitcell's last signed-off run). The run's cost is in `doc/cost.rst`. The datasheet (`doc/datasheet.rst`) gives the figures per corner, the port timing and the model's curves, and says which of them predate the present circuit.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
-| patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in all 15 runs, both clocks in phase (scratch copy of 990add4) | every corner | met |
+| patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in all 15 runs, both clocks in phase, default `trtol` (scratch copy of 4f5de60) | every corner | met |
 | byte writes, pattern program 4: WEA = 01 at even and 10 at odd addresses over the complement (project row) | 256 bits | 256 of 256 | sf, fast | met |
 | random traffic on both ports at 20 MHz | 512 bits | 512 of 512 | typ | met |
 | power, both ports at 20 MHz, with the sequencer, writes drawn from all four WEA values | 150 uW | 21.0 uW | typ | met |
