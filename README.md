@@ -34,7 +34,7 @@ Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/ru
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
 | patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in all 15 runs, both clocks in phase, default `trtol` (scratch copy of 4f5de60) | every corner | met |
-| byte writes, pattern program 4: WEA = 01 at even and 10 at odd addresses over the complement (project row) | 256 bits | 256 of 256 | sf, fast | met |
+| byte writes, pattern program 4: WEA = 01 at even and 10 at odd addresses over the complement (project row) | 256 bits | 256 of 256 at both corners, default `trtol` (scratch copy of 4f5de60) | sf, fast | met |
 | random traffic on both ports at 20 MHz | 512 bits | 512 of 512 | typ | met |
 | power, both ports at 20 MHz, with the sequencer, writes drawn from all four WEA values | 150 uW | 21.0 uW | typ | met |
 | read access, CLKB 50% to QB 50%, worst bit, edge and data case | 6 ns (stretch 3 ns) | 3.034 ns at 0 C and 2.656 ns at 85 C with the write bitlines moving inside the read; 2.939 and 2.611 ns with the pairs apart, 2.350 and 2.109 ns together | slow | met, stretch missed at 0 C |
