@@ -566,7 +566,7 @@ The traffic, wake and read_energy runs ran with the same decks as before and sti
 2.4 times their earlier CPU, which measures the sharing of the machine rather than the benches.
 The wake and sleep decks also carry the read decoder's new RWLB gates on VDD, and the sleep
 bench's awake start at sf, which took 13 minutes before, ran 47 CPU minutes without finishing.
-The bench now has 90 minutes.
+The bench now has 90 minutes and is listed first in ``signoff/issra.toml``.
 
 The pattern decks are back at the default ``trtol`` and stay in phase. On a scratch copy of the
 present circuit (``signoff sim signoff/issra.toml patterns`` at every corner and program, seven
