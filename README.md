@@ -29,7 +29,7 @@ ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from 
 
 The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um, so the sign-off reports these rows as met on the schematic. The read decoder makes RWLB from the row's predecode lines beside the row NAND, so RWLB falls before RWL rises. Every whole-macro bench launches each port's inputs 0.5 ns after that port's rising clock edge. The pattern programs and the mismatch samples run CLKA and CLKB in phase, which is their harsher case because both ports' word lines, latches and clock spines switch at once, and which lets the two ports share their solver bursts; the traffic bench keeps CLKB a quarter period behind CLKA. The read access bench reads the critical word with paired read bitlines moving apart, together, and apart with the write bitlines moving inside the read (CLKB 25.1 ns behind CLKA), and quotes the slowest.
 
-Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/run` of commit a55b89c, run with a copy of the locked limits beside the clone (reltol 1e-4, Gear, KLU for the awake benches and Sparse for the sleeping ones). That run passed the lock check and every row below that it finished, but it did not pass as a whole, and the later commits mend each of its three failures without changing a circuit: pattern 3 at slow stopped on the CLKA net at `trtol=20`, so the pattern decks are back at the default `trtol` (the pattern row below comes from `signoff sim signoff/issra.toml patterns` on a scratch copy of commit 4f5de60 whose pattern deck has the default `trtol`, as 990add4 has); the sleep bench at sf did not finish within its 60 minutes while other simulations shared the machine, so it now has 90; and the planted keeper fault failed the read access check instead of its row, so a write-edge read that never lands now takes the whole window. No clean-clone run of the final commit finished within this change, and the array and bitcell configurations were not run in it (their rows below come from `signoff run signoff/issra_array.toml` and the bitcell's last signed-off run). The run's cost is in `doc/cost.rst`. The datasheet (`doc/datasheet.rst`) gives the figures per corner, the port timing and the model's curves, and says which of them predate the present circuit.
+Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/run` of commit a55b89c, run with a copy of the locked limits beside the clone (reltol 1e-4, Gear, KLU for the awake benches and Sparse for the sleeping ones). That run passed the lock check and every row below that it finished, but it did not pass as a whole, and the later commits mend each of its three failures without changing a circuit: pattern 3 at slow stopped on the CLKA net at `trtol=20`, so the pattern decks are back at the default `trtol` (the pattern row below comes from `signoff sim signoff/issra.toml patterns` on a scratch copy of commit 4f5de60 whose pattern deck has the default `trtol`, as 990add4 has); the sleep bench at sf did not finish within its 60 minutes while other simulations shared the machine, so it now has 90; and the planted keeper fault failed the read access check instead of its row, so a write-edge read that never lands now takes the whole window. No clean-clone run of the whole sign-off finished on the final commit within this change. The array and bitcell configurations, which that run did not reach, were run on a clean clone of commit 488f7d5 (`signoff run signoff/issra_array.toml`, `SIGNOFF OPEN` with its row pending; `signoff run signoff/issra_bitcell.toml`, `SIGNOFF PASS`). The run's cost is in `doc/cost.rst`. The datasheet (`doc/datasheet.rst`) gives the figures per corner, the port timing and the model's curves, and says which of them predate the present circuit.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
@@ -57,8 +57,8 @@ Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/ru
 | sequencer reset test, RTL and synthesised netlist with the kit's cell models | 0 unknown outputs | 0 in 24 cases | | met |
 | sequencer in the stock OpenROAD flow: routing violations | 0 | 0 | | met |
 | sequencer setup and hold slack with a 5% derate, routed, with the flow's extraction | 0 ns | setup 38.90 ns (slow), 39.53 ns (fast); hold 0.368 ns (slow), 0.154 ns (fast) | slow, fast Liberty | met |
-| bitcell read bitline swing, drawn bitcell alone (project row) | 0.9 ns | 0.811 ns, extracted (`signoff/issra_bitcell.toml`, run of db28abb; the bitcell has not changed since) | slow | met |
-| array read delay, drawn array alone, worst of the pairs apart, together and with the write bitlines moving (project row) | 1.1 ns | 1.378 ns at slow (0.693 ns at typ, 0.387 ns at fast), extracted (`signoff/issra_array.toml`) | typ, slow, fast | missed at slow, pending |
+| bitcell read bitline swing, drawn bitcell alone (project row) | 0.9 ns | 0.811 ns, extracted (`signoff/issra_bitcell.toml`, clean clone of 488f7d5) | slow | met |
+| array read delay, drawn array alone, worst of the pairs apart, together and with the write bitlines moving (project row) | 1.1 ns | 1.378 ns at slow (0.693 ns at typ, 0.387 ns at fast), extracted (`signoff/issra_array.toml`, clean clone of 488f7d5) | typ, slow, fast | missed at slow, pending |
 | bitcell area | reported | 18.50 um2 (4.83 x 3.80 um pitch), drawn | | reported |
 | planted circuit faults: keeper width and length swapped; RWL driver PMOS ten times too long; row 5's near-byte driver on the far byte's predecode line | caught | read access 61.4 ns against 6 ns (88 late bits); model mean plus 4 sigma 4.697 ns against 3 ns; 2 wrong word lines against 0 at each corner | slow; typ; every corner of the row | caught |
 | planted layout fault: missing RBL via | caught | LVS mismatch of the bitcell: port RBL lacks its two read-device contacts | | caught |
