@@ -13,7 +13,7 @@ ISSRA sleep testbench
 .option gmin=1e-15
 
 * KLU finds a singular matrix at a PSP gate node of the sleeping array and loses the operating point,
-* so this deck keeps the Sparse solver
+* so the sleeping point is found with the Sparse solver; the awake start below switches to KLU
 .option sparse
 
 * supplies
@@ -187,6 +187,9 @@ if hot
 else
   option gminsteps=1
 end
+* With Sparse, dynamic gmin stepping towards the awake point at sf, 0 C ran over 50 minutes
+* without converging; KLU finds it in 416 iterations
+option klu
 tran 10n 200m 0 2m
 rusage totiter traniter tranpoints time
 wrdata sleep_rails.txt $rails
