@@ -17,6 +17,9 @@ set vdda_rail 0.54
 # put the far byte's WWL midway between WWL and RWL, 0.375 um from each
 set far_track 1.125
 set byte_columns 8
+
+# open a gap between the two columns of each mirrored pair, whose read bitlines face each other
+set pair_gap 1.00
 set wordlines [list WWL%d_0 $wwl WWL%d_1 $far_track RWL%d 1.70 RWLB%d 2.97]
 
 source [file join [file dirname [info script]] draw.tcl]
@@ -24,6 +27,12 @@ source [file join [file dirname [info script]] draw.tcl]
 # find a track's position from the lower edge of its row or column
 proc place_track {offset pitch flipped} {
     return [expr {$flipped ? $pitch - $offset : $offset}]
+}
+
+# find the left edge of a column
+proc column_x {column} {
+    global width pair_gap
+    return [expr {$column * $width + (($column + 1) / 2) * $pair_gap}]
 }
 
 # start the array cell and find the bitcell
@@ -37,7 +46,7 @@ load $cell
 # neighbours share rails, wells and taps.
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {$column * $width}]
+        set x [column_x $column]
         set y [expr {$row * $height}]
         box ${x}um ${y}um ${x}um ${y}um
         getcell issra_bitcell
@@ -50,8 +59,29 @@ select clear
 
 # join the VSS rails on the left and the VDDA rails on the right
 # The rails of alternate rows carry different supplies, so each strap meets only its own.
-set array_width [expr {$columns * $width}]
+set array_width [column_x $columns]
 set array_height [expr {$rows * $height}]
+
+# fill each gap with the rails, n-well and read word lines that the cells carry to their edges
+for {set column 1} {$column < $columns} {incr column 2} {
+    set x1 [expr {[column_x $column] - $pair_gap}]
+    set x2 [column_x $column]
+    for {set row 0} {$row <= $rows} {incr row} {
+        set y [expr {$row * $height}]
+        if {$row % 2} {
+            rect m1 $x1 [expr {$y - $vdda_rail}] $x2 [expr {$y + $vdda_rail}]
+            rect nwell $x1 [expr {$y - 1.90}] $x2 [expr {$y + 1.90}]
+        } else {
+            rect m1 $x1 [expr {max(0, $y - $rail)}] $x2 [expr {min($array_height, $y + $rail)}]
+        }
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        foreach offset {1.70 2.97} {
+            set y [expr {$row * $height + [place_track $offset $height [expr {$row % 2}]]}]
+            rect m3 $x1 [expr {$y - 0.10}] $x2 [expr {$y + 0.10}]
+        }
+    }
+}
 rect m1 -0.56 0 -0.30 $array_height
 for {set row 0} {$row <= $rows} {incr row 2} {
     set y [expr {$row * $height}]
@@ -68,8 +98,8 @@ for {set row 1} {$row < $rows} {incr row 2} {
 # The near byte's WWL is cut between columns 7 and 8. The far byte's WWL passes over the near
 # byte on a track of its own and jogs onto its cells at the start of column 8, 0.30 um clear
 # of column 7's segment.
-set near_end [expr {$byte_columns * $width - $wwl_end}]
-set far_start [expr {$byte_columns * $width + $wwl_end}]
+set near_end [expr {[column_x $byte_columns] - $wwl_end}]
+set far_start [expr {[column_x $byte_columns] + $wwl_end}]
 set jog_right [expr {$far_start + 0.20}]
 for {set row 0} {$row < $rows} {incr row} {
     set flipped [expr {$row % 2}]
@@ -85,7 +115,7 @@ for {set row 0} {$row < $rows} {incr row} {
 set index 1
 foreach {name offset} $bitlines {
     for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {$column * $width + [place_track $offset $width [expr {$column % 2}]]}]
+        set x [expr {[column_x $column] + [place_track $offset $width [expr {$column % 2}]]}]
         rect m2 [expr {$x - 0.10}] 0 [expr {$x + 0.10}] 0.20
         label_port $name$column m2 [expr {$x - 0.10}] 0 [expr {$x + 0.10}] 0.20 $index bidirectional signal
         incr index

@@ -228,13 +228,13 @@ def test_mismatch_program_races_the_write_timer():
 
 def test_read_access_cases():
     print("read access: apart, together, then apart again with CLKB moved so that the write bitlines move inside the read")
-    program = stimulus.read_access_program(15, 0, 1, 25.1e-9)
+    program = stimulus.read_access_program(15, 0, 1, 25.5e-9)
     reads = stimulus.expected_reads(program)
     critical = [read for read in reads if read["address"] == 15]
     assert [read["word"] for read in critical] == [0x5555, 0xAAAA, 0xFFFF, 0x0000, 0x5555]
     edge = [read for read in reads if read.get("case") == "write_edge"]
     assert len(edge) == 1 and edge[0]["address"] == 15 and edge[0]["cycle"] == 8
-    assert edge[0]["clkb_rise"] - stimulus.clka_rise(8) == pytest.approx(25.1e-9)
+    assert edge[0]["clkb_rise"] - stimulus.clka_rise(8) == pytest.approx(25.5e-9)
     before = reads[reads.index(edge[0]) - 1]["word"]
     assert before ^ edge[0]["word"] == 0xFFFF and before & 0x5555 == 0
     # DA holds the last word read through the read's cycle and the word being read from the next one

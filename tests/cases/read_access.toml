@@ -3,5 +3,5 @@ kind = "read_access"
 address = 15
 other = 0
 spare = 1
-write_edge_delay_ns = 25.1
+write_edge_delay_ns = 25.5
 prefix = "xdut"
