@@ -6,8 +6,8 @@ import sys
 import klayout.lay as lay
 import klayout.db as db
 
-# a 2 x 2 block of cells in the array's lower-left corner, rails and taps included
-CORNER_UM = (-0.8, -0.3, 10.0, 7.9)
+# a 2 x 2 block of cells in the array's lower-left corner, rails, taps and the first pair's 1 um gap included
+CORNER_UM = (-0.8, -0.3, 11.0, 7.9)
 
 
 def plot(gds, png, box_um=None, width=640):

@@ -5,7 +5,7 @@ The layout pictures in this folder are generated from the GDS of the drawn bitce
 | File | Contents |
 |---|---|
 | `issra_bitcell.png` | the 10T bitcell, 4.83 x 3.80 um |
-| `issra_array_corner.png` | the lower-left corner of the 16 x 16 array, two rows by two columns with the VSS strap and the row 0 and row 1 word-line labels |
+| `issra_array_corner.png` | the lower-left corner of the 16 x 16 array, two rows by two columns with the 1 um gap inside their mirrored pair, the VSS strap and the row 0 and row 1 word-line labels |
 | `read_energy_toggle.png` | read energy per word against the share of bits that change, model at typ, slow and fast, with the read_energy bench's sequence on transistors and in the model |
 | `read_access_distribution.png` | read access distribution of the model at typ, slow and fast, with its mean plus 4 sigma and the transistors' critical column |
 | `retention_temperature.png` | retention current and the array's retention voltage against temperature, at typ and fast |
