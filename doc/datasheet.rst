@@ -14,12 +14,12 @@ schematic or the extracted layout. Its benches simulate the extracted bitcell ar
 periphery as schematic (leaf cells netlisted from xschem, with estimated wire loads). "CI" means
 the clean-clone ``bash .ci/run`` recorded in ``doc/cost.rst``, in which every input is launched
 0.5 ns after its rising clock edge and the read decoder makes RWLB from the predecode lines.
-Some figures were not made again on that circuit, and each says so where it stands: the port
-timing search and the power at slow and fast (``make datasheet-runs``), the retention current
-against temperature, and the model bench at slow and fast (``make model-corners``). ``make
-datasheet-runs`` was started on the circuit with a gap inside each column pair, which was then
-taken out, and stopped, and neither target was run on the present circuit, so these figures come
-from the earlier runs that they name. They stand in ``signoff/pending`` (``datasheet_runs``).
+The port timing search, the power at slow and fast, the retention current against temperature
+(``make datasheet-runs``) and the model bench at slow and fast (``make model-corners``) come from
+the runs of those two targets on a scratch clone of commit 6227154, whose circuit is the present
+one, with the 1 um gap inside each column pair drawn: the commands of ``make datasheet-runs`` ran
+side by side, each with its own output folder, and ``make datasheet-plots`` then drew the plots
+from them.
 
 Pins
 ----
@@ -127,14 +127,15 @@ Timing
 
 The access time is measured from CLKB at 50% to QB at 50%, on a bit that changes, as the worse
 of a rising and a falling output, with QB loaded by one ``sg13g2_inv_1`` and 10 fF. Odd columns
-are mirrored, so the read bitlines of columns 2k and 2k+1 run side by side for the whole column.
-The read access bench
+are mirrored, so the read bitlines of columns 2k and 2k+1 run side by side for the whole column,
+with a 1 um gap between the two columns of each pair that cuts their coupling from 4.73 to
+1.92 fF. The read access bench
 therefore reads the critical word (row 15) three ways and quotes the slowest: each bitline
 moving against its neighbour (0x5555 after 0xAAAA), every bitline moving together (0xFFFF after
 0x0000), and the first case again with the write bitlines moving inside the read. Port A's
 bitlines follow DA when the data latches reopen, about 2.7 ns after CLKA falls at slow, 0 C, and
 CLKA and CLKB are independent, so a user can place that edge anywhere in a read. The bench
-places CLKB 25.1 ns behind CLKA, the slowest of the offsets it was run with, with DA making the
+places CLKB 25.5 ns behind CLKA, the slowest of the offsets it was run with, with DA making the
 same transition as the word read, so each WBLB falls while the read bitline of its column
 rises. That case is the slowest at both temperatures. RWLB is made from the row's predecode
 lines beside the row NAND, so it falls before RWL rises, and a rising bitline does not wait for
@@ -143,13 +144,13 @@ the PMOS half of the cell's transmission gate.
 Setup and hold are the least times, before and after the rising clock edge, at which an input
 change still leaves the cycle with the intended result: the addressed word read on QB, or
 exactly the addressed word written with the intended data and no other word disturbed. They
-were found by bisection to 0.125 ns on the schematic periphery (``make datasheet-runs``,
-``issra/port_timing.py``), with each input moving in both directions (all four address bits at
+were found by bisection to 0.125 ns on the schematic periphery (``make datasheet-runs`` on the
+present circuit, ``issra/port_timing.py``), with each input moving in both directions (all four address bits at
 once) through a kit buffer with 100 ps edges, and with the pin wires of the core. The read deck
 drives one column of cells with the rest of each row lumped at 25 fF. The write deck drives the
 two rows that its cases write with all 16 cells and 16 write drivers, neighbouring columns
 taking opposite data, each row with its near and far write word line on the wire that the drawn
-array extracts for that row (12.1 to 13.0 fF near and 19.2 to 20.1 fF far, with 4.4 fF between
+array extracts for that row (12.7 to 13.7 fF near and 20.5 to 21.4 fF far, with 4.9 fF between
 them, read from the extracted array by ``issra/array_loads.py``), and one cell of every other
 row with the rest of the row lumped.
 
@@ -182,7 +183,7 @@ quarter period behind CLKA, so that unaligned clocks and the collision window st
      - ns
      - 0.000
      - 0.000
-     - 0.125
+     - 0.000
      - 0.000
    * - REB setup to CLKB rising
      - ns
@@ -250,14 +251,14 @@ edge passed and one at the edge failed. The pass criterion is checked 4 ns after
 clock edge as well, so an input that moves during the high phase is shown not to disturb the
 word when the latches reopen. Every hold time is below the 0.5 ns after the edge at which the
 benches launch their inputs. Add margin for the clock and input wiring outside the macro, which
-these runs do not see. The four searches took 136 CPU minutes on this machine.
+these runs do not see. The four searches on the present circuit ran with two decks at a time
+beside the other runs of ``make datasheet-runs``; the four of the circuit before the read
+decoder change took 136 CPU minutes on this machine.
 
 WEA0 and WEA1 were each moved alone with the other enable high. A case passes when the byte of
 the enable that is taken is written and the byte of the one that is not keeps its old data,
-while the other byte is written in every case. Part of these searches ran before the timer's
-detector moved from VDDP to VDD (``doc/failures/timer-detector-floating-in-sleep.md``), which
-changes when the latches reopen after the falling edge and not their closing at the rising edge
-that these times measure.
+while the other byte is written in every case. Against the searches on the circuit before the
+read decoder change and the 1 um gap, only the AB hold time at sf moved, from 0.125 to 0 ns.
 
 .. list-table:: Read access, CLKB 50% to QB 50%, worst data edge
    :header-rows: 1
@@ -268,30 +269,30 @@ that these times measure.
      - Model mean
      - Model mean + 4 sigma
    * - typ, 1.20 V, 27 C
-     - 1.52 ns (critical column)
-     - 1.58 ns
-     - 1.69 ns
+     - 1.37 ns (critical column)
+     - 1.41 ns
+     - 1.51 ns
    * - slow, 1.08 V, 0 C
-     - 3.03 ns whole core, write bitlines moving; 2.94 ns pairs apart; 2.35 ns together
-     - not run
-     - not run
+     - 2.72 ns whole core, write bitlines moving; 2.63 ns pairs apart; 2.41 ns together; 2.64 ns critical column
+     - 2.72 ns
+     - 3.00 ns
    * - slow, 1.08 V, 85 C
-     - 2.66 ns whole core, write bitlines moving; 2.61 ns pairs apart; 2.11 ns together
+     - 2.41 ns whole core, write bitlines moving; 2.35 ns pairs apart; 2.16 ns together
      -
      -
    * - fast, 1.32 V, 85 C
-     - not run
-     - not run
-     - not run
+     - 0.82 ns (critical column)
+     - 0.86 ns
+     - 0.91 ns
 
-The typ figures come from the model bench of CI, which times the critical column (row 15 into
-column 15, beside column 14) on the extracted array with the schematic decoder, read buffers and
-sleep block, with the pairs apart. The slow figures come from the read_access bench of CI, which
-runs the whole core. The model bench was not run at slow and fast on the present read decoder
-(``make model-corners``). The specification bounds read access at 6 ns at slow, and its stretch
-aim of 3 ns is met at 85 C and missed at 0 C by 34 ps on the case with the write bitlines moving
-inside the read. With the write bitlines still it is met at both temperatures. The attempts on
-it are in ``doc/attempts/read-access-stretch.md``.
+The critical column and model figures come from the model bench (``make model-corners``; at typ
+the same bench runs in CI), which times the critical column (row 15 into column 15, beside column
+14) on the extracted array with the schematic decoder, read buffers and sleep block, with the
+pairs apart. The whole-core figures at slow come from the read_access bench of CI. The
+specification bounds read access at 6 ns at slow, and its stretch aim of 3 ns is met at both
+temperatures with the 1 um gap inside each column pair; without the gap it was missed at 0 C by
+34 ps on the case with the write bitlines moving inside the read. The attempts on it are in
+``doc/attempts/read-access-stretch.md``.
 
 Collision window
 ~~~~~~~~~~~~~~~~
@@ -401,61 +402,61 @@ from ``make datasheet-runs`` on commit 901e0ae.
      - typ, 1.20 V, 27 C
      - slow, 1.08 V, 0 C
      - fast, 1.32 V, 85 C
-   * - Power, both ports at 20 MHz, random data, addresses and byte enables, sequencer included (transistors; slow and fast from 901e0ae)
+   * - Power, both ports at 20 MHz, random data, addresses and byte enables, sequencer included (transistors; typ from CI, slow and fast from ``make datasheet-runs``)
      - uW
-     - 21.0
-     - 21.4
-     - 40.6
+     - 20.9
+     - 16.8
+     - 28.4
    * - Read energy, same word at the same address (transistors)
      - pJ
-     - 0.162
+     - 0.166
      -
      -
    * - Read energy, random words at random addresses (transistors)
      - pJ
-     - 0.494
+     - 0.481
      -
      -
    * - Read energy, same word over random words (transistors; limit 35% at typ)
      - %
-     - 32.9
+     - 34.5
      -
      -
-   * - Read energy, same word (model; slow and fast before the RWLB change)
+   * - Read energy, same word (model)
      - pJ
-     - 0.161
-     - 0.110
-     - 0.247
-   * - Read energy, random words (model, the read_energy sequence; slow and fast before the RWLB change)
+     - 0.165
+     - 0.130
+     - 0.279
+   * - Read energy, random words (model, the read_energy sequence)
      - pJ
-     - 0.484
-     - 0.365
-     - 0.624
+     - 0.472
+     - 0.385
+     - 0.659
    * - Read energy per rising bitline, per falling bitline (model)
      - pJ
-     - 0.049, 0.018
-     - 0.040, 0.015
-     - 0.059, 0.022
+     - 0.049, 0.019
+     - 0.041, 0.015
+     - 0.060, 0.023
    * - Read energy per charge of a bitline pair's coupling (model)
      - pJ
-     - 0.0079
-     - 0.0066
-     - 0.0093
+     - 0.0032
+     - 0.0027
+     - 0.0036
    * - Write energy of every CLKA cycle: clock, latches and the shared timer, with no byte enabled (model)
      - pJ
      - 0.208
-     -
-     -
+     - 0.162
+     - 0.286
    * - Write energy per enabled byte, DA[7:0] and DA[15:8] (model)
      - pJ
-     - 0.019, 0.029
-     -
-     -
-   * - Write energy, whole word, same word at the same address (model)
+     - 0.021, 0.031
+     - 0.016, 0.025
+     - 0.026, 0.039
+   * - Write energy, whole word, same word at the same address (model: the fixed part and both bytes)
      - pJ
-     - 0.257
-     -
-     -
+     - 0.260
+     - 0.204
+     - 0.350
    * - Retention current, asleep, sequencer excluded (transistors, sleep bench of CI; limit 2 uA at fast)
      - uA
      - 0.0073
@@ -479,21 +480,22 @@ from ``make datasheet-runs`` on commit 901e0ae.
 
 Before the shared timer, each write driver timed its own latch with an 8 um delay device, and
 the model bench gave 0.60 pJ of fixed write energy at typ and the traffic bench 28.7 uW (CI of
-commit dcee0d1). With the timer the fixed energy is 0.208 pJ, and the traffic bench gives
-21.0 uW (both CI). Making RWLB from the predecode lines raised the fixed read energy from 0.145
-to 0.162 pJ (read_energy bench of CI), because P and Q now also drive the 16 RWLB gates and P's
-wider driver swings on every read. The traffic bench now also draws each write's enables from all four values, so 10 of
-its 32 writes write nothing and 15 write one byte, and its power figure moves with both changes.
-The power at slow and fast predates both.
+commit dcee0d1). With the timer the fixed energy is 0.208 pJ. Making RWLB from the predecode
+lines raised the fixed read energy from 0.145 to 0.162 pJ (read_energy bench of the CI run of
+a55b89c), because P and Q now also drive the 16 RWLB gates and P's wider driver swings on every
+read, and the 1 um gap inside each column pair, which lengthens each word line by 8 um, raised it
+to 0.166 pJ while it cut a random read from 0.494 to 0.481 pJ, since the paired read bitlines
+couple less. The read energy ratio thus rose from 32.9% to 34.5%, within the 35% limit. The
+traffic bench draws each write's enables from all four values, so 10 of its 32 writes write
+nothing and 15 write one byte.
 
-A byte written alone costs 0.005 pJ more than its share of a whole-word write, the charge of the
-4.4 fF between the two word lines of its row, and each enable that turns on or off between
-cycles adds 0.009 or 0.025 pJ. The model bench at slow and fast was not run on the byte-write
-decoder, so those columns give no write energy. The workload replay (``python3 -m
+A byte written alone costs 0.007 pJ more than its share of a whole-word write at typ, the charge
+of the 4.9 fF between the two word lines of its row, and each enable that turns on or off between
+cycles adds 0.009 or 0.025 pJ. The workload replay (``python3 -m
 issra.workload``, ``--masks``) books a byte mask for every word.
 
 The fast corner's read energy is higher mostly because of leakage, which the model books into
-every 50 ns cycle (1.46 uW on the read port at 85 C). At fs, 1.08 V, 85 C, where the retention
+every 50 ns cycle (1.48 uW on the read port at 85 C). At fs, 1.08 V, 85 C, where the retention
 voltage is lowest, the hold SNM mean is 322.4 mV and its sigma 11.68 mV (CI), so the mean minus
 4 sigma is 275.6 mV against the specification's 50 mV.
 
@@ -511,16 +513,16 @@ The last term is the coupling between the paired bitlines of columns 2k and 2k+1
 supply charges twice when the pair moves apart, once when one line leaves the other and not at
 all when they move together, so once per pair and change on random data. The model bench fits
 E_fixed, E_rise, E_fall, E_pair and the address terms to 14 reads of mixed data in its own run,
-and the fit meets every one of them within 2.1%. A changed address adds 0.007 pJ for each of AB0
-and AB1 and 0.024 pJ for each of AB2 and AB3 at typ, which also swap a predecode line. The plot shows the model lines at the three corners and,
+and the fit meets every one of them within 4.5% at typ. A changed address adds 0.009 pJ for each
+of AB0 and AB1 and 0.039 pJ for each of AB2 and AB3 at typ, which also swap a predecode line. The plot shows the model lines at the three corners and,
 at typ, the read_energy bench's own sequence of 12 repeated and 12 random reads (7.5 bits change
-in a random read on average) on transistors and in the model. The model's random read is 1.7%
-below the transistors' at typ (0.445 against 0.453 pJ), and its ratio 31.4% against 31.2%.
+in a random read on average) on transistors and in the model. The model's random read is 1.9%
+below the transistors' at typ (0.472 against 0.481 pJ), and its ratio 34.9% against 34.5%.
 
 A packet replayed through the model (``python3 -m issra.workload MODEL.json`` on the model of the
-CI run at typ, a 32-word preamble of 0xAAAA and 1,968 random words, each written to the next
-address and read back) costs 0.155 pJ per preamble read and 0.451 pJ per payload read, 0.447 pJ
-per read and 0.934 pJ per write on average, 2.76 nJ in all, at typ. The replay of 2,000 words takes about
+``make model-corners`` run at typ, a 32-word preamble of 0xAAAA and 1,968 random words, each
+written to the next address and read back) costs 0.186 pJ per preamble read and 0.473 pJ per
+payload read, 0.469 pJ per read and 0.580 pJ per write on average, 2.10 nJ in all, at typ. The replay of 2,000 words takes about
 0.02 s of CPU.
 
 .. image:: images/read_energy_toggle.png
@@ -535,11 +537,12 @@ buffer into QB), each simulated on the loads of the extracted array. Its spread 
 device's threshold sigma (3.9 mV um for NMOS and 2.2 mV um for PMOS over the square root of the
 gate area) times the part's sensitivity to that threshold, simulated by shifting it, with the
 devices taken as independent. The bitline part is scaled by (C_RBL + m C_pair) / C_RBL, where
-C_pair is the 4.73 fF between the paired bitlines in the extracted array and m is 2 when the
+C_pair is the 1.92 fF between the paired bitlines in the extracted array with its 1 um gap
+inside each pair (4.73 fF without the gap) and m is 2 when the
 pair moves apart, 1 beside a still line and 0 when they move together. The model, on the pairs
-moving apart, agrees with the extracted critical column within 5.2% at typ (CI), 3.9% at slow
-and 8.7% at fast (limit 15% at typ). At slow the sigma of the rising edge is 82 ps, so the mean
-plus 4 sigma reaches 3.69 ns.
+moving apart, agrees with the extracted critical column within 3.2% at typ, 2.7% at slow and
+4.8% at fast (limit 15% at typ; ``make model-corners``). At slow the sigma of the rising edge is
+72 ps, so the mean plus 4 sigma reaches 3.00 ns.
 
 .. image:: images/read_access_distribution.png
    :alt: read access time distribution at typical, slow and fast
@@ -548,7 +551,7 @@ Retention
 ~~~~~~~~~
 
 Asleep, the periphery rail VDDP is off and discharged, and the array rail VDDA sits on the
-clamp, 170 to 205 mV below VDD at typ and fast and 184 mV at slow in these runs. The retention current is what VDD delivers, less
+clamp, 170 to 204 mV below VDD at typ and fast and 184 mV at slow in these runs. The retention current is what VDD delivers, less
 the sequencer's, with every input pin held high. It rises about tenfold for every 55 C, and the
 retention voltage falls by 14 to 26 mV from 0 to 85 C as the array's leakage grows against the
 clamp. The plot comes from the sleep runs of ``make datasheet-runs`` at typ and fast. A run at
@@ -577,7 +580,7 @@ Area
    * - Bitcell, drawn
      - 18.50 um\ :sup:`2` (4.83 x 3.80 um pitch)
    * - Array of 16 x 16 cells with its straps, drawn
-     - 4,771 um\ :sup:`2` (78.4 x 60.86 um)
+     - 5,258 um\ :sup:`2` (86.4 x 60.86 um)
    * - Periphery and sequencer
      - not drawn; the sequencer alone was placed and routed by the stock flow in a 100 um core
        for its timing and routing rows
@@ -585,9 +588,11 @@ Area
 The bitcell area is the bitcell configuration's area row, and the array size is the bounding box
 of its GDS. The far byte's write word line runs on a second Metal3 track between the near
 byte's line and RWL, inside the cell height, so the byte-write enables left the bitcell and the
-array the same size (bounding boxes of the GDS before and after the change). Each near-byte
-line extracts at 12.1 fF and each far-byte line at 19.2 fF, 4.4 fF of which is to the near line
-of its row and 6.2 fF to its RWL. The periphery grew by 16 word-line drivers, a second enable
+array the same size (bounding boxes of the GDS before and after the change). The 1 um gap inside
+each of the eight column pairs widens the array by 8 um (4,771 um\ :sup:`2` without it) and
+lengthens every word line by as much. Each inner near-byte line extracts at 13.7 fF and each
+inner far-byte line at 21.4 fF, 4.9 fF of which is to the near line of its row and 6.8 fF to
+its RWL (``issra/array_loads.py`` and the capacitors of the extracted array, summed by net). The periphery grew by 16 word-line drivers, a second enable
 latch, four high predecode lines and the shared timer (353 devices in the write decoder against
 200), while each write driver lost the 8 devices of its own delay (18 against 26).
 

@@ -274,7 +274,7 @@ is now built.
      - The loads, path and write simulations are decks under ``benches/model/``, and
        ``benches/blocks/read_path.sp`` is the one read path deck of the model bench and of
        ``make crossings``. The Python assembles the model from the figures that they print.
-     - ``model`` bench; ``make block-read_path``; ``crossings_rerun`` in ``signoff/pending``.
+     - ``model`` bench; ``make block-read_path``; the read path rows of ``doc/crossings.rst``.
    * - W1
      - Every bench changed its inputs 10 ns after the falling clock edge, so no bench raced
        the latches that reopen at that edge against the word line.
@@ -348,8 +348,9 @@ single bank and are built. B1 to B5 belong to ISSRA-32, which is not built yet, 
      - serious
      - The array bench reads every bitline together, the pairs apart, and the pairs apart with
        the write bitlines moving inside the read, and the row judges the worst. Unmirrored
-       columns and a 1 um gap inside each pair were tried. The row is still missed, and its
-       limit is unchanged.
+       columns were tried and are slower (1.551 ns at slow). A 1 um gap inside each mirrored pair
+       is drawn and takes the row from 1.378 to 1.131 ns at slow; it is still missed by 0.031 ns,
+       and its limit is unchanged.
      - ``array_read_delay`` row of ``signoff/issra_array.toml``;
        ``doc/attempts/array-read-worse-case.md``; ``issra_array:spec:array_read_delay`` in
        ``signoff/pending``.
@@ -358,18 +359,19 @@ single bank and are built. B1 to B5 belong to ISSRA-32, which is not built yet, 
      - moderate
      - RWLB is a NAND of the row's predecode lines on VDD, beside the row NAND, so it falls a
        stage ahead of RWL. The path split before and after is in the read access stretch
-       record.
+       record. With the gap of P2 drawn, the stretch of 3 ns at slow is met at 0 and 85 C.
      - ``read_access`` and ``read_access_fast_stretch`` rows; the planted RWL driver fault still
        caught by ``model_access_4sigma_typ``.
    * - P4
      - No bench moved a write bitline inside a read, so unmirrored columns could be neither taken
        nor ruled out.
      - moderate
-     - The read access bench adds a third case: CLKB 25.1 ns behind CLKA, the slowest of the
-       offsets tried at slow, 0 C, and DA moving as the read data, so every write bitline edge
-       lands inside the read against the RBL beside it. The bench prints where the WBLB edge and
-       the RBL crossed half supply. Unmirrored columns read 0.25 ns slower in that case and were
-       not taken.
+     - The read access bench adds a third case: CLKB 25.5 ns behind CLKA, the slowest of the
+       offsets tried on the gapped array at slow, 0 C (25.1 ns on the array without the gap), and
+       DA moving as the read data, so every write bitline edge lands inside the read against the
+       RBL beside it. The bench prints where the WBLB edge and the RBL crossed half supply.
+       Unmirrored columns read 0.25 ns slower in that case and were not taken; the gapped pairs
+       read fastest and are drawn.
      - ``read_access`` rows (``access_write_edge_ns``, ``write_edge_wblb_ns``,
        ``write_edge_rbl_ns``); ``tests/test_stimulus.py``; ``tests/test_readback.py``.
    * - P5
@@ -386,8 +388,9 @@ single bank and are built. B1 to B5 belong to ISSRA-32, which is not built yet, 
        bench gives it at fast.
      - minor
      - The reason text names fast, and the write decoder deck is among the crossing blocks of
-       ``make crossings``, which was not yet run on the present circuit.
-     - ``write_timer_margin`` row; ``crossings_rerun`` in ``signoff/pending``.
+       ``make crossings``.
+     - ``write_timer_margin`` row; the write decoder rows of ``doc/crossings.rst`` (``make
+       crossings`` on the present circuit, 96 of 96 runs passed).
    * - P7
      - The datasheet's power, retention and port timing figures, the crossing table and the
        write path crossing deck lagged the circuit, and the loads of the two write word lines
@@ -396,11 +399,10 @@ single bank and are built. B1 to B5 belong to ISSRA-32, which is not built yet, 
      - The write path deck launches its inputs 0.5 ns after the rising edge with single-byte and
        whole-word writes, the write decoder deck is among the crossing blocks, and the loads of
        every write word line come from the extracted array through ``issra/array_loads.py``,
-       which also checks the timer's copy load against them. ``make datasheet-runs`` and ``make
-       crossings`` were started on the array with a gap inside each pair, which was taken out,
-       and were not run again on the present circuit.
-     - ``tests/test_array_loads.py``; ``datasheet_runs`` and ``crossings_rerun`` in
-       ``signoff/pending``.
+       which also checks the timer's copy load against them. ``make datasheet-runs``, ``make
+       model-corners`` and ``make crossings`` were run on the present circuit, and the datasheet
+       and the crossing table name those runs.
+     - ``tests/test_array_loads.py``; ``doc/datasheet.rst``; ``doc/crossings.rst``.
    * - P8
      - The hold SNM bench wrote its two decks as Python strings.
      - minor

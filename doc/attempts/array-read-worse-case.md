@@ -48,7 +48,7 @@ Every figure here is from the extracted array, with capacitance only, as signoff
 
     signoff run signoff/issra_array.toml -j 1
 
-The drawn array was run with that command. The attempts were simulated with
+The array without a gap and the drawn one were run with that command. The attempts were simulated with
 the same command on a copy of the configuration whose `layout` key names the GDS that the
 attempt's array script draws into `build/`. With each attempt's script,
 `signoff run signoff/issra_array.toml --only drc,lvs,pex` then passed DRC and LVS and gave an
@@ -61,11 +61,11 @@ capacitance only.
 
 | Layout | RBL wire | To the paired RBL | To its own WBLB | To the next column's WBL | Array area |
 |---|---|---|---|---|---|
-| Mirrored columns (drawn) | 15.16 fF | 4.73 fF | 1.23 fF | none within the pitch | 4771.4 um2 |
+| Mirrored columns, no gap | 15.16 fF | 4.73 fF | 1.23 fF | none within the pitch | 4771.4 um2 |
 | Attempt 1: not mirrored | 15.98 fF (13.48 fF on column 15) | none | 1.23 fF | 5.04 fF | 4771.4 um2 |
-| Attempt 2: 1 um gap in each pair | 13.17 fF | 1.92 fF | 1.23 fF | none within the pitch | 5258.3 um2 |
+| Attempt 2: 1 um gap in each pair (drawn) | 13.17 fF | 1.92 fF | 1.23 fF | none within the pitch | 5258.3 um2 |
 
-## Mirrored columns (drawn)
+## Mirrored columns without a gap
 
 | Corner | Together, rise / fall | Apart, rise / fall | WBL moving, rise / fall | `read_ns` |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ makes the slowest case of all: 1.551 ns at slow on the inner columns, with the e
 the RWL source edge (1.506 ns at 0.9 ns, and 0.944 ns at 1.1 ns, after the crossing). Column 15
 has no WBL on its right and reads in at most 1.008 ns at slow in that case.
 
-On this row's figures the unmirrored array is slower than the drawn one by 0.173 ns at slow, and
+On this row's figures the unmirrored array is slower than the mirrored array without a gap by 0.173 ns at slow, and
 it meets 1.1 ns only while the write bitlines stand still. On the whole core it is slower too.
 The read access bench at slow, 0 C, with the read decoder that drives RWLB from the predecode
 lines and the write bitlines moving inside the read (CLKB 25.1 ns behind CLKA), gave 3.283 ns
@@ -128,7 +128,7 @@ was stopped before its end, read every pattern at every corner. It costs 10.2% o
 20.5 fF in place of 19.2 fF, because each write word line is 8 um longer. It was drawn and then
 taken out again, because the sleep bench's awake start on the gapped array did not finish within
 its 60 minutes at fast and at sf (see the failure note 'Sleep bench stalls on the gapped array'),
-and a bench that cannot run fails its rows.
+and a bench that cannot run fails its rows. It is drawn again now (see Result).
 
 The same script with a 1.50 um gap was drawn into `build/`, passed DRC and LVS, and was run at
 slow alone with `signoff sim` on a copy of the configuration (`array_read --corner slow -j 1`).
@@ -141,11 +141,16 @@ that the row is met.
 
 | Layout | `read_ns`, typ | `read_ns`, slow | `read_ns`, fast | Worst case at slow | Area |
 |---|---|---|---|---|---|
-| Mirrored columns (drawn) | 0.693 ns | 1.378 ns | 0.387 ns | pairs apart, WBLB moving | 4771.4 um2 |
+| Mirrored columns, no gap | 0.693 ns | 1.378 ns | 0.387 ns | pairs apart, WBLB moving | 4771.4 um2 |
 | 1: not mirrored | 0.770 ns | 1.551 ns | 0.446 ns | next column's WBL moving | 4771.4 um2 |
-| 2: 1 um gap in each pair | 0.569 ns | 1.131 ns | 0.325 ns | pairs apart, WBLB moving | 5258.3 um2 |
+| 2: 1 um gap in each pair (drawn) | 0.569 ns | 1.131 ns | 0.325 ns | pairs apart, WBLB moving | 5258.3 um2 |
 | 2 with a 1.50 um gap (slow only) | not run | 1.096 ns | not run | pairs apart, WBLB moving | 5501.7 um2 |
 
-The mirrored array without a gap stays drawn, and the row stays missed at 1.378 ns at slow with
-the limit unchanged. The gap would take it to 1.131 ns. The rest of the delay is the cell's own
-drive into the RBL and the own-column WBLB moving against it, which a wider gap does not remove.
+The 1 um gap of attempt 2 is drawn. It was first taken out again because the sleep bench stalled
+on it, and drawn back once that bench found its awake point with KLU (failure note 'Sleep bench
+stalls on the gapped array', Later fix). `signoff run signoff/issra_array.toml` on a scratch clone
+of the committed layout gave the same 1.131 ns at slow (0.325 ns at fast), and the row stays
+missed by 0.031 ns with the limit unchanged. The rest of the delay is the cell's own drive into
+the RBL and the own-column WBLB moving against it, which a wider gap does not remove: the 1.50 um
+gap reads in 1.096 ns, too close to the limit for the sweep's resolution to show it met, at
+another 4.6% of array area.

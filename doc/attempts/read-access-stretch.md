@@ -12,7 +12,9 @@ worse. The specification's stretch row asks for at most 3 ns at slow, 1.08 V, at
 In the first drawn array the odd columns were mirrored, so the RBLs of columns 2k and 2k+1 ran
 0.92 um apart (0.72 um edge to edge) along the whole column. The three attempts below change
 the layout to take that pair coupling out of the read. None of them is drawn: the mirrored
-array stays, and the stretch row stays missed at 3.206 ns (see Result).
+array stays, and the stretch row stays missed at 3.206 ns (see Result). The last two sections
+follow the read decoder change and end with a 1 um gap inside each mirrored pair, which is now
+drawn and meets the stretch.
 
 ## How the figures were made
 
@@ -347,3 +349,26 @@ note 'Sleep bench stalls on the gapped array'). The drawn array has no gap, the 
 25.1 ns behind CLKA, and the stretch is missed at 0 C on the case with the write bitlines moving.
 The figures of the committed circuit at 0 and 85 C come from the clean-clone CI run that
 `doc/cost.rst` and the README quote.
+
+## The gap drawn again
+
+The sleep bench's stall was later traced to the Sparse solver's gmin stepping towards the awake
+point, which stalled on the array without the gap too, and the bench now finds that point with
+KLU (failure note 'Sleep bench's awake start stalled at sf with the RWLB gates on VDD'). On the
+gapped array it then held every bit at all five corners (failure note 'Sleep bench stalls on the
+gapped array', Later fix), so the gap is drawn again, with the write timer's copy load of
+20.5 fF and CLKB 25.5 ns behind CLKA for the read with the write bitlines moving, the slowest
+offset of the gapped array's sweep above.
+
+`signoff sim signoff/issra.toml read_access --corner slow -j 2` on a scratch clone of the
+committed circuit (schematic periphery, extracted gapped array) gave:
+
+| Case | 0 C | 85 C |
+|---|---|---|
+| Pairs apart | 2.629 ns | 2.347 ns |
+| Together | 2.412 ns | 2.158 ns |
+| Write bitlines moving inside the read | 2.724 ns | 2.412 ns |
+
+The stretch of 3 ns is met at both temperatures, by 0.276 ns at 0 C. The whole core's read
+access row keeps its 6 ns limit and the figure quoted in the README and the datasheet comes from
+the clean-clone CI run named there.

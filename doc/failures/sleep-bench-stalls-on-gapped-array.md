@@ -29,3 +29,12 @@ to a node with weak bias.
 The gap was taken out again, so the drawn array is the one without it, and the read access
 stretch stays missed (`doc/attempts/read-access-stretch.md`). Before a gap is drawn again, the
 awake start must be taken apart on the gapped netlist as it was for the detector.
+
+## Later fix
+The awake start of the sleep bench then stalled on the array without the gap too, at sf, in
+dynamic gmin stepping with the Sparse solver ('Sleep bench's awake start stalled at sf with the
+RWLB gates on VDD'). With the awake point and the clamp start-up on KLU, the sleeping point still
+on Sparse, the gapped array's sleep bench held 256 of 256 bits at typ, slow, fast, sf and fs with
+rail errors of 1.7e-5 to 0.0083 mV and 0.650 uA at fast, each awake start and clamp start-up in
+37 to 54 s of analysis time (`signoff sim signoff/issra.toml sleep --corner typ,slow,fast,sf,fs
+-j 5` on a scratch copy with the gap drawn). The gap is drawn again.
