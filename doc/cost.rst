@@ -576,3 +576,123 @@ and the other benches at their cost in the run of db28abb, the sign-off comes to
 minutes, so ``ci_cost`` stays in ``signoff/pending``. The next savings to find are in the sleep
 and wake decks, whose awake and sleeping transients the new RWLB gates made slower, and in the
 hold SNM samples.
+
+The sleep bench's awake point, and the gap drawn
+------------------------------------------------
+
+The clean-clone ``bash .ci/run`` of commit 00f1d51 failed after 6,918 s (115 minutes): its
+sleep bench at sf spent its whole 90 minutes in dynamic gmin stepping with the Sparse solver
+towards the awake operating point and was stopped at its time-out. The other rows of that run
+were not the cause. The sleep bench now finds the sleeping point with Sparse and then switches
+to KLU for the awake point and the clamp start-up, which converged at sf in 416 iterations and
+29 s (``doc/failures/sleep-awake-point-sparse-stall.md``). With that, the sleep bench ran at all
+five corners on the array with the 1 um gap inside each column pair, so the gap is drawn again
+(``doc/failures/sleep-bench-stalls-on-gapped-array.md``).
+
+The runs made outside CI for this change are below, in CPU minutes. The first three rows ran
+before the machine restarted, and their run folders went with it, so their figures are
+estimated from their wall times and the number of runs that shared the eight cores. The rest
+were read from the cumulative CPU time of the scripts that ran them, or summed from the ngspice
+analysis times of their logs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - CPU minutes
+   * - The sleep deck's awake start at sf taken apart (gmin stepping and source stepping with
+       Sparse, ``optran``, gmin stepping with KLU), and the fixed sleep bench at five corners on
+       the array without the gap and with it
+     - about 90, estimated
+   * - Read access at slow, 0 and 85 C, on the gapped array at CLKB offsets of 25.3, 25.5 and
+       25.7 ns and on the committed circuit; the drawn array's and bitcell's sign-off on the
+       gapped array
+     - about 80, estimated
+   * - ``make datasheet-runs``, ``make crossings`` and a clean-clone CI run, started on the
+       committed circuit and stopped by the machine's restart
+     - about 200, estimated
+   * - ``make datasheet-runs`` and ``make model-corners`` on the present circuit, with the first
+       six crossing runs (the commands of both targets run side by side)
+     - 335
+   * - The other 90 runs of ``make crossings`` and the table
+     - 159
+   * - The 40 mismatch samples at the default ``trtol`` on the present circuit, against the
+       ``trtol=20`` runs of CI (``doc/tolerance.rst``), ngspice analysis time
+     - 130
+
+Four crossing runs that were stopped and started again when the job count was raised, about 30
+CPU minutes, are not in these figures.
+
+The clean-clone ``bash .ci/run`` of commit 918db5d, with an empty home folder and a copy of the
+locked limits beside the clone, ran alone on the machine. It took 3,450 s (57.5 minutes) on 8
+cores and 365 CPU minutes (21,791 s of user and 128 s of system time, from ``/usr/bin/time
+-v``), and ended ``SIGNOFF PASS`` for ``signoff/issra.toml`` and ``signoff/issra_bitcell.toml``
+and ``SIGNOFF OPEN`` for ``signoff/issra_array.toml``, whose missed row is pending. The
+specification check of ``signoff/issra.toml`` took 2,558 s of it, its four planted faults 486 s,
+and the array's specification check 375 s. The ngspice analysis time of each bench, summed from
+the run logs of that run, is below beside the run of a55b89c, which shared the machine with
+other simulations. The hold SNM figure is the sum of the samples' own durations, read from the
+times of their files, and the model figure is the ngspice CPU that the bench prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes, a55b89c
+     - Minutes, 918db5d
+   * - patterns, programs 1 to 3
+     - 15
+     - 152 (``trtol=20``, shared machine)
+     - 112 (default ``trtol``)
+   * - patterns, program 4
+     - 2
+     - 13
+     - 15
+   * - cell_mismatch
+     - 40
+     - 67
+     - 58
+   * - traffic
+     - 1
+     - 39
+     - 22
+   * - sleep
+     - 5
+     - 23 for four corners; sf stopped after 47
+     - 4.0 (KLU for the awake start)
+   * - wake
+     - 1
+     - 41
+     - 15
+   * - read_energy
+     - 1
+     - 14
+     - 7.7
+   * - read_access
+     - 2
+     - 19
+     - 11
+   * - write_decoder
+     - 4
+     - 7.1
+     - 5.9
+   * - model (ngspice CPU)
+     - 1
+     -
+     - 7.0
+   * - hold_snm
+     - 300
+     - about 70
+     - about 48
+
+The run's 365 CPU minutes are the lowest of any clean-clone run of the whole sign-off, against
+501 for db28abb before the clocks ran in phase, but they miss the 320 CPU minutes that the
+sign-off must fit and the 240 at which a 2-core machine would finish within CI's 120 minutes:
+such a machine would need about three hours. The bench figures above add up to about 305
+minutes; the planted faults, the drawn array's row, the netlists, the extraction, the Python
+tests and the sequencer's flow make up the rest. The pattern runs are the largest part, at
+7.5 CPU minutes each, and the wider truncation bound that would halve them stopped one of them
+(``doc/failures/pattern-stop-at-trtol-20.md``). ``ci_cost`` stays in ``signoff/pending`` with
+this figure, and the second bank, which the ISSRA architecture (section Cost) allows only
+within the minutes that the single bank frees, is not built.

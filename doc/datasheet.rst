@@ -391,7 +391,7 @@ Electrical characteristics
 Figures marked "model" come from the model bench, whose parameters are simulated on the
 extracted array with the schematic periphery at that corner, at typ in CI. Figures marked
 "transistors" come from whole-macro runs on the same views, at typ in CI and at slow and fast
-from ``make datasheet-runs`` on commit 901e0ae.
+from ``make datasheet-runs`` on the present circuit.
 
 .. list-table::
    :header-rows: 1

@@ -338,7 +338,8 @@ single bank and are built. B1 to B5 belong to ISSRA-32, which is not built yet, 
        mismatch samples with ``trtol=20``, at reltol 1e-4. The traffic bench keeps CLKB a quarter
        period behind CLKA. The pattern runs keep the default ``trtol``, because pattern 3 at slow
        stopped at ``trtol=20``, and so do traffic and read_energy, which moved a quoted digit,
-       and read_access, which moved 10 ps. The sign-off still costs about 430 CPU minutes.
+       and read_access, which moved 10 ps. The clean-clone run of 918db5d took 365 CPU minutes,
+       against 501 before, and misses the 320 that it must fit and the 240 that it aims at.
      - ``doc/tolerance.rst`` (run-by-run comparison of the 40 mismatch samples, and the pattern
        stop); ``doc/cost.rst`` (CPU minutes of the clean-clone run, bench by bench); ``ci_cost``
        in ``signoff/pending``.

@@ -489,20 +489,24 @@ which stopped the sf samples at reltol 1e-3, stays at reltol 1e-4, so ``trtol=20
 widens the step between edges without loosening the solution at each point. The pattern and
 mismatch decks set it with their own ``.options`` line, which follows the header.
 
-The tables below compare the two settings run by run on the present circuit: the default
-``trtol`` from ``signoff sim signoff/issra.toml BENCH`` on a scratch copy whose two decks lack
-the ``.options`` line, and ``trtol=20`` from the clean-clone CI run in ``doc/cost.rst``. Both
-runs are in phase, on the schematic periphery with the extracted array. The figures that the
-documents quote are the bits read correctly and, for the patterns, the worst margin of a
-sampled QB from half supply. The mismatch samples also print their access time, which the
-documents do not quote and which moves by up to about 10 ps.
+The mismatch table below compares the two settings run by run on the present circuit, with the
+1 um gap inside each column pair drawn: the default ``trtol`` from ``signoff sim
+signoff/issra.toml cell_mismatch --corner sf,fs -j 4`` on a scratch clone of commit 6227154
+whose mismatch deck lacks the ``.options`` line, and ``trtol=20`` from the clean-clone CI run of
+918db5d in ``doc/cost.rst``. Both runs are in phase, on the schematic periphery with the
+extracted array. The figures that the documents quote are the bits read correctly and, for the
+patterns, the worst margin of a sampled QB from half supply. The mismatch samples also print
+their access time, which the documents do not quote. An earlier comparison of the same 40
+samples on the array without the gap gave the same bits and moved the access time by at most
+16 ps.
 
 cell_mismatch
    Every one of the 40 samples read 64 of 64 bits at both settings. The access time, which the
-   documents do not quote, moved by at most 16 ps. The 40 samples took 217,983 Newton iterations
-   at the default and 157,693 at ``trtol=20`` (28% fewer). The CPU seconds in the table are not
+   documents do not quote, moved by at most 14 ps. The 40 samples took 214,809 Newton iterations
+   at the default and 155,670 at ``trtol=20`` (28% fewer). The CPU seconds in the table are not
    comparable between the columns, because the default runs shared the machine with up to
-   fifteen other simulations. The mismatch decks take ``trtol=20``.
+   fourteen other simulations and the CI run with the other runs of the sign-off. The mismatch
+   decks take ``trtol=20``.
 
 .. list-table:: cell_mismatch, in phase, reltol 1e-4, default ``trtol`` against ``trtol=20``
    :header-rows: 1
@@ -512,206 +516,206 @@ cell_mismatch
      - Access, ns, default / 20
      - Newton iterations, default / 20
      - CPU s, default / 20
-   * - fs sample 1
-     - 64 / 64
-     - 2.10548 / 2.11815
-     - 5,360 / 3,870
-     - 200 / 85
-   * - fs sample 2
-     - 64 / 64
-     - 2.12482 / 2.14125
-     - 5,363 / 3,809
-     - 215 / 82
-   * - fs sample 3
-     - 64 / 64
-     - 2.07227 / 2.08528
-     - 5,364 / 3,931
-     - 222 / 83
-   * - fs sample 4
-     - 64 / 64
-     - 2.0916 / 2.10084
-     - 5,277 / 3,835
-     - 209 / 83
-   * - fs sample 5
-     - 64 / 64
-     - 2.09843 / 2.11175
-     - 5,334 / 3,875
-     - 616 / 86
-   * - fs sample 6
-     - 64 / 64
-     - 2.12181 / 2.13438
-     - 5,353 / 3,882
-     - 578 / 87
-   * - fs sample 7
-     - 64 / 64
-     - 2.08598 / 2.09868
-     - 5,368 / 3,805
-     - 170 / 94
-   * - fs sample 8
-     - 64 / 64
-     - 2.07752 / 2.09261
-     - 5,341 / 3,757
-     - 164 / 99
-   * - fs sample 9
-     - 64 / 64
-     - 2.08358 / 2.09715
-     - 5,340 / 3,850
-     - 637 / 91
-   * - fs sample 10
-     - 64 / 64
-     - 2.11403 / 2.12657
-     - 5,345 / 3,795
-     - 634 / 98
-   * - fs sample 11
-     - 64 / 64
-     - 2.07444 / 2.08911
-     - 5,313 / 3,830
-     - 126 / 94
-   * - fs sample 12
-     - 64 / 64
-     - 2.04252 / 2.05531
-     - 5,288 / 3,899
-     - 125 / 116
-   * - fs sample 13
-     - 64 / 64
-     - 2.04639 / 2.05713
-     - 5,162 / 3,822
-     - 124 / 111
-   * - fs sample 14
-     - 64 / 64
-     - 2.10712 / 2.11849
-     - 5,227 / 3,898
-     - 131 / 114
-   * - fs sample 15
-     - 64 / 64
-     - 2.11221 / 2.12399
-     - 5,281 / 3,895
-     - 125 / 106
-   * - fs sample 16
-     - 64 / 64
-     - 2.1079 / 2.11834
-     - 5,307 / 3,931
-     - 122 / 119
-   * - fs sample 17
-     - 64 / 64
-     - 2.10923 / 2.1203
-     - 5,291 / 3,900
-     - 170 / 118
-   * - fs sample 18
-     - 64 / 64
-     - 2.12061 / 2.13532
-     - 5,306 / 3,843
-     - 165 / 110
-   * - fs sample 19
-     - 64 / 64
-     - 2.11135 / 2.12101
-     - 5,296 / 3,882
-     - 250 / 120
-   * - fs sample 20
-     - 64 / 64
-     - 2.15714 / 2.16846
-     - 5,308 / 3,923
-     - 263 / 118
    * - sf sample 1
      - 64 / 64
-     - 2.00979 / 2.01666
-     - 5,604 / 3,997
-     - 261 / 162
+     - 1.75148 / 1.75684
+     - 5,474 / 3,933
+     - 237 / 91
    * - sf sample 2
      - 64 / 64
-     - 2.02836 / 2.0342
-     - 5,527 / 3,959
-     - 262 / 153
+     - 1.78403 / 1.78981
+     - 5,427 / 3,948
+     - 231 / 93
    * - sf sample 3
      - 64 / 64
-     - 1.98011 / 1.98609
-     - 5,544 / 4,023
-     - 252 / 161
+     - 1.78773 / 1.79312
+     - 5,473 / 3,966
+     - 215 / 91
    * - sf sample 4
      - 64 / 64
-     - 1.99732 / 2.002
-     - 5,696 / 3,992
-     - 244 / 155
+     - 1.76263 / 1.76356
+     - 5,577 / 3,905
+     - 234 / 88
    * - sf sample 5
      - 64 / 64
-     - 2.00002 / 2.0082
-     - 5,558 / 4,069
-     - 209 / 97
+     - 1.77601 / 1.78056
+     - 5,479 / 3,980
+     - 242 / 91
    * - sf sample 6
      - 64 / 64
-     - 2.00238 / 2.00904
-     - 5,648 / 4,023
-     - 235 / 94
+     - 1.83603 / 1.8394
+     - 5,495 / 3,997
+     - 226 / 92
    * - sf sample 7
      - 64 / 64
-     - 2.02368 / 2.03105
-     - 5,605 / 4,086
-     - 202 / 94
+     - 1.81211 / 1.81702
+     - 5,519 / 3,973
+     - 221 / 88
    * - sf sample 8
      - 64 / 64
-     - 2.00912 / 2.01782
-     - 5,565 / 3,992
-     - 235 / 91
+     - 1.76686 / 1.77473
+     - 5,494 / 3,931
+     - 231 / 87
    * - sf sample 9
      - 64 / 64
-     - 1.99924 / 2.00726
-     - 5,647 / 4,033
-     - 236 / 82
+     - 1.76193 / 1.76683
+     - 5,546 / 3,951
+     - 227 / 87
    * - sf sample 10
      - 64 / 64
-     - 2.03148 / 2.03934
-     - 5,559 / 4,059
-     - 230 / 83
+     - 1.8133 / 1.82009
+     - 5,548 / 4,011
+     - 218 / 89
    * - sf sample 11
      - 64 / 64
-     - 1.97839 / 1.98479
-     - 5,483 / 3,999
-     - 200 / 84
+     - 1.78646 / 1.79308
+     - 5,473 / 3,978
+     - 208 / 88
    * - sf sample 12
      - 64 / 64
-     - 1.9806 / 1.98532
-     - 5,565 / 4,072
-     - 192 / 85
+     - 1.77982 / 1.78373
+     - 5,462 / 4,037
+     - 207 / 89
    * - sf sample 13
      - 64 / 64
-     - 1.97748 / 1.9832
-     - 5,573 / 3,989
-     - 203 / 84
+     - 1.77987 / 1.78486
+     - 5,445 / 3,921
+     - 202 / 86
    * - sf sample 14
      - 64 / 64
-     - 2.02942 / 2.03518
-     - 5,511 / 4,003
-     - 222 / 85
+     - 1.7906 / 1.79555
+     - 5,469 / 3,922
+     - 202 / 88
    * - sf sample 15
      - 64 / 64
-     - 2.05459 / 2.06236
-     - 5,627 / 4,047
-     - 245 / 87
+     - 1.80476 / 1.81161
+     - 5,464 / 4,016
+     - 182 / 90
    * - sf sample 16
      - 64 / 64
-     - 2.01815 / 2.02393
-     - 5,564 / 3,999
-     - 220 / 87
+     - 1.81054 / 1.81594
+     - 5,572 / 3,958
+     - 209 / 87
    * - sf sample 17
      - 64 / 64
-     - 2.02427 / 2.03024
-     - 5,616 / 4,077
-     - 218 / 86
+     - 1.76807 / 1.77316
+     - 5,454 / 3,959
+     - 188 / 88
    * - sf sample 18
      - 64 / 64
-     - 2.00011 / 2.0074
-     - 5,571 / 3,996
-     - 240 / 84
+     - 1.81649 / 1.81835
+     - 5,591 / 3,945
+     - 177 / 87
    * - sf sample 19
      - 64 / 64
-     - 2.00139 / 2.00692
-     - 5,577 / 3,975
-     - 235 / 84
+     - 1.776 / 1.7803
+     - 5,490 / 3,957
+     - 193 / 85
    * - sf sample 20
      - 64 / 64
-     - 2.10029 / 2.10644
-     - 5,719 / 4,071
-     - 231 / 84
+     - 1.84579 / 1.85036
+     - 5,585 / 3,944
+     - 201 / 88
+   * - fs sample 1
+     - 64 / 64
+     - 1.85912 / 1.86845
+     - 5,203 / 3,801
+     - 179 / 84
+   * - fs sample 2
+     - 64 / 64
+     - 1.90681 / 1.92103
+     - 5,248 / 3,803
+     - 167 / 83
+   * - fs sample 3
+     - 64 / 64
+     - 1.8868 / 1.8967
+     - 5,227 / 3,888
+     - 174 / 85
+   * - fs sample 4
+     - 64 / 64
+     - 1.85697 / 1.86731
+     - 5,200 / 3,787
+     - 162 / 81
+   * - fs sample 5
+     - 64 / 64
+     - 1.87501 / 1.88728
+     - 5,258 / 3,857
+     - 197 / 83
+   * - fs sample 6
+     - 64 / 64
+     - 1.9285 / 1.93793
+     - 5,276 / 3,810
+     - 212 / 85
+   * - fs sample 7
+     - 64 / 64
+     - 1.91942 / 1.93024
+     - 5,255 / 3,810
+     - 213 / 85
+   * - fs sample 8
+     - 64 / 64
+     - 1.8817 / 1.8938
+     - 5,257 / 3,641
+     - 216 / 81
+   * - fs sample 9
+     - 64 / 64
+     - 1.85889 / 1.86879
+     - 5,267 / 3,878
+     - 175 / 85
+   * - fs sample 10
+     - 64 / 64
+     - 1.91128 / 1.92094
+     - 5,249 / 3,843
+     - 174 / 84
+   * - fs sample 11
+     - 64 / 64
+     - 1.9079 / 1.91719
+     - 5,299 / 3,838
+     - 181 / 85
+   * - fs sample 12
+     - 64 / 64
+     - 1.90056 / 1.9126
+     - 5,291 / 3,880
+     - 171 / 88
+   * - fs sample 13
+     - 64 / 64
+     - 1.91212 / 1.91879
+     - 5,205 / 3,821
+     - 172 / 84
+   * - fs sample 14
+     - 64 / 64
+     - 1.92538 / 1.93485
+     - 5,172 / 3,818
+     - 173 / 86
+   * - fs sample 15
+     - 64 / 64
+     - 1.89691 / 1.90803
+     - 5,224 / 3,812
+     - 170 / 85
+   * - fs sample 16
+     - 64 / 64
+     - 1.90395 / 1.91193
+     - 5,264 / 3,882
+     - 175 / 88
+   * - fs sample 17
+     - 64 / 64
+     - 1.88673 / 1.89548
+     - 5,237 / 3,849
+     - 164 / 86
+   * - fs sample 18
+     - 64 / 64
+     - 1.90005 / 1.91094
+     - 5,224 / 3,793
+     - 153 / 83
+   * - fs sample 19
+     - 64 / 64
+     - 1.88933 / 1.89984
+     - 5,245 / 3,798
+     - 145 / 85
+   * - fs sample 20
+     - 64 / 64
+     - 1.93335 / 1.94535
+     - 5,171 / 3,829
+     - 156 / 88
 
 patterns
    The pattern decks keep the default ``trtol``. At ``trtol=20`` pattern 3 at slow stopped at
@@ -719,10 +723,12 @@ patterns
    a55b89c (``doc/failures/pattern-stop-at-trtol-20.md``), although the other 14 runs of that run
    and all 15 of a clean-clone run of the array with a gap inside each pair read 256 of 256
    bits. A setting that stops one run cannot be shown at every corner, so the pattern runs stay
-   at the default, in phase. The table gives the default runs of the present circuit
+   at the default, in phase. The table gives the default runs of the array without the gap
    (``signoff sim signoff/issra.toml patterns`` on a scratch copy of commit 4f5de60 whose pattern
    deck has the default ``trtol``, as 990add4 has, seven runs
-   at a time) beside the ``trtol=20`` runs of the clean-clone run of a55b89c.
+   at a time) beside the ``trtol=20`` runs of the clean-clone run of a55b89c. On the present
+   circuit, with the gap drawn, the 15 runs of the clean-clone CI run of 918db5d at the default
+   ``trtol`` read 256 of 256 bits each, in 16,914 to 19,323 Newton iterations a run.
 
 .. list-table:: patterns, programs 1 to 3, in phase, reltol 1e-4, default ``trtol`` against ``trtol=20``
    :header-rows: 1

@@ -14,7 +14,7 @@ ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from 
        +-v--------------------v-----------------------v---+   ISO -----+  |  +--> READY
        |  bitcell array, 16 x 16 10T single-ended cells   |               |
        |  DA[7:0] on WWL_0, DA[15:8] on WWL_1             |               |
-       |  odd columns mirrored in pairs                   |               |
+       |  odd columns mirrored, 1 um gap inside each pair |               |
        +------------------------+-------------------------+    PERIPH_OFF, ARRAY_OFF
                                 | RBL[15:0]                               |
                      +----------v-----------+               +-------------v------------+
@@ -27,50 +27,49 @@ ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from 
 
 ## Results
 
-The bitcell and the 16 x 16 array are drawn (layout/), and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um, so the sign-off reports these rows as met on the schematic. The read decoder makes RWLB from the row's predecode lines beside the row NAND, so RWLB falls before RWL rises. Every whole-macro bench launches each port's inputs 0.5 ns after that port's rising clock edge. The pattern programs and the mismatch samples run CLKA and CLKB in phase, which is their harsher case because both ports' word lines, latches and clock spines switch at once, and which lets the two ports share their solver bursts; the traffic bench keeps CLKB a quarter period behind CLKA. The read access bench reads the critical word with paired read bitlines moving apart, together, and apart with the write bitlines moving inside the read (CLKB 25.1 ns behind CLKA), and quotes the slowest.
+The bitcell and the 16 x 16 array are drawn (layout/), with a 1 um gap between the two columns of each mirrored pair, and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um, so the sign-off reports these rows as met on the schematic. The read decoder makes RWLB from the row's predecode lines beside the row NAND, so RWLB falls before RWL rises. Every whole-macro bench launches each port's inputs 0.5 ns after that port's rising clock edge. The pattern programs and the mismatch samples run CLKA and CLKB in phase, which is their harsher case because both ports' word lines, latches and clock spines switch at once, and which lets the two ports share their solver bursts; the traffic bench keeps CLKB a quarter period behind CLKA. The read access bench reads the critical word with paired read bitlines moving apart, together, and apart with the write bitlines moving inside the read (CLKB 25.5 ns behind CLKA), and quotes the slowest. The sleep bench finds the sleeping operating point with the Sparse solver and the awake point and clamp start-up with KLU.
 
-Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/run` of commit a55b89c, run with a copy of the locked limits beside the clone (reltol 1e-4, Gear, KLU for the awake benches and Sparse for the sleeping ones). That run passed the lock check and every row below that it finished, but it did not pass as a whole, and the later commits mend each of its three failures without changing a circuit: pattern 3 at slow stopped on the CLKA net at `trtol=20`, so the pattern decks are back at the default `trtol` (the pattern row below comes from `signoff sim signoff/issra.toml patterns` on a scratch copy of commit 4f5de60 whose pattern deck has the default `trtol`, as 990add4 has); the sleep bench at sf did not finish within its 60 minutes while other simulations shared the machine, so it now has 90; and the planted keeper fault failed the read access check instead of its row, so a write-edge read that never lands now takes the whole window. No clean-clone run of the whole sign-off finished on the final commit within this change. The array and bitcell configurations, which that run did not reach, were run on a clean clone of commit 488f7d5 (`signoff run signoff/issra_array.toml`, `SIGNOFF OPEN` with its row pending; `signoff run signoff/issra_bitcell.toml`, `SIGNOFF PASS`). The run's cost is in `doc/cost.rst`. The datasheet (`doc/datasheet.rst`) gives the figures per corner, the port timing and the model's curves, and says which of them predate the present circuit.
+Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/run` of commit 918db5d, run with an empty home folder and a copy of the locked limits beside the clone (reltol 1e-4, Gear; KLU for the awake benches, Sparse for the wake bench and the sleeping point). That run ended `SIGNOFF PASS` for `signoff/issra.toml` and `signoff/issra_bitcell.toml` and `SIGNOFF OPEN` for `signoff/issra_array.toml`, whose missed row stands in `signoff/pending`; its cost is in `doc/cost.rst`. The datasheet (`doc/datasheet.rst`) gives the figures per corner, the port timing and the model's curves, from `make datasheet-runs` and `make model-corners` on the same circuit.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
-| patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in all 15 runs, both clocks in phase, default `trtol` (scratch copy of 4f5de60) | every corner | met |
-| byte writes, pattern program 4: WEA = 01 at even and 10 at odd addresses over the complement (project row) | 256 bits | 256 of 256 at both corners, default `trtol` (scratch copy of 4f5de60) | sf, fast | met |
+| patterns: checkerboard, inverse, address-in-data, 256 bits each | 256 bits | 256 of 256 in all 15 runs, both clocks in phase, worst QB margin 540 mV | every corner | met |
+| byte writes, pattern program 4: WEA = 01 at even and 10 at odd addresses over the complement (project row) | 256 bits | 256 of 256 at both corners | sf, fast | met |
 | random traffic on both ports at 20 MHz | 512 bits | 512 of 512 | typ | met |
-| power, both ports at 20 MHz, with the sequencer, writes drawn from all four WEA values | 150 uW | 21.0 uW | typ | met |
-| read access, CLKB 50% to QB 50%, worst bit, edge and data case | 6 ns (stretch 3 ns) | 3.034 ns at 0 C and 2.656 ns at 85 C with the write bitlines moving inside the read; 2.939 and 2.611 ns with the pairs apart, 2.350 and 2.109 ns together | slow | met, stretch missed at 0 C |
-| read energy, same word over random words | 35% | 32.9% (fixed 0.162 pJ, random 0.494 pJ, 0.088 pJ a rising bitline) | typ | met |
+| power, both ports at 20 MHz, with the sequencer, writes drawn from all four WEA values | 150 uW | 20.9 uW | typ | met |
+| read access, CLKB 50% to QB 50%, worst bit, edge and data case | 6 ns (stretch 3 ns) | 2.724 ns at 0 C and 2.412 ns at 85 C with the write bitlines moving inside the read, the slowest of the three cases | slow | met, stretch met |
+| read energy, same word over random words | 35% | 34.5% (fixed 0.166 pJ, random 0.481 pJ, 0.084 pJ a rising bitline) | typ | met |
 | retention current, sequencer excluded, pins held high | 2 uA (stretch 0.7 uA) | 0.650 uA | fast | met, stretch met |
-| clamp start-up, every bit held after 200 ms asleep | 256 bits | 256 at typ, slow, fast and fs; the sf run did not finish (see above) | every corner | met at four corners |
-| rails at the end of the clamp start-up (project row) | 10 mV | 0.0084 mV at worst (typ) | typ, slow, fast, fs | met |
+| clamp start-up, every bit held after 200 ms asleep | 256 bits | 256 of 256 at all five corners | every corner | met |
+| rails at the end of the clamp start-up (project row) | 10 mV | 0.0083 mV at worst (typ) | every corner | met |
 | wake-up, SLEEP 50% to READY 50% | 300 ns | 150.3 ns | slow | met |
 | first read after wake, and every word after wake | 16 bits, 256 bits | 16 of 16, 256 of 256 | slow | met |
 | rails at sleep release (project row) | 10 mV | 0.27 mV | slow | met |
 | hold SNM at the retention voltage, mean of 100 samples | 50 mV | 398.9 mV (slow), 392.2 mV (fast), 322.4 mV (fs, project row) | slow, fast, fs | met |
 | hold SNM mean minus 4 sigma (goal) | 50 mV | 369.2 mV (slow), 341.8 mV (fast), 275.6 mV (fs) | slow, fast, fs | met |
 | cell mismatch: critical word written and read both ways, a second row written with the complement in the next cycle, 20 samples at each skew | 32 bits (locked), 64 bits (project row) | 64 of 64 in all 40 samples | sf, fs | met |
-| model read access against the extracted critical column, pairs apart | 15% | 3.95% (model 1.576 ns, extracted critical column 1.516 ns) | typ | met |
-| model read access, mean plus 4 sigma (project row) | 3 ns | 1.691 ns | typ | met |
-| write decoder: highest WE or write word line after ISO, started with both enable latches at 1 (project row) | 300 mV | below 0.03 mV | slow, fast, sf, fs | met |
+| model read access against the extracted critical column, pairs apart | 15% | 3.24% (model 1.411 ns, extracted critical column 1.367 ns) | typ | met |
+| model read access, mean plus 4 sigma (project row) | 3 ns | 1.509 ns | typ | met |
+| write decoder: highest WE or write word line after ISO, started with both enable latches at 1 (project row) | 300 mV | 0.026 mV at worst | slow, fast, sf, fs | met |
 | write decoder: word lines out of their cycle or low in it, over 32 byte writes, one write of nothing and one whole word (project row) | 0 | 0 | slow, fast, sf, fs | met |
-| shared write timer: latches reopen after the last word line is below 0.3 V, each row on its extracted loads (project row) | 0 ns | 0.284 ns at fast, 0.545 ns at sf, 0.546 ns at fs, 0.781 ns at slow | slow, fast, sf, fs | met |
+| shared write timer: latches reopen after the last word line is below 0.3 V, each row on its extracted loads (project row) | 0 ns | 0.284 ns at fast, up to 0.78 ns at the other corners | slow, fast, sf, fs | met |
 | sequencer self-checking bench, 10,000 random cycles with directed cases | 0 failures | 0 failures in 10,000 cycles | | met |
-| sequencer reset test, RTL and synthesised netlist with the kit's cell models | 0 unknown outputs | 0 in 24 cases | | met |
+| sequencer reset test, RTL and synthesised netlist with the kit's cell models | 0 unknown outputs | 0 | | met |
 | sequencer in the stock OpenROAD flow: routing violations | 0 | 0 | | met |
 | sequencer setup and hold slack with a 5% derate, routed, with the flow's extraction | 0 ns | setup 38.90 ns (slow), 39.53 ns (fast); hold 0.368 ns (slow), 0.154 ns (fast) | slow, fast Liberty | met |
-| bitcell read bitline swing, drawn bitcell alone (project row) | 0.9 ns | 0.811 ns, extracted (`signoff/issra_bitcell.toml`, clean clone of 488f7d5) | slow | met |
-| array read delay, drawn array alone, worst of the pairs apart, together and with the write bitlines moving (project row) | 1.1 ns | 1.378 ns at slow (0.693 ns at typ, 0.387 ns at fast), extracted (`signoff/issra_array.toml`, clean clone of 488f7d5) | typ, slow, fast | missed at slow, pending |
+| bitcell read bitline swing, drawn bitcell alone (project row) | 0.9 ns | 0.811 ns, extracted (`signoff/issra_bitcell.toml`) | slow | met |
+| array read delay, drawn array alone, worst of the pairs apart, together and with the write bitlines moving (project row) | 1.1 ns | 1.131 ns at slow (0.569 ns at typ, 0.325 ns at fast), extracted (`signoff/issra_array.toml`) | typ, slow, fast | missed at slow, pending |
 | bitcell area | reported | 18.50 um2 (4.83 x 3.80 um pitch), drawn | | reported |
-| planted circuit faults: keeper width and length swapped; RWL driver PMOS ten times too long; row 5's near-byte driver on the far byte's predecode line | caught | read access 61.4 ns against 6 ns (88 late bits); model mean plus 4 sigma 4.697 ns against 3 ns; 2 wrong word lines against 0 at each corner | slow; typ; every corner of the row | caught |
+| array area | reported | 5,258 um2 (86.4 x 60.86 um), drawn | | reported |
+| planted circuit faults: keeper width and length swapped; RWL driver PMOS ten times too long; row 5's near-byte driver on the far byte's predecode line | caught | read access 61.8 ns against 6 ns; model mean plus 4 sigma 4.03 ns against 3 ns; 2 wrong word lines against 0 at each corner | slow; typ; every corner of the row | caught |
 | planted layout fault: missing RBL via | caught | LVS mismatch of the bitcell: port RBL lacks its two read-device contacts | | caught |
 | planted logic fault: SETTLE leaving for READY with SLEEP high | caught | 5,325 bench failures against 0 | | caught |
 
-The model rows are judged on the model bench, which simulates its parts from the decks under `benches/model/` and the read path deck `benches/blocks/read_path.sp`, with the extracted critical column, in the same run. It carries the coupling between paired read bitlines as a term of its own and fits its read energy to 14 reads of mixed data (0.049 pJ a rising bitline, 0.018 pJ a falling one, 0.0079 pJ a pair charge at typ). Its decoder part ends at whichever word line comes first, because RWLB now falls before RWL rises. The sequencer rows come from Icarus (RTL and Yosys netlist with the kit's Verilog models) and from the stock OpenROAD flow. The bitcell and array rows come from their own configurations. The keeper fault's figure comes from `signoff sim signoff/issra.toml read_access --corner slow --at temp=0` on a patched scratch copy of commit 99d65dd, because in the CI run of a55b89c that fault failed the read access check instead of its row.
+The model rows are judged on the model bench, which simulates its parts from the decks under `benches/model/` and the read path deck `benches/blocks/read_path.sp`, with the extracted critical column, in the same run. It carries the coupling between paired read bitlines as a term of its own (1.92 fF with the gap) and fits its read energy to 14 reads of mixed data (0.049 pJ a rising bitline, 0.019 pJ a falling one, 0.0032 pJ a pair charge at typ). Its decoder part ends at whichever word line comes first, because RWLB falls before RWL rises. The sequencer rows come from Icarus (RTL and Yosys netlist with the kit's Verilog models) and from the stock OpenROAD flow. The bitcell and array rows come from their own configurations in the same CI run.
 
 What is still open is in `signoff/pending`, and CI prints it:
-- The drawn array's own read row misses its 1.1 ns at slow on its worst case, 1.378 ns, where the pair moves apart and the column's own WBLB moves against the read. Unmirrored columns are slower (1.551 ns), and a 1 um gap inside each pair (1.131 ns) met the stretch read access on the whole core but stalled the sleep bench, so it was taken out (`doc/attempts/array-read-worse-case.md`, `doc/failures/sleep-bench-stalls-on-gapped-array.md`).
-- The stretch read access row is missed at slow, 0 C by 34 ps on the case with the write bitlines moving inside the read. RWLB from the predecode lines took the read with the pairs apart from 3.270 to 2.939 ns (`doc/attempts/read-access-stretch.md`).
-- The sign-off misses its 320 CPU minutes: about 430 are estimated for the final commit, and the last clean-clone run took 412 with other simulations sharing the machine and without finishing its sleep run at sf (`doc/cost.rst`, `doc/attempts/ci-cost.md`).
-- The datasheet's port timing, power at slow and fast, retention against temperature and model figures at slow and fast were not made again on the present circuit, and the crossing table predates the read decoder change.
+- The drawn array's own read row misses its 1.1 ns at slow on its worst case by 0.031 ns: 1.131 ns, where the pair moves apart and the column's own WBLB moves against the read. The 1 um gap inside each pair took it from 1.378 ns, unmirrored columns are slower (1.551 ns), and a 1.5 um gap reads in 1.096 ns, too close to the limit to show it met (`doc/attempts/array-read-worse-case.md`).
+- The sign-off misses its 320 CPU minutes: the clean-clone run of 918db5d took 365 CPU minutes (57.5 minutes on 8 cores), so a 2-core machine would need about three hours (`doc/cost.rst`, `doc/attempts/ci-cost.md`).
 - ISSRA-32, the second bank, is not built.
 
 ## Building and checking

@@ -149,7 +149,8 @@ that the row is met.
 The 1 um gap of attempt 2 is drawn. It was first taken out again because the sleep bench stalled
 on it, and drawn back once that bench found its awake point with KLU (failure note 'Sleep bench
 stalls on the gapped array', Later fix). `signoff run signoff/issra_array.toml` on a scratch clone
-of the committed layout gave the same 1.131 ns at slow (0.325 ns at fast), and the row stays
+of the committed layout gave the same 1.131 ns at slow (0.325 ns at fast), as did the
+clean-clone CI run of commit 918db5d, and the row stays
 missed by 0.031 ns with the limit unchanged. The rest of the delay is the cell's own drive into
 the RBL and the own-column WBLB moving against it, which a wider gap does not remove: the 1.50 um
 gap reads in 1.096 ns, too close to the limit for the sweep's resolution to show it met, at

@@ -84,3 +84,15 @@ sleep bench's awake start at sf became several times dearer with the RWLB gates 
 sign-off is estimated at about 430 CPU minutes (`doc/cost.rst`), so this attempt reaches neither
 the 320 CPU minutes that the sign-off must fit nor the 240 it aims at, and `ci_cost` stays in
 `signoff/pending`.
+
+## Attempt 6: the sleep bench's awake start on KLU, measured alone
+
+The sleep bench's awake start, which stalled at sf in gmin stepping with Sparse, now runs on
+KLU after the sleeping point, and its five runs took 4.0 minutes of analysis in all. The
+clean-clone `bash .ci/run` of commit 918db5d ran alone on the machine and took 57.5 minutes on
+8 cores and 365 CPU minutes, the best figure so far (bench by bench in `doc/cost.rst`). It still
+misses the 320 CPU minutes that the sign-off must fit and the 240 it aims at. The 15 pattern
+runs take 112 of those minutes at the default `trtol`, and the one setting found that halves
+them stopped a run; the 300 hold SNM samples take about 48, about half of it in reading the
+netlist and the sleeping operating point of each sample. `ci_cost` stays in `signoff/pending`. Its 57.5 minutes on 8
+cores are also the shortest of the clean-clone runs of the whole sign-off.

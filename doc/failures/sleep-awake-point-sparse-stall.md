@@ -34,3 +34,6 @@ scratch copy of the present circuit then held 256 of 256 bits at every corner, w
 1.2e-5 to 0.0084 mV and 0.650 uA of retention current at fast, the same as before to the printed
 digit. The awake start and clamp start-up took 42 to 62 s of analysis time a corner (49 s at sf),
 and each whole run, with its sleeping point, 2.2 to 6.6 minutes of wall time with eight runs sharing the cores.
+
+In the clean-clone CI run of commit 918db5d, on the array with the gap drawn, the sleep bench
+held 256 of 256 bits at all five corners in 4.0 minutes of ngspice analysis for the five runs.
