@@ -11,8 +11,9 @@ ROWS = range(16)
 BYTES = (0, 1)
 
 # The shared write timer's copy of a far-byte word line sets when the data latches reopen, so it is
-# held within 5% of every far line. The inner rows' far lines, 4.3% above the copy, cost 6 ps of the
-# 0.29 ns timer margin (signoff sim write_decoder at fast).
+# held within 5% of every far line. With the 1 um gap inside each column pair the copy is 20.5 fF,
+# the edge rows' far lines, and the inner rows' far lines are 4.5% above it; the write decoder
+# bench runs every row on its own extracted load and keeps a timer margin of 0.284 ns at fast.
 TIMER_COPY_NET = "RWWL"
 TIMER_TOLERANCE_PCT = 5.0
 

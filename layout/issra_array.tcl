@@ -20,7 +20,9 @@ set byte_columns 8
 
 # open a gap between the two columns of each mirrored pair, whose read bitlines face each other
 set pair_gap 1.00
-set wordlines [list WWL%d_0 $wwl WWL%d_1 $far_track RWL%d 1.70 RWLB%d 2.97]
+set rwl_track 1.70
+set rwlb_track 2.97
+set wordlines [list WWL%d_0 $wwl WWL%d_1 $far_track RWL%d $rwl_track RWLB%d $rwlb_track]
 
 source [file join [file dirname [info script]] draw.tcl]
 
@@ -70,13 +72,14 @@ for {set column 1} {$column < $columns} {incr column 2} {
         set y [expr {$row * $height}]
         if {$row % 2} {
             rect m1 $x1 [expr {$y - $vdda_rail}] $x2 [expr {$y + $vdda_rail}]
-            rect nwell $x1 [expr {$y - 1.90}] $x2 [expr {$y + 1.90}]
+            # the cells' n-well covers the half of each row next to its VDDA rail
+            rect nwell $x1 [expr {$y - $height / 2}] $x2 [expr {$y + $height / 2}]
         } else {
             rect m1 $x1 [expr {max(0, $y - $rail)}] $x2 [expr {min($array_height, $y + $rail)}]
         }
     }
     for {set row 0} {$row < $rows} {incr row} {
-        foreach offset {1.70 2.97} {
+        foreach offset [list $rwl_track $rwlb_track] {
             set y [expr {$row * $height + [place_track $offset $height [expr {$row % 2}]]}]
             rect m3 $x1 [expr {$y - 0.10}] $x2 [expr {$y + 0.10}]
         }

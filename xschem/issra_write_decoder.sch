@@ -378,7 +378,7 @@ T {61 um at 0.2 fF/um, copy of a LOWB line} 2660 2450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2700 2370 0 0 {name=lw13p lab=LOWBR}
 C {lab_pin.sym} 2700 2430 0 0 {name=lw13m lab=VSS}
 C {capa.sym} 2900 2400 0 0 {name=CW14 m=1 value=20.5f footprint=1206 device="wire estimate"}
-T {85 um at 0.24 fF/um, copy of a far-byte word line, which extracts at 20.5 fF in rows 0 and 15 and 21.4 fF inside the array} 2860 2450 0 0 0.15 0.15 {}
+T {85 um at 0.241 fF/um, copy of a far-byte word line, which extracts at 20.5 fF in rows 0 and 15 and 21.4 fF inside the array} 2860 2450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2900 2370 0 0 {name=lw14p lab=RWWL}
 C {lab_pin.sym} 2900 2430 0 0 {name=lw14m lab=VSS}
 T {shared write timer: a copy of one low predecoder and one far-byte word-line driver into copies of their loads; WT holds every data latch shut until the copy has fallen} 40 2640 0 0 0.3 0.3 {}
