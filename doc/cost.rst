@@ -696,3 +696,12 @@ tests and the sequencer's flow make up the rest. The pattern runs are the larges
 (``doc/failures/pattern-stop-at-trtol-20.md``). ``ci_cost`` stays in ``signoff/pending`` with
 this figure, and the second bank, which the ISSRA architecture (section Cost) allows only
 within the minutes that the single bank frees, is not built.
+
+A second clean-clone ``bash .ci/run``, of commit 4bc8059, which differs from 918db5d only in
+comments, in the array script's form (its GDS is the same on every layer, by an XOR of the two)
+and in documents, ran alone on the machine as well. It took 3,666 s (61.1 minutes) and 391 CPU
+minutes (23,328 s of user and 141 s of system time), with the same verdicts and the same value
+for every row, and 6 to 10% more analysis time in every bench (patterns 135 minutes for all 17
+runs, cell_mismatch 63, traffic 25, wake 16, read_access 12). No other simulation ran beside
+it, so this is the spread of the same sign-off from run to run on this machine. The change
+that led to it ran the layout script twice and the Python tests, under one CPU minute.

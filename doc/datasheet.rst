@@ -455,7 +455,7 @@ from ``make datasheet-runs`` on the present circuit.
    * - Write energy, whole word, same word at the same address (model: the fixed part and both bytes)
      - pJ
      - 0.260
-     - 0.204
+     - 0.203
      - 0.350
    * - Retention current, asleep, sequencer excluded (transistors, sleep bench of CI; limit 2 uA at fast)
      - uA
