@@ -705,3 +705,13 @@ for every row, and 6 to 10% more analysis time in every bench (patterns 135 minu
 runs, cell_mismatch 63, traffic 25, wake 16, read_access 12). No other simulation ran beside
 it, so this is the spread of the same sign-off from run to run on this machine. The change
 that led to it ran the layout script twice and the Python tests, under one CPU minute.
+
+Port timing at the pins
+-----------------------
+
+The datasheet now says that the port timing table's times are taken at the inputs of the kit
+buffers that drive the pins, and gives the lags and failing cases read at the pins. For that,
+21 single runs of the search's decks (12 read decks of about 21 s and 9 write decks of about 27 s
+on an idle core, one of each run again alone to time it with ``/usr/bin/time``) and the netlists and word-line loads they include
+took about 9 CPU minutes, outside CI. No bench, circuit or row of CI changed, so the sign-off's
+cost is unchanged.

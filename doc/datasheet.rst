@@ -146,13 +146,38 @@ change still leaves the cycle with the intended result: the addressed word read 
 exactly the addressed word written with the intended data and no other word disturbed. They
 were found by bisection to 0.125 ns on the schematic periphery (``make datasheet-runs`` on the
 present circuit, ``issra/port_timing.py``), with each input moving in both directions (all four address bits at
-once) through a kit buffer with 100 ps edges, and with the pin wires of the core. The read deck
+once) through a kit ``sg13g2_buf_1`` with 100 ps edges at its input, and with the pin wires of the core. The read deck
 drives one column of cells with the rest of each row lumped at 25 fF. The write deck drives the
 two rows that its cases write with all 16 cells and 16 write drivers, neighbouring columns
 taking opposite data, each row with its near and far write word line on the wire that the drawn
 array extracts for that row (12.7 to 13.7 fF near and 20.5 to 21.4 fF far, with 4.9 fF between
 them, read from the extracted array by ``issra/array_loads.py``), and one cell of every other
 row with the rest of the row lumped.
+
+Every time in the table is taken at the input of the kit buffer that drives its pin, not at the
+pin. The clock has a buffer of its own, which drives the clock pin's wire and every latch clock
+behind it, so it lags an input's buffer, and that lag counts as setup the pins do not see. At
+the pins, therefore, every setup time is longer and every hold time shorter than the table gives,
+by the clock buffer's delay less the input buffer's. The figures below come from single runs of
+the search's decks on the present circuit (schematic periphery), written by
+``issra/port_timing.py`` with the 50% crossings of the clock and of one moving input read at
+their buffers' inputs and at the pins; they are not part of ``make datasheet-runs``. Between 50%
+crossings, CLKB's pin follows its buffer input by 0.150 ns and an AB pin by 0.100 ns at slow, and
+CLKA's pin by 0.275 ns and a DA pin by 0.090 ns at slow and by 0.137 and 0.049 ns at fast. Timed at
+the pins, these inputs fail where the table would let them pass:
+
+- A DA change at the CLKA edge writes the old word, in all 16 bits and in both directions, at slow
+  and at fast. The table's 0 ns of DA setup lies 0.18 ns before the edge at the pins at slow and
+  0.09 ns at fast.
+- An AB change from 0 to 15 made 0.112 ns before the CLKB edge at the pins reads another word at
+  slow. With AB driven through 1 kOhm with 60 ps edges, CLKB through 200 Ohm and 20 fF on every
+  RWL and RWLB beside the deck's one column of cells, a change 0.124 ns before the edge reads
+  word 14 instead of word 15.
+
+At the pins, allow an input the table's setup time plus the lag of its clock's buffer over its
+own: 0.05 ns more for AB at slow, and 0.185 ns more for DA at slow and 0.09 ns at fast. These
+lags were read for AB at slow and DA at slow and fast only, not for the other inputs or at sf and
+fs. A hold time at the pins is shorter than the table's, so the table's hold times are safe there.
 
 Every bench of the sign-off changes each port's inputs 0.5 ns after that port's rising clock
 edge, as a controller's flip-flops launch them. The next word then sits on the pins through the
@@ -163,7 +188,8 @@ every write bitline edge lands while the read bitlines are held by their keepers
 the solver's work, since the two ports share their clock edges. The traffic bench runs CLKB a
 quarter period behind CLKA, so that unaligned clocks and the collision window stay covered.
 
-.. list-table:: Port timing, schematic periphery (``make datasheet-runs``, ``issra/port_timing.py``)
+.. list-table:: Port timing, schematic periphery, times at the input of the kit buffer that drives
+   each pin, the clock on a buffer of its own (``make datasheet-runs``, ``issra/port_timing.py``)
    :header-rows: 1
    :widths: 32 8 15 15 15 15
 
@@ -612,5 +638,7 @@ Operating rules
 - Never read a word in a cycle whose CLKB high phase overlaps a CLKA high phase that writes the
   same word.
 - Keep VDD on during sleep. The array holds its data only while VDD feeds its clamp.
+- Assert RST_N after VDD comes up. Until then the sequencer's state is not defined, and READY can
+  be high while the periphery is isolated or off, before the macro can be accessed.
 - After RST_N the macro is in HEADER_ON and wakes like a release of SLEEP, whatever the state of
   SLEEP when reset was asserted. It reaches READY only with SLEEP low.

@@ -208,6 +208,12 @@ port timing. The circuit changed by it went through the same runs as every other
      - DA hold search of ``make datasheet-runs`` (``issra/port_timing.py``, which checks the
        stored word 4 ns after the falling edge); ``patterns``, ``traffic`` and
        ``cell_mismatch`` rows on the changed driver.
+   * - D2
+     - Setup times were taken at buffer inputs, not pins; at the pins, DA changed at the CLKA
+       edge writes the old word. Power-up RST_N was not asked for.
+     - moderate
+     - Datasheet states both.
+     - Pin-timed runs, slow and fast, outside CI.
 
 Review of the signed-off macro
 ------------------------------

@@ -61,7 +61,8 @@ class TimingError(Exception):
 
 @dataclass(frozen=True)
 class Case:
-    """One search: a signal moves from `before` to `after` at a time relative to the clock edge.
+    """One search: a signal moves from `before` to `after` at a time relative to the clock edge,
+    both taken at the inputs of the kit buffers that drive their pins, not at the pins.
 
     `kind` is "setup" (the `after` value must be taken) or "hold" (the `before` value must be taken).
     """
