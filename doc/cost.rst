@@ -711,7 +711,23 @@ Port timing at the pins
 
 The datasheet now says that the port timing table's times are taken at the inputs of the kit
 buffers that drive the pins, and gives the lags and failing cases read at the pins. For that,
-21 single runs of the search's decks (12 read decks of about 21 s and 9 write decks of about 27 s
-on an idle core, one of each run again alone to time it with ``/usr/bin/time``) and the netlists and word-line loads they include
-took about 9 CPU minutes, outside CI. No bench, circuit or row of CI changed, so the sign-off's
-cost is unchanged.
+21 single runs of the search's decks (12 read decks of about 21 s and 9 write decks of about
+27 s on an idle core, one of each run again alone to time it with ``/usr/bin/time``), the
+netlists and word-line loads they include, and eight copies of one read deck run at once after
+the CI run below took about 13 CPU minutes, outside CI. No bench, circuit or row of CI changed.
+
+The clean-clone ``bash .ci/run`` of commit 48ba5b9, with an empty home folder and a copy of the
+locked limits beside the clone, ran alone on a machine of 8 cores that is slower under load than
+the one of the runs above. It ended with status 0 after 6,908 s (115.1 minutes, within 5 minutes
+of CI's 120) and 735 CPU minutes (43,895 s of user and 219 s of system time, from
+``/usr/bin/time -v``), with ``SIGNOFF PASS`` for ``signoff/issra.toml`` and
+``signoff/issra_bitcell.toml``, ``SIGNOFF OPEN`` for ``signoff/issra_array.toml``, and the
+figure of the runs of 918db5d and 4bc8059 in every row of the README's results table, at the
+precision printed there. Its specification check of ``signoff/issra.toml`` took 5,115 s, its four planted faults 939 s and the
+array's specification check 783 s. The ngspice analysis time of each bench, summed from its run
+logs, was 1.7 to 2.2 times that of the run of 4bc8059: patterns 252 minutes for all 17 runs (a
+slow pattern 1 run took 19,311 iterations and 842 s), cell_mismatch 106, traffic 47, wake 30,
+read_access 27, read_energy 18, write_decoder 14 and sleep 10. On this machine one read deck of
+the port timing search took 20.5 s alone and 27.8 to 32.9 s with eight copies at once, so the
+cores slow by up to 1.6 times when all are busy, and the whole-macro decks more. The same
+sign-off thus costs about twice as much here, and ``ci_cost`` stays in ``signoff/pending``.

@@ -29,7 +29,7 @@ ISSRA is a 16-word by 16-bit two-port SRAM hard macro on IHP SG13G2, built from 
 
 The bitcell and the 16 x 16 array are drawn (layout/), with a 1 um gap between the two columns of each mirrored pair, and every bench that uses the array simulates its extracted netlist (Magic, capacitance only, with coupling). The periphery is schematic (leaf cells netlisted from xschem) with estimated wire loads from its drawn lengths at 0.2 fF/um, so the sign-off reports these rows as met on the schematic. The read decoder makes RWLB from the row's predecode lines beside the row NAND, so RWLB falls before RWL rises. Every whole-macro bench launches each port's inputs 0.5 ns after that port's rising clock edge. The pattern programs and the mismatch samples run CLKA and CLKB in phase, which is their harsher case because both ports' word lines, latches and clock spines switch at once, and which lets the two ports share their solver bursts; the traffic bench keeps CLKB a quarter period behind CLKA. The read access bench reads the critical word with paired read bitlines moving apart, together, and apart with the write bitlines moving inside the read (CLKB 25.5 ns behind CLKA), and quotes the slowest. The sleep bench finds the sleeping operating point with the Sparse solver and the awake point and clamp start-up with KLU.
 
-Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/run` of commit 918db5d (a second clean-clone run, of commit 4bc8059, which changes no circuit, printed the same value for every row), run with an empty home folder and a copy of the locked limits beside the clone (reltol 1e-4, Gear; KLU for the awake benches, Sparse for the wake bench and the sleeping point). That run ended `SIGNOFF PASS` for `signoff/issra.toml` and `signoff/issra_bitcell.toml` and `SIGNOFF OPEN` for `signoff/issra_array.toml`, whose missed row stands in `signoff/pending`; its cost is in `doc/cost.rst`. The datasheet (`doc/datasheet.rst`) gives the figures per corner, the port timing and the model's curves, from `make datasheet-runs` and `make model-corners` on the same circuit.
+Unless a row says otherwise, each figure comes from the clean-clone `bash .ci/run` of commit 918db5d (the clean-clone runs of commits 4bc8059 and 48ba5b9, which change no circuit, gave the same figure for every row below), run with an empty home folder and a copy of the locked limits beside the clone (reltol 1e-4, Gear; KLU for the awake benches, Sparse for the wake bench and the sleeping point). That run ended `SIGNOFF PASS` for `signoff/issra.toml` and `signoff/issra_bitcell.toml` and `SIGNOFF OPEN` for `signoff/issra_array.toml`, whose missed row stands in `signoff/pending`; its cost is in `doc/cost.rst`. The datasheet (`doc/datasheet.rst`) gives the figures per corner, the port timing and the model's curves, from `make datasheet-runs` and `make model-corners` on the same circuit.
 
 | Row | Limit | Result | Corner | Status |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ The model rows are judged on the model bench, which simulates its parts from the
 
 What is still open is in `signoff/pending`, and CI prints it:
 - The drawn array's own read row misses its 1.1 ns at slow on its worst case by 0.031 ns: 1.131 ns, where the pair moves apart and the column's own WBLB moves against the read. The 1 um gap inside each pair took it from 1.378 ns, unmirrored columns are slower (1.551 ns), and a 1.5 um gap reads in 1.096 ns, too close to the limit to show it met (`doc/attempts/array-read-worse-case.md`).
-- The sign-off misses its 320 CPU minutes: the clean-clone runs of 918db5d and 4bc8059 took 365 and 391 CPU minutes (57.5 and 61.1 minutes on 8 cores), so a 2-core machine would need about three hours (`doc/cost.rst`, `doc/attempts/ci-cost.md`).
+- The sign-off misses its 320 CPU minutes: the clean-clone runs of 918db5d and 4bc8059 took 365 and 391 CPU minutes (57.5 and 61.1 minutes on 8 cores), so a 2-core machine would need about three hours. The run of 48ba5b9, with the same circuit and the same value in every row, took 735 CPU minutes and 115.1 minutes on a machine of 8 slower cores, within 5 minutes of CI's 120 (`doc/cost.rst`, `doc/attempts/ci-cost.md`).
 - ISSRA-32, the second bank, is not built.
 
 ## Building and checking
