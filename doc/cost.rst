@@ -723,8 +723,8 @@ of CI's 120) and 735 CPU minutes (43,895 s of user and 219 s of system time, fro
 ``/usr/bin/time -v``), with ``SIGNOFF PASS`` for ``signoff/issra.toml`` and
 ``signoff/issra_bitcell.toml``, ``SIGNOFF OPEN`` for ``signoff/issra_array.toml``, and the
 figure of the runs of 918db5d and 4bc8059 in every row of the README's results table, at the
-precision printed there. Its specification check of ``signoff/issra.toml`` took 5,115 s, its four planted faults 939 s and the
-array's specification check 783 s. The ngspice analysis time of each bench, summed from its run
+precision printed there. Its specification check of ``signoff/issra.toml`` took 5,115 s, its
+four planted faults 939 s and the array's specification check 783 s. The ngspice analysis time of each bench, summed from its run
 logs, was 1.7 to 2.2 times that of the run of 4bc8059: patterns 252 minutes for all 17 runs (a
 slow pattern 1 run took 19,311 iterations and 842 s), cell_mismatch 106, traffic 47, wake 30,
 read_access 27, read_energy 18, write_decoder 14 and sleep 10. On this machine one read deck of

@@ -156,28 +156,24 @@ row with the rest of the row lumped.
 
 Every time in the table is taken at the input of the kit buffer that drives its pin, not at the
 pin. The clock has a buffer of its own, which drives the clock pin's wire and every latch clock
-behind it, so it lags an input's buffer, and that lag counts as setup the pins do not see. At
-the pins, therefore, every setup time is longer and every hold time shorter than the table gives,
-by the clock buffer's delay less the input buffer's. The figures below come from single runs of
-the search's decks on the present circuit (schematic periphery), written by
-``issra/port_timing.py`` with the 50% crossings of the clock and of one moving input read at
-their buffers' inputs and at the pins; they are not part of ``make datasheet-runs``. Between 50%
-crossings, CLKB's pin follows its buffer input by 0.150 ns and an AB pin by 0.100 ns at slow, and
-CLKA's pin by 0.275 ns and a DA pin by 0.090 ns at slow and by 0.137 and 0.049 ns at fast. Timed at
-the pins, these inputs fail where the table would let them pass:
+behind it, so it lags an input's buffer. At the pins, therefore, each setup time is longer and
+each hold time shorter than the table gives, by that lag: the clock buffer's delay less the input
+buffer's. Single runs of the search's decks on the present circuit (schematic periphery, not part
+of ``make datasheet-runs``), with the 50% crossings read at the buffers' inputs and at the pins,
+give the lag as 0.05 ns for AB at slow (CLKB 0.150 ns, AB 0.100 ns), and for DA as 0.185 ns at
+slow (CLKA 0.275 ns, DA 0.090 ns) and 0.09 ns at fast (0.137 and 0.049 ns). It was not read for
+the other inputs or at sf and fs. Timed at the pins, these inputs fail where the table would let
+them pass:
 
 - A DA change at the CLKA edge writes the old word, in all 16 bits and in both directions, at slow
-  and at fast. The table's 0 ns of DA setup lies 0.18 ns before the edge at the pins at slow and
-  0.09 ns at fast.
+  and at fast.
 - An AB change from 0 to 15 made 0.112 ns before the CLKB edge at the pins reads another word at
   slow. With AB driven through 1 kOhm with 60 ps edges, CLKB through 200 Ohm and 20 fF on every
   RWL and RWLB beside the deck's one column of cells, a change 0.124 ns before the edge reads
   word 14 instead of word 15.
 
-At the pins, allow an input the table's setup time plus the lag of its clock's buffer over its
-own: 0.05 ns more for AB at slow, and 0.185 ns more for DA at slow and 0.09 ns at fast. These
-lags were read for AB at slow and DA at slow and fast only, not for the other inputs or at sf and
-fs. A hold time at the pins is shorter than the table's, so the table's hold times are safe there.
+At the pins, allow each input the table's setup time plus its lag; the table's hold times hold
+there as they stand.
 
 Every bench of the sign-off changes each port's inputs 0.5 ns after that port's rising clock
 edge, as a controller's flip-flops launch them. The next word then sits on the pins through the

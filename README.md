@@ -69,7 +69,7 @@ The model rows are judged on the model bench, which simulates its parts from the
 
 What is still open is in `signoff/pending`, and CI prints it:
 - The drawn array's own read row misses its 1.1 ns at slow on its worst case by 0.031 ns: 1.131 ns, where the pair moves apart and the column's own WBLB moves against the read. The 1 um gap inside each pair took it from 1.378 ns, unmirrored columns are slower (1.551 ns), and a 1.5 um gap reads in 1.096 ns, too close to the limit to show it met (`doc/attempts/array-read-worse-case.md`).
-- The sign-off misses its 320 CPU minutes: the clean-clone runs of 918db5d and 4bc8059 took 365 and 391 CPU minutes (57.5 and 61.1 minutes on 8 cores), so a 2-core machine would need about three hours. The run of 48ba5b9, with the same circuit and the same value in every row, took 735 CPU minutes and 115.1 minutes on a machine of 8 slower cores, within 5 minutes of CI's 120 (`doc/cost.rst`, `doc/attempts/ci-cost.md`).
+- The sign-off misses its 320 CPU minutes: the clean-clone runs of 918db5d and 4bc8059 took 365 and 391 CPU minutes (57.5 and 61.1 minutes on 8 cores), so a 2-core machine would need about three hours. The run of 48ba5b9, with the same circuit and the same figures, took 735 CPU minutes and 115.1 minutes on a machine of 8 slower cores, within 5 minutes of CI's 120 (`doc/cost.rst`, `doc/attempts/ci-cost.md`).
 - ISSRA-32, the second bank, is not built.
 
 ## Building and checking
